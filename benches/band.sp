@@ -1,0 +1,61 @@
+KAKRA band: conversion gain over 11.7 to 12.7 GHz
+* ============================================================================
+* band.sp        gain flatness testbench, mid code, five RF tones
+* ============================================================================
+
+.include $ROOT/ip/kakra_core.spice
+.include $ROOT/ip/kakra_mixer.spice
+
+* supply and reference
+Vdd   vdd 0 {vdd}
+Iref  vdd iref 100u
+
+* RF, -40 dBm available from 50 ohm differential
+Vrfp  rfs_p 0 sin(0  3.162m 12.2G)
+Vrfn  rfs_n 0 sin(0 -3.162m 12.2G)
+Rrfp  rfs_p rf_p 25
+Rrfn  rfs_n rf_n 25
+
+* LO, -5 dBm available, 100 MHz below the RF
+Vlop  los_p 0 sin(0  0.1778 12.1G)
+Vlon  los_n 0 sin(0 -0.1778 12.1G)
+Rlop  los_p lo_p 25
+Rlon  los_n lo_n 25
+
+* IF load
+Rif   if_p if_n 50
+
+* trim pins, mid code 8
+Vt0   tset0 0 0
+Vt1   tset1 0 0
+Vt2   tset2 0 0
+Vt3   tset3 0 {vdd}
+Rt0   tset0 trim0 1k
+Rt1   tset1 trim1 1k
+Rt2   tset2 trim2 1k
+Rt3   tset3 trim3 1k
+
+XDUT rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd 0 kakra_mixer
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(if_p) v(if_n)
+
+foreach mhz 11700 11900 12200 12500 12700
+  let f_rf = $mhz*1e6
+  let f_lo = f_rf - 100e6
+  alter @vrfp[sin] = [ 0  3.162m $&f_rf ]
+  alter @vrfn[sin] = [ 0 -3.162m $&f_rf ]
+  alter @vlop[sin] = [ 0  0.1778 $&f_lo ]
+  alter @vlon[sin] = [ 0 -0.1778 $&f_lo ]
+  tran 1p 15n 0 1p
+  wrdata band_{$mhz}.dat v(if_p) v(if_n)
+  destroy
+end
+.endc
+
+.end

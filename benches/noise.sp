@@ -1,0 +1,105 @@
+KAKRA noise: DSB noise figure estimate on the block chain
+* ============================================================================
+* noise.sp       noise testbench, quad held by a DC offset
+* ============================================================================
+
+* The LO pins are AC-coupled, so a DC level there never switches the quad.
+* The chain is therefore built here from its blocks, with each quad base fed
+* by its own half of the LO coupling, and the feed common mode moved by a DC
+* offset. Offset zero with the LO tones on is the mixer itself, which gives
+* the conversion gain and the LO amplitude at the quad bases.
+
+.include $ROOT/ip/kakra_core.spice
+
+* supply and reference
+Vdd   vdd 0 {vdd}
+Iref  vdd iref 100u
+
+* RF, -40 dBm available from 50 ohm differential
+Vrfp  rfs_p 0 dc 0 ac 1 sin(0  3.162m 12.2G)
+Vrfn  rfs_n 0 dc 0 sin(0 -3.162m 12.2G)
+Rrfp  rfs_p rf_p 25
+Rrfn  rfs_n rf_n 25
+
+* LO, -5 dBm available from 50 ohm differential
+Vlop  los_p 0 dc 0 sin(0  0.1778 12.1G)
+Vlon  los_n 0 dc 0 sin(0 -0.1778 12.1G)
+Rlop  los_p lo_p 25
+Rlon  los_n lo_n 25
+
+* IF load, noiseless as the instrument's own noise is no part of the mixer
+Rif   if_p if_n 50 noisy=0
+
+* trim pins, mid code 8
+Vt0   tset0 0 0
+Vt1   tset1 0 0
+Vt2   tset2 0 0
+Vt3   tset3 0 {vdd}
+Rt0   tset0 trim0 1k
+Rt1   tset1 trim1 1k
+Rt2   tset2 trim2 1k
+Rt3   tset3 trim3 1k
+
+* block chain, as in the top level
+XRFIN  rf_p rf_n base_p base_n vbgm 0 kakra_rfin
+XLOINP lo_p lo_spare_n quad_p quad_spare_n locm_p 0 kakra_loin
+XLOINN lo_spare_p lo_n quad_spare_p quad_n locm_n 0 kakra_loin
+XCORE  base_p base_n quad_p quad_n load_p load_n vgp vdd 0 kakra_core
+XLOAD  load_p load_n trim0 trim1 trim2 trim3 vdd 0 kakra_load
+XBUF   load_p load_n if_p if_n iref vdd 0 kakra_ifbuf
+XBIAS  iref vbgm vgp locm vdd 0 kakra_bias
+
+* unused halves of the LO coupling, terminated as the LO source
+Rsparep lo_spare_p 0 25 noisy=0
+Rsparen lo_spare_n 0 25 noisy=0
+
+* quad base offset, half on each side
+Voffp locm_p locm dc 0
+Voffn locm locm_n dc 0
+
+* wire loads of the top level
+XW1 rf_p 0 cparasitic c=20f
+XW2 rf_n 0 cparasitic c=20f
+XW3 load_p 0 cparasitic c=25f
+XW4 load_n 0 cparasitic c=25f
+XW5 if_p 0 cparasitic c=20f
+XW6 if_n 0 cparasitic c=20f
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* switched run, 0.2 V differential at the quad bases
+alter voffp dc = 0.1
+alter voffn dc = 0.1
+noise v(if_p,if_n) vrfp lin 1 100e6 100e6 1
+setplot noise1
+print all > noise_switched_if.txt
+destroy all
+noise v(load_p,load_n) vrfp lin 1 12.0e9 12.0e9 1
+setplot noise1
+print all > noise_switched_lsb.txt
+destroy all
+noise v(load_p,load_n) vrfp lin 1 12.2e9 12.2e9 1
+setplot noise1
+print all > noise_switched_usb.txt
+destroy all
+
+* balanced run
+alter voffp dc = 0
+alter voffn dc = 0
+noise v(if_p,if_n) vrfp lin 1 100e6 100e6 1
+setplot noise1
+print all > noise_balanced_if.txt
+destroy all
+
+* mixer run, balanced feeds
+save v(if_p) v(if_n) v(quad_p) v(quad_n)
+tran 1p 15n 0 1p
+wrdata noise_tran.dat v(if_p) v(if_n) v(quad_p) v(quad_n)
+.endc
+
+.end

@@ -1,0 +1,51 @@
+KAKRA s11: differential input match over 11.7 to 12.7 GHz
+* ============================================================================
+* s11.sp         RF input match, LO held at DC
+* ============================================================================
+
+.include $ROOT/ip/kakra_core.spice
+.include $ROOT/ip/kakra_mixer.spice
+
+* supply and reference
+Vdd   vdd 0 {vdd}
+Iref  vdd iref 100u
+
+* differential RF port, 50 ohm
+* The pins float at DC behind the internal blocks, so the port is referred
+* to ground through 1 Mohm.
+Vport rf_p rf_n dc 0 ac 1 portnum 1 z0 50
+Rdcp  rf_p 0 1meg
+Rdcn  rf_n 0 1meg
+
+* LO port terminated, no drive
+Rlop  lo_p 0 25
+Rlon  lo_n 0 25
+
+* IF port, the 50 ohm load
+* ngspice's sp analysis needs two ports, and this one is the IF load.
+Vifp  if_p if_n dc 0 ac 0 portnum 2 z0 50
+
+* trim pins, mid code 8
+Vt0   tset0 0 0
+Vt1   tset1 0 0
+Vt2   tset2 0 0
+Vt3   tset3 0 {vdd}
+Rt0   tset0 trim0 1k
+Rt1   tset1 trim1 1k
+Rt2   tset2 trim2 1k
+Rt3   tset3 trim3 1k
+
+XDUT rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd 0 kakra_mixer
+
+.control
+set num_threads=1
+sp lin 21 11.7G 12.7G
+let s11_db = db(s_1_1)
+let s11_max = vecmax(s11_db)
+let s11_min = vecmin(s11_db)
+echo "s11_max_db = $&s11_max"
+echo "s11_best_db = $&s11_min"
+print s11_db
+.endc
+
+.end

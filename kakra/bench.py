@@ -1,0 +1,111 @@
+# ============================================================================
+# bench.py       deck assembly and ngspice runs for command benches
+# ============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from kakra.errors import MeasurementError
+
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+TEMP    = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE)
+VDD     = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE)
+TRIM    = re.compile(r"^(Vt([0-3])\s+tset\2\s+0\s+)(\S+)\s*$")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Header with another temperature and supply
+# ----------------------------------------------------------------------------
+
+def header(text, temp_c=None, vdd=None):
+    """The corner header, with its .temp and vdd replaced where given.
+
+    The header must hold exactly one of each, so that a changed header
+    format fails here instead of leaving the corner's own values in place.
+    """
+    lines = text.splitlines()
+    for pattern, value, line in ((TEMP, temp_c, ".temp {}"), (VDD, vdd, ".param vdd={}")):
+        found = [index for index, entry in enumerate(lines) if pattern.match(entry.strip())]
+        if len(found) != 1:
+            raise MeasurementError(f"header holds {len(found)} lines like {line.format('X')!r}")
+        if value is not None:
+            lines[found[0]] = line.format(value)
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Deck body
+# ----------------------------------------------------------------------------
+
+def body(deck_text, root):
+    """Title and body of a project deck, with $ROOT includes made absolute."""
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith(("*", ".")):
+        raise MeasurementError("deck has no title line")
+    title, rest = lines[0], []
+    for line in lines[1:]:
+        match = INCLUDE.match(line.strip())
+        if match:
+            path = Path(root) / match.group(1)
+            if not path.is_file():
+                raise MeasurementError(f"deck includes missing file {path}")
+            line = f".include {path}"
+        rest.append(line)
+    return title, "\n".join(rest) + "\n"
+
+
+def set_trim_code(deck_text, code):
+    """Deck text with the trim pin sources driven for code (0 to 15)."""
+    if not 0 <= code <= 15:
+        raise MeasurementError(f"trim code {code} is outside 0 to 15")
+    lines, found = [], set()
+    for line in deck_text.splitlines():
+        match = TRIM.match(line.strip())
+        if match:
+            bit = int(match.group(2))
+            if bit in found:
+                raise MeasurementError(f"trim source Vt{bit} appears twice")
+            found.add(bit)
+            level = "{vdd}" if code >> bit & 1 else "0"
+            line = match.group(1) + level
+        lines.append(line)
+    if found != {0, 1, 2, 3}:
+        raise MeasurementError(f"deck drives trim bits {sorted(found)}, not 0 to 3")
+    return "\n".join(lines) + "\n"
+
+
+def assemble(deck_text, header_text, netlist_path, root):
+    title, rest = body(deck_text, root)
+    return f"{title}\n{header_text}.include {netlist_path}\n{rest}"
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+def run_ngspice(deck, folder, expect):
+    """Run deck in folder and return the path of the file it must write."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=False)
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if status != 0 or errors:
+        raise MeasurementError(f"ngspice failed in {folder}: status {status}, "
+                               + "; ".join(errors[:3]))
+    result = folder / expect
+    if not result.is_file():
+        raise MeasurementError(f"ngspice wrote no {expect} in {folder}")
+    return result

@@ -1,0 +1,87 @@
+# ============================================================================
+# post_noise.py   DSB noise figure estimate of the noise bench
+# ============================================================================
+
+import os
+import sys
+
+from kakra.errors import MeasurementError
+from kakra.noise import dsb_noise, group_noise, read_noise_dump
+from kakra.post_conv import LO_HZ, WINDOW_START_S, WINDOW_STOP_S, conversion_gain_db
+from kakra.spectrum import column, read_wrdata, run_post, tone_amplitude
+
+KELVIN = 273.15
+
+DUMPS = {
+    "if_switched":    "noise_switched_if.txt",
+    "lower_sideband": "noise_switched_lsb.txt",
+    "upper_sideband": "noise_switched_usb.txt",
+    "if_balanced":    "noise_balanced_if.txt",
+}
+TRANSIENT_FILE = "noise_tran.dat"
+
+# device groups of the bench netlist
+TERMS = {
+    "source":      ["rrfp", "rrfn"],
+    "shunt_match": ["*.xrfin.*"],
+    "gm":          ["*.xcore.xgm.*"],
+    "inject":      ["*.xcore.xinj.*"],
+    "quad":        ["*.xcore.xquad.*"],
+    "lo_source":   ["rlop", "rlon", "*.xloinp.*", "*.xloinn.*"],
+    "loads_trim":  ["*.xload.*", "rt?"],
+    "buffer":      ["*.xbuf.*"],
+    "bias":        ["*.xbias.*"],
+}
+SOURCE_TERM     = "source"
+RF_TERMS        = ("shunt_match", "gm", "inject")
+IF_TERMS        = ("loads_trim", "buffer", "bias")
+SWITCHING_TERMS = ("quad", "lo_source")
+
+
+def temperature_k():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasurementError("SIGNOFF_TEMP is not set")
+    try:
+        celsius = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TEMP {text!r} is not a number") from None
+    return celsius + KELVIN
+
+
+def measure(folder, temperature=None):
+    if temperature is None:
+        temperature = temperature_k()
+
+    # gain and LO swing of the mixer run
+    path = folder / TRANSIENT_FILE
+    data = read_wrdata(path)
+    gain = conversion_gain_db(data, path)
+    lo_base = column(data, "v(quad_p)", path) - column(data, "v(quad_n)", path)
+    lo_amplitude = tone_amplitude(data["time"], lo_base, LO_HZ, WINDOW_START_S, WINDOW_STOP_S)
+
+    # noise dumps
+    grouped = {}
+    for label, name in DUMPS.items():
+        _, densities = read_noise_dump(folder / name)
+        grouped[label] = group_noise(densities, TERMS)
+
+    result = dsb_noise(**grouped, rf_terms=RF_TERMS, if_terms=IF_TERMS,
+                       switching_terms=SWITCHING_TERMS, source_term=SOURCE_TERM,
+                       gain_db=gain, temperature_k=temperature,
+                       lo_amplitude_v=lo_amplitude)
+
+    figures = {
+        "nf_dsb_db":    result["nf_db"],
+        "nf_gain_db":   gain,
+        "nf_lo_base_v": lo_amplitude,
+        "nf_alpha":     result["alpha"],
+    }
+    for term, ohm in result["terms_ohm"].items():
+        figures[f"nf_{term}_ohm"] = ohm
+    notes = ["nf_dsb_db is an estimate from .noise, not a periodic noise analysis"]
+    return figures, notes
+
+
+if __name__ == "__main__":
+    sys.exit(run_post("post_noise", measure))

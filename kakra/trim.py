@@ -1,0 +1,157 @@
+# ============================================================================
+# trim.py        gain-versus-code model and conversion gain trim
+# ============================================================================
+"""Conversion gain trim through the 4-bit IF load array.
+
+Each side of the IF load is RL in parallel with C_IF, the buffer input and
+four AC-coupled branches. Bit k is a branch of 2^k units (R_u in series with
+C_u) ending on an NMOS switch. An on bit closes the branch through R_on,k.
+An off bit leaves it on the pull-down resistor in parallel with the drain
+capacitance, which still loads the node a little. The IF signal current
+drives the node, so the gain follows 1/|Y(code)|. Code 0 gives the highest
+gain.
+
+The trim measures the gain at the mid code, predicts every code from the
+model, applies the code nearest the target and measures it. A miss of more
+than half the local step re-anchors the prediction on that reading.
+"""
+
+import math
+import numbers
+from dataclasses import dataclass
+
+from kakra.errors import MeasurementError
+
+CODES         = range(16)
+BITS          = 4
+READING_MIN   = -20.0   # dB
+READING_MAX   = 40.0    # dB
+
+
+class TrimReadingError(MeasurementError):
+    """A gain reading that cannot be used to pick a code."""
+
+
+@dataclass(frozen=True)
+class LoadParameters:
+    """One side of the IF load, values in ohm, farad, siemens and hertz."""
+
+    r_load:     float = 560.0
+    c_if:       float = 0.5e-12
+    r_unit:     float = 14.4e3
+    c_unit:     float = 1e-12
+    r_pulldown: float = 500e3
+    r_on:       tuple = (280.0, 140.0, 70.0, 35.0)
+    c_drain:    tuple = (12e-15, 24e-15, 48e-15, 96e-15)
+    g_buffer:   float = 0.0
+    c_buffer:   float = 30e-15
+    frequency:  float = 100e6
+
+
+@dataclass
+class TrimResult:
+    status:   str               # trimmed or out_of_range
+    code:     int | None
+    gain_db:  float
+    readings: list              # (code, gain_db) in order
+
+
+# ----------------------------------------------------------------------------
+# Gain-versus-code model
+# ----------------------------------------------------------------------------
+
+def _check_code(code):
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or code not in CODES:
+        raise ValueError(f"trim code {code!r} is not in 0..15")
+
+
+def load_admittance(code, params):
+    """Admittance of one side of the IF load at the given code, in siemens."""
+    _check_code(code)
+    omega = 2 * math.pi * params.frequency
+    admittance = (1 / params.r_load + params.g_buffer
+                  + 1j * omega * (params.c_if + params.c_buffer))
+    unit = params.r_unit + 1 / (1j * omega * params.c_unit)
+
+    for bit in range(BITS):
+        units = 2 ** bit
+        if code >> bit & 1:
+            switch = params.r_on[bit]
+        else:
+            switch = params.r_pulldown / (1 + 1j * omega * params.r_pulldown * params.c_drain[bit])
+        admittance += 1 / (unit / units + switch)
+    return admittance
+
+
+def gain_step_db(code, params, reference=8):
+    """Gain at code relative to the reference code, in dB."""
+    return 20 * math.log10(abs(load_admittance(reference, params))
+                           / abs(load_admittance(code, params)))
+
+
+# ----------------------------------------------------------------------------
+# Trim procedure
+# ----------------------------------------------------------------------------
+
+def _check_reading(value, code):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TrimReadingError(f"code {code}: gain reading {value!r} is not a number")
+    value = float(value)
+    if not math.isfinite(value) or not READING_MIN <= value <= READING_MAX:
+        raise TrimReadingError(
+            f"code {code}: gain reading {value} dB is outside {READING_MIN} to {READING_MAX} dB")
+    return value
+
+
+def _pick(anchor, anchor_gain, target_db, params):
+    """Code predicted nearest the target, or None when out of range."""
+    predicted = [anchor_gain + gain_step_db(code, params, reference=anchor) for code in CODES]
+    top = predicted[0] + (predicted[0] - predicted[1]) / 2
+    bottom = predicted[-1] - (predicted[-2] - predicted[-1]) / 2
+    if not bottom <= target_db <= top:
+        return None
+    return min(CODES, key=lambda code: abs(predicted[code] - target_db))
+
+
+def _half_step(code, too_high, params):
+    """Half the model step from code toward the target."""
+    neighbour = code + 1 if too_high else code - 1
+    if neighbour not in CODES:
+        neighbour = 2 * code - neighbour
+    return abs(gain_step_db(neighbour, params, reference=code)) / 2
+
+
+def trim(measure, params, target_db=8.0, mid_code=8, extra_codes=2):
+    """Pick the trim code that brings the conversion gain nearest target_db.
+
+    measure(code) applies the code and returns the conversion gain in dB.
+    It is called at most 2 + extra_codes times.
+    """
+    _check_code(mid_code)
+    if extra_codes < 0:
+        raise ValueError(f"extra_codes {extra_codes} is negative")
+
+    readings = []
+
+    def read(code):
+        gain = _check_reading(measure(code), code)
+        readings.append((code, gain))
+        return gain
+
+    # anchor on the mid code
+    measured = {mid_code: read(mid_code)}
+    code = _pick(mid_code, measured[mid_code], target_db, params)
+
+    # apply, measure, re-anchor
+    budget = 1 + extra_codes
+    while code is not None and code not in measured and budget > 0:
+        gain = measured[code] = read(code)
+        budget -= 1
+        if abs(gain - target_db) <= _half_step(code, gain > target_db, params):
+            break
+        code = _pick(code, gain, target_db, params)
+
+    if code is None:
+        return TrimResult("out_of_range", None, readings[-1][1], readings)
+    best = min(measured, key=lambda code: abs(measured[code] - target_db))
+    return TrimResult("trimmed", best, measured[best], readings)

@@ -1,0 +1,154 @@
+# ============================================================================
+# test_bench.py        deck assembly for command benches
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from kakra.bench import assemble, body, header, run_ngspice, set_trim_code
+from kakra.errors import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+HEADER = """* slow
+.lib /kit/cornerHBT.lib hbt_wcs
+.option seed=1
+.temp -40
+.param vdd=3.0
+"""
+
+DECK = """KAKRA test deck
+.include $ROOT/ip/kakra_core.spice
+Vdd   vdd 0 {vdd}
+Vt0   tset0 0 0
+Vt1   tset1 0 0
+Vt2   tset2 0 0
+Vt3   tset3 0 {vdd}
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Header
+# ----------------------------------------------------------------------------
+
+def test_header_replaces_temperature_and_supply():
+    text = header(HEADER, 27, 3.3)
+    assert ".temp 27\n" in text and ".param vdd=3.3\n" in text
+    assert "-40" not in text and "vdd=3.0" not in text
+    assert "hbt_wcs" in text
+
+
+def test_header_kept_without_values():
+    assert header(HEADER) == HEADER
+
+
+@pytest.mark.parametrize("broken", [
+    HEADER.replace(".temp -40\n", ""),
+    HEADER.replace(".param vdd=3.0\n", ""),
+    HEADER + ".temp 85\n",
+])
+def test_header_must_hold_one_of_each(broken):
+    with pytest.raises(MeasurementError):
+        header(broken, 27, 3.3)
+
+
+# ----------------------------------------------------------------------------
+# Trim pins
+# ----------------------------------------------------------------------------
+
+def levels(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("Vt"):
+            found[int(line[2])] = line.split()[-1]
+    return [found[bit] for bit in range(4)]
+
+
+@pytest.mark.parametrize("code, expected", [
+    (0,  ["0", "0", "0", "0"]),
+    (1,  ["{vdd}", "0", "0", "0"]),
+    (8,  ["0", "0", "0", "{vdd}"]),
+    (10, ["0", "{vdd}", "0", "{vdd}"]),
+    (5,  ["{vdd}", "0", "{vdd}", "0"]),
+    (15, ["{vdd}"] * 4),
+])
+def test_trim_code_drives_the_right_pins(code, expected):
+    assert levels(set_trim_code(DECK, code)) == expected
+
+
+@pytest.mark.parametrize("code", [-1, 16])
+def test_trim_code_out_of_range(code):
+    with pytest.raises(MeasurementError):
+        set_trim_code(DECK, code)
+
+
+@pytest.mark.parametrize("broken", [
+    DECK.replace("Vt2   tset2 0 0\n", ""),
+    DECK.replace("Vt1   tset1 0 0\n", "Vt1   tset1 0 0\nVt1   tset1 0 0\n"),
+])
+def test_trim_sources_must_be_complete(broken):
+    with pytest.raises(MeasurementError):
+        set_trim_code(broken, 8)
+
+
+# ----------------------------------------------------------------------------
+# Deck body
+# ----------------------------------------------------------------------------
+
+def test_body_resolves_root_includes():
+    title, rest = body(DECK, ROOT)
+    assert title == "KAKRA test deck"
+    assert f".include {ROOT / 'ip/kakra_core.spice'}" in rest
+    assert "$ROOT" not in rest
+
+
+def test_body_rejects_missing_include(tmp_path):
+    with pytest.raises(MeasurementError):
+        body(DECK, tmp_path)
+
+
+def test_body_needs_a_title():
+    with pytest.raises(MeasurementError):
+        body("* comment first\n.end\n", ROOT)
+
+
+def test_assemble_puts_header_and_cells_after_title():
+    deck = assemble(DECK, HEADER, "/run/cells.spice", ROOT)
+    lines = deck.splitlines()
+    assert lines[0] == "KAKRA test deck"
+    assert lines.index(".temp -40") < lines.index(".include /run/cells.spice")
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+
+DIVIDER = """divider
+V1 a 0 2
+R1 a b 1k
+R2 b 0 3k
+.control
+op
+let vb = v(b)
+echo "vb = $&vb" > out.txt
+.endc
+.end
+"""
+
+
+def test_run_ngspice_writes_the_expected_file(tmp_path):
+    path = run_ngspice(DIVIDER, tmp_path / "run", "out.txt")
+    assert float(path.read_text().split("=")[1]) == pytest.approx(1.5)
+
+
+def test_run_ngspice_fails_on_an_error(tmp_path):
+    with pytest.raises(MeasurementError):
+        run_ngspice(DIVIDER.replace("R2 b 0 3k", "R2 b 0 3k\nX1 a b nosuchcell"),
+                    tmp_path / "run", "out.txt")
+
+
+def test_run_ngspice_fails_without_its_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        run_ngspice(DIVIDER, tmp_path / "run", "other.txt")

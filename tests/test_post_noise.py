@@ -1,0 +1,125 @@
+# ============================================================================
+# test_post_noise.py   noise bench post command
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from kakra import post_noise
+from kakra.errors import MeasurementError
+
+K = 1.380649e-23
+Q = 1.602176634e-19
+T = 300.15
+GAIN_DB = 8.0
+LO_V = 0.3
+
+# one device per term, V^2/Hz in each dump
+DEVICES = {
+    "source":      ["rrfp", "rrfn"],
+    "shunt_match": ["n.xrfin.xr3.nr1"],
+    "gm":          ["q.xcore.xgm.xq1a.qnpn13g2"],
+    "inject":      ["n.xcore.xinj.xm1.nsg13_hv_pmos"],
+    "quad":        ["q.xcore.xquad.xq3a.qnpn13g2"],
+    "lo_source":   ["rlop"],
+    "loads_trim":  ["n.xload.xrl1.nr1"],
+    "buffer":      ["q.xbuf.xq7.qnpn13g2"],
+    "bias":        ["n.xbias.xmn0.nsg13_hv_nmos"],
+}
+SIDEBAND = {"source": 1e-18, "shunt_match": 1e-19, "gm": 1e-17, "inject": 1e-18,
+            "quad": 5e-18, "lo_source": 0.0, "loads_trim": 2e-18, "buffer": 1e-19, "bias": 0.0}
+UPPER = dict(SIDEBAND, source=1.2e-18, gm=2e-17)
+SWITCHED = {"source": 3e-19, "shunt_match": 1e-20, "gm": 4e-17, "inject": 4e-18,
+            "quad": 2e-19, "lo_source": 1e-21, "loads_trim": 6e-19, "buffer": 8e-20, "bias": 1e-22}
+BALANCED = dict(SWITCHED, quad=3e-18, lo_source=1e-20)
+
+
+def write_dump(path, frequency, densities):
+    lines = [f"frequency = {frequency:e}"]
+    total = 0.0
+    for term, devices in DEVICES.items():
+        for device in devices:
+            share = densities[term] / len(devices)
+            total += share
+            lines.append(f"onoise_{device} = {math.sqrt(share):e}")
+            lines.append(f"onoise_{device}_thermal = {math.sqrt(share):e}")
+    lines.append(f"onoise_spectrum = {math.sqrt(total):e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_transient(path):
+    time = np.linspace(0, 15e-9, 60001)
+    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** ((-40 + GAIN_DB) / 10))
+    if_p = 1.4 + amplitude / 2 * np.sin(2 * np.pi * 100e6 * time)
+    quad_p = 2.0 + LO_V / 2 * np.sin(2 * np.pi * 12.1e9 * time)
+    rows = np.column_stack([time, if_p, 2.8 - if_p, quad_p, 4.0 - quad_p])
+    np.savetxt(path, rows, header="time v(if_p) v(if_n) v(quad_p) v(quad_n)", comments="")
+
+
+@pytest.fixture
+def folder(tmp_path):
+    write_dump(tmp_path / "noise_switched_if.txt", 100e6, SWITCHED)
+    write_dump(tmp_path / "noise_balanced_if.txt", 100e6, BALANCED)
+    write_dump(tmp_path / "noise_switched_lsb.txt", 12.0e9, SIDEBAND)
+    write_dump(tmp_path / "noise_switched_usb.txt", 12.2e9, UPPER)
+    write_transient(tmp_path / "noise_tran.dat")
+    return tmp_path
+
+
+def expected_factor():
+    source = 2 * K * T * 10 ** (GAIN_DB / 10)
+    rf = (sum(SIDEBAND[term] + UPPER[term] for term in ("shunt_match", "gm", "inject"))
+          / (SIDEBAND["source"] + UPPER["source"]))
+    added = rf * source + (math.pi ** 2 / 8 - 1) * (1 + rf) * source
+    added += sum(SWITCHED[term] for term in ("loads_trim", "buffer", "bias")) / 50
+    alpha = 2 / math.pi * math.asin(4 * K * T / Q / LO_V)
+    added += sum(alpha * BALANCED[term] + (1 - alpha) * SWITCHED[term]
+                 for term in ("quad", "lo_source")) / 50
+    return 1 + added / source, alpha
+
+
+def test_known_noise_figure(folder):
+    figures, notes = post_noise.measure(folder, temperature=T)
+    factor, alpha = expected_factor()
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(factor), abs=0.01)
+    assert figures["nf_alpha"] == pytest.approx(alpha, rel=1e-3)
+    assert figures["nf_gain_db"] == pytest.approx(GAIN_DB, abs=0.01)
+    assert figures["nf_lo_base_v"] == pytest.approx(LO_V, rel=1e-3)
+    assert figures["nf_gm_ohm"] == pytest.approx(12.5 * 3e-17 / 2.2e-18, rel=1e-3)
+    assert any("estimate" in note for note in notes)
+
+
+def test_swapped_sidebands_give_the_same_figure(folder):
+    first, _ = post_noise.measure(folder, temperature=T)
+    lower = folder / "noise_switched_lsb.txt"
+    upper = folder / "noise_switched_usb.txt"
+    text = lower.read_text()
+    lower.write_text(upper.read_text())
+    upper.write_text(text)
+    second, _ = post_noise.measure(folder, temperature=T)
+    assert second["nf_dsb_db"] == pytest.approx(first["nf_dsb_db"], abs=1e-9)
+
+
+def test_unknown_device_fails(folder):
+    path = folder / "noise_switched_if.txt"
+    path.write_text(path.read_text().replace("onoise_rlop =", "onoise_rstray ="))
+    with pytest.raises(MeasurementError):
+        post_noise.measure(folder, temperature=T)
+
+
+@pytest.mark.parametrize("name", ["noise_balanced_if.txt", "noise_tran.dat"])
+def test_missing_file_fails(folder, name):
+    (folder / name).unlink()
+    with pytest.raises(MeasurementError):
+        post_noise.measure(folder, temperature=T)
+
+
+def test_temperature_must_be_set(folder, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(MeasurementError):
+        post_noise.measure(folder)
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    with pytest.raises(MeasurementError):
+        post_noise.measure(folder)

@@ -1,0 +1,212 @@
+# ============================================================================
+# test_stress.py    rawfile reader and device voltage stress
+# ============================================================================
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kakra.errors import MeasurementError
+from kakra.rawfile import read_raw
+from kakra.stress import (Device, Stress, parse_listing, stress, worst,
+                          worst_vce, worst_vgs)
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases"
+LISTING = CASES / "stress_flat.txt"
+RAW     = CASES / "stress_vce.raw"
+
+
+def binary_raw(path, names, table, points=None):
+    """Write a real binary rawfile the way ngspice lays it out."""
+    lines = ["Title: round trip", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}",
+             f"No. Points: {points or len(table)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Binary:")
+    header = ("\n".join(lines) + "\n").encode()
+    path.write_bytes(header + np.asarray(table, dtype="<f8").tobytes())
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Rawfile
+# ----------------------------------------------------------------------------
+
+def test_ascii_rawfile():
+    waves = read_raw(RAW)
+    assert len(waves) == 13
+    assert waves["time"].tolist() == [0.0, 1e-9, 2e-9, 3e-9]
+    assert waves["v(xdut.xbias.pg)"].tolist() == [1.5, 1.4, 1.3, 1.6]
+    assert waves["i(vdd)"][1] == -0.013
+
+
+def test_binary_rawfile_round_trip(tmp_path):
+    names = ["time", "v(xdut.base_p)", "v(xdut.xcore.em_p)"]
+    table = np.array([[0.0, 0.9, 0.1], [1e-12, 0.95, 0.15], [2e-12, 0.97, -0.2]])
+    waves = read_raw(binary_raw(tmp_path / "a.raw", names, table))
+    assert list(waves) == names
+    for index, name in enumerate(names):
+        assert np.array_equal(waves[name], table[:, index])
+
+
+def test_truncated_rawfiles_fail(tmp_path):
+    names = ["time", "v(a)"]
+    table = np.array([[0.0, 1.0], [1e-12, 2.0]])
+    binary_raw(tmp_path / "short.raw", names, table)
+    data = (tmp_path / "short.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(data[:-3])
+    with pytest.raises(MeasurementError):
+        read_raw(tmp_path / "short.raw")
+
+    with pytest.raises(MeasurementError):
+        read_raw(binary_raw(tmp_path / "count.raw", names, table, points=3))
+
+    lines = RAW.read_text().splitlines()
+    (tmp_path / "short_ascii.raw").write_text("\n".join(lines[:-2]) + "\n")
+    with pytest.raises(MeasurementError):
+        read_raw(tmp_path / "short_ascii.raw")
+
+
+@pytest.mark.parametrize("change", [
+    ("Flags: real", "Flags: complex"),
+    ("No. Variables: 13", "No. Variables: 12"),
+    ("\t1.400000000000000e+00", "\tnan"),
+    ("\t1.400000000000000e+00", "\tabc"),
+])
+def test_garbled_rawfiles_fail(tmp_path, change):
+    text = RAW.read_text()
+    assert change[0] in text
+    (tmp_path / "bad.raw").write_text(text.replace(change[0], change[1], 1))
+    with pytest.raises(MeasurementError):
+        read_raw(tmp_path / "bad.raw")
+
+
+def test_missing_and_empty_rawfile_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_raw(tmp_path / "absent.raw")
+    (tmp_path / "empty.raw").write_text("")
+    with pytest.raises(MeasurementError):
+        read_raw(tmp_path / "empty.raw")
+
+
+# ----------------------------------------------------------------------------
+# Listing
+# ----------------------------------------------------------------------------
+
+def test_listing_devices():
+    devices = parse_listing(LISTING)
+    kinds = {device.name: device.kind for device in devices}
+    assert kinds == {
+        "q.xdut.xcore.xquad.xq3a.qnpn13g2": "npn",
+        "q.xdut.xcore.xgm.xq1a.qnpn13g2":   "npn",
+        "q.xdut.xbias.xq9.qnpn13g2":        "npn",
+        "n.xdut.xbias.xm1.nsg13_hv_nmos":   "nmos",
+        "n.xdut.xifbuf.xm3.nsg13_hv_nmos":  "nmos",
+        "n.xdut.xbias.xm5.nsg13_hv_pmos":   "pmos",
+    }
+    quad = devices[0]
+    assert quad.nodes == {"c": "xdut.if_p", "b": "xdut.xcore.lo_p", "e": "xdut.xcore.em_p"}
+    assert devices[-1].nodes == {"d": "xdut.xbias.n2", "g": "xdut.xbias.pg",
+                                 "s": "vdd", "b": "vdd"}
+
+
+def test_listing_without_devices_fails(tmp_path):
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(MeasurementError):
+        parse_listing(tmp_path / "empty.txt")
+
+    npn_only = [line for line in LISTING.read_text().splitlines()
+                if "hv_" not in line]
+    (tmp_path / "npn_only.txt").write_text("\n".join(npn_only))
+    with pytest.raises(MeasurementError):
+        parse_listing(tmp_path / "npn_only.txt")
+
+    with pytest.raises(MeasurementError):
+        parse_listing(tmp_path / "absent.txt")
+
+
+# ----------------------------------------------------------------------------
+# Stress
+# ----------------------------------------------------------------------------
+
+def test_case_maxima():
+    results = stress(parse_listing(LISTING), read_raw(RAW))
+    volts = {result.name: result.volts for result in results}
+    assert volts["q.xdut.xcore.xquad.xq3a.qnpn13g2"] == pytest.approx(2.1)
+    assert volts["q.xdut.xcore.xgm.xq1a.qnpn13g2"] == pytest.approx(0.8)
+    assert volts["q.xdut.xbias.xq9.qnpn13g2"] == pytest.approx(0.85)
+    assert volts["n.xdut.xifbuf.xm3.nsg13_hv_nmos"] == pytest.approx(1.2)
+
+    # PMOS gate-source as a magnitude
+    assert volts["n.xdut.xbias.xm5.nsg13_hv_pmos"] == pytest.approx(2.0)
+
+    vce, npn_count = worst_vce(results)
+    vgs, mos_count = worst_vgs(results)
+    assert (vce.name, npn_count) == ("q.xdut.xcore.xquad.xq3a.qnpn13g2", 3)
+    assert (vgs.name, mos_count) == ("n.xdut.xbias.xm5.nsg13_hv_pmos", 3)
+    assert vce.volts == pytest.approx(2.1) and vgs.volts == pytest.approx(2.0)
+
+
+def test_worst_in_both_orders():
+    low = Stress("q.xdut.xq1.qnpn13g2", "npn", 1.1)
+    high = Stress("q.xdut.xq2.qnpn13g2", "npn", 1.4)
+    gate = Stress("n.xdut.xm1.nsg13_hv_nmos", "nmos", 3.0)
+    for results in ([low, high, gate], [gate, high, low]):
+        assert worst_vce(results) == (high, 2)
+        assert worst_vgs(results) == (gate, 1)
+    with pytest.raises(MeasurementError):
+        worst([low, high], ("pmos",))
+
+
+def test_worst_device_follows_waveforms():
+    devices = [Device("q.a", "npn", {"c": "c1", "b": "b", "e": "0"}),
+               Device("q.b", "npn", {"c": "c2", "b": "b", "e": "0"})]
+    waves = {"v(c1)": np.array([1.0, 1.3]), "v(c2)": np.array([1.2, 0.9])}
+    assert worst_vce(stress(devices, waves))[0].name == "q.a"
+    waves["v(c1)"], waves["v(c2)"] = waves["v(c2)"], waves["v(c1)"]
+    assert worst_vce(stress(devices, waves))[0].name == "q.b"
+
+
+def test_missing_node_fails():
+    waves = read_raw(RAW)
+    del waves["v(xdut.xbias.pg)"]
+    with pytest.raises(MeasurementError, match="xdut.xbias.pg"):
+        stress(parse_listing(LISTING), waves)
+
+
+# ----------------------------------------------------------------------------
+# Post command
+# ----------------------------------------------------------------------------
+
+def run_post(folder):
+    return subprocess.run(
+        [sys.executable, "-m", "kakra.post_vce"], cwd=ROOT,
+        env={**os.environ, "SIGNOFF_DIR": str(folder)},
+        capture_output=True, text=True)
+
+
+def test_post_vce(tmp_path):
+    shutil.copy(LISTING, tmp_path / "flat.txt")
+    shutil.copy(RAW, tmp_path / "vce.raw")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    lines = result.stdout.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(figures["vce_max_v"]) == pytest.approx(2.1)
+    assert float(figures["vgs_max_v"]) == pytest.approx(2.0)
+    notes = [line for line in lines if "=" not in line]
+    assert notes == ["vce worst q.xdut.xcore.xquad.xq3a.qnpn13g2 of 3 npn13G2",
+                     "vgs worst n.xdut.xbias.xm5.nsg13_hv_pmos of 3 HV MOS"]
+
+
+def test_post_vce_missing_raw_fails(tmp_path):
+    shutil.copy(LISTING, tmp_path / "flat.txt")
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and not result.stdout and "vce.raw" in result.stderr
