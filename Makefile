@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/kakra.toml
 
-.PHONY: all test sim signoff check pending clean
+.PHONY: all test sim blocks signoff check pending clean
 
 all: test
 
@@ -32,6 +32,10 @@ check: test signoff pending
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt --samples 0
+
+blocks:
+	$(SIGNOFF) sim $(CONFIG) bias --corner tt
+	$(SIGNOFF) sim $(CONFIG) load --corner tt
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,0 +1,69 @@
+KAKRA bias: operating point of every bias branch, no drive
+* ============================================================================
+* bias.sp        operating point testbench
+* ============================================================================
+
+.include $ROOT/ip/kakra_core.spice
+.include $ROOT/ip/kakra_mixer.spice
+
+* supply and reference
+Vdd   vdd 0 {vdd}
+Iref  vdd iref 100u
+
+* ports terminated, no drive
+Rrfp  rf_p 0 25
+Rrfn  rf_n 0 25
+Rlop  lo_p 0 25
+Rlon  lo_n 0 25
+Rif   if_p if_n 50
+
+* trim pins, mid code 8
+Vt0   tset0 0 0
+Vt1   tset1 0 0
+Vt2   tset2 0 0
+Vt3   tset3 0 {vdd}
+Rt0   tset0 trim0 1k
+Rt1   tset1 trim1 1k
+Rt2   tset2 trim2 1k
+Rt3   tset3 trim3 1k
+
+XDUT rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd 0 kakra_mixer
+
+.control
+set num_threads=1
+op
+
+* currents
+let gm_ma = 1000*(@q.xdut.xcore.xgm.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1d.qnpn13g2[ic])
+let inj_ma = 1000*@n.xdut.xcore.xinj.xm1.nsg13_hv_pmos[ids]
+let iq_ma = gm_ma - inj_ma
+let diode_ma = 1000*@q.xdut.xbias.xqb.qnpn13g2[ic]
+let chain_ma = 1000*@q.xdut.xbias.xql1.qnpn13g2[ic]
+let buffer_ma = 1000*@q.xdut.xbuf.xq7.qnpn13g2[ic]
+let supply_ma = -1000*i(vdd)
+echo "bias_gm_ma = $&gm_ma"
+echo "bias_inject_ma = $&inj_ma"
+echo "bias_iq_ma = $&iq_ma"
+echo "bias_diode_ma = $&diode_ma"
+echo "bias_chain_ma = $&chain_ma"
+echo "bias_buffer_ma = $&buffer_ma"
+echo "bias_supply_ma = $&supply_ma"
+
+* voltages
+let vbgm = v(xdut.vbgm)
+let vgp = v(xdut.vgp)
+let locm = v(xdut.locm)
+let vce_gm = v(xdut.xcore.em_p) - v(xdut.xcore.xgm.em_p1)
+let vce_quad = v(xdut.load_p) - v(xdut.xcore.em_p)
+let vce_buffer = v(xdut.xbuf.col_p) - v(if_p)
+let vsd_inject = v(xdut.xcore.xinj.src_p) - v(xdut.xcore.em_p)
+echo "bias_vbgm_v = $&vbgm"
+echo "bias_vgp_v = $&vgp"
+echo "bias_locm_v = $&locm"
+echo "bias_vce_gm_v = $&vce_gm"
+echo "bias_vce_quad_v = $&vce_quad"
+echo "bias_vce_buffer_v = $&vce_buffer"
+echo "bias_vsd_inject_v = $&vsd_inject"
+.endc
+
+.end

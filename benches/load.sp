@@ -1,0 +1,60 @@
+KAKRA load: IF load impedance against trim code at 100 MHz
+* ============================================================================
+* load.sp        load and trim array testbench
+* ============================================================================
+
+* The quad drives the load as a current source, so each side is fed an AC
+* current here and the node impedance is read at every code. The buffer is
+* the load's next stage and stays connected.
+
+* supply and reference
+Vdd   vdd 0 {vdd}
+Iref  vdd iref 100u
+XMREF iref iref 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* quad collector current, DC as the quad, AC on side p only
+Iqp   load_p 0 dc 1.7m ac 1
+Iqn   load_n 0 dc 1.7m
+
+* IF load
+Rif   if_p if_n 50
+
+* trim pins
+Vt0   tset0 0 0
+Vt1   tset1 0 0
+Vt2   tset2 0 0
+Vt3   tset3 0 0
+Rt0   tset0 trim0 1k
+Rt1   tset1 trim1 1k
+Rt2   tset2 trim2 1k
+Rt3   tset3 trim3 1k
+
+XLOAD load_p load_n trim0 trim1 trim2 trim3 vdd 0 kakra_load
+XBUF  load_p load_n if_p if_n iref vdd 0 kakra_ifbuf
+
+.control
+set num_threads=1
+op
+setplot const
+let supply = op1.v(vdd)
+echo "code impedance_ohm buffer_gain" > load_z.txt
+let code = 0
+while code < 16
+  let level0 = supply*(code - 2*floor(code/2))
+  let level1 = supply*(floor(code/2) - 2*floor(code/4))
+  let level2 = supply*(floor(code/4) - 2*floor(code/8))
+  let level3 = supply*floor(code/8)
+  alter vt0 dc = $&level0
+  alter vt1 dc = $&level1
+  alter vt2 dc = $&level2
+  alter vt3 dc = $&level3
+  ac lin 1 100e6 100e6
+  let impedance = mag(v(load_p))
+  let buffer = mag(v(if_p) - v(if_n))/mag(v(load_p) - v(load_n))
+  echo "$&const.code $&impedance $&buffer" >> load_z.txt
+  setplot const
+  let code = code + 1
+end
+.endc
+
+.end

@@ -1,0 +1,71 @@
+# ============================================================================
+# test_post_load.py    load bench post command
+# ============================================================================
+
+import math
+
+import pytest
+
+from kakra import post_load
+from kakra.errors import MeasurementError
+from kakra.trim import LoadParameters, load_admittance
+
+PARAMS = LoadParameters()
+
+
+def write_table(path, impedances, gain=0.5, header="code impedance_ohm buffer_gain"):
+    lines = [header] + [f"{code} {value} {gain}" for code, value in enumerate(impedances)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def equation_impedances(scale=1.0):
+    return [scale / abs(load_admittance(code, PARAMS)) for code in range(16)]
+
+
+def test_equation_itself_gives_no_error(tmp_path):
+    write_table(tmp_path / "load_z.txt", equation_impedances(0.9))
+    figures, _ = post_load.measure(tmp_path)
+    assert figures["trim_equation_error_db"] == pytest.approx(0, abs=1e-9)
+    assert figures["load_mid_ohm"] == pytest.approx(0.9 / abs(load_admittance(8, PARAMS)))
+    assert figures["trim_up_db"] > 1.5 and figures["trim_down_db"] < -1.0
+    assert figures["buffer_gain_db"] == pytest.approx(20 * math.log10(0.5))
+
+
+def test_known_error_and_steps(tmp_path):
+    values = equation_impedances()
+    values[3] *= 10 ** (0.2 / 20)
+    write_table(tmp_path / "load_z.txt", values)
+    figures, _ = post_load.measure(tmp_path)
+    assert figures["trim_equation_error_db"] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_swapped_codes_show_as_a_negative_step(tmp_path):
+    values = equation_impedances()
+    values[4], values[5] = values[5], values[4]
+    write_table(tmp_path / "load_z.txt", values)
+    figures, _ = post_load.measure(tmp_path)
+    assert figures["trim_step_min_db"] < 0
+    assert figures["trim_step_max_db"] > 0.2
+
+
+@pytest.mark.parametrize("damage", ["missing", "header", "short", "nan", "negative", "repeat"])
+def test_garbled_table_fails(tmp_path, damage):
+    values = equation_impedances()
+    path = tmp_path / "load_z.txt"
+    if damage == "missing":
+        pass
+    elif damage == "header":
+        write_table(path, values, header="code z")
+    elif damage == "short":
+        write_table(path, values[:15])
+    elif damage == "nan":
+        values[2] = float("nan")
+        write_table(path, values)
+    elif damage == "negative":
+        values[2] = -values[2]
+        write_table(path, values)
+    elif damage == "repeat":
+        write_table(path, values)
+        path.write_text(path.read_text() + "3 400 0.5\n")
+    with pytest.raises(MeasurementError):
+        post_load.measure(tmp_path)

@@ -63,6 +63,7 @@ loads, since no layout is drawn yet. All figures are before trim, at mid code
 | highest npn13G2 Vce at 3.6 V, -40 and 85 C (V) | at most 1.5 | 1.36 | 1.34 | 1.42 | schematic |
 | highest HV MOS Vgs at 3.6 V (V) | at most 3.3 | 3.03 | 3.03 | 3.03 | schematic |
 | lowest quad pair current (mA) | above 0.1 | 1.16 | 1.13 | 1.26 | schematic |
+| trim array against its gain-versus-code equation (dB) | at most 0.1 | 0.026 | 0.022 | 0.056 | schematic |
 | IIP3, from the model (dBm) | at least -6 | not built | | | |
 | model against transistors (dB) | at most 0.5 | not built | | | |
 
@@ -91,6 +92,7 @@ The test command is `make check`. It runs the Python tests, then
 | `make check` | tests, whole sign-off and the open items |
 | `make test` | Python tests only |
 | `make sim` | conversion bench at tt, prints its figures |
+| `make blocks` | bias and load benches at tt |
 
 One bench at one corner runs with
 `signoff sim signoff/kakra.toml BENCH --corner tt`.
@@ -109,6 +111,8 @@ tt on one core of the design machine, for the schematic.
 | noise | deck, .noise on the block chain and one transient | nf_dsb_db and its terms | 11 s |
 | vce | deck, 10 ns transient, code 15 | vce_max_v, vgs_max_v | 7 s |
 | trim | command, trim procedure on the transistors | cg_trimmed_db, trim_code | 26 to 52 s |
+| load | deck, AC at 100 MHz at every code, load and buffer | trim steps, equation error, buffer gain | 0.5 s |
+| bias | deck, operating point | every bias current, Vce of each stack | 0.2 s |
 
 The whole sign-off run took 1 min 39 s on 8 cores (10.6 CPU-minutes), with
 the planted fault and the ten mismatch samples included.
