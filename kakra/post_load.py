@@ -26,16 +26,17 @@ def read_table(path):
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         try:
-            code, impedance, gain = int(float(fields[0])), float(fields[1]), float(fields[2])
+            code, impedance, gain = float(fields[0]), float(fields[1]), float(fields[2])
         except (ValueError, IndexError):
             raise MeasurementError(f"{path}:{number}: cannot parse {line!r}") from None
-        if len(fields) != 3 or not all(map(math.isfinite, (impedance, gain))):
+        if (len(fields) != 3 or not code.is_integer()
+                or not all(map(math.isfinite, (impedance, gain)))):
             raise MeasurementError(f"{path}:{number}: unusable line {line!r}")
         if impedance <= 0 or gain <= 0:
             raise MeasurementError(f"{path}:{number}: non-positive value")
-        if code in table:
+        if int(code) in table:
             raise MeasurementError(f"{path}:{number}: code {code} repeated")
-        table[code] = (impedance, gain)
+        table[int(code)] = (impedance, gain)
     if sorted(table) != list(CODES):
         raise MeasurementError(f"{path}: codes {sorted(table)}, not 0 to 15")
     return table

@@ -48,7 +48,8 @@ def test_swapped_codes_show_as_a_negative_step(tmp_path):
     assert figures["trim_step_max_db"] > 0.2
 
 
-@pytest.mark.parametrize("damage", ["missing", "header", "short", "nan", "negative", "repeat"])
+@pytest.mark.parametrize("damage", ["missing", "header", "short", "nan", "negative", "repeat",
+                                    "fraction"])
 def test_garbled_table_fails(tmp_path, damage):
     values = equation_impedances()
     path = tmp_path / "load_z.txt"
@@ -67,5 +68,8 @@ def test_garbled_table_fails(tmp_path, damage):
     elif damage == "repeat":
         write_table(path, values)
         path.write_text(path.read_text() + "3 400 0.5\n")
+    elif damage == "fraction":
+        write_table(path, values)
+        path.write_text(path.read_text().replace("\n3 ", "\n3.5 "))
     with pytest.raises(MeasurementError):
         post_load.measure(tmp_path)
