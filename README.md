@@ -46,7 +46,7 @@ The table below gives every figure of the specification as measured by the
 sign-off run `signoff run signoff/kakra.toml` on the first-cut schematic
 (23 December 2026). Every figure is from the schematic with estimated wire
 loads, since no layout is drawn yet. All figures are before trim, at mid code
-8, except the trimmed gain. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
+8, except the trimmed gain and the trim array row, which covers codes 0 to 15. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
 -40 C, passives and HBT wcs) and fast (ff, 3.6 V, 85 C, bcs).
 
 | figure | limit | tt | slow | fast | netlist, trim |
@@ -114,8 +114,9 @@ tt on one core of the design machine, for the schematic.
 | load | deck, AC at 100 MHz at every code, load and buffer | trim steps, equation error, buffer gain | 0.5 s |
 | bias | deck, operating point | every bias current, Vce of each stack | 0.2 s |
 
-The whole sign-off run took 1 min 39 s on 8 cores (10.6 CPU-minutes), with
-the planted fault and the ten mismatch samples included.
+The whole sign-off run that made the results table took 1 min 42 s on 8
+cores (10.8 CPU-minutes), with the planted fault and the ten mismatch samples
+included.
 
 ## 7 Files
 
