@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/kakra.toml
 
-.PHONY: all test sim blocks signoff check pending clean
+.PHONY: all test sim blocks layout crossings signoff check pending clean
 
 all: test
 
@@ -17,8 +17,9 @@ all: test
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/kakra_core.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -36,6 +37,42 @@ sim:
 blocks:
 	$(SIGNOFF) sim $(CONFIG) bias --corner tt
 	$(SIGNOFF) sim $(CONFIG) load --corner tt
+
+# Drawn core: npn13G2 from the kit's KLayout PCell, Magic script, EXTBlock
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/*.gds build/layout/*.mag
+	$${PYTHON_EXE:-python3} layout/npn13g2.py build/layout 1 2
+	cd build/layout && magic -dnull -noconsole \
+	    -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    ../../layout/kakra_core.tcl > magic.log 2>&1 </dev/null
+	$${PYTHON_EXE:-python3} layout/extblock.py build/layout/kakra_core_magic.gds \
+	    build/layout/kakra_core.gds
+
+# Crossings of the corners, outside CI
+# Each block's shortest bench once at every crossing; the passives-opposite
+# corners live in crossings/kakra_crossings.toml. Results go to
+# build/crossings/, one file a case and bench. A missed row is recorded
+# there and does not stop the run; a run that prints no figures does.
+CROSS_BENCHES := bias load s11 conv vce
+CROSS_CASES   := slow:3.6:-40 slow:3.6:85 fast:3.0:85 fast:3.6:-40 \
+                 slow_passives_fast:3.0:-40 fast_passives_slow:3.6:85
+
+crossings: layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for case in $(CROSS_CASES); do \
+	    corner=$${case%%:*}; rest=$${case#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+	    for bench in $(CROSS_BENCHES); do \
+	        out=build/crossings/$${corner}_$${vdd}_$${temp}_$$bench.txt; \
+	        $(SIGNOFF) sim crossings/kakra_crossings.toml $$bench --corner $$corner \
+	            --samples 0 --at vdd=$$vdd --at temp=$$temp > $$out 2>&1; \
+	        grep -q "^$$bench $$corner" $$out \
+	        || echo "$$corner $$vdd V $$temp C $$bench: no figures" >> build/crossings/failed.txt; \
+	    done; \
+	done
+	grep -h -E "^[a-z0-9]+ |^row " build/crossings/*.txt
+	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; exit 1; fi
 
 clean:
 	rm -rf build .pytest_cache

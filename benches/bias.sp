@@ -34,16 +34,12 @@ set num_threads=1
 op
 
 * currents
-let gm_ma = 1000*(@q.xdut.xcore.xgm.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1d.qnpn13g2[ic])
-let inj_ma = 1000*@n.xdut.xcore.xinj.xm1.nsg13_hv_pmos[ids]
-let iq_ma = gm_ma - inj_ma
-let diode_ma = 1000*@q.xdut.xbias.xqb.qnpn13g2[ic]
+* The core's own currents come from the conv bench, which finds its devices
+* in the extracted netlist.
+let diode_ma = 1000*(@q.xdut.xbias.xqb1.qnpn13g2[ic] + @q.xdut.xbias.xqb2.qnpn13g2[ic] + @q.xdut.xbias.xqb3.qnpn13g2[ic])
 let chain_ma = 1000*@q.xdut.xbias.xql1.qnpn13g2[ic]
 let buffer_ma = 1000*@q.xdut.xbuf.xq7.qnpn13g2[ic]
 let supply_ma = -1000*i(vdd)
-echo "bias_gm_ma = $&gm_ma"
-echo "bias_inject_ma = $&inj_ma"
-echo "bias_iq_ma = $&iq_ma"
 echo "bias_diode_ma = $&diode_ma"
 echo "bias_chain_ma = $&chain_ma"
 echo "bias_buffer_ma = $&buffer_ma"
@@ -53,10 +49,10 @@ echo "bias_supply_ma = $&supply_ma"
 let vbgm = v(xdut.vbgm)
 let vgp = v(xdut.vgp)
 let locm = v(xdut.locm)
-let vce_gm = v(xdut.xcore.em_p) - v(xdut.xcore.xgm.em_p1)
+let vce_gm = v(xdut.xcore.em_p) - v(xdut.xcore.xgm_em_p1)
 let vce_quad = v(xdut.load_p) - v(xdut.xcore.em_p)
 let vce_buffer = v(xdut.xbuf.col_p) - v(if_p)
-let vsd_inject = v(xdut.xcore.xinj.src_p) - v(xdut.xcore.em_p)
+let vsd_inject = v(xdut.xcore.xinj_src_p) - v(xdut.xcore.em_p)
 echo "bias_vbgm_v = $&vbgm"
 echo "bias_vgp_v = $&vgp"
 echo "bias_locm_v = $&locm"

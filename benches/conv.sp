@@ -44,31 +44,19 @@ set num_threads=1
 
 * operating point
 op
-let gm_ma = 1000*(@q.xdut.xcore.xgm.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq1d.qnpn13g2[ic])
-let inj_ma = 1000*@n.xdut.xcore.xinj.xm1.nsg13_hv_pmos[ids]
 let em_v = v(xdut.xcore.em_p)
 let load_v = v(xdut.load_p)
 let locm_v = v(xdut.locm)
-echo "op_gm_ma = $&gm_ma"
-echo "op_inj_ma = $&inj_ma"
 echo "op_em_v = $&em_v"
 echo "op_load_v = $&load_v"
 echo "op_locm_v = $&locm_v"
 
 * conversion
-save v(if_p) v(if_n) v(vdd) i(vdd)
-+ @q.xdut.xcore.xquad.xq3a.qnpn13g2[ie] @q.xdut.xcore.xquad.xq3b.qnpn13g2[ie]
-+ @q.xdut.xcore.xquad.xq4a.qnpn13g2[ie] @q.xdut.xcore.xquad.xq4b.qnpn13g2[ie]
-+ @q.xdut.xcore.xquad.xq5a.qnpn13g2[ie] @q.xdut.xcore.xquad.xq5b.qnpn13g2[ie]
-+ @q.xdut.xcore.xquad.xq6a.qnpn13g2[ie] @q.xdut.xcore.xquad.xq6b.qnpn13g2[ie]
+save v(if_p) v(if_n) v(vdd) i(vdd) v(xdut.base_p) v(xdut.base_n) v(xdut.load_p) v(xdut.load_n)
 tran 1p 15n 0 1p
 set wr_singlescale
 set wr_vecnames
-wrdata conv.dat v(if_p) v(if_n) v(vdd) i(vdd)
-+ @q.xdut.xcore.xquad.xq3a.qnpn13g2[ie] @q.xdut.xcore.xquad.xq3b.qnpn13g2[ie]
-+ @q.xdut.xcore.xquad.xq4a.qnpn13g2[ie] @q.xdut.xcore.xquad.xq4b.qnpn13g2[ie]
-+ @q.xdut.xcore.xquad.xq5a.qnpn13g2[ie] @q.xdut.xcore.xquad.xq5b.qnpn13g2[ie]
-+ @q.xdut.xcore.xquad.xq6a.qnpn13g2[ie] @q.xdut.xcore.xquad.xq6b.qnpn13g2[ie]
+wrdata conv.dat v(if_p) v(if_n) v(vdd) i(vdd) v(xdut.base_p) v(xdut.base_n) v(xdut.load_p) v(xdut.load_n)
 .endc
 
 .end

@@ -10,7 +10,7 @@ KAKRA load: IF load impedance against trim code at 100 MHz
 * supply and reference
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 100u
-XMREF iref iref 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMREF iref iref 0 0 sg13_hv_nmos w=16u l=4u ng=8 as=3.4p ad=3.4p ps=22.8u pd=22.8u
 
 * quad collector current, DC as the quad, AC on side p only
 Iqp   load_p 0 dc 1.7m ac 1

@@ -2,71 +2,407 @@
 KAKRA design notes
 ====================
 
-1 Bring-up failures
+1 Temperature drift
 ===================
 
-Each failure met while bringing up the first-cut schematic is listed with
-its cause and fix. Every figure here is from the schematic with estimated
-wire loads, before trim at mid code 8, at tt unless a corner is named. The
-run that made each is named beside it.
+The first cut lost about 1.6 dB of conversion gain from -40 to 85 C at
+every corner, and the trim code is set once at 27 C, so the trimmed gain at
+the slow corner and 85 C came to 7.04 dB against the 7 dB limit. The drift
+was split into the gain terms at the block boundaries, and the load was then
+given a temperature coefficient that cancels most of it.
 
-1.1 Injection current 7 % low
+1.1 Split of the drift
+----------------------
+
+The conv bench prints five terms whose product is the conversion gain: the
+input network (base voltage over the source EMF), the transconductor (RF
+current into the quad over the base voltage), the quad (IF current out of
+the quad over its RF current), the load (IF voltage over the quad's IF
+current, both sides) and the buffer (IF port over load voltage). The table
+below gives the loss of each term from -40 to 85 C at mid code, in dB, so
+that a positive entry lowers the gain when hot.
+
+The first-cut column is from a scratch run of the conv deck with these
+probes added, on the first-cut schematic with estimated wire loads (commit
+7269b94), at tt. The other columns are from
+``signoff sim signoff/kakra.toml conv --corner C --samples 0 --at temp=-40,27,85``
+on the present design with the core extracted, before trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - first cut, tt
+     - tt
+     - slow
+     - fast
+   * - input network
+     - 0.13
+     - 0.13
+     - 0.12
+     - 0.15
+   * - transconductor
+     - 0.54
+     - 0.56
+     - 0.51
+     - 0.59
+   * - quad
+     - 0.20
+     - 0.22
+     - 0.25
+     - 0.20
+   * - load at code 8
+     - 0.00
+     - -1.11
+     - -0.94
+     - -1.17
+   * - buffer into 50 ohm
+     - 0.74
+     - 0.75
+     - 0.71
+     - 0.80
+   * - total
+     - 1.61
+     - 0.55
+     - 0.64
+     - 0.58
+
+The buffer and the transconductor dominate. Both follow kT/q, the buffer
+through the follower's 1/gm against the 25 ohm it drives, and the
+transconductor through 1/gm against Re. The load bench confirms the
+buffer's share on its own (buffer_gain_db of -3.14 dB at -40 C and
+-3.89 dB at 85 C, ``signoff sim signoff/kakra.toml load --corner tt --at temp=-40,27,85``).
+
+1.2 Fix
+-------
+
+Half of each load resistor is now rsil (+3100 ppm/K) in series with rppd, so
+RL rises from 503 to 611 ohm over the range and the load term of the split
+from 758 to 862 ohm (tt). The drift at mid code is 0.55 dB at tt, 0.64 dB at slow and
+0.58 dB at fast (table above). V_RL moves by about -0.09 and +0.09 V over
+temperature, so the LO common-mode chain resistors are 55 % rsil as well and
+the chain keeps the split between transconductor and quad. The
+gain-versus-code equation of the trim procedure takes RL and the unit
+resistance at the bench's temperature from quadratic fits to the kit's
+models, because the units stay rppd while RL drifts.
+
+Three other ways were tried and dropped.
+
+- A buffer sink that rises with temperature. A degenerated HV NMOS mirror
+  with an rhigh source resistor cancelled the buffer's drift (0.07 dB left
+  at tt), but it carried only about 2.5 mA at slow and -40 C. The follower then
+  clips where the load current reaches its sink, and a transistor two-tone
+  at slow, -40 C and 3.0 V (scratch run, 50 ns window, tones 20 MHz apart,
+  -25 dBm a tone) read an IIP3 of -4.5 dBm against -1.2 dBm with the fixed
+  3.5 mA sink. Holding 3.5 mA at the cold end would have cost about
+  3.2 mW at tt, which with the larger gm bias feed passes the 50 mW limit.
+- Trim units of rppd and rsil, so that every code drifts alike. The rsil's
+  own capacitance let the off units load the node, so the range shrank from
+  +2.15/-1.51 dB to +1.73/-1.30 dB about mid code (load bench, scratch
+  variant of the load block).
+- rhigh in the degeneration Re. By hand estimate it would move the gain by
+  about 0.3 dB at the res corners, and it would have changed the drawn
+  core. It was not simulated.
+
+Because the trim units stay rppd, the drift depends on the code set. The
+design review of the change worked it out by hand as about 0.22 dB at code
+0 and 0.66 dB at code 15 for a 40 % rsil load (tt). It was not simulated at
+those codes. Every corner sets code 8 in the trim
+bench, so the trimmed-gain row sees the mid-code drift.
+
+1.3 Trimmed gain
+----------------
+
+The trim bench sets the code at 27 C and 3.3 V and then reads the gain with
+the code held at both ends of the range (``signoff sim signoff/kakra.toml
+trim --corner C --at temp=-40,85``, extracted core, after trim).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - gain at 27 C (dB)
+     - gain at -40 C (dB)
+     - gain at 85 C (dB)
+     - margin to 7 to 9 dB
+   * - tt
+     - 8
+     - 7.99
+     - 8.22
+     - 7.67
+     - 0.67
+   * - slow
+     - 8
+     - 7.90
+     - 8.13
+     - 7.49
+     - 0.49
+   * - fast
+     - 8
+     - 7.91
+     - 8.18
+     - 7.61
+     - 0.61
+
+2 Mismatch
+==========
+
+The gm bias diode is now three npn13G2 Nx 1 instances fed 1.0 mA in all,
+and every NMOS on the iref line runs at L 4 um. The ten-sample run at tt
+(``signoff sim signoff/kakra.toml conv --corner tt --samples 10``,
+extracted core, before trim, mid code) gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - first cut
+     - now
+   * - sigma of I_gm (op_gm_ma)
+     - 3.3 %
+     - 0.97 %
+   * - sigma of I_inj (op_inj_ma)
+     - 1.1 %
+     - 0.77 %
+   * - sigma of I_q (iq_ma)
+     - 4.7 %
+     - 1.8 %
+   * - worst LO leakage at the IF port
+     - -49.0 dBm
+     - -43.6 dBm
+   * - sigma of cg_db
+     - 0.38 dB (fast, 85 C, 3.0 V)
+     - 0.91 dB, see below
+
+The ten-sample sigma of cg_db is not a property of the mixer. The trim
+units settle with a time constant near 17 ns from an operating point at
+which the LO is still, and with mismatch that point lies off the switching
+average, so the 5 to 15 ns window still holds a slow transient. The same
+ten sample decks run to 55 ns (a scratch run with only the stop time
+changed, window 45 to 55 ns) read a sigma of 0.11 dB and the same worst LO
+leakage of -43.6 dBm. The trimmed-gain row runs without mismatch and is not
+affected.
+
+The LO leakage rose by about 5 dB against the first cut, although I_gm
+matches better. The extraction merges the two Nx 1 instances of each quad
+device into one Nx 2 device, and the kit draws one area mismatch per
+instance, so every quad device now carries 10 % instead of 7 %. The
+mismatch run therefore overstates the quad's share. The row holds with
+8.6 dB to spare.
+
+The quad and gm mismatch also leave a DC offset between the load nodes
+(about 28 mV sigma over the ten samples), which drives DC through the 50 ohm
+load and moves each follower's current by up to about 0.9 mA. This is noted for the
+datasheet. An application that AC-couples the IF port does not see it.
+
+3 Crossings
+===========
+
+Each block's shortest bench ran once at every crossing that the ranges
+allow, with the core extracted and at mid code, by ``make crossings``
+(crossings/kakra_crossings.toml holds the two passives-opposite corners,
+outside CI). Power is held to 50 mW at 3.3 V only, so the power row's misses
+at 3.6 V are recorded and are not faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - cg (dB)
+     - I_q low (mA)
+     - highest Vce (V)
+     - highest Vgs (V)
+     - S11 (dB)
+     - trim range (dB)
+     - equation error (dB)
+     - power (mW)
+   * - ss, 3.6 V, -40 C
+     - 8.16
+     - 1.03
+     - 1.342
+     - 3.03
+     - -25.5
+     - +1.98/-1.41
+     - 0.016
+     - 52.9
+   * - ss, 3.6 V, 85 C
+     - 7.56
+     - 1.04
+     - 1.335
+     - 3.03
+     - -28.0
+     - +2.20/-1.55
+     - 0.061
+     - 52.4
+   * - ff, 3.0 V, 85 C
+     - 7.57
+     - 1.09
+     - 1.194
+     - 2.52
+     - -29.9
+     - +2.29/-1.58
+     - 0.027
+     - 43.5
+   * - ff, 3.6 V, -40 C
+     - 8.18
+     - 1.06
+     - 1.433
+     - 3.03
+     - -33.3
+     - +2.02/-1.43
+     - 0.042
+     - 53.1
+   * - ss MOS, res and cap bcs, hbt wcs, 3.0 V, -40 C
+     - 6.98
+     - 0.98
+     - 1.163
+     - 2.52
+     - -31.2
+     - +2.00/-1.42
+     - 0.028
+     - 43.3
+   * - ff MOS, res and cap wcs, hbt bcs, 3.6 V, 85 C
+     - 8.79
+     - 1.13
+     - 1.349
+     - 3.03
+     - -27.4
+     - +2.25/-1.57
+     - 0.022
+     - 53.0
+
+No block stopped working and no row other than power missed. The bias
+block kept every branch within 2 % of its current at tt (gm bias diode 0.98
+to 1.01 mA, buffer 3.50 to 3.52 mA), and the lowest DC Vce was 0.86 V (gm,
+ff, 3.0 V, 85 C). The LO common-mode chain carried 63 to 132 uA.
+
+4 Drawn core
+============
+
+The core (transconductor, injection pair and quad) is drawn by
+layout/kakra_core.tcl and built by ``make layout``. It is about 67 by 39 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - arrangement
+   * - transconductor
+     - eight Nx 2 npn13G2 in one row, p and n alternating, each over its own
+       200 ohm rppd, routing mirror-symmetric about the centre
+   * - quad
+     - 2 x 4 Nx 1 npn13G2 with a shorted dummy at each row end, each
+       device's two instances on a diagonal about the centre (row 0 Q3A Q4A
+       Q5A Q6A, row 1 Q6B Q5B Q4B Q3B), IF tracks between the rows
+   * - injection pair
+     - 26 single-finger 2 um PMOS, interleaved A B B A about the centre with
+       a dummy at each end, drains and sources on swapped track pairs
+   * - wiring
+     - every p and n track pair swaps at the centre, so that both signal
+       paths see the same length and neighbours
+
+The extraction (``signoff run signoff/kakra_core.toml``) gives 30.6 fF of
+wiring on em_p and 30.5 fF on em_n, against the 100 fF budget. About 7.4 fF
+of each is em_p to em_n. The bases carry 10.3 fF each and the IF nets 4.3
+and 4.4 fF. The LO lines are not balanced (lo_p 8.0 fF, lo_n 2.9 fF),
+because the mirror puts lo_p on the outer quad columns.
+
+With the core extracted the mid-code gain at tt fell from 8.16 dB (core
+schematic with no wire loads) to 7.99 dB (conv bench, before trim, with a
+40 % rsil load in both runs).
+
+5 Design failures
+=================
+
+Each failure met is listed with its cause and fix. The run that showed it
+is named beside it.
+
+5.1 Injection current 7 % low
 -----------------------------
 
-In the first operating-point run (the bias bench's circuit), the injection
-pair (26 um in four fingers) carried 1.21 mA against 1.30 mA. The gate replica was one 2 um finger, so the width per finger
-differed, and the replica is diode-connected, so it runs at a higher Vds
-than the pair. The pair was redrawn as thirteen 2 um fingers to match the
-replica finger for finger, and the replica's source resistor was raised
-from 13 x 370 ohm to 5.35 kohm to cover the Vds difference. The bias bench
-now reads 1.30 mA.
+In the first operating-point run the injection pair (26 um in four fingers)
+carried 1.21 mA against 1.30 mA. The gate replica was one 2 um finger, so
+the width per finger differed, and the replica is diode-connected, so it
+runs at a higher Vds than the pair. The pair was redrawn as thirteen 2 um
+fingers and the replica's source resistor raised. The bias bench read
+1.30 mA.
 
-1.2 Input coil far from resonance
+5.2 Input coil far from resonance
 ---------------------------------
 
-With the first coil of 190 pH the s11 bench read -18.4 dB at 12.7 GHz. The degenerated
-transconductor's input capacitance is much smaller than assumed, so the coil
-only has to cancel the 2 pF DC block and the pad wiring. A sweep of the s11 bench over 100 to 270 pH put the best match at 120 pH
-(0.92 ohm for Q 10), which gives -34.4 dB at tt.
+With the first coil of 190 pH the s11 bench read -18.4 dB at 12.7 GHz. The
+degenerated transconductor's input capacitance is much smaller than
+assumed, so the coil only has to cancel the 2 pF DC block and the pad
+wiring. A sweep of the s11 bench put the best match at 120 pH.
 
-1.3 Resistor between iref and the mirror gate line
+5.3 Resistor between iref and the mirror gate line
 --------------------------------------------------
 
-A 100 ohm rppd between the iref pin and the NMOS mirror gate line left the
-pin node without a DC path but the current source, and ngspice reported a
-singular matrix on the resistor's internal node. The resistor did nothing
-useful and was removed. The pin now drives the gate line directly.
+A 100 ohm rppd between the iref pin and the NMOS gate line left the pin
+node with no DC path but the current source, and ngspice reported a
+singular matrix. The resistor was removed.
 
-1.4 Bench failures
-------------------
+5.4 Bench failures of the first cut
+-----------------------------------
 
 The band testbench wrote no files because ngspice reads ``$mhz.dat`` as a
-variable named ``mhz.dat``. The name is now written ``band_{$mhz}.dat``.
+variable named ``mhz.dat``. The name is written ``band_{$mhz}.dat``.
+ngspice's sp analysis needs at least two ports, so the S11 testbench uses
+the 50 ohm IF load as its second port. The noise testbench saved nothing
+from .noise after a ``save`` list meant for the transient, so the .noise
+runs come first.
 
-ngspice's sp analysis needs at least two ports. The S11 testbench uses the
-50 ohm IF load as its second port.
+5.5 Trim equation off at the temperature ends
+---------------------------------------------
 
-The noise testbench saved nothing from .noise after a ``save`` list meant for
-the transient. The .noise runs now come first and the transient last.
+With the rsil load the load bench read an equation error of 0.098 dB at
+-40 C and 0.104 dB at 85 C (tt), against 0.1 dB, because the equation held
+RL at its 27 C value. The equation now takes RL and the unit resistance at
+the bench's temperature. The error is at most 0.065 dB (slow, 85 C) over
+``signoff sim signoff/kakra.toml load --corner C --at temp=-40,27,85``.
 
-2 Observations
+5.6 Core probes lost in the extraction
+--------------------------------------
+
+The extraction renumbers the core's devices and merges the two instances of
+each quad device, so the conv bench's probes of ``xquad.xq3a`` and the
+injection PMOS no longer existed, and the noise bench left the core's
+devices unassigned. The conv bench is now a command bench that finds the
+quad, transconductor and injection devices in the netlist by their
+connections, and the noise bench groups the core's devices the same way.
+
+5.7 Rawfile read stopped by the kernel
+--------------------------------------
+
+The vce bench writes every vector of the extracted mixer (941 vectors of
+10,000 points). Reading all of them through spicelib used all free memory
+and the post was killed. The post now reads only the nodes of the devices it
+checks.
+
+5.8 First DRC and LVS of the core
+---------------------------------
+
+The first DRC failed three rules: NW.e1 (nwell over the thick-oxide tap,
+0.5 um against 0.62), pSD.b (gm and quad substrate rings 0.30 um apart
+against 0.31) and M2.b (a 0.5 um source-resistor lead beside a PMOS source
+lead). The nwell enclosure went to 0.7 um, the quad moved up 0.1 um and the
+resistors moved out to x = +-21 um. LVS then could not tell the four
+interchangeable gm emitter nets of a side apart, and each net was labelled
+(xgm_em_p1 and so on, because Magic refuses "/" in a label). In the first
+cut each track pair was 0.8 um apart and em_p carried 41 fF, 19 fF of it to
+em_n. The pairs were spread to 1.3 to 1.85 um.
+
+Magic's GDS writer reports 46 "parent and child disagree" warnings on pSD,
+all where neighbouring npn13G2 substrate rings overlap because they are
+shared. The kit's DRC deck and LVS are clean on the written GDS.
+
+6 Observations
 ==============
 
-The gain falls by about 1.6 dB from -40 C to 85 C at every corner (8.94 to
-7.33 dB at tt and code 8, trim bench of the first sign-off run). The trimmed
-gain at the slow corner and 85 C is 7.04 dB against the 7 dB limit, so this
-margin is small. The temperature coefficient has not been split into its
-parts yet. The quad's switching sharpness and the transconductor's 1/gm both
-scale with kT/q and are the likely main terms.
+The extraction leaves ten floating pieces of metal, which signoff ties to
+ground through 1e15 ohm. They carry no signal.
 
-The gm bias diode is one npn13G2 instance, and the fixed-seed mismatch run
-at tt shows a sigma of 3.3 % in I_gm and 4.7 % in I_q (op_gm_ma and iq_ma
-over 10 samples of the conv bench). The I_q budget is 5 %, so this is to be
-reduced with the corners and mismatch work.
-
-At the slow corner (3.0 V, -40 C) the LO common-mode chain carries only
-43 uA (bias bench), against 94 uA at tt. Its diodes then sit about 45 mV
-below the quad's V_BE, so the quad emitter node is low and the split is
-0.84 V (gm) against 0.92 V (quad). Both keep well clear of saturation, and
-the Vce row is judged at 3.6 V, where the chain carries 156 uA at the fast
-corner. The chain is to be checked again in the crossings run.
+The LO common-mode chain carries the least current at 3.0 V (63 uA at ff
+and 85 C, 66 uA at ss and -40 C with the passives opposite), where the
+lowest DC Vce of either stacked device is still 0.86 V.

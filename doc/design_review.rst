@@ -97,3 +97,93 @@ severity, the fix now in the design and the row or run that covers it.
        through its own rppd feed with a DC offset of 0.2 V (switched) or
        0 V (balanced).
      - noise_figure_dsb (noise bench), which prints each term
+
+2 Temperature-drift change
+==========================
+
+The change that gives the load a temperature coefficient (rsil in RL and in
+the LO common-mode chain, three gm bias diodes fed 1.0 mA, L 4 um mirrors on
+the iref line) was reviewed against the specification and a written plan of
+the change before it was built in. The review worked by hand from the plan's
+figures and checked three numbers with small runs of the kit's models (load
+resistors over temperature, one transconductor device against Vce, the
+buffer sink at L 4 um). It found the two faults below and nothing serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - ff, 3.6 V, -40 C. With a 40 % rsil load and a 55 % rsil LO
+       common-mode chain, the chain's drop falls faster than V_RL - V_Re
+       when cold, so the emitter node rises instead of falling, and a quad
+       current 3 sigma low would take the quad to about 1.47 V.
+     - minor
+     - The chain's rsil share follows the load's. The load was then made
+       49 % rsil, for which the tracking share is about 55 %, and the chain
+       kept 55 %. Extracted core: 1.433 V at ff, 3.6 V, -40 C.
+     - vce_max (vce bench, 3.6 V, both temperature ends, every corner) and
+       the crossings run
+   * - 12
+     - Any corner. The plan gave no width for the load's rsil, and the
+       kit rates rsil at 2 mA per um of width, so the 0.5 um default
+       allows 1.0 mA against 1.7 to 1.8 mA.
+     - minor
+     - The load's rsil is drawn 2 um wide (4 mA rating). The chain's rsil
+       carries under 0.2 mA at 0.5 um.
+     - Read from the schematic. No bench checks current density.
+
+3 Faults found while building
+=============================
+
+These faults were found by simulation during the drift, mismatch and layout
+work rather than by a review. Each is written as the review rows are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - tt, 85 C. The gain-versus-code equation held RL at its 27 C value,
+       and the rsil load moves 9 % from there, so the load bench read an
+       equation error of 0.104 dB against 0.1 dB.
+     - moderate
+     - The equation takes RL and the unit resistance at the bench's
+       temperature. At most 0.065 dB over the corners and both ends.
+     - trim_equation project row (load bench)
+   * - 14
+     - slow, -40 C. A buffer sink that rises with temperature carried about
+       2.5 mA, the follower clipped, and a transistor two-tone read an IIP3
+       of -4.5 dBm against -1.2 dBm with a fixed sink.
+     - serious
+     - Dropped. The buffer sinks stay fixed at 3.5 mA and the load carries
+       the temperature compensation.
+     - iip3 (model), still open. The two-tone make target comes with the
+       model.
+   * - 15
+     - tt, mismatch run. The extraction merges the two instances of each
+       quad device into one, which the kit then gives one area draw, so the
+       quad's mismatch is overstated and the worst LO leakage moved from
+       -49.0 to -43.6 dBm.
+     - minor
+     - None in the design. The row still holds by 8.6 dB.
+     - lo_leakage (conv bench, 10 samples at tt)
+   * - 16
+     - tt, mismatch run. The conv bench starts from an operating point with
+       the LO still, and the trim units then settle with a time constant
+       near 17 ns, so a 5 to 15 ns window reads the gain of a mismatch
+       sample up to 1.7 dB off.
+     - minor
+     - None in the bench. No row judges the gain over mismatch samples, and
+       the design notes give the sigma from a 55 ns run.
+     - Recorded in the design notes, section 2.

@@ -14,8 +14,8 @@ XRC2 vdd col_n gnd rppd w=4u l=2.36u
 XCC1 col_p gnd cap_cmim w=36.5u l=36.5u          $ 2 pF bypass
 XCC2 col_n gnd cap_cmim w=36.5u l=36.5u
 
-* sinks, 70 units of the bias reference
-XM7 out_p vbn gnd gnd sg13_hv_nmos w=140u l=1u ng=70 as=27.2p ad=26.6p ps=171.2u pd=166.6u
-XM8 out_n vbn gnd gnd sg13_hv_nmos w=140u l=1u ng=70 as=27.2p ad=26.6p ps=171.2u pd=166.6u
+* sinks, 35 times the bias reference, 3.5 mA
+XM7 out_p vbn gnd gnd sg13_hv_nmos w=560u l=4u ng=280 as=106.6p ad=106.4p ps=666u pd=666u
+XM8 out_n vbn gnd gnd sg13_hv_nmos w=560u l=4u ng=280 as=106.6p ad=106.4p ps=666u pd=666u
 
 .ends kakra_ifbuf

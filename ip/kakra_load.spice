@@ -4,9 +4,14 @@
 
 .subckt kakra_load if_p if_n trim0 trim1 trim2 trim3 vdd gnd
 
-* loads, 0.95 V at 1.7 mA
-XRL1 vdd if_p gnd rppd w=2u l=4.07u              $ 560 ohm
-XRL2 vdd if_n gnd rppd w=2u l=4.07u
+* loads, 560 ohm and 0.95 V at 1.7 mA and 27 C
+* Half of RL is rsil, so RL rises 21 % from -40 to 85 C and the load
+* cancels most of the buffer's and transconductor's loss of gain. The rsil
+* is 2 um wide for its 2 mA/um current rating.
+XRL1 vdd rl_p gnd rppd w=2u l=1.93u              $ 285 ohm
+XRS1 rl_p if_p gnd rsil w=2u l=78.3u             $ 275 ohm
+XRL2 vdd rl_n gnd rppd w=2u l=1.93u
+XRS2 rl_n if_n gnd rsil w=2u l=78.3u
 
 * C_IF, shunts the LO and its leakage
 XC1 if_p gnd cap_cmim w=18.2u l=18.2u            $ 0.5 pF

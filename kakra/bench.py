@@ -8,6 +8,7 @@ import subprocess
 from pathlib import Path
 
 from kakra.errors import MeasurementError
+from kakra.netlist import read_subcircuits
 
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 TEMP    = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE)
@@ -46,8 +47,13 @@ def header(text, temp_c=None, vdd=None):
 # Deck body
 # ----------------------------------------------------------------------------
 
-def body(deck_text, root):
-    """Title and body of a project deck, with $ROOT includes made absolute."""
+def body(deck_text, root, provided=()):
+    """Title and body of a project deck, with $ROOT includes made absolute.
+
+    An include whose subcircuits the netlist already provides is dropped, as
+    signoff drops it from a plain deck, so that an extracted cell is never
+    shadowed by its schematic.
+    """
     lines = deck_text.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith(("*", ".")):
         raise MeasurementError("deck has no title line")
@@ -58,6 +64,11 @@ def body(deck_text, root):
             path = Path(root) / match.group(1)
             if not path.is_file():
                 raise MeasurementError(f"deck includes missing file {path}")
+            defined = set(read_subcircuits(path))
+            if defined and defined <= set(provided):
+                continue
+            if defined & set(provided):
+                raise MeasurementError(f"{path} defines some of the netlist's cells, not all")
             line = f".include {path}"
         rest.append(line)
     return title, "\n".join(rest) + "\n"
@@ -84,7 +95,7 @@ def set_trim_code(deck_text, code):
 
 
 def assemble(deck_text, header_text, netlist_path, root):
-    title, rest = body(deck_text, root)
+    title, rest = body(deck_text, root, read_subcircuits(netlist_path))
     return f"{title}\n{header_text}.include {netlist_path}\n{rest}"
 
 

@@ -1,14 +1,13 @@
 # ============================================================================
-# post_conv.py    conversion bench figures from conv.dat
+# post_conv.py    conversion bench figures from its data files
 # ============================================================================
 
-import sys
-
+import math
 import numpy as np
 
+from kakra.errors import MeasurementError
 from kakra.spectrum import (column, column_by_suffix, dbm, mean_in_window,
-                            min_in_window, read_wrdata, run_post,
-                            tone_amplitude)
+                            min_in_window, read_wrdata, tone_amplitude)
 
 RF_HZ            = 12.2e9
 LO_HZ            = 12.1e9
@@ -19,10 +18,10 @@ LOAD_OHM         = 50.0
 RF_AVAILABLE_DBM = -40.0
 DATA_FILE        = "conv.dat"
 
-QUAD_PAIRS = {
-    "em_p": ("xq3a", "xq3b", "xq4a", "xq4b"),
-    "em_n": ("xq5a", "xq5b", "xq6a", "xq6b"),
-}
+DEVICE_FILE      = "conv_devices.dat"
+
+# Differential EMF of the RF source, peak
+RF_EMF_V = math.sqrt(8 * 50 * 1e-3 * 10 ** (RF_AVAILABLE_DBM / 10))
 
 
 # ----------------------------------------------------------------------------
@@ -58,9 +57,68 @@ def pair_current(data, devices, path):
     return -total
 
 
-def measure(folder):
+def collector_current(data, devices, path):
+    total = 0
+    for device in devices:
+        total = total + column_by_suffix(data, f"{device}.qnpn13g2[ic]", path)
+    return total
+
+
+# ----------------------------------------------------------------------------
+# Gain split at the block boundaries
+# ----------------------------------------------------------------------------
+
+def gain_split(data, path, pairs, sides):
+    """Gain terms of the input network, transconductor, quad, load and buffer.
+
+    Their product is the conversion gain: input (base over source EMF) times
+    transconductance (RF current into the quad over base voltage) times quad
+    efficiency (IF over RF current) times load (IF voltage over current)
+    times buffer, with the factor 2 of EMF to available voltage. pairs and
+    sides name the quad devices by emitter pair and by collector side.
+    """
+    time = data["time"]
+    window = (WINDOW_START_S, WINDOW_STOP_S)
+
+    def tone(signal, freq_hz):
+        amplitude = tone_amplitude(time, signal, freq_hz, *window)
+        if amplitude <= 0:
+            raise MeasurementError(f"{path}: no tone at {freq_hz:g} Hz in a split term")
+        return amplitude
+
+    base = column_by_suffix(data, "v(xdut.base_p)", path) - column_by_suffix(data, "v(xdut.base_n)", path)
+    load = column_by_suffix(data, "v(xdut.load_p)", path) - column_by_suffix(data, "v(xdut.load_n)", path)
+    pair = [pair_current(data, pairs[net], path) for net in ("em_p", "em_n")]
+    collector = [collector_current(data, sides[net], path) for net in ("if_p", "if_n")]
+    rf_current = tone((pair[0] - pair[1]) / 2, RF_HZ)
+    if_current = tone((collector[0] - collector[1]) / 2, IF_HZ)
+    base_volts = tone(base, RF_HZ)
+    load_volts = tone(load, IF_HZ)
+
+    return {
+        "split_input_db":  20 * math.log10(base_volts / RF_EMF_V),
+        "split_gm_ms":     1e3 * rf_current / base_volts,
+        "split_quad_db":   20 * math.log10(if_current / rf_current),
+        "split_load_ohm":  load_volts / if_current,
+        "split_buffer_db": 20 * math.log10(tone(if_voltage(data, path), IF_HZ) / load_volts),
+    }
+
+
+def read_data(folder):
+    """Node and device columns of one conv run, on one time axis."""
+    nodes = read_wrdata(folder / DATA_FILE)
+    devices = read_wrdata(folder / DEVICE_FILE)
+    if len(nodes["time"]) != len(devices["time"]) or not np.array_equal(nodes["time"], devices["time"]):
+        raise MeasurementError(f"{folder}: {DATA_FILE} and {DEVICE_FILE} have different time points")
+    shared = (set(nodes) & set(devices)) - {"time"}
+    if shared:
+        raise MeasurementError(f"{folder}: columns {sorted(shared)} in both data files")
+    return {**nodes, **devices}
+
+
+def measure(folder, pairs, sides):
     path = folder / DATA_FILE
-    data = read_wrdata(path)
+    data = read_data(folder)
     time = data["time"]
     window = (WINDOW_START_S, WINDOW_STOP_S)
 
@@ -70,9 +128,9 @@ def measure(folder):
     power_mw = mean_in_window(time, supply, *window) * 1e3
 
     # Quad pair currents
-    pairs = [pair_current(data, devices, path) for devices in QUAD_PAIRS.values()]
-    iq_min_ma = min(min_in_window(time, pair, *window) for pair in pairs) * 1e3
-    iq_ma = np.mean([mean_in_window(time, pair, *window) for pair in pairs]) * 1e3
+    pair = [pair_current(data, devices, path) for devices in pairs.values()]
+    iq_min_ma = min(min_in_window(time, current, *window) for current in pair) * 1e3
+    iq_ma = np.mean([mean_in_window(time, current, *window) for current in pair]) * 1e3
 
     figures = {
         "cg_db":       conversion_gain_db(data, path),
@@ -81,8 +139,5 @@ def measure(folder):
         "iq_min_ma":   iq_min_ma,
         "iq_ma":       float(iq_ma),
     }
-    return figures, []
-
-
-if __name__ == "__main__":
-    sys.exit(run_post("post_conv", measure))
+    figures.update(gain_split(data, path, pairs, sides))
+    return figures

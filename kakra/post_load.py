@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import os
 import sys
 
 from kakra.errors import MeasurementError
@@ -42,12 +43,27 @@ def read_table(path):
     return table
 
 
-def measure(folder):
+def bench_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasurementError("SIGNOFF_TEMP is not set")
+    try:
+        celsius = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TEMP {text!r} is not a number") from None
+    if not math.isfinite(celsius):
+        raise MeasurementError(f"SIGNOFF_TEMP {text!r} is not finite")
+    return celsius
+
+
+def measure(folder, temperature=None):
+    if temperature is None:
+        temperature = bench_temperature()
     table = read_table(folder / DATA_FILE)
     reference = table[MID_CODE][0]
     gain = [20 * math.log10(table[code][0] / reference) for code in CODES]
     steps = [gain[code] - gain[code + 1] for code in CODES[:-1]]
-    params = LoadParameters()
+    params = LoadParameters(temperature=temperature)
     error = max(abs(gain[code] - gain_step_db(code, params, reference=MID_CODE)) for code in CODES)
 
     figures = {

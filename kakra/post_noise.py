@@ -6,6 +6,7 @@ import os
 import sys
 
 from kakra.errors import MeasurementError
+from kakra.netlist import core_devices
 from kakra.noise import dsb_noise, group_noise, read_noise_dump
 from kakra.post_conv import LO_HZ, WINDOW_START_S, WINDOW_STOP_S, conversion_gain_db
 from kakra.spectrum import column, read_wrdata, run_post, tone_amplitude
@@ -21,17 +22,36 @@ DUMPS = {
 TRANSIENT_FILE = "noise_tran.dat"
 
 # device groups of the bench netlist
+# The core's devices join gm, inject and quad by their role in the cells
+# file, because the extraction renumbers them. Dummies join the block they
+# are drawn with, and the extraction's float ties (1e15 ohm on unconnected
+# metal, no noise at the output) join the quad.
+NETLIST_FILE = "cells.spice"
 TERMS = {
     "source":      ["rrfp", "rrfn"],
     "shunt_match": ["*.xrfin.*"],
-    "gm":          ["*.xcore.xgm.*"],
-    "inject":      ["*.xcore.xinj.*"],
-    "quad":        ["*.xcore.xquad.*"],
+    "gm":          [],
+    "inject":      [],
+    "quad":        [],
     "lo_source":   ["rlop", "rlon", "*.xloinp.*", "*.xloinn.*"],
     "loads_trim":  ["*.xload.*", "rt?"],
     "buffer":      ["*.xbuf.*"],
     "bias":        ["*.xbias.*"],
 }
+
+
+def noise_terms(netlist):
+    terms = {term: list(patterns) for term, patterns in TERMS.items()}
+    for device in core_devices(netlist):
+        role = device.role
+        if device.model in ("r", "c"):
+            if device.model == "r":
+                terms["quad"].append(f"*.xcore.{device.path}")
+            continue
+        if role == "dummy":
+            role = "quad" if device.model == "npn13g2" else "inject"
+        terms[role].append(f"*.xcore.{device.path}.*")
+    return terms
 SOURCE_TERM     = "source"
 RF_TERMS        = ("shunt_match", "gm", "inject")
 IF_TERMS        = ("loads_trim", "buffer", "bias")
@@ -61,10 +81,11 @@ def measure(folder, temperature=None):
     lo_amplitude = tone_amplitude(data["time"], lo_base, LO_HZ, WINDOW_START_S, WINDOW_STOP_S)
 
     # noise dumps
+    terms = noise_terms(folder / NETLIST_FILE)
     grouped = {}
     for label, name in DUMPS.items():
         _, densities = read_noise_dump(folder / name)
-        grouped[label] = group_noise(densities, TERMS)
+        grouped[label] = group_noise(densities, terms)
 
     result = dsb_noise(**grouped, rf_terms=RF_TERMS, if_terms=IF_TERMS,
                        switching_terms=SWITCHING_TERMS, source_term=SOURCE_TERM,

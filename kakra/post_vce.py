@@ -6,7 +6,7 @@ import sys
 
 from kakra.rawfile import read_raw
 from kakra.spectrum import run_post
-from kakra.stress import parse_listing, stress, worst_vce, worst_vgs
+from kakra.stress import needed_vectors, parse_listing, stress, worst_vce, worst_vgs
 
 LISTING_FILE = "flat.txt"
 RAW_FILE     = "vce.raw"
@@ -14,7 +14,7 @@ RAW_FILE     = "vce.raw"
 
 def measure(folder):
     devices = parse_listing(folder / LISTING_FILE)
-    results = stress(devices, read_raw(folder / RAW_FILE))
+    results = stress(devices, read_raw(folder / RAW_FILE, needed_vectors(devices)))
     vce, npn_count = worst_vce(results)
     vgs, mos_count = worst_vgs(results)
 

@@ -1,104 +1,58 @@
 # ============================================================================
-# rawfile.py    ngspice rawfile reader, binary and ASCII
+# rawfile.py    ngspice rawfile vectors through spicelib
 # ============================================================================
 
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 from kakra.errors import MeasurementError
 
 
-def _header(data, path):
-    """Header fields, variable names and the offset of the values."""
-    fields = {}
-    names = []
-    position = 0
-    in_variables = False
-    while True:
-        end = data.find(b"\n", position)
-        if end < 0:
-            raise MeasurementError(f"{path}: no Binary: or Values: line")
-        line = data[position:end].decode("latin-1").rstrip("\r")
-        position = end + 1
+def read_raw(path, names=None):
+    """Vectors of the first plot of an ngspice rawfile, keyed by name.
 
-        if line.strip() in ("Binary:", "Values:"):
-            return fields, names, line.strip(), position
-        if in_variables and line[:1] in ("\t", " "):
-            parts = line.split()
-            if len(parts) < 3 or parts[0] != str(len(names)):
-                raise MeasurementError(f"{path}: bad variable line {line!r}")
-            names.append(parts[1])
-            continue
-
-        key, _, value = line.partition(":")
-        fields[key.strip()] = value.strip()
-        in_variables = key.strip() == "Variables"
-
-
-def _count(fields, key, path):
-    try:
-        count = int(fields[key])
-    except (KeyError, ValueError):
-        raise MeasurementError(f"{path}: no usable '{key}' line") from None
-    if count < 1:
-        raise MeasurementError(f"{path}: {key} {count}")
-    return count
-
-
-def read_raw(path):
-    """Vectors of the first plot of an ngspice rawfile, keyed by name."""
+    With names given, only those vectors are read, which keeps a rawfile of
+    the whole extracted mixer (about a thousand vectors) fast to read.
+    """
     path = Path(path)
-    try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error})") from None
-    if not data:
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    if path.stat().st_size == 0:
         raise MeasurementError(f"{path}: empty file")
 
-    # Header
-    fields, names, kind, position = _header(data, path)
-    flags = fields.get("Flags", "").lower().split()
-    if "real" not in flags or "complex" in flags:
-        raise MeasurementError(f"{path}: flags '{fields.get('Flags')}', need real data")
-    variables = _count(fields, "No. Variables", path)
-    points = _count(fields, "No. Points", path)
-    if len(names) != variables:
-        raise MeasurementError(
-            f"{path}: {len(names)} variables listed, header says {variables}")
-    if len(set(names)) != len(names):
+    # spicelib raises a range of exception types on a damaged file, so any
+    # failure of the reader is reported as an unusable rawfile.
+    wanted = None if names is None else sorted(set(names))
+    try:
+        raw = RawRead(str(path), traces_to_read=wanted, dialect="ngspice", verbose=False)
+        listed = raw.get_raw_property("Variables")
+        flags = raw.get_raw_property("Flags")
+        variables = int(raw.get_raw_property("No. Variables"))
+        points = int(raw.get_raw_property("No. Points"))
+    except Exception as error:
+        raise MeasurementError(f"{path}: unusable rawfile ({type(error).__name__}: {error})") from None
+
+    if "complex" in str(flags).lower():
+        raise MeasurementError(f"{path}: flags '{flags}', need real data")
+    if variables != len(listed):
+        raise MeasurementError(f"{path}: {len(listed)} variables listed, header says {variables}")
+    if len(set(listed)) != len(listed):
         raise MeasurementError(f"{path}: repeated variable name")
+    missing = sorted(set(wanted or ()) - set(listed))
+    if missing:
+        raise MeasurementError(f"{path}: no vector {', '.join(missing[:5])}")
 
-    # Values
-    if kind == "Binary:":
-        size = points * variables * 8
-        if len(data) - position < size:
-            raise MeasurementError(
-                f"{path}: truncated, {len(data) - position} of {size} data bytes")
-        table = np.frombuffer(data, dtype="<f8", count=points * variables,
-                              offset=position).reshape(points, variables)
-    else:
-        table = _ascii_values(data[position:], points, variables, path)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: NaN or inf in data")
-
-    return {name: table[:, index].copy() for index, name in enumerate(names)}
-
-
-def _ascii_values(text, points, variables, path):
-    # Each point is its index followed by one value per variable
-    tokens = text.decode("latin-1").split()
-    needed = points * (variables + 1)
-    if len(tokens) < needed:
-        raise MeasurementError(f"{path}: truncated, {len(tokens)} of {needed} values")
-    table = np.empty((points, variables))
-    for point in range(points):
-        first = point * (variables + 1)
-        if tokens[first] != str(point):
-            raise MeasurementError(f"{path}: point {point} out of place")
-        try:
-            values = tokens[first + 1:first + variables + 1]
-            table[point] = [float(token) for token in values]
-        except ValueError:
-            raise MeasurementError(f"{path}: non-numeric value at point {point}") from None
-    return table
+    try:
+        waves = {name: np.asarray(raw.get_wave(name)) for name in (wanted or listed)}
+    except Exception as error:
+        raise MeasurementError(f"{path}: unusable rawfile ({type(error).__name__}: {error})") from None
+    for name, wave in waves.items():
+        if np.iscomplexobj(wave) or wave.ndim != 1:
+            raise MeasurementError(f"{path}: {name} is not a real vector")
+        if len(wave) != points:
+            raise MeasurementError(f"{path}: {name} has {len(wave)} of {points} points")
+        if not np.all(np.isfinite(wave)):
+            raise MeasurementError(f"{path}: NaN or inf in {name}")
+    return waves

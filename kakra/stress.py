@@ -99,6 +99,12 @@ def _node_voltage(waves, node, device):
         raise MeasurementError(f"{device}: no waveform for node {node}") from None
 
 
+def needed_vectors(devices):
+    """Node vectors that stress() reads for the given devices."""
+    return sorted({f"v({node})" for device in devices for node in device.nodes.values()
+                   if node != "0"})
+
+
 def stress(devices, waves):
     """Highest v(c)-v(e) of every npn and highest |v(g)-v(s)| of every MOS."""
     results = []

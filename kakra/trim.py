@@ -34,9 +34,17 @@ class TrimReadingError(MeasurementError):
 
 @dataclass(frozen=True)
 class LoadParameters:
-    """One side of the IF load, values in ohm, farad, siemens and hertz."""
+    """One side of the IF load, values in ohm, farad, siemens and hertz.
+
+    RL is rppd in series with rsil and rises about 21 % from -40 to 85 C,
+    while the rppd units move about 2 %, so both resistances follow their
+    own quadratic fit about 27 C (kit models, tt).
+    """
 
     r_load:     float = 560.0
+    load_tc:    tuple = (1.542e-3, 3.13e-7)
+    unit_tc:    tuple = (1.59e-4, 3.95e-7)
+    temperature: float = 27.0
     c_if:       float = 0.5e-12
     r_unit:     float = 14.4e3
     c_unit:     float = 1e-12
@@ -65,13 +73,23 @@ def _check_code(code):
         raise ValueError(f"trim code {code!r} is not in 0..15")
 
 
+def _drift(coefficients, celsius):
+    if not math.isfinite(celsius):
+        raise ValueError(f"temperature {celsius!r} is not finite")
+    offset = celsius - 27.0
+    first, second = coefficients
+    return 1 + first * offset + second * offset**2
+
+
 def load_admittance(code, params):
     """Admittance of one side of the IF load at the given code, in siemens."""
     _check_code(code)
     omega = 2 * math.pi * params.frequency
-    admittance = (1 / params.r_load + params.g_buffer
+    r_load = params.r_load * _drift(params.load_tc, params.temperature)
+    r_unit = params.r_unit * _drift(params.unit_tc, params.temperature)
+    admittance = (1 / r_load + params.g_buffer
                   + 1j * omega * (params.c_if + params.c_buffer))
-    unit = params.r_unit + 1 / (1j * omega * params.c_unit)
+    unit = r_unit + 1 / (1j * omega * params.c_unit)
 
     for bit in range(BITS):
         units = 2 ** bit

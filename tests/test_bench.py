@@ -114,11 +114,35 @@ def test_body_needs_a_title():
         body("* comment first\n.end\n", ROOT)
 
 
-def test_assemble_puts_header_and_cells_after_title():
-    deck = assemble(DECK, HEADER, "/run/cells.spice", ROOT)
+def test_assemble_puts_header_and_cells_after_title(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt kakra_load a b\nR1 a b 1k\n.ends kakra_load\n")
+    deck = assemble(DECK, HEADER, cells, ROOT)
     lines = deck.splitlines()
     assert lines[0] == "KAKRA test deck"
-    assert lines.index(".temp -40") < lines.index(".include /run/cells.spice")
+    assert lines.index(".temp -40") < lines.index(f".include {cells}")
+    assert f".include {ROOT / 'ip' / 'kakra_core.spice'}" in lines
+
+
+def test_assemble_drops_a_schematic_that_the_netlist_provides(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt kakra_core a b\nC1 a b 1f\n.ends kakra_core\n")
+    deck = assemble(DECK, HEADER, cells, ROOT)
+    assert "ip/kakra_core.spice" not in deck
+    assert f".include {cells}" in deck
+
+
+def test_assemble_refuses_a_half_provided_include(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt kakra_trim_unit a b c\nC1 a b 1f\n.ends kakra_trim_unit\n")
+    deck = DECK.replace("kakra_core.spice", "kakra_load.spice")
+    with pytest.raises(MeasurementError):
+        assemble(deck, HEADER, cells, ROOT)
+
+
+def test_assemble_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(MeasurementError):
+        assemble(DECK, HEADER, tmp_path / "absent.spice", ROOT)
 
 
 # ----------------------------------------------------------------------------

@@ -3,12 +3,16 @@
 # ============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kakra import post_noise
 from kakra.errors import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+CORE = ("kakra_core.spice", "kakra_gm.spice", "kakra_inject.spice", "kakra_quad.spice")
 
 K = 1.380649e-23
 Q = 1.602176634e-19
@@ -65,6 +69,7 @@ def folder(tmp_path):
     write_dump(tmp_path / "noise_switched_lsb.txt", 12.0e9, SIDEBAND)
     write_dump(tmp_path / "noise_switched_usb.txt", 12.2e9, UPPER)
     write_transient(tmp_path / "noise_tran.dat")
+    (tmp_path / "cells.spice").write_text("".join((ROOT / "ip" / name).read_text() for name in CORE))
     return tmp_path
 
 
@@ -123,3 +128,18 @@ def test_temperature_must_be_set(folder, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "warm")
     with pytest.raises(MeasurementError):
         post_noise.measure(folder)
+
+
+def test_core_terms_follow_the_extracted_roles():
+    terms = post_noise.noise_terms(ROOT / "tests" / "cases" / "core_extracted.spice")
+    assert "*.xcore.x49.*" in terms["quad"] and "*.xcore.x43.*" in terms["quad"]
+    assert "*.xcore.xgm_xq1a.*" in terms["gm"] and "*.xcore.x16.*" in terms["gm"]
+    assert "*.xcore.x1.*" in terms["inject"] and "*.xcore.x2.*" in terms["inject"]
+    assert "*.xcore.rfloat0" in terms["quad"]
+    assert not any("c0" in pattern for patterns in terms.values() for pattern in patterns)
+
+
+def test_missing_cells_file_fails(folder):
+    (folder / "cells.spice").unlink()
+    with pytest.raises(MeasurementError):
+        post_noise.measure(folder, temperature=T)

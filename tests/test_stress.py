@@ -1,5 +1,5 @@
 # ============================================================================
-# test_stress.py    rawfile reader and device voltage stress
+# test_stress.py    rawfile reading and device voltage stress
 # ============================================================================
 
 import os
@@ -210,3 +210,11 @@ def test_post_vce_missing_raw_fails(tmp_path):
     shutil.copy(LISTING, tmp_path / "flat.txt")
     result = run_post(tmp_path)
     assert result.returncode != 0 and not result.stdout and "vce.raw" in result.stderr
+
+
+def test_rawfile_subset_and_missing_vector():
+    waves = read_raw(RAW, ["v(xdut.xbias.pg)", "time"])
+    assert set(waves) == {"time", "v(xdut.xbias.pg)"}
+    assert waves["v(xdut.xbias.pg)"].tolist() == [1.5, 1.4, 1.3, 1.6]
+    with pytest.raises(MeasurementError):
+        read_raw(RAW, ["v(absent)"])

@@ -1,0 +1,291 @@
+# ============================================================================
+# kakra_core.tcl   Magic layout of the mixer core: gm pair, injection, quad
+# ============================================================================
+
+# Runs in build/layout/, where layout/npn13g2.py has written the npn13G2
+# cells that Magic cannot generate for this kit's DRC deck. Every p and n
+# track pair swaps at x = 0, so that the mirror about the centre takes each
+# p device and wire onto its n twin.
+
+# ----------------------------------------------------------------------------
+# Painting helpers, all in microns on the 5 nm grid
+# ----------------------------------------------------------------------------
+
+proc g {v} { format %.3f [expr {round($v * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [g $x1] [g $y1] [g $x2] [g $y2]
+    paint $layer
+}
+
+# A wire of width w from (x1, y1) to (x2, y2), horizontal or vertical.
+proc wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+                [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# One via cut area (0.2 um square, one cut) at (x, y).
+proc cut {via x y} { rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+
+# Via stack from metal $from to metal $to with 0.4 um landing pads between.
+proc stack {x y from to} {
+    for {set m $from} {$m < $to} {incr m} {
+        cut via$m $x $y
+        if {$m > $from} { wire metal$m 0.4 $x $y $x $y }
+    }
+}
+
+# Two tracks at yl and yu swap over at x0: the net on the lower left goes on
+# to the upper right in $top, the other drops through $low and $via under it.
+proc swap {x0 yl yu top low via} {
+    box [g [expr {$x0 - 0.8}]] [g [expr {$yl - 0.25}]] [g [expr {$x0 + 0.8}]] [g [expr {$yu + 0.25}]]
+    erase $top
+    wire $top 0.5 [expr {$x0 - 0.8}] $yl [expr {$x0 - 0.25}] $yl
+    wire $top 0.5 $x0 $yl $x0 $yu
+    wire $top 0.5 [expr {$x0 + 0.25}] $yu [expr {$x0 + 0.8}] $yu
+    cut $via [expr {$x0 - 1.0}] $yu
+    cut $via [expr {$x0 + 1.0}] $yl
+    wire $low 0.3 [expr {$x0 - 1.0}] $yu [expr {$x0 - 1.0}] $yl
+    wire $low 0.3 [expr {$x0 - 1.0}] $yl [expr {$x0 + 1.0}] $yl
+}
+
+# Track of a net: side p on the upper track left of the centre, lower right.
+proc track {side x yl yu} {
+    expr {($side eq "p") == ($x < 0) ? $yu : $yl}
+}
+
+# A subcell with its origin at (x, y).
+proc place {cell x y {orient 0}} {
+    box 0 0 0 0
+    if {$orient eq "0"} { set orient "" }
+    getcell $cell {*}$orient child 0 0 parent [g $x] [g $y]
+}
+
+# Label on a 0.3 um patch of metal at (x, y); a port with pin.
+proc tag {name layer x y} {
+    wire $layer 0.3 $x $y $x $y
+    label $name c $layer
+}
+proc pin {name layer x y} {
+    tag $name $layer $x $y
+    port make
+}
+
+# A kit device from Magic's generator, kept as a cell and not placed.
+proc device {args} {
+    box 0 0 0 0
+    magic::gencell {*}$args
+    set cell [instance list celldef]
+    delete
+    return $cell
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+load kakra_core
+set pmos  [device sg13g2::sg13_hv_pmos pm w 2 l 0.5 nf 1 guard 0 viagate 0 topc 0 botc 1]
+set rgm   [device sg13g2::rppd rg w 2 l 1.28 bar 0 guard 1]
+set rinj  [device sg13g2::rppd ri w 2 l 2.6 bar 0 guard 1]
+gds readonly true
+gds read npn13g2_nx1.gds
+gds read npn13g2_nx2.gds
+load kakra_core
+
+# ----------------------------------------------------------------------------
+# Transconductor: eight Nx 2 npn13G2 at 7.65 um (substrate rings shared),
+# p at even places, each over its 200 ohm emitter rppd
+# ----------------------------------------------------------------------------
+
+set base_yl -3.6;  set base_yu -2.0
+set em_yl    2.3;  set em_yu    4.1
+set gm_edge  28.675
+
+for {set k 0} {$k < 8} {incr k} {
+    set cx [expr {($k - 3.5) * 7.65}]
+    set side [expr {$k % 2 ? "n" : "p"}]
+    place npn13g2_nx2 [expr {$cx - 0.925}] 0
+    place $rgm $cx -5.5
+    wire metal2 1.0 $cx -4.6 $cx -0.8                ;# emitter to rppd
+    tag xgm_em_$side[expr {$k / 2 + 1}] metal2 $cx -3.6  ;# xgm/em_p1.. (Magic refuses /)
+    wire metal1 1.0 $cx -7.0 $cx -6.8                ;# rppd foot to its ring
+    foreach dx {-1.6 1.6} {
+        set x [expr {$cx + $dx}]
+        cut via1 $x -1.14                            ;# base strip
+        set yb [track $side $x $base_yl $base_yu]
+        wire metal2 0.3 $x -1.19 $x $yb
+        cut via2 $x $yb
+        cut via1 $x 1.24                             ;# collector strip
+        set ye [track $side $x $em_yl $em_yu]
+        wire metal2 0.3 $x 1.29 $x $ye
+        cut via2 $x $ye
+    }
+}
+foreach y [list $base_yl $base_yu $em_yl $em_yu] {
+    wire metal3 0.5 -$gm_edge $y $gm_edge $y
+}
+swap 0 $base_yl $base_yu metal3 metal2 via2
+swap 0 $em_yl $em_yu metal3 metal2 via2
+wire metal1 0.6 -33 -7.35 33 -7.35                   ;# gnd bus over the rppd rings
+
+# ----------------------------------------------------------------------------
+# Quad: 2 x 4 Nx 1 npn13G2 at 5.8 um, rings shared, row 1 flipped so that
+# both rows' collectors face the IF tracks between them. Each device's two
+# instances sit on a diagonal about the centre; D is a shorted dummy.
+#   row 1:  D  Q6B Q5B Q4B Q3B  D
+#   row 0:  D  Q3A Q4A Q5A Q6A  D
+# ----------------------------------------------------------------------------
+
+set q0 7.51;  set q1 14.17
+set if_yl [expr {$q0 + 2.4}];  set if_yu [expr {$q0 + 4.25}]
+
+foreach c {0 1 2 3} {
+    set x [expr {($c - 1.5) * 5.8}]
+    place npn13g2_nx1 $x $q0
+    place npn13g2_nx1 $x $q1 v
+    cut via1 $x [expr {$q0 + 1.13}]                  ;# collectors to the
+    wire metal2 0.3 $x [expr {$q0 + 1.18}] $x $if_yl ;# nearer IF track
+    cut via2 $x $if_yl
+    cut via1 $x [expr {$q1 - 1.13}]
+    wire metal2 0.3 $x [expr {$q1 - 1.18}] $x $if_yu
+    cut via2 $x $if_yu
+}
+foreach x {-14.5 14.5} {
+    # a shorted dummy at each row end, so that every column sees neighbours
+    foreach {y orient} [list $q0 0 $q1 v] {
+        place npn13g2_nx1 $x $y $orient
+        rect metal1 [expr {$x - 0.975}] [expr {$y - 1.26}] [expr {$x + 0.975}] [expr {$y + 1.26}]
+        wire metal1 0.6 $x $y [expr {$x < 0 ? -33 : 33}] $y
+    }
+}
+wire metal3 0.5 -9.0 $if_yl 9.0 $if_yl
+wire metal3 0.5 -9.0 $if_yu 9.0 $if_yu
+foreach x0 {-5.8 0 5.8} { swap $x0 $if_yl $if_yu metal3 metal2 via2 }
+
+foreach {y ybase sign} [list $q0 [expr {$q0 - 1.14}] -1 $q1 [expr {$q1 + 1.14}] 1] {
+    # emitters joined in pairs on Metal2, then down to the emitter tracks:
+    # row 0 at x = -5.0 / 5.0, row 1 at x = -6.6 / 6.6
+    wire metal2 0.6 -8.7 $y -2.9 $y
+    wire metal2 0.6 2.9 $y 8.7 $y
+    set xs [expr {$sign < 0 ? 5.0 : 6.6}]
+    foreach x [list -$xs $xs] {
+        set side [expr {($x < 0) == ($sign < 0) ? "p" : "n"}]
+        set ye [track $side $x $em_yl $em_yu]
+        stack $x $y 2 4
+        wire metal4 0.5 $x $y $x $ye
+        cut via3 $x $ye
+    }
+    # lo_n: the two middle bases, joined on Metal1, up to Metal4 at x = 0
+    wire metal1 0.24 -2.9 $ybase 2.9 $ybase
+    stack 0 $ybase 1 4
+    # lo_p: the two outer bases, by a Metal3 line 0.86 um beyond the bases
+    set yl [expr {$ybase + $sign * 0.86}]
+    foreach x {-8.7 8.7} {
+        cut via1 $x $ybase
+        wire metal2 0.3 $x [expr {$ybase + $sign * 0.05}] $x $yl
+        cut via2 $x $yl
+    }
+    wire metal3 0.5 -12.5 $yl 12.5 $yl
+    foreach x {-12.5 12.5} { cut via3 $x $yl }
+}
+wire metal4 0.5 0 [expr {$q0 - 1.14}] 0 [expr {$q1 + 1.14}]
+foreach x {-12.5 12.5} { wire metal4 0.5 $x [expr {$q0 - 2.0}] $x [expr {$q1 + 2.0}] }
+
+# ----------------------------------------------------------------------------
+# Injection pair: 26 single-finger 2 um units, 2 um apart (4 um at the
+# centre, where the tracks swap), A = XM1 (inj_p, src_p), B = XM2. ABBA-like,
+# the right half the mirror of the left with A and B exchanged; one dummy at
+# each end tied to vdd. The right half is flipped, drains outward.
+# ----------------------------------------------------------------------------
+
+set yp 20.8
+set inj_yl [expr {$yp - 3.1}];  set inj_yu [expr {$yp - 1.8}]
+set src_yl [expr {$yp + 3.2}];  set src_yu [expr {$yp + 4.4}]
+set tap_y  [expr {$yp + 2.1}]
+set left {A B B A A B B A A B B A A}
+set order $left
+foreach unit [lreverse $left] { lappend order [expr {$unit eq "A" ? "B" : "A"}] }
+set order [list D {*}$order D]
+
+for {set i 0} {$i < 28} {incr i} {
+    set x [expr {($i - 13.5) * 2.0 + ($i < 14 ? -1.0 : 1.0)}]
+    set flip [expr {$x < 0 ? 1 : -1}]
+    place $pmos $x $yp [expr {$x < 0 ? 0 : "h"}]
+    set xd [expr {$x - 0.44 * $flip}]
+    set xs [expr {$x + 0.44 * $flip}]
+    set unit [lindex $order $i]
+    if {$unit eq "D"} {
+        rect metal1 [expr {$x - 0.59}] [expr {$yp - 1.205}] [expr {$x + 0.59}] [expr {$yp - 0.835}]
+        foreach xt [list $xd $xs] { wire metal1 0.3 $xt [expr {$yp + 1.0}] $xt $tap_y }
+        continue
+    }
+    set side [expr {$unit eq "A" ? "p" : "n"}]
+    set yi [track $side $x $inj_yl $inj_yu]
+    wire metal2 0.2 $xd [expr {$yp - 0.9}] $xd [expr {$yi - 0.15}]
+    wire metal2 0.3 $xd [expr {$yi - 0.15}] $xd $yi
+    cut via2 $xd $yi
+    set ys [track $side $x $src_yl $src_yu]
+    wire metal2 0.2 $xs [expr {$yp + 1.0}] $xs [expr {$ys + 0.15}]
+    wire metal2 0.3 $xs $ys $xs [expr {$ys + 0.15}]
+    cut via2 $xs $ys
+}
+wire metal1 0.355 -26.23 [expr {$yp - 1.2225}] 26.23 [expr {$yp - 1.2225}] ;# gates
+foreach y [list $inj_yl $inj_yu] { wire metal3 0.5 -26.7 $y 26.7 $y }
+foreach y [list $src_yl $src_yu] { wire metal3 0.5 -25.8 $y 25.8 $y }
+swap 0 $inj_yl $inj_yu metal3 metal4 via3
+swap 0 $src_yl $src_yu metal3 metal4 via3
+
+# nwell over the row and its hv tap strip to vdd
+rect nwell -29.5 [expr {$yp - 1.6}] 29.5 [expr {$yp + 3.0}]
+rect hvnsubdiff -28.8 [expr {$tap_y - 0.2}] 28.8 [expr {$tap_y + 0.2}]
+rect hvnsubdiffcont -28.6 [expr {$tap_y - 0.08}] 28.6 [expr {$tap_y + 0.08}]
+wire metal1 0.3 -28.6 $tap_y 28.6 $tap_y
+
+# drains to the emitter tracks at x = -14.5 / 14.5
+foreach x {-14.5 14.5} {
+    cut via3 $x $inj_yu
+    wire metal4 0.5 $x $inj_yu $x $em_yu
+    cut via3 $x $em_yu
+}
+
+# ----------------------------------------------------------------------------
+# Source rppd (370 ohm) at x = -21 / 21, vdd bus, gnd rails
+# ----------------------------------------------------------------------------
+
+set yr  [expr {$yp + 7.22}]
+set vdd_y [expr {$yp + 10.3}]
+foreach x {-21 21} {
+    place $rinj $x $yr
+    wire metal2 0.3 $x [expr {$yr - 1.6}] $x $src_yu      ;# to its source track
+    cut via2 $x $src_yu
+    wire metal2 0.5 $x [expr {$yr + 1.6}] $x $vdd_y       ;# to vdd
+    cut via2 $x $vdd_y
+    set xg [expr {$x < 0 ? -33 : 33}]
+    wire metal1 0.6 [expr {$x + ($x < 0 ? -1.7 : 1.7)}] $yr $xg $yr
+    wire metal1 0.6 $xg -7.35 $xg $yr
+}
+wire metal3 0.8 -29 $vdd_y 29 $vdd_y
+foreach x {-28 28} {
+    stack $x $tap_y 1 4
+    wire metal4 0.5 $x $tap_y $x $vdd_y
+    cut via3 $x $vdd_y
+}
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+pin base_p metal3 -28 $base_yu
+pin base_n metal3 -28 $base_yl
+pin lo_p   metal4 -12.5 [expr {($q0 + $q1) / 2}]
+pin lo_n   metal4 0 [expr {($q0 + $q1) / 2}]
+pin if_p   metal3 -8.7 $if_yl
+pin if_n   metal3 8.7 $if_yl
+pin vgp    metal1 0 [expr {$yp - 1.2225}]
+pin vdd    metal3 0 $vdd_y
+pin gnd    metal1 0 -7.35
+
+gds write kakra_core_magic.gds
+quit -noprompt
