@@ -2,6 +2,7 @@
 # bench.py       deck assembly and ngspice runs for command benches
 # ============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -21,6 +22,18 @@ def environment(name):
     if not value:
         raise MeasurementError(f"{name} is not set")
     return value
+
+
+def bench_temperature():
+    """The run's temperature in C, from SIGNOFF_TEMP."""
+    text = environment("SIGNOFF_TEMP")
+    try:
+        celsius = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TEMP {text!r} is not a number") from None
+    if not math.isfinite(celsius):
+        raise MeasurementError(f"SIGNOFF_TEMP {text!r} is not finite")
+    return celsius
 
 
 # ----------------------------------------------------------------------------

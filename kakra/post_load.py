@@ -3,9 +3,9 @@
 # ============================================================================
 
 import math
-import os
 import sys
 
+from kakra.bench import bench_temperature
 from kakra.errors import MeasurementError
 from kakra.spectrum import run_post
 from kakra.trim import CODES, LoadParameters, gain_step_db
@@ -41,19 +41,6 @@ def read_table(path):
     if sorted(table) != list(CODES):
         raise MeasurementError(f"{path}: codes {sorted(table)}, not 0 to 15")
     return table
-
-
-def bench_temperature():
-    text = os.environ.get("SIGNOFF_TEMP")
-    if text is None:
-        raise MeasurementError("SIGNOFF_TEMP is not set")
-    try:
-        celsius = float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_TEMP {text!r} is not a number") from None
-    if not math.isfinite(celsius):
-        raise MeasurementError(f"SIGNOFF_TEMP {text!r} is not finite")
-    return celsius
 
 
 def measure(folder, temperature=None):

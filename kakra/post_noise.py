@@ -2,10 +2,9 @@
 # post_noise.py   DSB noise figure estimate of the noise bench
 # ============================================================================
 
-import os
 import sys
 
-from kakra.errors import MeasurementError
+from kakra.bench import bench_temperature
 from kakra.netlist import core_devices
 from kakra.noise import dsb_noise, group_noise, read_noise_dump
 from kakra.post_conv import LO_HZ, WINDOW_START_S, WINDOW_STOP_S, conversion_gain_db
@@ -59,14 +58,7 @@ SWITCHING_TERMS = ("quad", "lo_source")
 
 
 def temperature_k():
-    text = os.environ.get("SIGNOFF_TEMP")
-    if text is None:
-        raise MeasurementError("SIGNOFF_TEMP is not set")
-    try:
-        celsius = float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_TEMP {text!r} is not a number") from None
-    return celsius + KELVIN
+    return bench_temperature() + KELVIN
 
 
 def measure(folder, temperature=None):
