@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+
 import numpy as np
 
 from kakra.errors import MeasurementError
@@ -46,22 +47,20 @@ def conversion_gain_db(data, path):
 # Conversion bench
 # ----------------------------------------------------------------------------
 
+def terminal_sum(data, devices, terminal, path):
+    """Sum of one terminal current, [ie] or [ic], over quad devices."""
+    total = 0
+    for device in devices:
+        total = total + column_by_suffix(data, f"{device}.qnpn13g2[{terminal}]", path)
+    return total
+
+
 def pair_current(data, devices, path):
     """Current into one quad pair, from the emitter [ie] columns."""
 
     # ngspice gives [ie] as the current into the emitter, which is negative
     # in normal operation, so the sum is negated.
-    total = 0
-    for device in devices:
-        total = total + column_by_suffix(data, f"{device}.qnpn13g2[ie]", path)
-    return -total
-
-
-def collector_current(data, devices, path):
-    total = 0
-    for device in devices:
-        total = total + column_by_suffix(data, f"{device}.qnpn13g2[ic]", path)
-    return total
+    return -terminal_sum(data, devices, "ie", path)
 
 
 # ----------------------------------------------------------------------------
@@ -89,7 +88,7 @@ def gain_split(data, path, pairs, sides):
     base = column_by_suffix(data, "v(xdut.base_p)", path) - column_by_suffix(data, "v(xdut.base_n)", path)
     load = column_by_suffix(data, "v(xdut.load_p)", path) - column_by_suffix(data, "v(xdut.load_n)", path)
     pair = [pair_current(data, pairs[net], path) for net in ("em_p", "em_n")]
-    collector = [collector_current(data, sides[net], path) for net in ("if_p", "if_n")]
+    collector = [terminal_sum(data, sides[net], "ic", path) for net in ("if_p", "if_n")]
     rf_current = tone((pair[0] - pair[1]) / 2, RF_HZ)
     if_current = tone((collector[0] - collector[1]) / 2, IF_HZ)
     base_volts = tone(base, RF_HZ)
