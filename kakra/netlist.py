@@ -18,7 +18,6 @@ the nets instead:
 A device of the core that fits none of them is an error.
 """
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,7 +26,6 @@ from kakra.errors import MeasurementError
 CORE       = "kakra_core"
 EMITTERS   = ("em_p", "em_n")
 COLLECTORS = ("if_p", "if_n")
-PARAMETER  = re.compile(r"^\w+\s*=")
 
 # kit devices and the number of terminals that lead their instance lines
 KIT_DEVICES = {
@@ -84,7 +82,7 @@ def read_subcircuits(path):
         if words[0] == ".subckt":
             if current is not None or len(words) < 2:
                 raise MeasurementError(f"{path}: unexpected '{line}'")
-            ports = tuple(word for word in words[2:] if not PARAMETER.match(word) and "=" not in word)
+            ports = tuple(word for word in words[2:] if "=" not in word)
             current = (words[1], ports, [])
         elif words[0] == ".ends":
             if current is None:

@@ -38,12 +38,17 @@ TERMS = {
     "bias":        ["*.xbias.*"],
 }
 
+SOURCE_TERM     = "source"
+RF_TERMS        = ("shunt_match", "gm", "inject")
+IF_TERMS        = ("loads_trim", "buffer", "bias")
+SWITCHING_TERMS = ("quad", "lo_source")
+
 
 def noise_terms(netlist):
     terms = {term: list(patterns) for term, patterns in TERMS.items()}
     for device in core_devices(netlist):
         role = device.role
-        if device.model in ("r", "c"):
+        if role == "wiring":
             if device.model == "r":
                 terms["quad"].append(f"*.xcore.{device.path}")
             continue
@@ -51,10 +56,6 @@ def noise_terms(netlist):
             role = "quad" if device.model == "npn13g2" else "inject"
         terms[role].append(f"*.xcore.{device.path}.*")
     return terms
-SOURCE_TERM     = "source"
-RF_TERMS        = ("shunt_match", "gm", "inject")
-IF_TERMS        = ("loads_trim", "buffer", "bias")
-SWITCHING_TERMS = ("quad", "lo_source")
 
 
 def temperature_k():

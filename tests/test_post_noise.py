@@ -143,3 +143,12 @@ def test_missing_cells_file_fails(folder):
     (folder / "cells.spice").unlink()
     with pytest.raises(MeasurementError):
         post_noise.measure(folder, temperature=T)
+
+
+def test_schematic_wire_loads_join_no_term(tmp_path):
+    cells = tmp_path / "cells.spice"
+    text = "".join((ROOT / "ip" / name).read_text() for name in CORE)
+    cells.write_text(text.replace(".ends kakra_core", "XW1 em_p gnd cparasitic c=15f\n.ends kakra_core"))
+    terms = post_noise.noise_terms(cells)
+    assert not any("xw1" in pattern for patterns in terms.values() for pattern in patterns)
+    assert "*.xcore.xquad.xq3a.*" in terms["quad"]
