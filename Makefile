@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/kakra.toml
 
-.PHONY: all test sim blocks layout crossings signoff check pending clean
+.PHONY: all test sim blocks model twotone layout plots crossings signoff check pending clean
 
 all: test
 
@@ -17,7 +17,7 @@ all: test
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/kakra_core.toml
 
@@ -38,6 +38,19 @@ blocks:
 	$(SIGNOFF) sim $(CONFIG) bias --corner tt
 	$(SIGNOFF) sim $(CONFIG) load --corner tt
 
+# Two-tone IIP3 on the transistors at tt, outside CI
+twotone:
+	mkdir -p build/twotone
+	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 0 \
+	    > build/twotone/twotone_tt.txt 2>&1; \
+	cat build/twotone/twotone_tt.txt; \
+	grep -q -E "iip3_dbm ?=" build/twotone/twotone_tt.txt
+
+# Verilog-A model, compiled for ngspice
+model:
+	mkdir -p build/model
+	openvaf model/kakra_mixer.va -o build/model/kakra_mixer.osdi
+
 # Drawn core: npn13G2 from the kit's KLayout PCell, Magic script, EXTBlock
 layout:
 	mkdir -p build/layout
@@ -48,6 +61,11 @@ layout:
 	    ../../layout/kakra_core.tcl > magic.log 2>&1 </dev/null
 	$${PYTHON_EXE:-python3} layout/extblock.py build/layout/kakra_core_magic.gds \
 	    build/layout/kakra_core.gds
+
+# Datasheet plots from the sign-off run, core polygons read in the EDA Python
+plots:
+	$${PYTHON_EXE:-/opt/eda/bin/python3} doc/plots.py --polygons build/layout/kakra_core.gds
+	$(PYTHON) doc/plots.py build/signoff/kakra doc
 
 # Crossings of the corners, outside CI
 # Each block's shortest bench once at every crossing; the passives-opposite

@@ -115,8 +115,11 @@ def _grid(start_s, stop_s):
     return start_s + (stop_s - start_s) * np.arange(count + 1) / count
 
 
-def tone_amplitude(time, signal, freq_hz, start_s, stop_s):
-    """Peak amplitude of the tone at freq_hz within [start_s, stop_s)."""
+def tone_phasor(time, signal, freq_hz, start_s, stop_s):
+    """Complex amplitude of the tone at freq_hz within [start_s, stop_s).
+
+    The phase is referred to t = 0, so sin(2 pi f t) reads -1j.
+    """
     time, signal = _check_window(time, signal, start_s, stop_s)
     if not (math.isfinite(freq_hz) and 0 < freq_hz < 0.5 / GRID_STEP_S):
         raise MeasurementError(f"tone at {freq_hz:g} Hz cannot be resolved")
@@ -128,8 +131,12 @@ def tone_amplitude(time, signal, freq_hz, start_s, stop_s):
     # Single-bin DFT
     grid = _grid(start_s, stop_s)[:-1]
     values = np.interp(grid, time, signal)
-    phasor = np.sum(values * np.exp(-2j * np.pi * freq_hz * (grid - start_s)))
-    return float(2 * abs(phasor) / len(grid))
+    return complex(2 * np.sum(values * np.exp(-2j * np.pi * freq_hz * grid)) / len(grid))
+
+
+def tone_amplitude(time, signal, freq_hz, start_s, stop_s):
+    """Peak amplitude of the tone at freq_hz within [start_s, stop_s)."""
+    return abs(tone_phasor(time, signal, freq_hz, start_s, stop_s))
 
 
 def mean_in_window(time, signal, start_s, stop_s):

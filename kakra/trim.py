@@ -12,13 +12,18 @@ drives the node, so the gain follows 1/|Y(code)|. Code 0 gives the highest
 gain.
 
 The trim measures the gain at the mid code, predicts every code from the
-model, applies the code nearest the target and measures it. A miss of more
-than half the local step re-anchors the prediction on that reading.
+model's gain step, applies the code nearest the target and measures it. A
+miss of more than half the local step re-anchors the prediction on that
+reading. The load values are those of the Verilog-A model, read from its
+parameter file, so the two never differ.
 """
 
 import math
 import numbers
+import re
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from kakra.errors import MeasurementError
 
@@ -27,33 +32,86 @@ BITS          = 4
 READING_MIN   = -20.0   # dB
 READING_MAX   = 40.0    # dB
 
+LOAD_FILE = Path(__file__).resolve().parents[1] / "model" / "kakra_load.vams"
+PARAMETER = re.compile(r"^parameter\s+real\s+(\w+)\s*=\s*(\S+?)\s*"
+                       r"(?:from\s*[\[(][^;]*[\])]\s*)?;\s*(?://.*)?$")
+LOAD_NAMES = ("r_load", "load_tc1", "load_tc2", "unit_tc1", "unit_tc2", "c_if", "r_unit",
+              "c_unit", "r_pulldown", "r_on0", "r_on1", "r_on2", "r_on3", "c_drain0",
+              "c_drain1", "c_drain2", "c_drain3", "g_buffer", "c_buffer")
+
 
 class TrimReadingError(MeasurementError):
     """A gain reading that cannot be used to pick a code."""
+
+
+# ----------------------------------------------------------------------------
+# Load parameters shared with the Verilog-A model
+# ----------------------------------------------------------------------------
+
+def read_load_file(path=LOAD_FILE):
+    """Values of the load parameter file that the Verilog-A model includes."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
+
+    values = {}
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("//"):
+            continue
+        match = PARAMETER.match(line)
+        if not match:
+            raise MeasurementError(f"{path}:{number}: not a parameter line: {line!r}")
+        name, text_value = match.group(1), match.group(2)
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: {name} = {text_value!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: {name} is not finite")
+        if name in values:
+            raise MeasurementError(f"{path}:{number}: {name} given twice")
+        values[name] = value
+    if set(values) != set(LOAD_NAMES):
+        missing = sorted(set(LOAD_NAMES) - set(values))
+        extra = sorted(set(values) - set(LOAD_NAMES))
+        raise MeasurementError(f"{path}: missing {missing}, unknown {extra}")
+    return values
+
+
+_SHARED = read_load_file()
+
+
+def _shared(*names):
+    values = tuple(_SHARED[name] for name in names)
+    return values[0] if len(values) == 1 else values
 
 
 @dataclass(frozen=True)
 class LoadParameters:
     """One side of the IF load, values in ohm, farad, siemens and hertz.
 
-    RL is rppd in series with rsil and rises about 21 % from -40 to 85 C,
-    while the rppd units move about 2 %, so both resistances follow their
-    own quadratic fit about 27 C (kit models, tt).
+    The values come from the parameter file of the Verilog-A model. RL is
+    rppd in series with rsil and rises about 21 % from -40 to 85 C, while the
+    rppd units move about 2 %, so both resistances follow their own
+    quadratic fit about 27 C (kit models, tt).
     """
 
-    r_load:     float = 560.0
-    load_tc:    tuple = (1.542e-3, 3.13e-7)
-    unit_tc:    tuple = (1.59e-4, 3.95e-7)
+    r_load:      float = _shared("r_load")
+    load_tc:     tuple = _shared("load_tc1", "load_tc2")
+    unit_tc:     tuple = _shared("unit_tc1", "unit_tc2")
     temperature: float = 27.0
-    c_if:       float = 0.5e-12
-    r_unit:     float = 14.4e3
-    c_unit:     float = 1e-12
-    r_pulldown: float = 500e3
-    r_on:       tuple = (280.0, 140.0, 70.0, 35.0)
-    c_drain:    tuple = (12e-15, 24e-15, 48e-15, 96e-15)
-    g_buffer:   float = 0.0
-    c_buffer:   float = 30e-15
-    frequency:  float = 100e6
+    c_if:        float = _shared("c_if")
+    r_unit:      float = _shared("r_unit")
+    c_unit:      float = _shared("c_unit")
+    r_pulldown:  float = _shared("r_pulldown")
+    r_on:        tuple = _shared("r_on0", "r_on1", "r_on2", "r_on3")
+    c_drain:     tuple = _shared("c_drain0", "c_drain1", "c_drain2", "c_drain3")
+    g_buffer:    float = _shared("g_buffer")
+    c_buffer:    float = _shared("c_buffer")
+    frequency:   float = 100e6
 
 
 @dataclass
@@ -173,3 +231,12 @@ def trim(measure, params, target_db=8.0, mid_code=8, extra_codes=2):
         return TrimResult("out_of_range", None, readings[-1][1], readings)
     best = min(measured, key=lambda code: abs(measured[code] - target_db))
     return TrimResult("trimmed", best, measured[best], readings)
+
+
+# ----------------------------------------------------------------------------
+# Production entry point
+# ----------------------------------------------------------------------------
+
+if __name__ == "__main__":
+    from kakra.lot import main
+    sys.exit(main())

@@ -9,7 +9,7 @@ import pytest
 
 from kakra.errors import MeasurementError
 from kakra.spectrum import (dbm, mean_in_window, min_in_window, read_wrdata,
-                            tone_amplitude)
+                            tone_amplitude, tone_phasor)
 
 START_S = 5e-9
 STOP_S  = 15e-9
@@ -49,6 +49,14 @@ def test_phase_does_not_change_amplitude():
         high = tone_amplitude(time, signal, 12.1e9, START_S, STOP_S)
         assert low == pytest.approx(7.9e-3, rel=1e-3)
         assert high == pytest.approx(0.05e-3, rel=1e-3)
+
+
+def test_phasor_refers_phase_to_time_zero():
+    time = uneven_time()
+    sine = tone_phasor(time, 2e-3 * np.sin(2 * np.pi * 12.2e9 * time), 12.2e9, START_S, STOP_S)
+    cosine = tone_phasor(time, -3e-3 * np.cos(2 * np.pi * 12.2e9 * time), 12.2e9, START_S, STOP_S)
+    assert sine == pytest.approx(-2e-3j, abs=2e-6)
+    assert cosine == pytest.approx(-3e-3, abs=3e-6)
 
 
 def test_ku_band_tone_level_within_hundredth_db():

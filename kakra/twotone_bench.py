@@ -1,0 +1,93 @@
+# ============================================================================
+# twotone_bench.py  two-tone intercept run on the transistors
+# ============================================================================
+
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from kakra.bench import assemble, environment, header, run_ngspice
+from kakra.errors import MeasurementError
+from kakra.post_conv import if_voltage
+from kakra.spectrum import read_wrdata
+from kakra.twotone import intercept, twotone_levels
+
+DECK           = "benches/twotone.sp"
+DATA_FILE      = "twotone.dat"
+LEVELS_DBM     = (-35.0, -30.0, -25.0)
+IF_LOW_HZ      = 100e6
+SPACING_HZ     = 20e6
+WINDOW_START_S = 100e-9
+WINDOW_STOP_S  = 150e-9
+LOAD_OHM       = 50.0
+SOURCE_OHM     = 50.0
+TONE_PARAM     = re.compile(r"^\.param\s+tone_v\s*=\s*\S+\s*$", re.IGNORECASE)
+
+
+def tone_peak_v(level_dbm):
+    """Peak of one tone on each side of the source for a level available."""
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (level_dbm / 10)) / 2
+
+
+def set_tone_level(deck_text, level_dbm):
+    """Deck text with both RF tones at level_dbm available, each."""
+    lines = deck_text.splitlines()
+    found = [index for index, line in enumerate(lines) if TONE_PARAM.match(line.strip())]
+    if len(found) != 1:
+        raise MeasurementError(f"{DECK}: {len(found)} lines setting tone_v, need one")
+    lines[found[0]] = f".param tone_v = {tone_peak_v(level_dbm):.6g}"
+    return "\n".join(lines) + "\n"
+
+
+def level_name(level_dbm):
+    return f"{level_dbm:g}".replace("-", "m").replace(".", "p")
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(environment("SIGNOFF_DIR"))
+    header_text = header(Path(environment("SIGNOFF_HEADER")).read_text())
+    netlist = environment("SIGNOFF_NETLIST")
+    deck = (root / DECK).read_text()
+
+    def levels(level_dbm):
+        text = assemble(set_tone_level(deck, level_dbm), header_text, netlist, root)
+        path = run_ngspice(text, folder / f"tone_{level_name(level_dbm)}dbm", DATA_FILE)
+        data = read_wrdata(path)
+        return twotone_levels(data["time"], if_voltage(data, path), LOAD_OHM,
+                              IF_LOW_HZ, SPACING_HZ, WINDOW_START_S, WINDOW_STOP_S)
+
+    # One ngspice a level, run side by side
+    with ThreadPoolExecutor(max_workers=len(LEVELS_DBM)) as pool:
+        readings = list(pool.map(levels, LEVELS_DBM))
+
+    fundamental = [reading[0] for reading in readings]
+    im3 = [reading[1] for reading in readings]
+    result = intercept(LEVELS_DBM, fundamental, im3)
+
+    figures = {}
+    for level_dbm, (tone, product) in zip(LEVELS_DBM, readings):
+        figures[f"fundamental_{level_name(level_dbm)}_dbm"] = tone
+        figures[f"im3_{level_name(level_dbm)}_dbm"] = product
+    figures.update({
+        "iip3_dbm":          result.iip3_dbm,
+        "im3_slope":         result.im3_slope,
+        "fundamental_slope": result.fundamental_slope,
+        "cg_twotone_db":     result.gain_db,
+    })
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"twotone_bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,179 @@
+# ============================================================================
+# test_lot.py    tests of the production trim of a lot
+# ============================================================================
+
+import csv
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kakra import lot
+from kakra.errors import MeasurementError
+from kakra.trim import LoadParameters, gain_step_db
+
+CASES  = Path(__file__).parent / "cases"
+ROOT   = Path(__file__).parent.parent
+PARAMS = LoadParameters()
+STEPS  = [gain_step_db(code, PARAMS) for code in range(16)]
+
+# mid-code gain and slope against the equation per part
+GOOD = {"G1": (7.0, 1.0), "G2": (9.3, 1.0), "G3": (6.6, 1.0), "G4": (7.0, 1.2)}
+GOOD_CODES = {"G1": 4, "G2": 14, "G3": 3, "G4": 5}
+
+
+def nearest_code(mid_gain, slope=1.0):
+    gains = [mid_gain + slope * step for step in STEPS]
+    return min(range(16), key=lambda code: abs(gains[code] - 8.0))
+
+
+def model_lines(part, mid_gain, slope=1.0, codes=range(16)):
+    return [f"{part},{code},{mid_gain + slope * STEPS[code]:.4f}" for code in codes]
+
+
+def good_lines():
+    return [line for part, (gain, slope) in GOOD.items() for line in model_lines(part, gain, slope)]
+
+
+def run(tmp_path, lines, *options):
+    path = tmp_path / "lot.csv"
+    path.write_text("\n".join(["part,code,gain_db"] + lines) + "\n")
+    status = lot.main([str(path), *options])
+    results = {result.part: result for result in lot.trim_lot(lot.read_lot(path), PARAMS)}
+    return status, results
+
+
+def check_good(results):
+    for part, (gain, slope) in GOOD.items():
+        assert (results[part].status, results[part].code) == ("trimmed", GOOD_CODES[part])
+        assert results[part].gain_db == pytest.approx(gain + slope * STEPS[GOOD_CODES[part]], abs=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_good_codes_from_equation():
+    assert GOOD_CODES == {part: nearest_code(*law) for part, law in GOOD.items()}
+
+
+def test_example_lot(tmp_path, capsys):
+    mid_gains = {"K01": 7.0, "K02": 8.0, "K03": 9.3, "K04": 6.0}
+    out = tmp_path / "results.csv"
+    assert lot.main([str(CASES / "lot_example.csv"), "--out", str(out)]) == 0
+
+    rows = {row["part"]: row for row in csv.DictReader(out.open())}
+    assert list(rows) == ["K01", "K02", "K03", "K04", "K05", "K06"]
+    for part, mid_gain in mid_gains.items():
+        code = nearest_code(mid_gain)
+        assert (rows[part]["status"], int(rows[part]["code"])) == ("trimmed", code)
+        assert float(rows[part]["gain_db"]) == pytest.approx(mid_gain + STEPS[code], abs=5e-4)
+    assert (rows["K05"]["status"], rows["K05"]["code"]) == ("measure", "5")
+    assert (rows["K06"]["status"], rows["K06"]["code"], rows["K06"]["gain_db"]) == ("out_of_range", "", "11.5")
+
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 8
+    assert lines[-1] == "6 parts: 4 trimmed, 1 out_of_range, 1 measure, 0 error"
+
+
+def test_further_reading(tmp_path):
+    # 7.0 dB at slope 1.2 misses at code 4 (8.21 dB) and asks for code 5
+    lines = ["M1,8,7.0", "M2,8,7.0", f"M2,4,{7.0 + 1.2 * STEPS[4]}"]
+    status, results = run(tmp_path, lines)
+    assert status == 0
+    assert [(results[part].status, results[part].code) for part in ("M1", "M2")] == \
+        [("measure", 4), ("measure", 5)]
+
+    status, results = run(tmp_path, lines + [f"M2,5,{7.0 + 1.2 * STEPS[5]}"])
+    assert (results["M2"].status, results["M2"].code) == ("trimmed", 5)
+
+
+def test_out_of_range(tmp_path):
+    status, results = run(tmp_path, good_lines() + ["LOW,8,4.0", "HIGH,8,11.5"])
+    assert status == 0
+    check_good(results)
+    for part, gain in (("LOW", 4.0), ("HIGH", 11.5)):
+        assert (results[part].status, results[part].code, results[part].gain_db) == \
+            ("out_of_range", None, gain)
+
+
+@pytest.mark.parametrize("gain_4, gain_6, best", [(8.5, 7.4, 4), (8.6, 7.55, 6)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_nearer_reading_wins(tmp_path, gain_4, gain_6, best, reverse):
+    # 4 overshoots, 6 undershoots and the prediction points back at 4
+    lines = good_lines() + ["U,8,7.0", f"U,4,{gain_4}", f"U,6,{gain_6}"]
+    if reverse:
+        lines.reverse()
+    status, results = run(tmp_path, lines)
+    assert status == 0
+    check_good(results)
+    assert (results["U"].status, results["U"].code) == ("trimmed", best)
+    assert results["U"].gain_db == {4: gain_4, 6: gain_6}[best]
+
+
+# ----------------------------------------------------------------------------
+# Garbled readings
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bad, problem", [
+    (["BAD,8,abc"],                "'abc' is not a number"),
+    (["BAD,8,nan"],                "'nan' is not finite"),
+    (["BAD,8,7.0", "BAD,4,-inf"],  "'-inf' is not finite"),
+    (["BAD,8,40.5"],               "40.5 dB is outside"),
+    (["BAD,8,"],                   "code 8: no gain"),
+    (["BAD,4,8.0"],                "no reading at mid code 8"),
+    (["BAD,8,7.0", "BAD,4.0,8.0"], "code '4.0' is not an integer"),
+    (["BAD,8,7.0", "BAD,16,8.0"],  "code '16' is not an integer"),
+    (["BAD,8,7.0", "BAD,8,7.0"],   "code 8 repeated from line"),
+    (["BAD,8,7.0", "BAD,4,8.0", "BAD,4,8.1"], "code 4 repeated from line"),
+    (["BAD,8,7.0,1"],              "4 fields, not 3"),
+    (["BAD,8"],                    "2 fields, not 3"),
+])
+def test_garbled_part(tmp_path, capsys, bad, problem):
+    status, results = run(tmp_path, good_lines()[:20] + bad + good_lines()[20:])
+    assert status == 1
+    assert list(results) == ["G1", "G2", "BAD", "G3", "G4"]
+    check_good(results)
+    assert results["BAD"].status == "error"
+    assert problem in results["BAD"].reason
+    assert problem in capsys.readouterr().err
+
+    rows = [(number, line.split(",")) for number, line in enumerate(bad, start=1)]
+    with pytest.raises(MeasurementError, match=re.escape(problem)):
+        lot.trim_part("BAD", rows, PARAMS)
+
+
+def test_line_without_part(tmp_path, capsys):
+    status, results = run(tmp_path, good_lines() + [",8,7.0"])
+    assert status == 1
+    check_good(results)
+    assert len(results) == len(GOOD)
+    captured = capsys.readouterr()
+    assert f"lot.csv:{2 + len(good_lines())}: no part name" in captured.err
+    assert captured.out.splitlines()[-1].endswith(f"1 line without a part (line {2 + len(good_lines())})")
+
+
+# ----------------------------------------------------------------------------
+# Whole-file failures
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", [None, "", "# readings\n", "part,code,gain\nP1,8,7.0\n",
+                                  "P1,8,7.0\n", "part,code,gain_db\n"])
+def test_file_failures(tmp_path, capsys, text):
+    path = tmp_path / "lot.csv"
+    if text is not None:
+        path.write_text(text)
+    assert lot.main([str(path)]) == 2
+    assert capsys.readouterr().err.startswith("lot: ")
+    with pytest.raises(MeasurementError):
+        lot.read_lot(path)
+
+
+def test_module_command():
+    command = [sys.executable, "-m", "kakra.lot", str(CASES / "lot_example.csv")]
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert finished.returncode == 0
+    assert finished.stderr == ""
+    assert finished.stdout.splitlines()[2].split() == ["K02", "trimmed", "8", "8.000"]
