@@ -312,13 +312,36 @@ With the core extracted the mid-code gain at tt fell from 8.16 dB (core
 schematic with no wire loads) to 7.99 dB (conv bench, before trim, with a
 40 % rsil load in both runs).
 
-5 Design failures
+5 Model
+=======
+
+The Verilog-A model is fitted at each corner from a transconductor bench
+and a quad bench, and the two split the chain at the quad emitter nodes.
+The transconductor bench reads the gm pair's own collector currents with
+the quad held on, and the quad bench drives an RF current into the
+emitter nodes with the gm pair still in place. The emitter-node capacitance
+is then counted once, in the quad bench. Taking the quad's collector
+current in the held-on state as the transconductor's output would count it
+twice.
+
+In the sign-off run of commit fa36dba the model reads 0.085, 0.097 and
+0.075 dB below the extracted transistors at 12.2 GHz (tt, slow, fast,
+before trim). The quad bench at tt shows where IIP3 is set. Between 25 and
+450 uA of RF current a side the quad's efficiency falls by 0.02 dB and the
+buffer's gain into 50 ohm by 0.41 dB, and the fitted intercepts, referred
+to the RF input, are +15.8 dBm for the transconductor and -1.5 dBm for the
+quad with the loads and buffer. The 0 dBm stretch row therefore waits on
+the buffer. By hand estimate about 5 mA a side would reach 0 dBm, which
+costs about 10 mW against the 1.9 mW left under the power limit at tt. No
+such run was made.
+
+6 Design failures
 =================
 
 Each failure met is listed with its cause and fix. The run that showed it
 is named beside it.
 
-5.1 Injection current 7 % low
+6.1 Injection current 7 % low
 -----------------------------
 
 In the first operating-point run the injection pair (26 um in four fingers)
@@ -328,7 +351,7 @@ runs at a higher Vds than the pair. The pair was redrawn as thirteen 2 um
 fingers and the replica's source resistor raised. The bias bench read
 1.30 mA.
 
-5.2 Input coil far from resonance
+6.2 Input coil far from resonance
 ---------------------------------
 
 With the first coil of 190 pH the s11 bench read -18.4 dB at 12.7 GHz. The
@@ -336,14 +359,14 @@ degenerated transconductor's input capacitance is much smaller than
 assumed, so the coil only has to cancel the 2 pF DC block and the pad
 wiring. A sweep of the s11 bench put the best match at 120 pH.
 
-5.3 Resistor between iref and the mirror gate line
+6.3 Resistor between iref and the mirror gate line
 --------------------------------------------------
 
 A 100 ohm rppd between the iref pin and the NMOS gate line left the pin
 node with no DC path but the current source, and ngspice reported a
 singular matrix. The resistor was removed.
 
-5.4 Bench failures of the first cut
+6.4 Bench failures of the first cut
 -----------------------------------
 
 The band testbench wrote no files because ngspice reads ``$mhz.dat`` as a
@@ -353,7 +376,7 @@ the 50 ohm IF load as its second port. The noise testbench saved nothing
 from .noise after a ``save`` list meant for the transient, so the .noise
 runs come first.
 
-5.5 Trim equation off at the temperature ends
+6.5 Trim equation off at the temperature ends
 ---------------------------------------------
 
 With the rsil load the load bench read an equation error of 0.098 dB at
@@ -362,7 +385,7 @@ RL at its 27 C value. The equation now takes RL and the unit resistance at
 the bench's temperature. The error is at most 0.065 dB (slow, 85 C) over
 ``signoff sim signoff/kakra.toml load --corner C --at temp=-40,27,85``.
 
-5.6 Core probes lost in the extraction
+6.6 Core probes lost in the extraction
 --------------------------------------
 
 The extraction renumbers the core's devices and merges the two instances of
@@ -372,7 +395,7 @@ devices unassigned. The conv bench is now a command bench that finds the
 quad, transconductor and injection devices in the netlist by their
 connections, and the noise bench groups the core's devices the same way.
 
-5.7 Rawfile read stopped by the kernel
+6.7 Rawfile read stopped by the kernel
 --------------------------------------
 
 The vce bench writes every vector of the extracted mixer (941 vectors of
@@ -380,7 +403,7 @@ The vce bench writes every vector of the extracted mixer (941 vectors of
 and the post was killed. The post now reads only the nodes of the devices it
 checks.
 
-5.8 First DRC and LVS of the core
+6.8 First DRC and LVS of the core
 ---------------------------------
 
 The first DRC failed three rules: NW.e1 (nwell over the thick-oxide tap,
@@ -397,7 +420,29 @@ Magic's GDS writer reports 46 "parent and child disagree" warnings on pSD,
 all where neighbouring npn13G2 substrate rings overlap because they are
 shared. The kit's DRC deck and LVS are clean on the written GDS.
 
-6 Observations
+6.9 Two-tone start-up skirt
+---------------------------
+
+The first transistor two-tone used a 50 ns window after 5 ns of settling
+and read an IIP3 of -2.31 dBm at tt, with an IM3 slope of 2.62 between -30
+and -25 dBm. The trim branch that is on at mid code (about 1.8 kohm with
+8 pF) starts with the tones and settles with about 18 ns, and its tail put
+a skirt into the 80 and 140 MHz bins. With 100 ns of settling the same
+levels read -1.01 dBm and a slope of 3.06 (``make twotone``, extracted
+core, before trim). The model's two-tone carries the same trim branches
+and uses the same window.
+
+6.10 Model deck
+---------------
+
+The model deck's first runs printed no noise, because the ``save`` list of
+the transients also held for .noise, and read no supply level for the code
+sweep, because the operating point had saved no v(vdd). The .noise run now
+follows ``save all``, and the sweep saves v(vdd). A transient started at
+100 ns wrote its first point at 100.001 ns, outside the window, so the
+output now starts at 99 ns.
+
+7 Observations
 ==============
 
 The extraction leaves ten floating pieces of metal, which signoff ties to

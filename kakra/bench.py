@@ -6,6 +6,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from kakra.errors import MeasurementError
@@ -133,3 +134,25 @@ def run_ngspice(deck, folder, expect):
     if not result.is_file():
         raise MeasurementError(f"ngspice wrote no {expect} in {folder}")
     return result
+
+
+# ----------------------------------------------------------------------------
+# Command bench output
+# ----------------------------------------------------------------------------
+
+def print_figures(figures):
+    """Print every figure as 'name = value', or none if one is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_command(program, main):
+    """Exit status of main(), 1 with a message when a measurement fails."""
+    try:
+        return main()
+    except MeasurementError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1

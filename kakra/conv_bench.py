@@ -2,12 +2,11 @@
 # conv_bench.py  conversion bench with probes on the core's devices
 # ============================================================================
 
-import math
 import re
 import sys
 from pathlib import Path
 
-from kakra.bench import assemble, environment, header, run_ngspice
+from kakra.bench import assemble, environment, header, print_figures, run_command, run_ngspice
 from kakra.errors import MeasurementError
 from kakra.netlist import core_devices, quad_groups
 from kakra.post_conv import DATA_FILE, DEVICE_FILE, measure
@@ -100,17 +99,9 @@ def main():
 
     figures = operating_point(path.parent / "run.log")
     figures.update(measure(path.parent, pairs, sides))
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"conv_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command("conv_bench", main))

@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 from kakra import fit
-from kakra.bench import TEMP, VDD, assemble, bench_temperature, environment, header, run_ngspice
+from kakra.bench import (TEMP, VDD, assemble, bench_temperature, environment, header,
+                         print_figures, run_command, run_ngspice)
 from kakra.errors import MeasurementError
 from kakra.netlist import EMITTERS, core_devices
 from kakra.noise import read_noise_dump
@@ -257,17 +258,9 @@ def main():
         "fit_buffer_cubic":      parameters["buffer_cubic"],
         "fit_r_out_ohm":         parameters["r_out"],
     })
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"model_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command("model_bench", main))

@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from kakra.bench import assemble, environment, header, run_ngspice, set_trim_code
+from kakra.bench import assemble, environment, header, run_command, run_ngspice, set_trim_code
 from kakra.errors import MeasurementError
 from kakra.post_conv import DATA_FILE, conversion_gain_db
 from kakra.spectrum import read_wrdata
@@ -47,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"trim_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command("trim_bench", main))

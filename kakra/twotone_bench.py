@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kakra.bench import assemble, environment, header, run_ngspice
+from kakra.bench import assemble, environment, header, print_figures, run_command, run_ngspice
 from kakra.errors import MeasurementError
 from kakra.post_conv import if_voltage
 from kakra.spectrum import read_wrdata
@@ -77,17 +77,9 @@ def main():
         "fundamental_slope": result.fundamental_slope,
         "cg_twotone_db":     result.gain_db,
     })
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"twotone_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command("twotone_bench", main))

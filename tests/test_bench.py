@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from kakra.bench import assemble, body, header, run_ngspice, set_trim_code
+from kakra.bench import (assemble, body, header, print_figures, run_command, run_ngspice,
+                         set_trim_code)
 from kakra.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -176,3 +177,20 @@ def test_run_ngspice_fails_on_an_error(tmp_path):
 def test_run_ngspice_fails_without_its_file(tmp_path):
     with pytest.raises(MeasurementError):
         run_ngspice(DIVIDER, tmp_path / "run", "other.txt")
+
+
+def test_figures_print_only_when_all_finite(capsys):
+    print_figures({"cg_db": 7.99421, "iq_min_ma": 1.04761})
+    assert capsys.readouterr().out == "cg_db = 7.99421\niq_min_ma = 1.04761\n"
+    with pytest.raises(MeasurementError):
+        print_figures({"cg_db": 7.99, "iip3_min_dbm": float("nan")})
+    assert capsys.readouterr().out == ""
+
+
+def test_command_exit_status(capsys):
+    def failing():
+        raise MeasurementError("no tone")
+
+    assert run_command("model_bench", lambda: 0) == 0
+    assert run_command("model_bench", failing) == 1
+    assert capsys.readouterr().err == "model_bench: no tone\n"

@@ -44,43 +44,22 @@ The top cell is `kakra_mixer rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 tri
 
 ## 3 Results
 
-The table below gives every figure of the specification as measured by the
-clean-clone CI run of commit 33d5e20 (`bash .ci/run`, 23 December 2026),
-which runs `signoff run signoff/kakra.toml` and
-`signoff run signoff/kakra_core.toml`. "Extracted core" means the drawn core
-from its Magic extraction (wiring capacitance) with the coil, loads, trim
-array, buffer and bias as schematics, which is how the specification keeps
-them. The sign-off labels these rows "schematic" because those blocks have no
-layout. All figures are before trim at mid code 8, except the trimmed gain
-and the trim array row. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
--40 C, passives and HBT wcs) and fast (ff, 3.6 V, 85 C, bcs).
+The KAKRA datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every figure of
+the specification at the tt, slow and fast corners, each marked extracted,
+schematic or model and before or after trim, with the run that made it. It
+also describes the trim procedure, the lot file of the production trim and
+the Verilog-A model with its fitted parameters, and shows the typical
+curves.
 
-| figure | limit | tt | slow | fast | netlist, trim |
-|---|---|---|---|---|---|
-| conversion gain at 12.2 GHz (dB) | 6.5 to 9.5 at tt, 5 to 11 | 7.99 | 8.13 | 7.61 | extracted core, before trim |
-| conversion gain, drawn core alone (core_function, dB) | 5 to 11 | 7.99 | 8.13 | 7.61 | extracted core, before trim |
-| gain after trim, -40 C (dB) | 7 to 9 | 8.22 | 8.13 | 8.18 | extracted core, after trim |
-| gain after trim, 85 C (dB) | 7 to 9 | 7.67 | 7.49 | 7.61 | extracted core, after trim |
-| margin of the trimmed gain to 7 to 9 dB (dB) | | 0.67 | 0.49 | 0.61 | extracted core, after trim |
-| trim code chosen at 27 C and 3.3 V | | 8 | 8 | 8 | extracted core |
-| gain flatness, 11.7 to 12.7 GHz (dB) | at most 1.5 | 0.051 | 0.050 | 0.048 | extracted core, before trim |
-| highest S11 in band (dB) | at most -8 | -33.7 | -25.5 | -30.0 | extracted core |
-| DSB noise figure, estimate from .noise (dB) | at most 20 | 15.6 | 15.8 | 15.5 | extracted core, before trim |
-| LO leakage at the IF port, worst of 10 mismatch samples (dBm) | at most -35 | -43.6 | | | extracted core, before trim |
-| power at 3.3 V (mW) | at most 50 | 48.1 | | | extracted core |
-| highest npn13G2 Vce at 3.6 V, -40 and 85 C (V) | at most 1.5 | 1.376 | 1.342 | 1.433 | extracted core |
-| highest HV MOS Vgs at 3.6 V (V) | at most 3.3 | 3.03 | 3.03 | 3.03 | extracted core |
-| lowest quad pair current (mA) | above 0.1 | 1.05 | 1.06 | 1.10 | extracted core |
-| trim array against its gain-versus-code equation (dB) | at most 0.1 | 0.024 | 0.016 | 0.030 | schematic (load and buffer) |
-| IIP3, from the model (dBm) | at least -6 | not built | | | |
-| model against transistors (dB) | at most 0.5 | not built | | | |
-
-The drawn core passes the kit's DRC with zero errors and matches its
-schematic in LVS. Its emitter nodes carry 30.6 and 30.5 fF of extracted
-wiring against the 100 fF budget. The planted faults (trim dividers swapped,
-one quad collector row on the wrong IF side) are both caught. Rows not met
-yet and parts not built yet are listed in `signoff/pending`, which CI
-prints. The drift split, the mismatch figures and the crossings are in
+Both sign-off configurations end in SIGNOFF PASS in the clean-clone CI run
+of commit fa36dba (`bash .ci/run`). Every binding row is met at every corner,
+the drawn core passes the kit's DRC with zero errors and matches its
+schematic in LVS, and the three planted faults (trim dividers swapped, one
+quad collector row on the wrong IF side, IF buffer sinks a tenth as wide)
+are caught. The stretch row for IIP3 (0 dBm) is missed at every corner,
+which the datasheet explains, and the flatness stretch row is met. Parts
+not built yet are listed in `signoff/pending`, which CI prints. The drift
+split, the mismatch figures, the crossings and the design failures are in
 `doc/design_notes.rst`.
 
 ## 4 Tools
@@ -91,35 +70,43 @@ benches, and its last line is the verdict. Only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
-The other tools are ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic,
-netgen and KLayout with its Python (`$PYTHON_EXE`) for the layout, GNU make
-and patch, and Python 3 with numpy, scipy, pytest and spicelib. `.ci/run`
-installs the packages.
+The other tools are ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`,
+OpenVAF for the Verilog-A model, Magic, netgen and KLayout with its Python
+(`$PYTHON_EXE`) for the layout, GNU make and patch, and Python 3 with numpy,
+scipy, pytest and spicelib. `.ci/run` installs the packages. `make plots`
+also needs matplotlib, which CI does not run.
 
 ## 5 Use
 
 The test command is `make check`. It runs the Python tests, builds the
-layout, runs `signoff run` on `signoff/kakra.toml` and on
+layout and the model, runs `signoff run` on `signoff/kakra.toml` and on
 `signoff/kakra_core.toml`, then prints `signoff/pending`.
 
 | target | what it does |
 |---|---|
-| `make check` | tests, layout, whole sign-off of both configurations and the open items |
+| `make check` | tests, layout, model, whole sign-off of both configurations and the open items |
 | `make test` | Python tests only |
 | `make layout` | the drawn core into `build/layout/` |
+| `make model` | the Verilog-A model compiled into `build/model/` |
 | `make sim` | conversion bench at tt, prints its figures |
 | `make blocks` | bias and load benches at tt |
+| `make twotone` | two-tone IIP3 on the transistors at tt, outside CI |
+| `make plots` | the datasheet's plots from the last sign-off run, outside CI |
 | `make crossings` | each block's shortest bench at every corner crossing, outside CI |
 
 One bench at one corner runs with
-`signoff sim signoff/kakra.toml BENCH --corner tt`.
+`signoff sim signoff/kakra.toml BENCH --corner tt`. The production trim of
+a lot runs with `python3 -m kakra.trim LOTFILE`, whose file format is given
+in the datasheet.
 
 ## 6 Benches
 
 Every transient uses tones on a 100 MHz grid, a 10 ns window after 5 ns of
-settling and a 1 ps maximum step. The times below are the wall times of
-`signoff sim` for one bench at tt, with the extracted core, on the design
-machine with nothing else running. Each ngspice run uses one core, and
+settling and a 1 ps maximum step. The two-tone runs put their tones on a
+20 MHz grid and use a 50 ns window after 100 ns of settling. The times below
+are the wall times of `signoff sim` for one bench at tt, with the extracted
+core, on the design machine with nothing else running, except where the
+table says otherwise. Each ngspice run uses one core, and
 about 1.5 s of each time is the sign-off's own start-up.
 
 | bench | kind | prints | time at tt |
@@ -133,10 +120,13 @@ about 1.5 s of each time is the sign-off's own start-up.
 | load | deck, AC at 100 MHz at every code, load and buffer | trim steps, equation error, buffer gain | 1.8 s |
 | bias | deck, operating point | every bias current, Vce of each stack | 1.8 s |
 | core | deck in `signoff/kakra_core.toml`, 15 ns transient | cg_db | 23 s |
+| model | command, transconductor and quad benches, noise and conv decks, fit, Verilog-A runs | iip3_min_dbm, cg_error_db, fitted parameters | 193 s for tt, slow and fast side by side |
+| twotone | command, three 150 ns two-tone transients on the transistors, outside CI | iip3_dbm | 181 s, levels side by side |
 
-The whole CI run that made the results table took 4 min 10 s on 8 cores
-(23.3 CPU-minutes), with both configurations, the layout build, both planted
-faults and the ten mismatch samples included.
+The clean-clone CI run of commit fa36dba took 7 min 46 s on 8 cores
+(33.9 CPU-minutes), with the tests, both configurations, the layout and
+model builds, the three planted faults and the ten mismatch samples
+included.
 
 ## 7 Files
 
@@ -145,8 +135,9 @@ faults and the ten mismatch samples included.
 | `ip/` | one SPICE subcircuit a block, plus `kakra_core` and `kakra_mixer` |
 | `layout/` | Magic script of the drawn core and its two kit fix-up scripts |
 | `benches/` | ngspice testbenches |
-| `kakra/` | measurement, netlist roles, noise estimate and trim procedure in Python |
+| `kakra/` | measurement, netlist roles, noise estimate, model fit and trim procedure in Python |
+| `model/` | Verilog-A model and the load parameter file it shares with the trim procedure |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `crossings/` | the configuration of the passives-opposite corners, outside CI |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, its plots and their generator, design review and design notes |
