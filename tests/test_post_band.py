@@ -3,10 +3,6 @@
 # ============================================================================
 
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,7 +10,6 @@ import pytest
 from kakra.errors import MeasurementError
 from kakra.post_band import flatness_db
 
-ROOT = Path(__file__).resolve().parents[1]
 
 GAINS_DB = {11700: 7.1, 11900: 8.3, 12200: 8.0, 12500: 7.6, 12700: 6.9}
 
@@ -38,26 +33,14 @@ def write_band(folder, rf_mhz, gain_db):
                header="time v(if_p) v(if_n)", comments=" ")
 
 
-def run_post(folder):
-    result = subprocess.run(
-        [sys.executable, "-m", "kakra.post_band"], cwd=ROOT,
-        env={**os.environ, "SIGNOFF_DIR": str(folder)},
-        capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
-
-
 # ----------------------------------------------------------------------------
 # Post command
 # ----------------------------------------------------------------------------
 
-def test_band_figures(tmp_path):
+def test_band_figures(tmp_path, post_figures):
     for rf_mhz, gain_db in GAINS_DB.items():
         write_band(tmp_path, rf_mhz, gain_db)
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = post_figures("kakra.post_band", tmp_path)
     assert code == 0, error
 
     assert len(figures) == 6
@@ -66,11 +49,11 @@ def test_band_figures(tmp_path):
     assert figures["flatness_db"] == pytest.approx(1.4, abs=0.01)
 
 
-def test_missing_band_file_fails(tmp_path):
+def test_missing_band_file_fails(tmp_path, post_figures):
     for rf_mhz, gain_db in GAINS_DB.items():
         if rf_mhz != 12500:
             write_band(tmp_path, rf_mhz, gain_db)
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = post_figures("kakra.post_band", tmp_path)
     assert code != 0 and not figures and "band_12500.dat" in error
 
 

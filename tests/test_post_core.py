@@ -3,15 +3,10 @@
 # ============================================================================
 
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
 
 GAIN_DB = 7.6
 
@@ -40,33 +35,21 @@ def write_core(folder, amplitude_v):
                header="time v(if_p) v(if_n)", comments=" ")
 
 
-def run_post(folder):
-    result = subprocess.run(
-        [sys.executable, "-m", "kakra.post_core"], cwd=ROOT,
-        env={**os.environ, "SIGNOFF_DIR": str(folder)},
-        capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
-
-
 # ----------------------------------------------------------------------------
 # Figure
 # ----------------------------------------------------------------------------
 
-def test_known_gain(tmp_path):
+def test_known_gain(tmp_path, post_figures):
     write_core(tmp_path, if_amplitude_v(GAIN_DB))
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = post_figures("kakra.post_core", tmp_path)
     assert code == 0, error
     assert set(figures) == {"cg_db"}
     assert figures["cg_db"] == pytest.approx(GAIN_DB, abs=0.01)
 
 
-def test_half_amplitude_reads_6_db_lower(tmp_path):
+def test_half_amplitude_reads_6_db_lower(tmp_path, post_figures):
     write_core(tmp_path, if_amplitude_v(GAIN_DB) / 2)
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = post_figures("kakra.post_core", tmp_path)
     assert code == 0, error
     assert figures["cg_db"] == pytest.approx(GAIN_DB - 20 * math.log10(2), abs=0.01)
 
@@ -75,24 +58,24 @@ def test_half_amplitude_reads_6_db_lower(tmp_path):
 # Bad input
 # ----------------------------------------------------------------------------
 
-def test_missing_file_fails(tmp_path):
-    code, figures, error = run_post(tmp_path)
+def test_missing_file_fails(tmp_path, post_figures):
+    code, figures, error = post_figures("kakra.post_core", tmp_path)
     assert code != 0 and not figures and "core.dat" in error
 
 
-def test_garbled_file_fails(tmp_path):
+def test_garbled_file_fails(tmp_path, post_figures):
     write_core(tmp_path, if_amplitude_v(GAIN_DB))
     lines = (tmp_path / "core.dat").read_text().splitlines()
     lines[700] = lines[700].replace("e", "x", 1)
     (tmp_path / "core.dat").write_text("\n".join(lines) + "\n")
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = post_figures("kakra.post_core", tmp_path)
     assert code != 0 and not figures and "core.dat" in error
 
 
-def test_missing_column_fails(tmp_path):
+def test_missing_column_fails(tmp_path, post_figures):
     write_core(tmp_path, if_amplitude_v(GAIN_DB))
     lines = (tmp_path / "core.dat").read_text().splitlines()
     lines = [" ".join(line.split()[:2]) for line in lines]
     (tmp_path / "core.dat").write_text("\n".join(lines) + "\n")
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = post_figures("kakra.post_core", tmp_path)
     assert code != 0 and not figures and "v(if_n)" in error
