@@ -14,12 +14,15 @@ from kakra.bench import (TEMP, VDD, assemble, bench_temperature, environment, he
 from kakra.errors import MeasurementError
 from kakra.netlist import EMITTERS, core_devices
 from kakra.noise import read_noise_dump
+from kakra.post_band import RF_MHZ as BAND_MHZ
+from kakra.post_band import band_gains, flatness_db
 from kakra.post_conv import DATA_FILE, conversion_gain_db
 from kakra.post_noise import KELVIN, NETLIST_FILE
 from kakra.post_noise import measure as noise_measure
 from kakra.spectrum import column, read_wrdata
 from kakra.trim import CODES, LoadParameters, gain_step_db
-from kakra.twotone import intercept, twotone_levels
+from kakra.twotone import (IF_LOW_HZ, LOAD_OHM, SPACING_HZ, WINDOW_S, available_dbm, intercept,
+                           tone_emf_v, twotone_levels)
 
 GM_DECK     = "benches/model_gm.sp"
 QUAD_DECK   = "benches/model_quad.sp"
@@ -30,14 +33,8 @@ OSDI_FILE   = "build/model/kakra_mixer.osdi"
 CARD_NAME   = "kakra_fitted"
 CARD_FILE   = "kakra_fitted.mod"
 
-BAND_MHZ        = (11700, 11900, 12200, 12500, 12700)
 RF_MHZ          = 12200
-IF_LOW_HZ       = 100e6
-SPACING_HZ      = 20e6
-TWOTONE_WINDOW  = (100e-9, 150e-9)
 BACKOFF_DB      = (30.0, 25.0, 20.0)
-LOAD_OHM        = 50.0
-SOURCE_OHM      = 50.0
 MID_CODE        = 8
 LEVEL_LINE      = re.compile(r"^(\s*foreach level)\s+\S+(\s+\S+)*\s*$")
 SOURCE_DEVICES  = ("rrfp", "rrfn")
@@ -75,15 +72,7 @@ def gm_probes(deck_text, devices):
 
 def twotone_emf(iip3_dbm):
     """EMF per side and tone, in volts, at each back-off from the IIP3."""
-    levels = []
-    for backoff in BACKOFF_DB:
-        watts = 1e-3 * 10 ** ((iip3_dbm - backoff) / 10)
-        levels.append(math.sqrt(8 * SOURCE_OHM * watts) / 2)
-    return levels
-
-
-def available_dbm(emf_side):
-    return 10 * math.log10((2 * emf_side) ** 2 / (8 * SOURCE_OHM) / 1e-3)
+    return [tone_emf_v(iip3_dbm - backoff) for backoff in BACKOFF_DB]
 
 
 def model_deck(deck_text, header_text, osdi, card, levels):
@@ -116,14 +105,6 @@ def model_deck(deck_text, header_text, osdi, card, levels):
 # Model figures
 # ----------------------------------------------------------------------------
 
-def model_band(folder):
-    gains = {}
-    for mhz in BAND_MHZ:
-        path = folder / f"model_band_{mhz}.dat"
-        gains[mhz] = conversion_gain_db(read_wrdata(path), path)
-    return gains
-
-
 def model_iip3(folder, levels):
     results = {}
     for mhz in BAND_MHZ:
@@ -133,7 +114,7 @@ def model_iip3(folder, levels):
             data = read_wrdata(path)
             signal = column(data, "v(if_p)", path) - column(data, "v(if_n)", path)
             fundamental, product = twotone_levels(data["time"], signal, LOAD_OHM, IF_LOW_HZ,
-                                                  SPACING_HZ, *TWOTONE_WINDOW)
+                                                  SPACING_HZ, *WINDOW_S)
             fundamentals.append(fundamental)
             products.append(product)
         results[mhz] = intercept([available_dbm(level) for level in levels],
@@ -221,7 +202,7 @@ def main():
                       model_folder / CARD_FILE, levels)
     runs = model_folder / "run"
     run_ngspice(deck, runs, "model_noise.txt")
-    gains = model_band(runs)
+    gains = band_gains(runs, "model_band")
     intercepts = model_iip3(runs, levels)
 
     figures = {
@@ -229,7 +210,7 @@ def main():
         "cg_db":              gains[RF_MHZ],
         "cg_transistor_db":   cg_transistor,
         "cg_error_db":        abs(gains[RF_MHZ] - cg_transistor),
-        "model_flatness_db":  max(gains.values()) - min(gains.values()),
+        "model_flatness_db":  flatness_db(gains),
         "iip3_predicted_dbm": predicted,
         "iip3_gm_dbm":        fit.source_iip3_dbm(transconductor.g1, transconductor.g3, quad.p1, 0.0),
         "iip3_quad_dbm":      fit.source_iip3_dbm(transconductor.g1, 0.0, quad.p1, quad.p3),

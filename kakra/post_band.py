@@ -27,12 +27,19 @@ def flatness_db(gains):
     return max(values) - min(values)
 
 
-def measure(folder):
-    figures = {}
+def band_gains(folder, prefix="band"):
+    """Conversion gain at each band tone, from PREFIX_MHZ.dat files."""
+    gains = {}
     for rf_mhz in RF_MHZ:
-        path = folder / f"band_{rf_mhz}.dat"
-        figures[f"cg_{rf_mhz}_db"] = conversion_gain_db(read_wrdata(path), path)
-    figures["flatness_db"] = flatness_db(figures)
+        path = folder / f"{prefix}_{rf_mhz}.dat"
+        gains[rf_mhz] = conversion_gain_db(read_wrdata(path), path)
+    return gains
+
+
+def measure(folder):
+    gains = band_gains(folder)
+    figures = {f"cg_{rf_mhz}_db": gain for rf_mhz, gain in gains.items()}
+    figures["flatness_db"] = flatness_db(gains)
     return figures, []
 
 

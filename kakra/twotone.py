@@ -15,6 +15,15 @@ IM3_TOLERANCE         = 0.5
 FUNDAMENTAL_SLOPE     = 1.0
 FUNDAMENTAL_TOLERANCE = 0.2
 
+# IF tones of both two-tone benches, differential into 50 ohm
+# The trim branches settle with up to 18 ns after the tones start, and their
+# skirt reaches the IM3 bins, so the window opens at 100 ns.
+IF_LOW_HZ             = 100e6
+SPACING_HZ            = 20e6
+WINDOW_S              = (100e-9, 150e-9)
+LOAD_OHM              = 50.0
+SOURCE_OHM            = 50.0
+
 
 @dataclass(frozen=True)
 class Intercept:
@@ -22,6 +31,20 @@ class Intercept:
     im3_slope:         float    # dB/dB, lowest to highest level
     fundamental_slope: float    # dB/dB, lowest to highest level
     gain_db:           float
+
+
+# ----------------------------------------------------------------------------
+# Source levels
+# ----------------------------------------------------------------------------
+
+def tone_emf_v(level_dbm):
+    """EMF peak of one tone on each side of the 50 ohm differential source."""
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (level_dbm / 10)) / 2
+
+
+def available_dbm(emf_side_v):
+    """Available power of one tone whose EMF peak on each side is given."""
+    return 10 * math.log10((2 * emf_side_v) ** 2 / (8 * SOURCE_OHM) / 1e-3)
 
 
 # ----------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # twotone_bench.py  two-tone intercept run on the transistors
 # ============================================================================
 
-import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,23 +11,13 @@ from kakra.bench import assemble, environment, header, print_figures, run_comman
 from kakra.errors import MeasurementError
 from kakra.post_conv import if_voltage
 from kakra.spectrum import read_wrdata
-from kakra.twotone import intercept, twotone_levels
+from kakra.twotone import (IF_LOW_HZ, LOAD_OHM, SPACING_HZ, WINDOW_S, intercept, tone_emf_v,
+                           twotone_levels)
 
 DECK           = "benches/twotone.sp"
 DATA_FILE      = "twotone.dat"
 LEVELS_DBM     = (-35.0, -30.0, -25.0)
-IF_LOW_HZ      = 100e6
-SPACING_HZ     = 20e6
-WINDOW_START_S = 100e-9
-WINDOW_STOP_S  = 150e-9
-LOAD_OHM       = 50.0
-SOURCE_OHM     = 50.0
 TONE_PARAM     = re.compile(r"^\.param\s+tone_v\s*=\s*\S+\s*$", re.IGNORECASE)
-
-
-def tone_peak_v(level_dbm):
-    """Peak of one tone on each side of the source for a level available."""
-    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (level_dbm / 10)) / 2
 
 
 def set_tone_level(deck_text, level_dbm):
@@ -37,7 +26,7 @@ def set_tone_level(deck_text, level_dbm):
     found = [index for index, line in enumerate(lines) if TONE_PARAM.match(line.strip())]
     if len(found) != 1:
         raise MeasurementError(f"{DECK}: {len(found)} lines setting tone_v, need one")
-    lines[found[0]] = f".param tone_v = {tone_peak_v(level_dbm):.6g}"
+    lines[found[0]] = f".param tone_v = {tone_emf_v(level_dbm):.6g}"
     return "\n".join(lines) + "\n"
 
 
@@ -57,7 +46,7 @@ def main():
         path = run_ngspice(text, folder / f"tone_{level_name(level_dbm)}dbm", DATA_FILE)
         data = read_wrdata(path)
         return twotone_levels(data["time"], if_voltage(data, path), LOAD_OHM,
-                              IF_LOW_HZ, SPACING_HZ, WINDOW_START_S, WINDOW_STOP_S)
+                              IF_LOW_HZ, SPACING_HZ, *WINDOW_S)
 
     # One ngspice a level, run side by side
     with ThreadPoolExecutor(max_workers=len(LEVELS_DBM)) as pool:

@@ -11,6 +11,7 @@ from kakra import model_bench
 from kakra.errors import MeasurementError
 from kakra.netlist import Device
 from kakra.trim import LoadParameters, gain_step_db
+from kakra.twotone import available_dbm
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -72,11 +73,11 @@ def test_model_deck_refuses_a_changed_deck():
 
 def test_two_tone_levels_back_off_from_the_intercept():
     levels = model_bench.twotone_emf(-1.5)
-    assert [model_bench.available_dbm(level) for level in levels] == pytest.approx(
+    assert [available_dbm(level) for level in levels] == pytest.approx(
         [-31.5, -26.5, -21.5], abs=1e-9)
 
     # -40 dBm is 3.162 mV EMF a side
-    assert model_bench.available_dbm(3.162e-3) == pytest.approx(-40.0, abs=1e-3)
+    assert available_dbm(3.162e-3) == pytest.approx(-40.0, abs=1e-3)
 
 
 # ----------------------------------------------------------------------------

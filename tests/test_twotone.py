@@ -10,8 +10,8 @@ import pytest
 
 from kakra.errors import MeasurementError
 from kakra.spectrum import dbm
-from kakra.twotone import intercept, tone_powers, twotone_levels
-from kakra.twotone_bench import DECK, set_tone_level, tone_peak_v
+from kakra.twotone import intercept, tone_emf_v, tone_powers, twotone_levels
+from kakra.twotone_bench import DECK, set_tone_level
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -208,8 +208,8 @@ def test_garbled_readings_fail(levels, fundamental, im3):
 # ----------------------------------------------------------------------------
 
 def test_tone_level_matches_conversion_bench():
-    assert tone_peak_v(-40.0) == pytest.approx(3.162e-3, rel=1e-3)
-    assert tone_peak_v(-20.0) == pytest.approx(10 * tone_peak_v(-40.0))
+    assert tone_emf_v(-40.0) == pytest.approx(3.162e-3, rel=1e-3)
+    assert tone_emf_v(-20.0) == pytest.approx(10 * tone_emf_v(-40.0))
 
 
 def test_deck_tone_level_set_once():
