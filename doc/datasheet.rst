@@ -290,7 +290,7 @@ a step of 8 dB, which is at most 0.15 dB.
 5.1 Production entry point
 --------------------------
 
-``python3 -m kakra.trim LOTFILE`` trims a lot from a file of tester
+``python3 -m kakra.lot LOTFILE`` trims a lot from a file of tester
 readings. The file is CSV with the header line ``part,code,gain_db`` and
 one reading a line, giving the part, the code at which the reading was
 taken and the conversion gain in dB at 27 C and 3.3 V. Blank lines and

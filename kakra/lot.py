@@ -225,7 +225,7 @@ def write_results(path, results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m kakra.trim",
+        prog="python3 -m kakra.lot",
         description="Trim every part of a lot from its tester readings.")
     parser.add_argument("lotfile", help="CSV of tester readings, header part,code,gain_db")
     parser.add_argument("--out", metavar="FILE", help="write the results as CSV")

@@ -234,9 +234,10 @@ def trim(measure, params, target_db=8.0, mid_code=8, extra_codes=2):
 
 
 # ----------------------------------------------------------------------------
-# Production entry point
+# Former lot entry point
 # ----------------------------------------------------------------------------
 
+# The lot command lives in kakra.lot. Running this module fails rather than
+# exiting 0 with nothing trimmed, because tester scripts may still call it.
 if __name__ == "__main__":
-    from kakra.lot import main
-    sys.exit(main())
+    sys.exit("trim: the lot trim runs with python3 -m kakra.lot LOTFILE")

@@ -177,3 +177,20 @@ def test_module_command():
     assert finished.returncode == 0
     assert finished.stderr == ""
     assert finished.stdout.splitlines()[2].split() == ["K02", "trimmed", "8", "8.000"]
+
+
+def test_command_name(capsys):
+    with pytest.raises(SystemExit) as caught:
+        lot.main(["--help"])
+    assert caught.value.code == 0
+    assert capsys.readouterr().out.startswith("usage: python3 -m kakra.lot ")
+
+
+def test_old_command_refused(tmp_path):
+    command = [sys.executable, "-m", "kakra.trim", str(CASES / "lot_example.csv"),
+               "--out", str(tmp_path / "results.csv")]
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert finished.returncode != 0
+    assert finished.stdout == ""
+    assert "python3 -m kakra.lot LOTFILE" in finished.stderr
+    assert list(tmp_path.iterdir()) == []

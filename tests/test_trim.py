@@ -3,7 +3,10 @@
 # ============================================================================
 
 import math
+import subprocess
+import sys
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,6 +17,7 @@ from kakra.trim import (LoadParameters, TrimReadingError, gain_step_db,
 
 PARAMS = LoadParameters()
 STEPS  = [gain_step_db(code, PARAMS) for code in range(16)]
+ROOT   = Path(__file__).resolve().parents[1]
 
 
 class Part:
@@ -222,3 +226,25 @@ def test_numpy_reading():
     part = Part(lambda code: np.float64(8.0))
     result = trim(part, PARAMS)
     assert (result.status, result.code, result.gain_db) == ("trimmed", 8, 8.0)
+
+
+# ----------------------------------------------------------------------------
+# Imports
+# ----------------------------------------------------------------------------
+
+def test_trim_does_not_import_lot():
+    # a fresh interpreter, because this session has imported kakra.lot already
+    script = "import sys, kakra.trim; print(*sorted(name for name in sys.modules if 'kakra' in name))"
+    finished = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True)
+    assert finished.returncode == 0, finished.stderr
+    modules = finished.stdout.split()
+    assert "kakra.trim" in modules
+    assert "kakra.lot" not in modules
+
+    # run as a module too, where the lot command used to be imported
+    command = [sys.executable, "-X", "importtime", "-m", "kakra.trim"]
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    imported = [line.split("|")[-1].strip() for line in finished.stderr.splitlines()
+                if line.startswith("import time:")]
+    assert "kakra.errors" in imported
+    assert "kakra.lot" not in imported
