@@ -332,9 +332,17 @@ A part is an error when any of its lines has a missing, non-numeric,
 non-finite or out-of-range gain, a code that is not an integer from 0 to
 15, a code given twice or a wrong number of fields, and when it has no
 reading at code 8. Every other part of the lot is still trimmed. A line
-without a part name is reported with its line number. The exit status is
-0 when no part or line has an error, 1 otherwise, and 2 when the file
-cannot be read, has a wrong header or holds no reading.
+without a part name is reported with its line number.
+
+The results file is written under a temporary name in its own folder and
+renamed when complete, so a failed write leaves any earlier results file
+as it was. An output that is the lot file, whether by the same path,
+another path, a symbolic link or a hard link, is refused before anything
+is printed or written.
+
+The exit status is 0 when no part or line has an error and 1 otherwise.
+It is 2 when the lot file cannot be read, has a wrong header or holds no
+reading, and when the output is the lot file or cannot be written.
 
 6 Verilog-A model
 =================

@@ -3,10 +3,13 @@
 # ============================================================================
 
 import argparse
+import contextlib
 import csv
 import math
+import os
 import re
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -208,15 +211,48 @@ def summary_line(results, line_errors):
     return text
 
 
+def same_file(first, second):
+    if os.path.realpath(first) == os.path.realpath(second):
+        return True
+    try:
+        return os.path.samefile(first, second)
+    except OSError:
+        return False
+
+
+def new_file_mode(path):
+    try:
+        return os.stat(path).st_mode & 0o7777
+    except FileNotFoundError:
+        umask = os.umask(0)
+        os.umask(umask)
+        return 0o666 & ~umask
+
+
 def write_results(path, results):
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(["part", "status", "code", "gain_db", "reason"])
-        for result in results:
-            writer.writerow([result.part, result.status,
-                             "" if result.code is None else result.code,
-                             "" if result.gain_db is None else repr(result.gain_db),
-                             result.reason])
+    # Rows go to a temporary file beside the target, which replaces it only
+    # when complete, so a failed write leaves the previous results in place
+    target = Path(os.path.realpath(path))
+    mode = new_file_mode(target)
+    handle, temporary = tempfile.mkstemp(prefix=f".{target.name}.", suffix=".tmp",
+                                         dir=target.parent)
+    try:
+        with open(handle, "w", newline="", encoding="utf-8") as stream:
+            writer = csv.writer(stream, lineterminator="\n")
+            writer.writerow(["part", "status", "code", "gain_db", "reason"])
+            for result in results:
+                writer.writerow([result.part, result.status,
+                                 "" if result.code is None else result.code,
+                                 "" if result.gain_db is None else repr(result.gain_db),
+                                 result.reason])
+            stream.flush()
+            os.fsync(stream.fileno())
+        os.chmod(temporary, mode)
+        os.replace(temporary, target)
+    except BaseException:
+        with contextlib.suppress(OSError):
+            os.unlink(temporary)
+        raise
 
 
 # ----------------------------------------------------------------------------
@@ -230,6 +266,11 @@ def main(argv=None):
     parser.add_argument("lotfile", help="CSV of tester readings, header part,code,gain_db")
     parser.add_argument("--out", metavar="FILE", help="write the results as CSV")
     args = parser.parse_args(argv)
+
+    if args.out and same_file(args.out, args.lotfile):
+        print(f"{PROGRAM}: {args.out}: same file as the lot file {args.lotfile}, "
+              f"no results written", file=sys.stderr)
+        return 2
 
     try:
         lot = read_lot(args.lotfile)

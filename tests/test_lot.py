@@ -3,6 +3,8 @@
 # ============================================================================
 
 import csv
+import errno
+import os
 import re
 import subprocess
 import sys
@@ -194,3 +196,119 @@ def test_old_command_refused(tmp_path):
     assert finished.stdout == ""
     assert "python3 -m kakra.lot LOTFILE" in finished.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+# ----------------------------------------------------------------------------
+# Results file
+# ----------------------------------------------------------------------------
+
+def lot_copy(tmp_path):
+    path = tmp_path / "lot.csv"
+    path.write_bytes((CASES / "lot_example.csv").read_bytes())
+    return path
+
+
+def other_name(kind, path):
+    folder = path.parent
+    if kind == "same path":
+        return path, path
+    if kind == "dotted path":
+        (folder / "sub").mkdir()
+        return path, folder / "sub" / ".." / path.name
+    if kind == "symlink to the lot":
+        (folder / "link.csv").symlink_to(path)
+        return path, folder / "link.csv"
+    if kind == "lot given by symlink":
+        (folder / "link.csv").symlink_to(path)
+        return folder / "link.csv", path
+    if kind == "hard link":
+        os.link(path, folder / "hard.csv")
+        return path, folder / "hard.csv"
+    raise ValueError(kind)
+
+
+@pytest.mark.parametrize("kind", ["same path", "dotted path", "symlink to the lot",
+                                  "lot given by symlink", "hard link"])
+def test_out_is_lot_file(tmp_path, capsys, kind):
+    path = lot_copy(tmp_path)
+    readings = path.read_bytes()
+    lotfile, out = other_name(kind, path)
+    files = sorted(tmp_path.rglob("*"))
+
+    assert lot.main([str(lotfile), "--out", str(out)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == (f"lot: {out}: same file as the lot file {lotfile}, "
+                            f"no results written\n")
+    assert path.read_bytes() == readings
+    assert sorted(tmp_path.rglob("*")) == files
+
+
+def test_out_is_lot_file_command(tmp_path):
+    path = lot_copy(tmp_path)
+    readings = path.read_bytes()
+    command = [sys.executable, "-m", "kakra.lot", str(path), "--out", str(path)]
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert finished.returncode == 2
+    assert finished.stdout == ""
+    assert "same file as the lot file" in finished.stderr
+    assert path.read_bytes() == readings
+
+
+class FailingWriter:
+    """CSV writer whose disk fills after the header and one row."""
+
+    def __init__(self, writer):
+        self.writer = writer
+        self.rows = 0
+
+    def writerow(self, row):
+        if self.rows == 2:
+            raise OSError(errno.ENOSPC, "No space left on device")
+        self.rows += 1
+        return self.writer.writerow(row)
+
+
+@pytest.mark.parametrize("old", [None, "part,status,code,gain_db,reason\nOLD,trimmed,3,8.0,\n"])
+def test_failed_write_keeps_old_output(tmp_path, capsys, monkeypatch, old):
+    path = lot_copy(tmp_path)
+    out = tmp_path / "results.csv"
+    if old is not None:
+        out.write_text(old)
+    files = sorted(tmp_path.iterdir())
+
+    writer = csv.writer
+    monkeypatch.setattr(lot.csv, "writer", lambda *args, **kwargs: FailingWriter(writer(*args, **kwargs)))
+    assert lot.main([str(path), "--out", str(out)]) == 2
+    assert f"lot: {out}: cannot write" in capsys.readouterr().err
+    assert sorted(tmp_path.iterdir()) == files
+    if old is None:
+        assert not out.exists()
+    else:
+        assert out.read_text() == old
+
+
+def test_write_replaces_output(tmp_path):
+    path = lot_copy(tmp_path)
+    folder = tmp_path / "results"
+    folder.mkdir()
+    out = folder / "results.csv"
+    out.write_text("old\n")
+    out.chmod(0o640)
+    link = tmp_path / "latest.csv"
+    link.symlink_to(out)
+
+    assert lot.main([str(path), "--out", str(link)]) == 0
+    assert link.is_symlink()
+    assert sorted(folder.iterdir()) == [out]
+    assert out.stat().st_mode & 0o777 == 0o640
+    rows = list(csv.DictReader(out.open()))
+    assert [row["part"] for row in rows] == ["K01", "K02", "K03", "K04", "K05", "K06"]
+
+    umask = os.umask(0o022)
+    try:
+        new = tmp_path / "new.csv"
+        assert lot.main([str(path), "--out", str(new)]) == 0
+    finally:
+        os.umask(umask)
+    assert new.stat().st_mode & 0o777 == 0o644
