@@ -330,9 +330,11 @@ gain_db, reason). Each part ends in one of the statuses below.
 
 A part is an error when any of its lines has a missing, non-numeric,
 non-finite or out-of-range gain, a code that is not an integer from 0 to
-15, a code given twice or a wrong number of fields, and when it has no
-reading at code 8. Every other part of the lot is still trimmed. A line
-without a part name is reported with its line number.
+15, a code given twice, a wrong number of fields or a byte that is not
+UTF-8, and when it has no reading at code 8. Such bytes are shown as
+``\xNN`` in the part name and the reason. Every other part of the lot is
+still trimmed. A line without a part name is reported with its line
+number.
 
 The results file is written under a temporary name in its own folder and
 renamed when complete, so a failed write leaves any earlier results file

@@ -58,13 +58,31 @@ class PartResult:
 # Lot file
 # ----------------------------------------------------------------------------
 
+def shown(text):
+    """Text with the bytes that were not UTF-8 escaped as \\xNN."""
+    return text.encode("utf-8", "surrogateescape").decode("utf-8", "backslashreplace")
+
+
+def check_text(fields):
+    for column, text in enumerate(fields):
+        bad = [char for char in text if "\udc80" <= char <= "\udcff"]
+        if bad:
+            name = HEADER[column] if column < len(HEADER) else f"field {column + 1}"
+            raise LotReadingError(f"{name} {shown(text)} is not UTF-8 "
+                                  f"(byte 0x{ord(bad[0]) - 0xdc00:02x})")
+
+
 def read_lot(path):
     """Tester readings grouped by part, in order of first appearance."""
     path = Path(path)
     try:
-        lines = path.read_text(encoding="utf-8-sig").splitlines()
-    except (OSError, UnicodeDecodeError) as error:
+        data = path.read_bytes()
+    except OSError as error:
         raise LotFileError(f"{path}: cannot read ({error})") from None
+
+    # Bytes that are not UTF-8 are kept as surrogates, so that only the parts
+    # of those lines fail and the rest of the lot is still trimmed
+    lines = data.decode("utf-8-sig", "surrogateescape").splitlines()
 
     lot = Lot()
     header = None
@@ -81,13 +99,13 @@ def read_lot(path):
 
         if header is None:
             if fields != HEADER:
-                raise LotFileError(f"{path}:{number}: header is {line.strip()!r}, "
+                raise LotFileError(f"{path}:{number}: header is {shown(line.strip())!r}, "
                                    f"not {','.join(HEADER)!r}")
             header = number
         elif not fields[0]:
             lot.line_errors.append((number, "no part name"))
         else:
-            lot.parts.setdefault(fields[0], []).append((number, fields))
+            lot.parts.setdefault(shown(fields[0]), []).append((number, fields))
 
     if header is None:
         raise LotFileError(f"{path}: no header line {','.join(HEADER)!r}")
@@ -132,6 +150,14 @@ def part_readings(rows):
     first_line = {}
     problems = []
     for number, fields in rows:
+        try:
+            check_text(fields)
+        except LotReadingError as error:
+            problems.append(f"line {number}: {error}")
+            with contextlib.suppress(LotReadingError):
+                first_line.setdefault(parse_code(fields), number)
+            continue
+
         try:
             code = parse_code(fields)
             if code in first_line:

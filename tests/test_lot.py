@@ -147,6 +147,46 @@ def test_garbled_part(tmp_path, capsys, bad, problem):
         lot.trim_part("BAD", rows, PARAMS)
 
 
+def test_bad_byte_in_part_name(tmp_path, capsys):
+    path = CASES / "lot_bad_byte.csv"
+    with pytest.raises(UnicodeDecodeError):
+        path.read_bytes().decode("utf-8")
+
+    out = tmp_path / "results.csv"
+    assert lot.main([str(path), "--out", str(out)]) == 1
+    rows = {row["part"]: row for row in csv.DictReader(out.open())}
+    assert list(rows) == ["K01", "K02", "K\\xe903", "K04"]
+    assert [(rows[part]["status"], rows[part]["code"], rows[part]["gain_db"])
+            for part in ("K01", "K02", "K04")] == \
+        [("trimmed", "4", "8.01"), ("trimmed", "8", "8.0"), ("trimmed", "0", "8.138")]
+    bad = rows["K\\xe903"]
+    assert (bad["status"], bad["code"], bad["gain_db"]) == ("error", "", "")
+    assert bad["reason"] == "line 5: part K\\xe903 is not UTF-8 (byte 0xe9)"
+
+    captured = capsys.readouterr()
+    assert captured.out.splitlines()[-1] == "4 parts: 3 trimmed, 0 out_of_range, 0 measure, 1 error"
+    assert captured.err == (f"lot: {path}: part K\\xe903: "
+                            f"line 5: part K\\xe903 is not UTF-8 (byte 0xe9)\n")
+
+
+# a line whose code cannot be read leaves the part without its mid code
+@pytest.mark.parametrize("line, problem", [
+    (b"BAD,8,7.0\xb0",   "gain_db 7.0\\xb0 is not UTF-8 (byte 0xb0)"),
+    (b"BAD,\xff8,7.0",   "code \\xff8 is not UTF-8 (byte 0xff); no reading at mid code 8"),
+    (b"BAD,8,7.0,\xe9",  "field 4 \\xe9 is not UTF-8 (byte 0xe9); no reading at mid code 8"),
+])
+def test_bad_byte_in_reading(tmp_path, line, problem):
+    path = tmp_path / "lot.csv"
+    lines = ["part,code,gain_db"] + good_lines()[:20]
+    path.write_bytes("\n".join(lines).encode() + b"\n" + line + b"\n"
+                     + "\n".join(good_lines()[20:]).encode() + b"\n")
+    assert lot.main([str(path)]) == 1
+    results = {result.part: result for result in lot.trim_lot(lot.read_lot(path), PARAMS)}
+    check_good(results)
+    assert results["BAD"].status == "error"
+    assert results["BAD"].reason == f"line 22: {problem}"
+
+
 def test_line_without_part(tmp_path, capsys):
     status, results = run(tmp_path, good_lines() + [",8,7.0"])
     assert status == 1
@@ -196,6 +236,14 @@ def test_old_command_refused(tmp_path):
     assert finished.stdout == ""
     assert "python3 -m kakra.lot LOTFILE" in finished.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+def test_bad_byte_command():
+    command = [sys.executable, "-m", "kakra.lot", str(CASES / "lot_bad_byte.csv")]
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert finished.returncode == 1
+    assert finished.stdout.splitlines()[3].split()[:2] == ["K\\xe903", "error"]
+    assert "line 5: part K\\xe903 is not UTF-8 (byte 0xe9)" in finished.stderr
 
 
 # ----------------------------------------------------------------------------
