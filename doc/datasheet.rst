@@ -284,8 +284,16 @@ gain-versus-code equation are given below, relative to code 8.
      - -1.32
      - -1.52
 
-A part that reads 5.7 to 9.6 dB at mid code therefore trims to within half
-a step of 8 dB, which is at most 0.15 dB.
+The first prediction from mid code sets the trim range. Its code 0 end lies
+half the step from code 0 to code 1 beyond the gain at code 0, and its code
+15 end half the step from code 14 to code 15 beyond the gain at code 15. A
+part whose steps follow the equation is therefore trimmed when it reads
+5.71761 to 9.61624 dB at mid code, and is out of range otherwise. With
+readings given to 0.001 dB, 5.718 and 9.616 dB are the last readings that
+trim, while 5.717 and 9.617 dB are out of range. These edges are computed
+by ``make test`` from the gain-versus-code equation with the load
+parameters at 27 C (model, before trim). Within the range the part trims
+to within half a step of 8 dB, which is at most 0.15 dB.
 
 5.1 Production entry point
 --------------------------

@@ -80,6 +80,30 @@ def test_example_lot(tmp_path, capsys):
     assert lines[-1] == "6 parts: 4 trimmed, 1 out_of_range, 1 measure, 0 error"
 
 
+def test_range_edges_from_equation():
+    # mid-code reading at either end, equation at 27 C
+    top = STEPS[0] + (STEPS[0] - STEPS[1]) / 2
+    bottom = STEPS[15] - (STEPS[14] - STEPS[15]) / 2
+    assert 8.0 - top == pytest.approx(5.71761, abs=5e-6)
+    assert 8.0 - bottom == pytest.approx(9.61624, abs=5e-6)
+
+
+def test_range_edges_at_tester_resolution(tmp_path):
+    # readings to 1 mdB: 5.718 and 9.616 dB trim, 5.717 and 9.617 dB do not
+    lines = good_lines()
+    for part, mid_gain, code in (("LOW_IN", 5.718, 0), ("HIGH_IN", 9.616, 15)):
+        lines += [f"{part},8,{mid_gain:.3f}", f"{part},{code},{mid_gain + STEPS[code]:.6f}"]
+    lines += ["LOW_OUT,8,5.717", "HIGH_OUT,8,9.617", "OLD_LOW,8,5.700"]
+    status, results = run(tmp_path, lines)
+    assert status == 0
+    check_good(results)
+    assert (results["LOW_IN"].status, results["LOW_IN"].code) == ("trimmed", 0)
+    assert (results["HIGH_IN"].status, results["HIGH_IN"].code) == ("trimmed", 15)
+    for part, gain in (("LOW_OUT", 5.717), ("HIGH_OUT", 9.617), ("OLD_LOW", 5.7)):
+        assert (results[part].status, results[part].code, results[part].gain_db) == \
+            ("out_of_range", None, gain)
+
+
 def test_further_reading(tmp_path):
     # 7.0 dB at slope 1.2 misses at code 4 (8.21 dB) and asks for code 5
     lines = ["M1,8,7.0", "M2,8,7.0", f"M2,4,{7.0 + 1.2 * STEPS[4]}"]

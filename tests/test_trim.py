@@ -154,6 +154,18 @@ def test_range_edges(margin_db, status):
         assert (low.code, high.code) == (0, 15)
 
 
+@pytest.mark.parametrize("margin_db, status", [(1e-5, "trimmed"), (-1e-5, "out_of_range")])
+def test_mid_reading_edges(margin_db, status):
+    # mid-code readings of 5.71761 and 9.61624 dB reach the ends
+    low = trim(model_part(5.71761 + margin_db), PARAMS)
+    high = trim(model_part(9.61624 - margin_db), PARAMS)
+    assert (low.status, high.status) == (status, status)
+    if status == "trimmed":
+        assert (low.code, high.code) == (0, 15)
+        assert abs(low.gain_db - 8.0) <= (STEPS[0] - STEPS[1]) / 2
+        assert abs(high.gain_db - 8.0) <= (STEPS[14] - STEPS[15]) / 2
+
+
 def test_out_of_range_after_reanchor():
     # code 14 reads 8.51 dB and code 15 would still be above 8.2 dB
     part = model_part(9.3, 0.6)
