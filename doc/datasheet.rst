@@ -284,13 +284,21 @@ gain-versus-code equation are given below, relative to code 8.
      - -1.32
      - -1.52
 
-A part that reads 5.7 to 9.6 dB at mid code therefore trims to within half
-a step of 8 dB, which is at most 0.15 dB.
+The first prediction from mid code sets the trim range. Its code 0 end lies
+half the step from code 0 to code 1 beyond the gain at code 0, and its code
+15 end half the step from code 14 to code 15 beyond the gain at code 15. A
+part whose steps follow the equation is therefore trimmed when it reads
+5.71761 to 9.61624 dB at mid code, and is out of range otherwise. With
+readings given to 0.001 dB, 5.718 and 9.616 dB are the last readings that
+trim, while 5.717 and 9.617 dB are out of range. These edges are computed
+by ``make test`` from the gain-versus-code equation with the load
+parameters at 27 C (model, before trim). Within the range the part trims
+to within half a step of 8 dB, which is at most 0.15 dB.
 
 5.1 Production entry point
 --------------------------
 
-``python3 -m kakra.trim LOTFILE`` trims a lot from a file of tester
+``python3 -m kakra.lot LOTFILE`` trims a lot from a file of tester
 readings. The file is CSV with the header line ``part,code,gain_db`` and
 one reading a line, giving the part, the code at which the reading was
 taken and the conversion gain in dB at 27 C and 3.3 V. Blank lines and
@@ -330,11 +338,21 @@ gain_db, reason). Each part ends in one of the statuses below.
 
 A part is an error when any of its lines has a missing, non-numeric,
 non-finite or out-of-range gain, a code that is not an integer from 0 to
-15, a code given twice or a wrong number of fields, and when it has no
-reading at code 8. Every other part of the lot is still trimmed. A line
-without a part name is reported with its line number. The exit status is
-0 when no part or line has an error, 1 otherwise, and 2 when the file
-cannot be read, has a wrong header or holds no reading.
+15, a code given twice, a wrong number of fields or a byte that is not
+UTF-8, and when it has no reading at code 8. Such bytes are shown as
+``\xNN`` in the part name and the reason. Every other part of the lot is
+still trimmed. A line without a part name is reported with its line
+number.
+
+The results file is written under a temporary name in its own folder and
+renamed when complete, so a failed write leaves any earlier results file
+as it was. An output that is the lot file, whether by the same path,
+another path, a symbolic link or a hard link, is refused before anything
+is printed or written.
+
+The exit status is 0 when no part or line has an error and 1 otherwise.
+It is 2 when the lot file cannot be read, has a wrong header or holds no
+reading, and when the output is the lot file or cannot be written.
 
 6 Verilog-A model
 =================

@@ -3,10 +3,13 @@
 # ============================================================================
 
 import argparse
+import contextlib
 import csv
 import math
+import os
 import re
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -55,13 +58,31 @@ class PartResult:
 # Lot file
 # ----------------------------------------------------------------------------
 
+def shown(text):
+    """Text with the bytes that were not UTF-8 escaped as \\xNN."""
+    return text.encode("utf-8", "surrogateescape").decode("utf-8", "backslashreplace")
+
+
+def check_text(fields):
+    for column, text in enumerate(fields):
+        bad = [char for char in text if "\udc80" <= char <= "\udcff"]
+        if bad:
+            name = HEADER[column] if column < len(HEADER) else f"field {column + 1}"
+            raise LotReadingError(f"{name} {shown(text)} is not UTF-8 "
+                                  f"(byte 0x{ord(bad[0]) - 0xdc00:02x})")
+
+
 def read_lot(path):
     """Tester readings grouped by part, in order of first appearance."""
     path = Path(path)
     try:
-        lines = path.read_text(encoding="utf-8-sig").splitlines()
-    except (OSError, UnicodeDecodeError) as error:
+        data = path.read_bytes()
+    except OSError as error:
         raise LotFileError(f"{path}: cannot read ({error})") from None
+
+    # Bytes that are not UTF-8 are kept as surrogates, so that only the parts
+    # of those lines fail and the rest of the lot is still trimmed
+    lines = data.decode("utf-8-sig", "surrogateescape").splitlines()
 
     lot = Lot()
     header = None
@@ -78,13 +99,13 @@ def read_lot(path):
 
         if header is None:
             if fields != HEADER:
-                raise LotFileError(f"{path}:{number}: header is {line.strip()!r}, "
+                raise LotFileError(f"{path}:{number}: header is {shown(line.strip())!r}, "
                                    f"not {','.join(HEADER)!r}")
             header = number
         elif not fields[0]:
             lot.line_errors.append((number, "no part name"))
         else:
-            lot.parts.setdefault(fields[0], []).append((number, fields))
+            lot.parts.setdefault(shown(fields[0]), []).append((number, fields))
 
     if header is None:
         raise LotFileError(f"{path}: no header line {','.join(HEADER)!r}")
@@ -129,6 +150,14 @@ def part_readings(rows):
     first_line = {}
     problems = []
     for number, fields in rows:
+        try:
+            check_text(fields)
+        except LotReadingError as error:
+            problems.append(f"line {number}: {error}")
+            with contextlib.suppress(LotReadingError):
+                first_line.setdefault(parse_code(fields), number)
+            continue
+
         try:
             code = parse_code(fields)
             if code in first_line:
@@ -208,15 +237,48 @@ def summary_line(results, line_errors):
     return text
 
 
+def same_file(first, second):
+    if os.path.realpath(first) == os.path.realpath(second):
+        return True
+    try:
+        return os.path.samefile(first, second)
+    except OSError:
+        return False
+
+
+def new_file_mode(path):
+    try:
+        return os.stat(path).st_mode & 0o7777
+    except FileNotFoundError:
+        umask = os.umask(0)
+        os.umask(umask)
+        return 0o666 & ~umask
+
+
 def write_results(path, results):
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(["part", "status", "code", "gain_db", "reason"])
-        for result in results:
-            writer.writerow([result.part, result.status,
-                             "" if result.code is None else result.code,
-                             "" if result.gain_db is None else repr(result.gain_db),
-                             result.reason])
+    # Rows go to a temporary file beside the target, which replaces it only
+    # when complete, so a failed write leaves the previous results in place
+    target = Path(os.path.realpath(path))
+    mode = new_file_mode(target)
+    handle, temporary = tempfile.mkstemp(prefix=f".{target.name}.", suffix=".tmp",
+                                         dir=target.parent)
+    try:
+        with open(handle, "w", newline="", encoding="utf-8") as stream:
+            writer = csv.writer(stream, lineterminator="\n")
+            writer.writerow(["part", "status", "code", "gain_db", "reason"])
+            for result in results:
+                writer.writerow([result.part, result.status,
+                                 "" if result.code is None else result.code,
+                                 "" if result.gain_db is None else repr(result.gain_db),
+                                 result.reason])
+            stream.flush()
+            os.fsync(stream.fileno())
+        os.chmod(temporary, mode)
+        os.replace(temporary, target)
+    except BaseException:
+        with contextlib.suppress(OSError):
+            os.unlink(temporary)
+        raise
 
 
 # ----------------------------------------------------------------------------
@@ -225,11 +287,16 @@ def write_results(path, results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m kakra.trim",
+        prog="python3 -m kakra.lot",
         description="Trim every part of a lot from its tester readings.")
     parser.add_argument("lotfile", help="CSV of tester readings, header part,code,gain_db")
     parser.add_argument("--out", metavar="FILE", help="write the results as CSV")
     args = parser.parse_args(argv)
+
+    if args.out and same_file(args.out, args.lotfile):
+        print(f"{PROGRAM}: {args.out}: same file as the lot file {args.lotfile}, "
+              f"no results written", file=sys.stderr)
+        return 2
 
     try:
         lot = read_lot(args.lotfile)

@@ -3,6 +3,8 @@
 # ============================================================================
 
 import csv
+import errno
+import os
 import re
 import subprocess
 import sys
@@ -78,6 +80,30 @@ def test_example_lot(tmp_path, capsys):
     assert lines[-1] == "6 parts: 4 trimmed, 1 out_of_range, 1 measure, 0 error"
 
 
+def test_range_edges_from_equation():
+    # mid-code reading at either end, equation at 27 C
+    top = STEPS[0] + (STEPS[0] - STEPS[1]) / 2
+    bottom = STEPS[15] - (STEPS[14] - STEPS[15]) / 2
+    assert 8.0 - top == pytest.approx(5.71761, abs=5e-6)
+    assert 8.0 - bottom == pytest.approx(9.61624, abs=5e-6)
+
+
+def test_range_edges_at_tester_resolution(tmp_path):
+    # readings to 1 mdB: 5.718 and 9.616 dB trim, 5.717 and 9.617 dB do not
+    lines = good_lines()
+    for part, mid_gain, code in (("LOW_IN", 5.718, 0), ("HIGH_IN", 9.616, 15)):
+        lines += [f"{part},8,{mid_gain:.3f}", f"{part},{code},{mid_gain + STEPS[code]:.6f}"]
+    lines += ["LOW_OUT,8,5.717", "HIGH_OUT,8,9.617", "OLD_LOW,8,5.700"]
+    status, results = run(tmp_path, lines)
+    assert status == 0
+    check_good(results)
+    assert (results["LOW_IN"].status, results["LOW_IN"].code) == ("trimmed", 0)
+    assert (results["HIGH_IN"].status, results["HIGH_IN"].code) == ("trimmed", 15)
+    for part, gain in (("LOW_OUT", 5.717), ("HIGH_OUT", 9.617), ("OLD_LOW", 5.7)):
+        assert (results[part].status, results[part].code, results[part].gain_db) == \
+            ("out_of_range", None, gain)
+
+
 def test_further_reading(tmp_path):
     # 7.0 dB at slope 1.2 misses at code 4 (8.21 dB) and asks for code 5
     lines = ["M1,8,7.0", "M2,8,7.0", f"M2,4,{7.0 + 1.2 * STEPS[4]}"]
@@ -145,6 +171,46 @@ def test_garbled_part(tmp_path, capsys, bad, problem):
         lot.trim_part("BAD", rows, PARAMS)
 
 
+def test_bad_byte_in_part_name(tmp_path, capsys):
+    path = CASES / "lot_bad_byte.csv"
+    with pytest.raises(UnicodeDecodeError):
+        path.read_bytes().decode("utf-8")
+
+    out = tmp_path / "results.csv"
+    assert lot.main([str(path), "--out", str(out)]) == 1
+    rows = {row["part"]: row for row in csv.DictReader(out.open())}
+    assert list(rows) == ["K01", "K02", "K\\xe903", "K04"]
+    assert [(rows[part]["status"], rows[part]["code"], rows[part]["gain_db"])
+            for part in ("K01", "K02", "K04")] == \
+        [("trimmed", "4", "8.01"), ("trimmed", "8", "8.0"), ("trimmed", "0", "8.138")]
+    bad = rows["K\\xe903"]
+    assert (bad["status"], bad["code"], bad["gain_db"]) == ("error", "", "")
+    assert bad["reason"] == "line 5: part K\\xe903 is not UTF-8 (byte 0xe9)"
+
+    captured = capsys.readouterr()
+    assert captured.out.splitlines()[-1] == "4 parts: 3 trimmed, 0 out_of_range, 0 measure, 1 error"
+    assert captured.err == (f"lot: {path}: part K\\xe903: "
+                            f"line 5: part K\\xe903 is not UTF-8 (byte 0xe9)\n")
+
+
+# a line whose code cannot be read leaves the part without its mid code
+@pytest.mark.parametrize("line, problem", [
+    (b"BAD,8,7.0\xb0",   "gain_db 7.0\\xb0 is not UTF-8 (byte 0xb0)"),
+    (b"BAD,\xff8,7.0",   "code \\xff8 is not UTF-8 (byte 0xff); no reading at mid code 8"),
+    (b"BAD,8,7.0,\xe9",  "field 4 \\xe9 is not UTF-8 (byte 0xe9); no reading at mid code 8"),
+])
+def test_bad_byte_in_reading(tmp_path, line, problem):
+    path = tmp_path / "lot.csv"
+    lines = ["part,code,gain_db"] + good_lines()[:20]
+    path.write_bytes("\n".join(lines).encode() + b"\n" + line + b"\n"
+                     + "\n".join(good_lines()[20:]).encode() + b"\n")
+    assert lot.main([str(path)]) == 1
+    results = {result.part: result for result in lot.trim_lot(lot.read_lot(path), PARAMS)}
+    check_good(results)
+    assert results["BAD"].status == "error"
+    assert results["BAD"].reason == f"line 22: {problem}"
+
+
 def test_line_without_part(tmp_path, capsys):
     status, results = run(tmp_path, good_lines() + [",8,7.0"])
     assert status == 1
@@ -177,3 +243,144 @@ def test_module_command():
     assert finished.returncode == 0
     assert finished.stderr == ""
     assert finished.stdout.splitlines()[2].split() == ["K02", "trimmed", "8", "8.000"]
+
+
+def test_command_name(capsys):
+    with pytest.raises(SystemExit) as caught:
+        lot.main(["--help"])
+    assert caught.value.code == 0
+    assert capsys.readouterr().out.startswith("usage: python3 -m kakra.lot ")
+
+
+def test_old_command_refused(tmp_path):
+    command = [sys.executable, "-m", "kakra.trim", str(CASES / "lot_example.csv"),
+               "--out", str(tmp_path / "results.csv")]
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert finished.returncode != 0
+    assert finished.stdout == ""
+    assert "python3 -m kakra.lot LOTFILE" in finished.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_bad_byte_command():
+    command = [sys.executable, "-m", "kakra.lot", str(CASES / "lot_bad_byte.csv")]
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert finished.returncode == 1
+    assert finished.stdout.splitlines()[3].split()[:2] == ["K\\xe903", "error"]
+    assert "line 5: part K\\xe903 is not UTF-8 (byte 0xe9)" in finished.stderr
+
+
+# ----------------------------------------------------------------------------
+# Results file
+# ----------------------------------------------------------------------------
+
+def lot_copy(tmp_path):
+    path = tmp_path / "lot.csv"
+    path.write_bytes((CASES / "lot_example.csv").read_bytes())
+    return path
+
+
+def other_name(kind, path):
+    folder = path.parent
+    if kind == "same path":
+        return path, path
+    if kind == "dotted path":
+        (folder / "sub").mkdir()
+        return path, folder / "sub" / ".." / path.name
+    if kind == "symlink to the lot":
+        (folder / "link.csv").symlink_to(path)
+        return path, folder / "link.csv"
+    if kind == "lot given by symlink":
+        (folder / "link.csv").symlink_to(path)
+        return folder / "link.csv", path
+    if kind == "hard link":
+        os.link(path, folder / "hard.csv")
+        return path, folder / "hard.csv"
+    raise ValueError(kind)
+
+
+@pytest.mark.parametrize("kind", ["same path", "dotted path", "symlink to the lot",
+                                  "lot given by symlink", "hard link"])
+def test_out_is_lot_file(tmp_path, capsys, kind):
+    path = lot_copy(tmp_path)
+    readings = path.read_bytes()
+    lotfile, out = other_name(kind, path)
+    files = sorted(tmp_path.rglob("*"))
+
+    assert lot.main([str(lotfile), "--out", str(out)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == (f"lot: {out}: same file as the lot file {lotfile}, "
+                            f"no results written\n")
+    assert path.read_bytes() == readings
+    assert sorted(tmp_path.rglob("*")) == files
+
+
+def test_out_is_lot_file_command(tmp_path):
+    path = lot_copy(tmp_path)
+    readings = path.read_bytes()
+    command = [sys.executable, "-m", "kakra.lot", str(path), "--out", str(path)]
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert finished.returncode == 2
+    assert finished.stdout == ""
+    assert "same file as the lot file" in finished.stderr
+    assert path.read_bytes() == readings
+
+
+class FailingWriter:
+    """CSV writer whose disk fills after the header and one row."""
+
+    def __init__(self, writer):
+        self.writer = writer
+        self.rows = 0
+
+    def writerow(self, row):
+        if self.rows == 2:
+            raise OSError(errno.ENOSPC, "No space left on device")
+        self.rows += 1
+        return self.writer.writerow(row)
+
+
+@pytest.mark.parametrize("old", [None, "part,status,code,gain_db,reason\nOLD,trimmed,3,8.0,\n"])
+def test_failed_write_keeps_old_output(tmp_path, capsys, monkeypatch, old):
+    path = lot_copy(tmp_path)
+    out = tmp_path / "results.csv"
+    if old is not None:
+        out.write_text(old)
+    files = sorted(tmp_path.iterdir())
+
+    writer = csv.writer
+    monkeypatch.setattr(lot.csv, "writer", lambda *args, **kwargs: FailingWriter(writer(*args, **kwargs)))
+    assert lot.main([str(path), "--out", str(out)]) == 2
+    assert f"lot: {out}: cannot write" in capsys.readouterr().err
+    assert sorted(tmp_path.iterdir()) == files
+    if old is None:
+        assert not out.exists()
+    else:
+        assert out.read_text() == old
+
+
+def test_write_replaces_output(tmp_path):
+    path = lot_copy(tmp_path)
+    folder = tmp_path / "results"
+    folder.mkdir()
+    out = folder / "results.csv"
+    out.write_text("old\n")
+    out.chmod(0o640)
+    link = tmp_path / "latest.csv"
+    link.symlink_to(out)
+
+    assert lot.main([str(path), "--out", str(link)]) == 0
+    assert link.is_symlink()
+    assert sorted(folder.iterdir()) == [out]
+    assert out.stat().st_mode & 0o777 == 0o640
+    rows = list(csv.DictReader(out.open()))
+    assert [row["part"] for row in rows] == ["K01", "K02", "K03", "K04", "K05", "K06"]
+
+    umask = os.umask(0o022)
+    try:
+        new = tmp_path / "new.csv"
+        assert lot.main([str(path), "--out", str(new)]) == 0
+    finally:
+        os.umask(umask)
+    assert new.stat().st_mode & 0o777 == 0o644

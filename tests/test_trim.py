@@ -3,7 +3,10 @@
 # ============================================================================
 
 import math
+import subprocess
+import sys
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,6 +17,7 @@ from kakra.trim import (LoadParameters, TrimReadingError, gain_step_db,
 
 PARAMS = LoadParameters()
 STEPS  = [gain_step_db(code, PARAMS) for code in range(16)]
+ROOT   = Path(__file__).resolve().parents[1]
 
 
 class Part:
@@ -150,6 +154,18 @@ def test_range_edges(margin_db, status):
         assert (low.code, high.code) == (0, 15)
 
 
+@pytest.mark.parametrize("margin_db, status", [(1e-5, "trimmed"), (-1e-5, "out_of_range")])
+def test_mid_reading_edges(margin_db, status):
+    # mid-code readings of 5.71761 and 9.61624 dB reach the ends
+    low = trim(model_part(5.71761 + margin_db), PARAMS)
+    high = trim(model_part(9.61624 - margin_db), PARAMS)
+    assert (low.status, high.status) == (status, status)
+    if status == "trimmed":
+        assert (low.code, high.code) == (0, 15)
+        assert abs(low.gain_db - 8.0) <= (STEPS[0] - STEPS[1]) / 2
+        assert abs(high.gain_db - 8.0) <= (STEPS[14] - STEPS[15]) / 2
+
+
 def test_out_of_range_after_reanchor():
     # code 14 reads 8.51 dB and code 15 would still be above 8.2 dB
     part = model_part(9.3, 0.6)
@@ -222,3 +238,25 @@ def test_numpy_reading():
     part = Part(lambda code: np.float64(8.0))
     result = trim(part, PARAMS)
     assert (result.status, result.code, result.gain_db) == ("trimmed", 8, 8.0)
+
+
+# ----------------------------------------------------------------------------
+# Imports
+# ----------------------------------------------------------------------------
+
+def test_trim_does_not_import_lot():
+    # a fresh interpreter, because this session has imported kakra.lot already
+    script = "import sys, kakra.trim; print(*sorted(name for name in sys.modules if 'kakra' in name))"
+    finished = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True)
+    assert finished.returncode == 0, finished.stderr
+    modules = finished.stdout.split()
+    assert "kakra.trim" in modules
+    assert "kakra.lot" not in modules
+
+    # run as a module too, where the lot command used to be imported
+    command = [sys.executable, "-X", "importtime", "-m", "kakra.trim"]
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    imported = [line.split("|")[-1].strip() for line in finished.stderr.splitlines()
+                if line.startswith("import time:")]
+    assert "kakra.errors" in imported
+    assert "kakra.lot" not in imported
