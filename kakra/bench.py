@@ -16,12 +16,31 @@ INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 TEMP    = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE)
 VDD     = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE)
 TRIM    = re.compile(r"^(Vt([0-3])\s+tset\2\s+0\s+)(\S+)\s*$")
+IF_MHZ  = 100.0
 
 
 def environment(name):
     value = os.environ.get(name)
     if not value:
         raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def bench_if_mhz():
+    """The IF of the run in MHz, from SIGNOFF_IF_MHZ; unset is the 100 MHz IF.
+
+    Only the 100 MHz IF is built. Any other mode stops the bench, so that a
+    row of another IF fails instead of reading this mode's figures.
+    """
+    text = os.environ.get("SIGNOFF_IF_MHZ")
+    if text is None:
+        return IF_MHZ
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_IF_MHZ {text!r} is not a number") from None
+    if value != IF_MHZ:
+        raise MeasurementError(f"IF of {text} MHz asked for; only the {IF_MHZ:g} MHz IF is built")
     return value
 
 

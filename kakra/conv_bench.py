@@ -6,14 +6,27 @@ import re
 import sys
 from pathlib import Path
 
-from kakra.bench import assemble, environment, header, print_figures, run_command, run_ngspice
+from kakra.bench import (assemble, bench_if_mhz, environment, header, print_figures,
+                         run_command, run_ngspice)
 from kakra.errors import MeasurementError
-from kakra.netlist import core_devices, quad_groups
-from kakra.post_conv import DATA_FILE, DEVICE_FILE, measure
+from kakra.netlist import COLLECTORS, core_devices, flatten, quad_groups, read_subcircuits
+from kakra.post_conv import DATA_FILE, DEVICE_FILE, LO_HZ, measure, terminal_sum
+from kakra.spectrum import mean_in_window, read_wrdata
 
 DECK       = "benches/conv.sp"
 CORE_PATH  = "xdut.xcore."
 OP_FIGURE  = re.compile(r"^(op_\w+) = (\S+)\s*$")
+
+# settling run
+SETTLE_FILE    = "settle.dat"
+SETTLE_STOP_S  = 2e-9
+SETTLE_FROM_S  = 1e-9
+SETTLE_CYCLES  = 12
+LOAD_NODES     = {"if_p": "xdut.load_p", "if_n": "xdut.load_n"}
+LOAD_CELL      = "kakra_load"
+LOAD_PATH      = "xdut.xload."
+RF_SOURCE      = re.compile(r"^(Vrf[pn]\s+\S+\s+\S+\s+sin\(\s*\S+\s+)(\S+)(\s.*)$", re.IGNORECASE)
+SETTLE_FIGURE  = re.compile(r"^(settle_\w+) = (\S+)\s*$")
 
 
 def _quad_vectors(devices):
@@ -69,32 +82,147 @@ def probe_deck(deck_text, devices):
     return "\n".join(lines) + "\n"
 
 
-def operating_point(log_path):
-    """The op_ figures that the deck echoes into its log."""
+def echoed(log_path, pattern, needed):
+    """The 'name = value' figures that a deck echoes into its log."""
     figures = {}
     for line in Path(log_path).read_text(errors="replace").splitlines():
-        match = OP_FIGURE.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             continue
         try:
             figures[match.group(1)] = float(match.group(2))
         except ValueError:
             raise MeasurementError(f"{log_path}: unusable line {line.strip()!r}") from None
-    missing = {"op_gm_ma", "op_inj_ma"} - set(figures)
+    missing = set(needed) - set(figures)
     if missing:
         raise MeasurementError(f"{log_path}: no {', '.join(sorted(missing))}")
     return figures
 
 
+def operating_point(log_path):
+    """The op_ figures that the deck echoes into its log."""
+    return echoed(log_path, OP_FIGURE, ("op_gm_ma", "op_inj_ma"))
+
+
+# ----------------------------------------------------------------------------
+# Settled start
+# ----------------------------------------------------------------------------
+
+def _side_sum(side):
+    return " + ".join(f"@q.{CORE_PATH}{path}.qnpn13g2[ic]" for path in side)
+
+
+def settle_deck(deck_text, sides):
+    """The conv deck as a 2 ns settling run, RF off and LO on.
+
+    Its log holds the supply, each load node and each IF side's quad current
+    at the LO-still operating point, and settle.dat the side currents once
+    the LO switches.
+    """
+    lines = deck_text.splitlines()
+    sources = 0
+    for index, line in enumerate(lines):
+        match = RF_SOURCE.match(line.strip())
+        if match:
+            lines[index] = match.group(1) + "0" + match.group(3)
+            sources += 1
+    if sources != 2:
+        raise MeasurementError(f"{DECK}: {sources} RF sources, need two")
+    start = _anchor(lines, r"^\.control$", "control section")
+    stop = _anchor(lines, r"^\.endc$", "end of the control section")
+
+    vectors = " ".join(f"@q.{CORE_PATH}{path}.qnpn13g2[ic]" for net in COLLECTORS
+                       for path in sides[net])
+    control = [".control", "set num_threads=1", "op",
+               "let settle_vdd = v(vdd)", 'echo "settle_vdd = $&settle_vdd"']
+    for net in COLLECTORS:
+        control += [f"let settle_v0_{net} = v({LOAD_NODES[net]})",
+                    f"let settle_i0_{net} = {_side_sum(sides[net])}",
+                    f'echo "settle_v0_{net} = $&settle_v0_{net}"',
+                    f'echo "settle_i0_{net} = $&settle_i0_{net}"']
+    control += [f"save {vectors}", f"tran 1p {SETTLE_STOP_S:g} 0 1p",
+                "set wr_singlescale", "set wr_vecnames", f"wrdata {SETTLE_FILE} {vectors}", ".endc"]
+    return "\n".join(lines[:start] + control + lines[stop + 1:]) + "\n"
+
+
+def settled_loads(folder, sides):
+    """Each load node's DC with the LO switching, from a settling run.
+
+    The loads carry the quad's side current and the trim units none, so the
+    switched DC is vdd - (vdd - V_0) I_f / I_0, with V_0 and I_0 at the
+    LO-still point and I_f the side current averaged over whole LO periods.
+    """
+    figures = echoed(folder / "run.log", SETTLE_FIGURE,
+                     ["settle_vdd"] + [f"settle_{kind}_{net}" for net in COLLECTORS
+                                       for kind in ("v0", "i0")])
+    path = folder / SETTLE_FILE
+    data = read_wrdata(path)
+    stop = SETTLE_FROM_S + SETTLE_CYCLES / LO_HZ
+    supply = figures["settle_vdd"]
+    levels = {}
+    for net in COLLECTORS:
+        current = mean_in_window(data["time"], terminal_sum(data, sides[net], "ic", path),
+                                 SETTLE_FROM_S, stop)
+        still = figures[f"settle_i0_{net}"]
+        if not (still > 0 and current > 0):
+            raise MeasurementError(f"{path}: side {net} carries no quad current")
+        levels[LOAD_NODES[net]] = supply - (supply - figures[f"settle_v0_{net}"]) * current / still
+    return levels
+
+
+def trim_unit_nodes(netlist):
+    """Inner node of every trim unit, by the load node that it hangs from.
+
+    A unit is an rppd from the load cell's IF port to a node that also
+    carries a cmim.
+    """
+    cells = read_subcircuits(netlist)
+    if LOAD_CELL not in cells:
+        raise MeasurementError(f"{netlist}: no {LOAD_CELL}")
+    devices = flatten(cells, LOAD_CELL, netlist, LOAD_PATH)
+    capacitors = {node for device in devices if device.model == "cap_cmim" for node in device.nodes}
+    units = {}
+    for port, node in LOAD_NODES.items():
+        ends = [device.nodes[1] if device.nodes[0] == port else device.nodes[0]
+                for device in devices if device.model == "rppd" and port in device.nodes[:2]]
+        units[node] = sorted(end for end in ends if end in capacitors and end.startswith(LOAD_PATH))
+        if not units[node]:
+            raise MeasurementError(f"{netlist}: no trim unit on {port} of {LOAD_CELL}")
+    return units
+
+
+def hold_loads(deck_text, levels, units):
+    """The deck with every trim unit started at its load node's level.
+
+    The units' inner nodes are held at the operating point, not the load
+    nodes: ngspice's operating point can fail to converge with both load
+    nodes held, and the units are what settles slowly.
+    """
+    lines = deck_text.splitlines()
+    start = _anchor(lines, r"^\.control$", "control section")
+    held = [f"v({unit})={levels[node]:.6f}" for node in LOAD_NODES.values() for unit in units[node]]
+    return "\n".join(lines[:start] + [".ic " + " ".join(held)] + lines[start:]) + "\n"
+
+
+def settled(deck_text, header_text, netlist, root, sides, folder):
+    """The deck, assembled, with its loads started at their switched DC."""
+    text = assemble(settle_deck(deck_text, sides), header_text, netlist, root)
+    levels = settled_loads(run_ngspice(text, folder, SETTLE_FILE).parent, sides)
+    return hold_loads(deck_text, levels, trim_unit_nodes(netlist))
+
+
 def main():
+    bench_if_mhz()
     root = Path.cwd()
     folder = Path(environment("SIGNOFF_DIR"))
     netlist = environment("SIGNOFF_NETLIST")
+    header_text = header(Path(environment("SIGNOFF_HEADER")).read_text())
     devices = core_devices(netlist)
     pairs, sides = quad_groups(devices)
 
-    deck = probe_deck((root / DECK).read_text(), devices)
-    text = assemble(deck, header(Path(environment("SIGNOFF_HEADER")).read_text()), netlist, root)
+    deck = (root / DECK).read_text()
+    deck = settled(deck, header_text, netlist, root, sides, folder / "settle")
+    text = assemble(probe_deck(deck, devices), header_text, netlist, root)
     path = run_ngspice(text, folder / "conv", DATA_FILE)
 
     figures = operating_point(path.parent / "run.log")

@@ -9,10 +9,11 @@ import sys
 from pathlib import Path
 
 from kakra import fit
-from kakra.bench import (TEMP, VDD, assemble, bench_temperature, environment, header,
-                         print_figures, run_command, run_ngspice)
+from kakra.bench import (TEMP, VDD, assemble, bench_if_mhz, bench_temperature, environment,
+                         header, print_figures, run_command, run_ngspice)
+from kakra.conv_bench import settled
 from kakra.errors import MeasurementError
-from kakra.netlist import EMITTERS, core_devices
+from kakra.netlist import EMITTERS, core_devices, quad_groups
 from kakra.noise import read_noise_dump
 from kakra.post_band import RF_MHZ as BAND_MHZ
 from kakra.post_band import band_gains, flatness_db
@@ -164,6 +165,7 @@ def model_noise_db(folder):
 # ----------------------------------------------------------------------------
 
 def main():
+    bench_if_mhz()
     root = Path.cwd()
     folder = Path(environment("SIGNOFF_DIR"))
     header_text = header(Path(environment("SIGNOFF_HEADER")).read_text())
@@ -178,7 +180,8 @@ def main():
         return run_ngspice(text, folder / label, expect).parent
 
     # block benches
-    gm_text = gm_probes((root / GM_DECK).read_text(), core_devices(netlist))
+    devices = core_devices(netlist)
+    gm_text = gm_probes((root / GM_DECK).read_text(), devices)
     transconductor = fit.read_transconductor(transistors(gm_text, "gm", fit.GM_BAND_FILE))
     quad = fit.read_quad(transistors((root / QUAD_DECK).read_text(), "quad", "run.log"))
 
@@ -186,7 +189,9 @@ def main():
     noise_folder = transistors((root / NOISE_DECK).read_text(), "noise", "noise_tran.dat")
     shutil.copyfile(netlist, noise_folder / NETLIST_FILE)
     noise, _ = noise_measure(noise_folder, temperature_c + KELVIN)
-    conv = transistors((root / CONV_DECK).read_text(), "conv", DATA_FILE) / DATA_FILE
+    conv_deck = settled((root / CONV_DECK).read_text(), header_text, netlist, root,
+                        quad_groups(devices)[1], folder / "conv_settle")
+    conv = transistors(conv_deck, "conv", DATA_FILE) / DATA_FILE
     cg_transistor = conversion_gain_db(read_wrdata(conv), conv)
 
     # fit and model card

@@ -39,8 +39,18 @@ def tone_dbm(data, freq_hz, path):
     return dbm(amplitude, LOAD_OHM)
 
 
+def if_tone(time, signal, window, path):
+    """IF amplitude, fitted with an offset, a ramp and the LO and RF feedthrough,
+    because the window holds one IF period."""
+    amplitude = tone_amplitude(time, signal, IF_HZ, *window, drift=True, beside=(LO_HZ, RF_HZ))
+    if amplitude <= 0:
+        raise MeasurementError(f"{path}: no IF tone")
+    return amplitude
+
+
 def conversion_gain_db(data, path):
-    return tone_dbm(data, IF_HZ, path) - RF_AVAILABLE_DBM
+    amplitude = if_tone(data["time"], if_voltage(data, path), (WINDOW_START_S, WINDOW_STOP_S), path)
+    return dbm(amplitude, LOAD_OHM) - RF_AVAILABLE_DBM
 
 
 # ----------------------------------------------------------------------------
@@ -80,6 +90,8 @@ def gain_split(data, path, pairs, sides):
     window = (WINDOW_START_S, WINDOW_STOP_S)
 
     def tone(signal, freq_hz):
+        if freq_hz == IF_HZ:
+            return if_tone(time, signal, window, path)
         amplitude = tone_amplitude(time, signal, freq_hz, *window)
         if amplitude <= 0:
             raise MeasurementError(f"{path}: no tone at {freq_hz:g} Hz in a split term")

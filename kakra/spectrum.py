@@ -115,28 +115,47 @@ def _grid(start_s, stop_s):
     return start_s + (stop_s - start_s) * np.arange(count + 1) / count
 
 
-def tone_phasor(time, signal, freq_hz, start_s, stop_s):
+def tone_phasor(time, signal, freq_hz, start_s, stop_s, drift=False, beside=()):
     """Complex amplitude of the tone at freq_hz within [start_s, stop_s).
 
-    The phase is referred to t = 0, so sin(2 pi f t) reads -1j.
+    The phase is referred to t = 0, so sin(2 pi f t) reads -1j. With drift,
+    the tone is fitted together with an offset, a straight ramp and the
+    tones named in beside. A settling tail of a fraction of a millivolt
+    across a window of one IF period would otherwise read as several percent
+    of the IF tone. The ramp is not orthogonal to other tones of the window,
+    so every strong one must be fitted beside it.
     """
     time, signal = _check_window(time, signal, start_s, stop_s)
-    if not (math.isfinite(freq_hz) and 0 < freq_hz < 0.5 / GRID_STEP_S):
-        raise MeasurementError(f"tone at {freq_hz:g} Hz cannot be resolved")
-    cycles = freq_hz * (stop_s - start_s)
-    if round(cycles) < 1 or abs(cycles - round(cycles)) > CYCLE_TOLERANCE * cycles:
-        raise MeasurementError(
-            f"window holds {cycles:.6f} cycles of {freq_hz:g} Hz, not a whole number")
+    for freq in (freq_hz, *beside):
+        if not (math.isfinite(freq) and 0 < freq < 0.5 / GRID_STEP_S):
+            raise MeasurementError(f"tone at {freq:g} Hz cannot be resolved")
+        cycles = freq * (stop_s - start_s)
+        if round(cycles) < 1 or abs(cycles - round(cycles)) > CYCLE_TOLERANCE * cycles:
+            raise MeasurementError(
+                f"window holds {cycles:.6f} cycles of {freq:g} Hz, not a whole number")
+    if beside and not drift:
+        raise MeasurementError("tones beside the fitted one need the drift fit")
+    if len(set((freq_hz, *beside))) != 1 + len(beside):
+        raise MeasurementError("a tone is named twice in the fit")
 
-    # Single-bin DFT
     grid = _grid(start_s, stop_s)[:-1]
     values = np.interp(grid, time, signal)
-    return complex(2 * np.sum(values * np.exp(-2j * np.pi * freq_hz * grid)) / len(grid))
+    if not drift:
+        return complex(2 * np.sum(values * np.exp(-2j * np.pi * freq_hz * grid)) / len(grid))
+
+    # Least squares on offset, ramp and each tone's cosine and sine
+    ramp = (grid - start_s) / (stop_s - start_s) - 0.5
+    columns = [np.ones_like(grid), ramp]
+    for freq in (freq_hz, *beside):
+        phase = 2 * np.pi * freq * grid
+        columns += [np.cos(phase), np.sin(phase)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
+    return complex(coefficients[2], -coefficients[3])
 
 
-def tone_amplitude(time, signal, freq_hz, start_s, stop_s):
+def tone_amplitude(time, signal, freq_hz, start_s, stop_s, drift=False, beside=()):
     """Peak amplitude of the tone at freq_hz within [start_s, stop_s)."""
-    return abs(tone_phasor(time, signal, freq_hz, start_s, stop_s))
+    return abs(tone_phasor(time, signal, freq_hz, start_s, stop_s, drift, beside))
 
 
 def mean_in_window(time, signal, start_s, stop_s):

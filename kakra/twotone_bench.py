@@ -7,7 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kakra.bench import assemble, environment, header, print_figures, run_command, run_ngspice
+from kakra.bench import (assemble, bench_if_mhz, environment, header, print_figures, run_command,
+                         run_ngspice)
 from kakra.errors import MeasurementError
 from kakra.post_conv import if_voltage
 from kakra.spectrum import read_wrdata
@@ -35,6 +36,7 @@ def level_name(level_dbm):
 
 
 def main():
+    bench_if_mhz()
     root = Path.cwd()
     folder = Path(environment("SIGNOFF_DIR"))
     header_text = header(Path(environment("SIGNOFF_HEADER")).read_text())

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kakra.bench import (assemble, body, header, print_figures, run_command, run_ngspice,
+from kakra.bench import (assemble, bench_if_mhz, body, header, print_figures, run_command, run_ngspice,
                          set_trim_code)
 from kakra.errors import MeasurementError
 
@@ -194,3 +194,21 @@ def test_command_exit_status(capsys):
     assert run_command("model_bench", lambda: 0) == 0
     assert run_command("model_bench", failing) == 1
     assert capsys.readouterr().err == "model_bench: no tone\n"
+
+
+# ----------------------------------------------------------------------------
+# IF mode
+# ----------------------------------------------------------------------------
+
+def test_if_mode_defaults_to_100_mhz(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_IF_MHZ", raising=False)
+    assert bench_if_mhz() == 100.0
+    monkeypatch.setenv("SIGNOFF_IF_MHZ", "100.0")
+    assert bench_if_mhz() == 100.0
+
+
+@pytest.mark.parametrize("value", ["1000.0", "1000", "99", "", "fast", "nan"])
+def test_other_if_modes_stop_the_bench(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_IF_MHZ", value)
+    with pytest.raises(MeasurementError):
+        bench_if_mhz()

@@ -152,3 +152,60 @@ def test_garbled_files_raise(tmp_path, body):
 def test_missing_file_raises(tmp_path):
     with pytest.raises(MeasurementError):
         read_wrdata(tmp_path / "absent.dat")
+
+
+# ----------------------------------------------------------------------------
+# Tone with a settling tail
+# ----------------------------------------------------------------------------
+
+def settling(time, drift_v, phase=0.4, lo_v=2e-3):
+    """IF tone on a falling tail, with LO and RF feedthrough."""
+    return (1.44 + 5.0e-3 * np.sin(2 * np.pi * 100e6 * time + phase)
+            + drift_v * np.exp(-time / 20e-9)
+            + lo_v * np.cos(2 * np.pi * 12.1e9 * time)
+            + 1e-3 * np.sin(2 * np.pi * 12.2e9 * time))
+
+
+def test_drift_fit_reads_the_tone_on_a_tail():
+    time = uneven_time()
+    signal = settling(time, 1e-3)
+    fitted = tone_amplitude(time, signal, 100e6, START_S, STOP_S, drift=True,
+                            beside=(12.1e9, 12.2e9))
+    plain = tone_amplitude(time, signal, 100e6, START_S, STOP_S)
+    assert fitted == pytest.approx(5.0e-3, rel=2e-3)
+    assert abs(plain / 5.0e-3 - 1) > 0.01
+
+
+@pytest.mark.parametrize("phase", [0.4, -2.0])
+def test_drift_fit_follows_the_tone_not_the_tail(phase):
+    time = uneven_time()
+    small = tone_amplitude(time, settling(time, 1e-3, phase) - 2.5e-3 * np.sin(
+        2 * np.pi * 100e6 * time + phase), 100e6, START_S, STOP_S, drift=True,
+        beside=(12.1e9, 12.2e9))
+    assert small == pytest.approx(2.5e-3, rel=4e-3)
+
+
+def test_drift_fit_keeps_the_phase():
+    time = uneven_time()
+    phasor = tone_phasor(time, 2e-3 * np.sin(2 * np.pi * 100e6 * time) + 0.1 * time / 15e-9,
+                         100e6, START_S, STOP_S, drift=True)
+    assert phasor == pytest.approx(-2e-3j, abs=1e-6)
+
+
+def test_feedthrough_left_out_of_the_fit_moves_the_reading():
+    time = uneven_time()
+    signal = settling(time, 0.0, lo_v=20e-3)
+    alone = tone_amplitude(time, signal, 100e6, START_S, STOP_S, drift=True)
+    beside = tone_amplitude(time, signal, 100e6, START_S, STOP_S, drift=True,
+                            beside=(12.1e9, 12.2e9))
+    assert beside == pytest.approx(5.0e-3, rel=1e-3)
+    assert abs(alone / 5.0e-3 - 1) > 2e-3
+
+
+@pytest.mark.parametrize("drift, beside", [(False, (12.1e9,)), (True, (100e6,)),
+                                           (True, (12.15e9 + 1e6,))])
+def test_drift_fit_refuses_bad_tone_lists(drift, beside):
+    time = uneven_time()
+    with pytest.raises(MeasurementError):
+        tone_amplitude(time, settling(time, 1e-3), 100e6, START_S, STOP_S, drift=drift,
+                       beside=beside)
