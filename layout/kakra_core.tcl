@@ -164,6 +164,8 @@ wire metal3 0.5 -9.0 $if_yl 9.0 $if_yl
 wire metal3 0.5 -9.0 $if_yu 9.0 $if_yu
 foreach x0 {-5.8 0 5.8} { swap $x0 $if_yl $if_yu metal3 metal2 via2 }
 
+set lo_px 10.1;  set lo_nx 1.5
+
 foreach {y ybase sign} [list $q0 [expr {$q0 - 1.14}] -1 $q1 [expr {$q1 + 1.14}] 1] {
     # emitters joined in pairs on Metal2, then down to the emitter tracks:
     # row 0 at x = -5.0 / 5.0, row 1 at x = -6.6 / 6.6
@@ -177,21 +179,32 @@ foreach {y ybase sign} [list $q0 [expr {$q0 - 1.14}] -1 $q1 [expr {$q1 + 1.14}] 
         wire metal4 0.5 $x $y $x $ye
         cut via3 $x $ye
     }
-    # lo_n: the two middle bases, joined on Metal1, up to Metal4 at x = 0
-    wire metal1 0.24 -2.9 $ybase 2.9 $ybase
-    stack 0 $ybase 1 4
-    # lo_p: the two outer bases, by a Metal3 line 0.86 um beyond the bases
-    set yl [expr {$ybase + $sign * 0.86}]
-    foreach x {-8.7 8.7} {
-        cut via1 $x $ybase
-        wire metal2 0.3 $x [expr {$ybase + $sign * 0.05}] $x $yl
-        cut via2 $x $yl
+
+    # LO bases out on Metal1 to their risers, lo_p beside the outer columns
+    # and lo_n inside the middle ones
+    foreach {xb xv} [list 8.7 $lo_px 2.9 $lo_nx] {
+        set xe [expr {$xv + ($xv > $xb ? 0.1 : -0.1)}]   ;# Metal1 endcap past the via
+        wire metal1 0.24 -$xe $ybase -$xb $ybase
+        wire metal1 0.24 $xb $ybase $xe $ybase
+        foreach x [list -$xv $xv] { stack $x $ybase 1 4 }
     }
-    wire metal3 0.5 -12.5 $yl 12.5 $yl
-    foreach x {-12.5 12.5} { cut via3 $x $yl }
 }
-wire metal4 0.5 0 [expr {$q0 - 1.14}] 0 [expr {$q1 + 1.14}]
-foreach x {-12.5 12.5} { wire metal4 0.5 $x [expr {$q0 - 2.0}] $x [expr {$q1 + 2.0}] }
+
+# LO rows joined by Metal4 risers and one Metal3 line a net, lo_p below row 0
+# and lo_n above row 1. The lo_n line runs on past its own risers to the
+# length of the lo_p line, and it sits 0.13 um nearer its emitter track
+# (0.98 against 1.11 um) to make up for the four emitter risers that cross
+# the lo_p line, so that both LO nets carry the same wiring load.
+set lo_py [expr {$q0 - 2.3}]
+set lo_ny [expr {$q1 + 2.55}]
+foreach {xv y0 y1} [list $lo_px $lo_py [expr {$q1 + 1.14}] $lo_nx [expr {$q0 - 1.14}] $lo_ny] {
+    wire metal4 0.5 -$xv $y0 -$xv $y1
+    wire metal4 0.5 $xv $y0 $xv $y1
+}
+foreach {y xv} [list $lo_py $lo_px $lo_ny $lo_nx] {
+    wire metal3 0.5 -$lo_px $y $lo_px $y
+    foreach x [list -$xv $xv] { cut via3 $x $y }
+}
 
 # ----------------------------------------------------------------------------
 # Injection pair: 26 single-finger 2 um units, 2 um apart (4 um at the
@@ -279,8 +292,8 @@ foreach x {-28 28} {
 
 pin base_p metal3 -28 $base_yu
 pin base_n metal3 -28 $base_yl
-pin lo_p   metal4 -12.5 [expr {($q0 + $q1) / 2}]
-pin lo_n   metal4 0 [expr {($q0 + $q1) / 2}]
+pin lo_p   metal4 -$lo_px [expr {($q0 + $q1) / 2}]
+pin lo_n   metal4 -$lo_nx [expr {($q0 + $q1) / 2}]
 pin if_p   metal3 -8.7 $if_yl
 pin if_n   metal3 8.7 $if_yl
 pin vgp    metal1 0 [expr {$yp - 1.2225}]
