@@ -247,8 +247,9 @@ def plot_noise(run, path):
 def plot_layout(layers, path):
     from matplotlib.collections import PolyCollection
 
-    figure, axes = new_axes("Drawn core kakra_core, the extracted core of the other plots\n"
-                            "the trim array is outside it, so before and after trim alike")
+    figure, axes = new_axes("Drawn KAKRA core: injection pair (top), quad, "
+                            "transconductor (bottom)\n"
+                            "as extracted for the other plots, alike before and after trim")
     for name, (_, colour) in LAYERS.items():
         axes.add_collection(PolyCollection(layers[name], facecolor=colour,
                                            edgecolor="none", alpha=0.55, label=name))
@@ -269,8 +270,13 @@ def main(arguments):
         if len(arguments) == 2 and arguments[0] == "--polygons":
             dump_polygons(arguments[1])
             return 0
+        if len(arguments) == 2 and arguments[0] == "--layout":
+            # the layout plot alone, which needs no sign-off run
+            plot_layout(read_polygons(), Path(arguments[1]) / "core_layout.png")
+            return 0
         if len(arguments) != 2:
-            raise MeasurementError("usage: plots.py RUN OUT_FOLDER, or plots.py --polygons GDS")
+            raise MeasurementError("usage: plots.py RUN OUT_FOLDER, plots.py --polygons GDS "
+                                   "or plots.py --layout OUT_FOLDER")
 
         # every input read before the first plot
         run, limits, layers = read_run(arguments[0]), trim_limits(), read_polygons()
