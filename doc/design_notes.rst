@@ -301,16 +301,82 @@ layout/kakra_core.tcl and built by ``make layout``. It is about 67 by 39 um.
    * - wiring
      - every p and n track pair swaps at the centre, so that both signal
        paths see the same length and neighbours
+   * - LO lines
+     - each LO net on Metal4 risers between the quad rows and one Metal3
+       line, lo_p below row 0 and lo_n above row 1, both lines of the same
+       length
 
-The extraction (``signoff run signoff/kakra_core.toml``) gives 30.6 fF of
-wiring on em_p and 30.5 fF on em_n, against the 100 fF budget. About 7.4 fF
-of each is em_p to em_n. The bases carry 10.3 fF each and the IF nets 4.3
-and 4.4 fF. The LO lines are not balanced (lo_p 8.0 fF, lo_n 2.9 fF),
-because the mirror puts lo_p on the outer quad columns.
+The extraction of the sign-off run of commit c9e789b
+(``signoff run signoff/kakra_core.toml``) gives 31.0 fF of wiring on em_p
+and 30.9 fF on em_n, against the 100 fF budget. About 7.4 fF of each is
+em_p to em_n. The bases carry 10.3 fF each, the IF nets 4.5 fF each, lo_p
+5.7 fF and lo_n 5.7 fF.
 
 With the core extracted the mid-code gain at tt fell from 8.16 dB (core
 schematic with no wire loads) to 7.99 dB (conv bench, before trim, with a
 40 % rsil load in both runs).
+
+4.1 LO lines
+------------
+
+The mirror about the centre exchanges em_p with em_n and if_p with if_n,
+but it maps each LO net onto itself, lo_p on the outer quad columns and
+lo_n on the middle ones. The first drawing joined the lo_n bases by a short
+Metal1 line and led lo_p round the quad on Metal3 and Metal4, so lo_p
+carried almost three times the wiring of lo_n. Both nets now take the same
+kind of route. Each base is led out on Metal1 to a Metal4 riser, lo_p
+beside the outer columns and lo_n inside the middle ones, and the risers of
+a net are joined by one Metal3 line about 1 um from the emitter track
+beyond it. The lo_n
+line runs past its own risers to the length of the lo_p line, and it sits
+0.13 um nearer its emitter track because four emitter risers cross the lo_p
+line and none cross the lo_n line.
+
+The table below compares the two drawings. The capacitances are from the
+extraction and the gains from the core bench (extracted core, mid code,
+before trim) of the sign-off runs of commit 5491bd6 (before) and c9e789b
+(after). The LO leakage is from
+``signoff sim signoff/kakra.toml conv --corner tt --samples 0`` on the same
+two layouts (extracted core, before trim, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - lo_p wiring (fF)
+     - 7.98
+     - 5.68
+   * - lo_n wiring (fF)
+     - 2.89
+     - 5.65
+   * - lo_p to lo_n (fF)
+     - 0.19
+     - 0.16
+   * - em_p, em_n wiring (fF)
+     - 30.6, 30.5
+     - 31.0, 30.9
+   * - if_p, if_n wiring (fF)
+     - 4.3, 4.4
+     - 4.5, 4.5
+   * - core bench cg_db at tt (dB)
+     - 7.994
+     - 7.990
+   * - core bench cg_db at slow (dB)
+     - 8.132
+     - 8.128
+   * - core bench cg_db at fast (dB)
+     - 7.606
+     - 7.601
+   * - LO leakage at the IF port, tt (dBm)
+     - -84.5
+     - -100.9
+
+With mismatch the LO wiring makes no visible difference. The ten-sample run
+(``signoff sim signoff/kakra.toml conv --corner tt --samples 10``, extracted
+core of commit c9e789b, before trim) reads a worst LO leakage of -43.5 dBm,
+against -43.6 dBm in section 2.
 
 5 Model
 =======
@@ -445,8 +511,31 @@ output now starts at 99 ns.
 7 Observations
 ==============
 
-The extraction leaves ten floating pieces of metal, which signoff ties to
-ground through 1e15 ohm. They carry no signal.
+The extraction holds ten nodes that reach no device terminal, and the
+sign-off ties each to ground through 1e15 ohm. They are not metal. Each is
+the body of one rppd (the unsalicided poly between its heads, GDS 128/0,
+drawn by the kit's Magic generator), and each is named after the lower
+left corner of that body. The eight nodes at y = -6.14 um are the bodies of
+the gm emitter resistors (w 2 um, l 1.28 um), and the two at y = 26.72 um
+are the bodies of the injection source resistors (l 2.6 um) at x = -21 and
+21 um.
+
+The kit's Magic technology connects the rppd body layer to no other layer,
+so that the two heads are not shorted, and the rppd line of the extracted
+netlist names only the heads and the bulk. The body is therefore written as
+a node of its own that keeps its capacitance. In the sign-off run of commit
+c9e789b that is about 0.48 fF to ground and 0.09 fF to the emitter head for
+a gm resistor, and 0.82 fF to ground and 0.14 fF each to vdd and the source
+net for an injection resistor. A single
+rppd from the same generator, alone in a scratch cell and extracted the
+same way, gives the same floating body node.
+
+The layout was not changed for them, because the body can be neither
+removed nor connected by drawing. The kit's rppd model already places the
+capacitance of the body and heads on the bulk terminal, split between the
+two ends, so tying the extracted body to a head would count it twice. Left
+floating, a gm resistor body adds about 0.08 fF in series to its emitter
+head, about 160 kohm at 12.2 GHz against the 200 ohm resistor.
 
 The LO common-mode chain carries the least current at 3.0 V (63 uA at ff
 and 85 C, 66 uA at ss and -40 C with the passives opposite), where the
