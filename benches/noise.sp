@@ -67,8 +67,18 @@ XW6 if_n 0 cparasitic c=20f
 
 .options method=gear reltol=1e-4
 
+.param if_mhz=100
+.csparam if_mhz_run={if_mhz}
+
 .control
 set num_threads=1
+
+* IF mode
+* Only the 100 MHz IF is built, so another mode stops the run.
+if if_mhz_run <> 100
+  echo "Error: IF of $&if_mhz_run MHz asked for, only the 100 MHz IF is built"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 

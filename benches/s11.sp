@@ -37,8 +37,18 @@ Rt3   tset3 trim3 1k
 
 XDUT rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd 0 kakra_mixer
 
+.param if_mhz=100
+.csparam if_mhz_run={if_mhz}
+
 .control
 set num_threads=1
+
+* IF mode
+* Only the 100 MHz IF is built, so another mode stops the run.
+if if_mhz_run <> 100
+  echo "Error: IF of $&if_mhz_run MHz asked for, only the 100 MHz IF is built"
+  quit 1
+end
 sp lin 21 11.7G 12.7G
 let s11_db = db(s_1_1)
 let s11_max = vecmax(s11_db)
