@@ -38,11 +38,11 @@ XCP vgp vdd cap_cmim w=36.5u l=36.5u             $ 2 pF
 * V_RL - V_Re over temperature. It is set 17 % above the first cut's
 * 5 kohm, which lowers the emitter node until the gm and quad reach about
 * the same highest Vce at 3.6 V and -40 C.
-XRX1 vdd lx1 gnd rppd w=1u l=9.93u               $ 2.6 kohm
-XRY1 lx1 locm gnd rsil w=0.5u l=236u             $ 3.2 kohm
+XRX1 vdd lx1 gnd rppd w=1u l=8.93u               $ 2.4 kohm
+XRY1 lx1 locm gnd rsil w=0.5u l=217u             $ 2.9 kohm
 XQL1 locm locm lm1 gnd npn13G2 Nx=1
-XRX2 lm1 lx2 gnd rppd w=1u l=9.93u
-XRY2 lx2 lm2 gnd rsil w=0.5u l=236u
+XRX2 lm1 lx2 gnd rppd w=1u l=8.93u
+XRY2 lx2 lm2 gnd rsil w=0.5u l=217u
 XQL2 lm2 lm2 gnd gnd npn13G2 Nx=1
 XMN3 locm iref gnd gnd sg13_hv_nmos w=24u l=4u ng=12 as=5.1p ad=5.1p ps=34.2u pd=34.2u
 XCL locm gnd cap_cmim w=36.5u l=36.5u            $ 2 pF
