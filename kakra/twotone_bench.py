@@ -17,7 +17,10 @@ from kakra.twotone import (IF_LOW_HZ, LOAD_OHM, SPACING_HZ, WINDOW_S, intercept,
 
 DECK           = "benches/twotone.sp"
 DATA_FILE      = "twotone.dat"
-LEVELS_DBM     = (-35.0, -30.0, -25.0)
+# Two 20 MHz-spaced tones at each level. With the pull-down buffer the IM3
+# at -35 dBm lies near ngspice's own floor (reltol 1e-4), so the lowest
+# level is -30 dBm, still over 20 dB below the intercept.
+LEVELS_DBM     = (-30.0, -25.0, -20.0)
 TONE_PARAM     = re.compile(r"^\.param\s+tone_v\s*=\s*\S+\s*$", re.IGNORECASE)
 
 
