@@ -17,18 +17,22 @@ a side. A pair of sg13_hv PMOS sources injects 1.3 mA a side into the
 emitter nodes of the switching quad, so the quad and its loads carry only
 1.7 mA a side. The loads can then be large without eating headroom, which
 is where the gain comes from. Half of each load is rsil, whose positive
-temperature coefficient holds the gain within about 0.6 dB from -40 to
-85 C. An emitter follower drives the 50 ohm IF load.
+temperature coefficient holds the gain within about 0.4 dB from -40 to
+85 C. An emitter follower a side drives the 50 ohm IF load, and an HV NMOS
+pull-down under each follower, driven from the opposite side, takes the
+load current, so the follower's current stays nearly still and the buffer
+adds little distortion.
 
 ::
 
                  vdd ────────┬──────────────────┬─────────────┐
-                             │ RL + trim array  │ Rc          │
+                             │ RL + trim array  │ diode       │
   rf_p/n ─► RF input ─► transconductor ─► quad ─► IF node ─► follower ─► if_p/n
-  (DC block, coil,      (Re)              ▲  ▲    (C_IF)                 50 ohm
-   shunt match)                           │  └── PMOS injection, 1.3 mA a side
-  lo_p/n ─► LO coupling ──────────────────┘
-  iref ─► bias: gm base, PMOS gate, buffer sinks, LO common mode
+  (DC block, coil,      (Re)              ▲  ▲    (C_IF)     + cross-    50 ohm
+   shunt match)                           │  │               driven
+                                          │  └── PMOS injection, 1.3 mA a side
+  lo_p/n ─► LO coupling ──────────────────┘      pull-down
+  iref ─► bias: gm base, PMOS gate, LO common mode, buffer replica
   trim0..3 ─► gate dividers ─► trim switches
 
 The transconductor, injection pair and quad form the drawn core
@@ -103,12 +107,16 @@ corners. The source column says where each figure comes from. "Extracted"
 means the drawn core from its Magic extraction (wiring capacitance) with
 the other blocks as schematics. The sign-off labels these rows
 "schematic" because those other blocks have no layout. "Model" means the
-Verilog-A model fitted at that corner. All figures come from run A, the sign-off run ``signoff run
-signoff/kakra.toml`` of commit fa36dba made by ``bash .ci/run`` in a clean
-clone, except the transistor two-tone, which comes from run B, ``make
-twotone`` at tt on the working tree that became that commit, with the same
-circuits and two-tone bench. Every figure is before trim at mid code 8,
-except where the trim column says after.
+Verilog-A model fitted at that corner. Every figure is before trim at mid
+code 8, except where the trim column says after. The runs are:
+
+- run F: ``signoff sim signoff/kakra.toml BENCH --corner tt,slow,fast`` of
+  the model, band, s11, load and loop benches on commit 979e586;
+- run V: ``signoff sim`` of the vce, trim, conv and noise benches at the
+  three corners with 10 fixed-seed mismatch samples, on the tree of commit
+  dc1da3f, whose circuits are those of this datasheet, with a scratch copy
+  of the configuration that leaves out the rows of the 1 GHz IF option;
+- run T: ``make twotone`` at tt on the tree of commit 37e5064.
 
 .. list-table::
    :header-rows: 1
@@ -118,121 +126,188 @@ except where the trim column says after.
      - tt
      - slow
      - fast
-     - Source, trim
+     - Source, trim, run
    * - Conversion gain at 12.2 GHz (dB)
      - 6.5 to 9.5 at tt, 5 to 11
-     - 7.99
-     - 8.13
-     - 7.61
-     - extracted, before
+     - 7.94
+     - 8.01
+     - 7.54
+     - extracted, before, V
    * - Conversion gain at 12.2 GHz, -40 C (dB)
      - 7 to 9
-     - 8.22
-     - 8.13
-     - 8.18
-     - extracted, after
+     - 8.09
+     - 8.01
+     - 8.27
+     - extracted, after, V
    * - Conversion gain at 12.2 GHz, 85 C (dB)
      - 7 to 9
-     - 7.67
-     - 7.49
-     - 7.61
-     - extracted, after
+     - 7.68
+     - 7.57
+     - 7.83
+     - extracted, after, V
    * - Trim code chosen at 27 C and 3.3 V
      -
      - 8
      - 8
-     - 8
-     - extracted
+     - 7
+     - extracted, V
    * - Gain flatness, 11.7 to 12.7 GHz (dB)
      - at most 1.5
-     - 0.051
      - 0.050
-     - 0.048
-     - extracted, before
+     - 0.049
+     - 0.047
+     - extracted, before, F
    * - Highest S11 in band (dB)
      - at most -8
      - -33.7
      - -25.5
      - -30.0
-     - extracted
+     - extracted, F
    * - DSB noise figure, estimate from .noise (dB)
      - at most 20
-     - 15.6
-     - 15.8
-     - 15.5
-     - extracted, before
+     - 15.67
+     - 15.88
+     - 15.52
+     - extracted, before, V
    * - IIP3, lowest over the band (dBm)
-     - at least -6
-     - -1.47
-     - -0.84
-     - -1.58
-     - model, before
+     - at least -6, stretch 0
+     - +4.19
+     - +4.87
+     - +3.50
+     - model, before, F
    * - IIP3 at 12.2 GHz, two-tone (dBm)
      -
-     - -1.01
+     - +3.49
      -
      -
-     - extracted, before, run B
+     - extracted, before, T
    * - Model against transistor gain at 12.2 GHz (dB)
      - at most 0.5
-     - 0.085
-     - 0.097
-     - 0.075
-     - model and extracted, before
+     - 0.096
+     - 0.108
+     - 0.086
+     - model and extracted, before, F
    * - LO leakage at the IF port, worst of 10 mismatch samples (dBm)
      - at most -35
-     - -43.6
-     -
-     -
-     - extracted, before
+     - -44.4
+     - -45.5
+     - -43.3
+     - extracted, before, V
    * - Supply power at 3.3 V (mW)
      - at most 50
-     - 48.1
+     - 47.76
      -
      -
-     - extracted
+     - extracted, V
    * - Highest npn13G2 Vce at 3.6 V, -40 and 85 C (V)
      - at most 1.5
-     - 1.376
-     - 1.342
-     - 1.433
-     - extracted, code 15
+     - 1.396
+     - 1.322
+     - 1.466
+     - extracted, code 15, V
    * - Highest sg13_hv Vgs at 3.6 V (V)
      - at most 3.3
      - 3.03
      - 3.03
      - 3.03
-     - extracted
+     - extracted, V
    * - Lowest quad pair current (mA)
      - above 0.1
-     - 1.05
-     - 1.06
-     - 1.10
-     - extracted, before
+     - 1.07
+     - 1.08
+     - 1.12
+     - extracted, before, V
    * - Trim array against the gain-versus-code equation (dB)
      - at most 0.1
-     - 0.024
-     - 0.016
-     - 0.030
-     - schematic load and buffer
+     - 0.032
+     - 0.022
+     - 0.037
+     - schematic load and buffer, F
+   * - Buffer loop return ratio, largest over 1 MHz to 30 GHz
+     - at most 0.5
+     - 0.161
+     - 0.166
+     - 0.157
+     - schematic buffer, F
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It is built from .noise runs with the quad held by a DC offset
 at its bases and weighted by the share of the LO period spent in
 transition. The LO leakage row is judged at tt on ten fixed-seed mismatch
-samples. Supply power is 43.5 mW at the slow corner (3.0 V) and 52.9 mW at
-the fast corner (3.6 V), where the specification sets no limit.
+samples, and the slow and fast samples were run as a check. Supply power
+is 42.3 mW at the slow corner (3.0 V) and 52.4 mW at the fast corner
+(3.6 V), where the specification sets no limit.
 
-IIP3 reaches the 0 dBm stretch target at no corner. The limit is the IF
-buffer, not the core. In the model's quad bench at tt, the buffer's gain
-into 50 ohm falls by 0.41 dB between 25 and 450 uA of RF current a side,
-while the quad's conversion efficiency falls by only 0.02 dB. Referred to
-the RF input, the transconductor alone has an IIP3 of +15.8 dBm and the quad
-with the loads and buffer -1.5 dBm. Each follower sinks 3.5 mA into the 25
-ohm half of the IF load, and by hand estimate about 5 mA a side would be
-needed for 0 dBm. That adds about 10 mW to the 48.1 mW already drawn at tt,
-beyond the 50 mW limit, so the stretch row needs a buffer with an active
-pull-down.
+4.1 Every part
+--------------
+
+The specification holds for each part, so the Vce and trimmed-gain rows
+also run over the ten fixed-seed mismatch samples. The table gives the
+worst sample at each corner (run V, extracted core). The trimmed-gain row
+is judged at tt. The slow and fast samples were trimmed as a check of the
+margin on every part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over the 10 samples
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Highest npn13G2 Vce, 3.6 V, -40 C (V)
+     - at most 1.5
+     - 1.428
+     - 1.401
+     - 1.483
+   * - Highest npn13G2 Vce, 3.6 V, 85 C (V)
+     - at most 1.5
+     - 1.400
+     - 1.388
+     - 1.428
+   * - Trimmed gain at -40 C (dB)
+     - 7 to 9
+     - 8.05 to 8.26
+     - 7.95 to 8.18
+     - 8.16 to 8.37
+   * - Trimmed gain at 85 C (dB)
+     - 7 to 9
+     - 7.64 to 7.88
+     - 7.50 to 7.77
+     - 7.69 to 7.94
+   * - Trim codes chosen
+     -
+     - 7, 8
+     - 7, 8
+     - 6, 7
+
+With the LO absent, as at power-up, each quad pair splits its current in
+the ratio of its two devices' areas, so one load node of a part can sit up
+to about 0.2 V above the other. The quad device on the raised side then
+carries the highest Vce, and the buffer steers part of that offset as DC
+through the IF load. Each follower's collector is fed by a diode of its own
+size, so its Vce stays near the load drop (at most 1.27 V) whatever share of
+the offset current it carries.
+
+4.2 IF buffer
+-------------
+
+Each side is an npn13G2 follower (Nx 8) with a diode-connected npn13G2 on
+its collector, an HV NMOS pull-down (58 fingers, L 0.45 um) whose gate is
+coupled through 2 pF from the opposite follower's emitter, and 4.5 ohm of
+series output resistance to the pin. At tt each side carries 3.43 mA, and
+the pull-down current rises with temperature through a 6 kohm rsil under
+its replica. The buffer loses 0.66 dB from -40 to 85 C. The model fit gives
+an output resistance of 19.1 ohm a side at tt (run F). The IF port is DC
+coupled. A mismatch offset between the load nodes drives DC through the
+load, which an application that AC-couples the port does not see. The
+cross-coupling closes a loop whose return ratio stays below 0.17 at every
+corner, so it cannot oscillate.
+
+IIP3 is set by the quad with the loads and buffer (+4.3 dBm referred to the
+input at tt, run F) more than by the transconductor (+15.9 dBm). The model
+meets the 0 dBm stretch target at every corner, and the transistor
+two-tone at tt reads +3.49 dBm, 0.77 dB below the model at 12.2 GHz.
 
 5 Trim procedure
 ================
@@ -405,7 +480,7 @@ run on the same netlists as every other row, with the core extracted.
 The fit (``kakra/fit.py``) refers every gain to the source EMF, so the
 model is exact at 12.2 GHz and mid code where the two benches are
 exact. The bench then runs the model alone, and the conv deck on the
-transistors for comparison. The fitted parameters of run A are given below.
+transistors for comparison. The fitted parameters of run F are given below.
 
 .. list-table::
    :header-rows: 1
@@ -419,59 +494,59 @@ transistors for comparison. The fitted parameters of run A are given below.
      - 55.2
      - 47.6
    * - rf_pole (GHz)
-     - 140
-     - 125
-     - 182
+     - 141
+     - 126
+     - 183
    * - gm1 (mS)
-     - 7.588
-     - 7.231
+     - 7.587
+     - 7.230
      - 7.972
    * - gm3 (mA/V^3)
-     - 2.61
-     - 1.93
-     - 3.20
+     - 2.57
+     - 1.90
+     - 3.15
    * - r_noise (ohm)
-     - 457
-     - 515
-     - 408
+     - 461
+     - 519
+     - 411
    * - r_lo (ohm)
-     - 3560
-     - 3633
-     - 3429
+     - 3565
+     - 3635
+     - 3433
    * - v_switch (mV)
-     - 129.2
-     - 127.3
-     - 130.1
+     - 129.6
+     - 127.8
+     - 130.4
    * - quad efficiency
-     - 0.5957
-     - 0.5970
-     - 0.5949
+     - 0.5954
+     - 0.5966
+     - 0.5947
    * - load per side at code 8 (ohm)
-     - 407.9
-     - 412.7
-     - 392.5
+     - 413.5
+     - 419.4
+     - 396.3
    * - load_scale
-     - 0.9696
-     - 1.0651
-     - 0.8737
+     - 0.9828
+     - 1.0825
+     - 0.8821
    * - buffer_gain
-     - 1.0061
-     - 1.0066
-     - 1.0056
+     - 1.1589
+     - 1.1670
+     - 1.1523
    * - buffer_cubic (1/V^2)
-     - 1.378
-     - 1.210
-     - 1.475
+     - 0.400
+     - 0.346
+     - 0.497
    * - r_out (ohm)
-     - 12.52
-     - 11.99
-     - 13.12
+     - 19.13
+     - 19.24
+     - 19.50
 
 6.2 Agreement with the transistors
 ----------------------------------
 
 The model and the transistors are compared at each corner in the table
-below (run A).
+below (run F).
 
 .. list-table::
    :header-rows: 1
@@ -482,19 +557,19 @@ below (run A).
      - fast
      - Source
    * - Conversion gain at 12.2 GHz, model (dB)
-     - 7.91
-     - 8.03
-     - 7.53
+     - 7.84
+     - 7.90
+     - 7.45
      - model, before
    * - Conversion gain at 12.2 GHz, transistors (dB)
-     - 7.99
-     - 8.13
-     - 7.61
+     - 7.94
+     - 8.01
+     - 7.54
      - extracted, before
    * - Model minus transistors (dB)
-     - -0.085
-     - -0.097
-     - -0.075
+     - -0.096
+     - -0.108
+     - -0.086
      - model and extracted
    * - Model flatness, 11.7 to 12.7 GHz (dB)
      - 0.010
@@ -502,29 +577,29 @@ below (run A).
      - 0.008
      - model, before
    * - DSB noise figure, model (dB)
-     - 15.64
-     - 15.85
-     - 15.49
+     - 15.67
+     - 15.88
+     - 15.52
      - model, before
    * - DSB noise figure, transistor estimate (dB)
-     - 15.64
-     - 15.85
-     - 15.49
+     - 15.67
+     - 15.88
+     - 15.52
      - extracted, before
    * - IIP3 at 12.2 GHz, model (dBm)
-     - -1.39
-     - -0.73
-     - -1.51
+     - +4.26
+     - +4.92
+     - +3.56
      - model, before
    * - IIP3 predicted by the fit (dBm)
-     - -1.61
-     - -1.04
-     - -1.68
+     - +4.05
+     - +4.70
+     - +3.37
      - fit
    * - IM3 slope of the model two-tone (dB/dB)
-     - 3.07 to 3.14
-     - 3.10 to 3.19
-     - 3.05 to 3.12
+     - 3.07 to 3.12
+     - 3.09 to 3.15
+     - 3.06 to 3.11
      - model
 
 The model's gain step over codes 0 to 15 differs from the Python equation by
@@ -532,10 +607,10 @@ less than 2e-5 dB, which shows that both use the same load. The model's
 two-tone uses tones 20 MHz apart at 30, 25 and 20 dB below the cascade IIP3
 that the fit predicts, with a 50 ns window after 100 ns of settling, because
 the trim branches settle with up to 18 ns and their start-up skirt would
-reach the IM3 bins. The transistor two-tone of run B uses -35, -30 and -25
-dBm a tone with the same window, and gives an IM3 slope of 3.06. At tt the
-model reads -1.39 dBm at 12.2 GHz against -1.01 dBm on the transistors, so
-the model is about 0.4 dB pessimistic.
+reach the IM3 bins. The transistor two-tone of run T uses -30, -25 and -20
+dBm a tone with the same window, and gives an IM3 slope of 3.00. At tt the
+model reads +4.26 dBm at 12.2 GHz against +3.49 dBm on the
+transistors, so the model is about 0.8 dB optimistic.
 
 7 Typical curves
 ================

@@ -175,14 +175,9 @@ extracted core, before trim, mid code) gives the figures below.
      - 0.38 dB (fast, 85 C, 3.0 V)
      - 0.91 dB, see below
 
-The ten-sample sigma of cg_db is not a property of the mixer. The trim
-units settle with a time constant near 17 ns from an operating point at
-which the LO is still, and with mismatch that point lies off the switching
-average, so the 5 to 15 ns window still holds a slow transient. The same
-ten sample decks run to 55 ns (a scratch run with only the stop time
-changed, window 45 to 55 ns) read a sigma of 0.11 dB and the same worst LO
-leakage of -43.6 dBm. The trimmed-gain row runs without mismatch and is not
-affected.
+The ten-sample sigma of cg_db in the table is not a property of the mixer.
+The trim units were still settling in the measurement window. Section 9
+gives the cause and the settled benches that replaced it.
 
 The LO leakage rose by about 5 dB against the first cut, although I_gm
 matches better. The extraction merges the two Nx 1 instances of each quad
@@ -191,10 +186,41 @@ instance, so every quad device now carries 10 % instead of 7 %. The
 mismatch run therefore overstates the quad's share. The row holds with
 8.6 dB to spare.
 
-The quad and gm mismatch also leave a DC offset between the load nodes
-(about 28 mV sigma over the ten samples), which drives DC through the 50 ohm
-load and moves each follower's current by up to about 0.9 mA. This is noted for the
-datasheet. An application that AC-couples the IF port does not see it.
+2.1 Offset between the load nodes
+---------------------------------
+
+With the LO still, as at power-up, each quad pair splits its current
+between the two load nodes in the ratio of its two devices' emitter areas.
+The extraction merges the two Nx 1 instances of each quad device, so each
+device carries a single 10 % area draw, and the split is the main source of
+offset between the load nodes. The figures below are from a scratch
+operating-point run of sample 7 of
+``signoff sim signoff/kakra.toml bias --corner slow --samples 10 --at vdd=3.6 --at temp=85``
+(commit 5491bd6, the old buffer, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - Q3 and Q4 (em_p pair, to if_p and if_n)
+     - 0.759 and 0.955 mA
+   * - Q5 and Q6 (em_n pair, to if_p and if_n)
+     - 0.738 and 0.865 mA
+   * - quad current into if_p and if_n
+     - 1.497 and 1.820 mA
+   * - load resistance, side p and side n
+     - 687 and 682 ohm
+   * - load nodes apart
+     - 214 mV
+   * - old buffer followers
+     - 6.12 and 0.88 mA
+
+The loads match to 1 %, so the offset comes from the quad, mostly from Q4
+against Q3. With the LO running, each device conducts for half the period
+whatever its area, and the offset falls (85 mV in the sample 7 waveform of
+the vce bench). The offset does not depend on the buffer. Its effect on the
+buffer and on the quad's own Vce is handled in section 8.
 
 3 Crossings
 ===========
@@ -508,6 +534,78 @@ follows ``save all``, and the sweep saves v(vdd). A transient started at
 100 ns wrote its first point at 100.001 ns, outside the window, so the
 output now starts at 99 ns.
 
+6.11 Low-value rppd stops the transient
+---------------------------------------
+
+The first series output resistor was one rppd of 20 by 0.5 um (about
+10 ohm). The conv bench's transient stopped at its first step ("timestep
+too small" on the supply branch). With an ideal resistor it ran, and
+every single rppd tried under about 60 ohm failed the same way (4 by
+0.5 um, 8 by 1 um, 20 by 4 um), while units of 99 ohm and more ran. The
+output resistor is now 22 units of 2 by 0.5 um in parallel a side.
+
+6.12 Operating point with both load nodes held
+----------------------------------------------
+
+The first settled start held both load nodes with ``.ic``. In the ten-sample
+trim run at tt, three of ten held runs at 85 C stopped ("Transient op
+failed") although the plain operating point converged. Holding the nodes at
+their own LO-still values failed as well, and so did ``.nodeset``, so the
+fault is ngspice's forcing of those two low-impedance nodes, not the
+values. The trim units' inner nodes are held instead, behind their
+14.4 kohm, and every run converged.
+
+6.13 Pull-down current 9 % over the mirror ratio
+------------------------------------------------
+
+With a 138-finger pull-down and a one-finger replica at 25 uA, the first
+mixer run drew 49.87 mW. The pull-down carried 3.79 mA against the 3.47 mA
+of the ratio, because its drain sits at about 1.5 V and the replica's at
+0.93 V, and at L 0.45 um that difference moves the current. The finger
+count was set from the simulated current, not from the ratio.
+
+6.14 Ramp fit picking up the LO
+-------------------------------
+
+The first drift-tolerant tone reading fitted the IF tone with an offset and
+a ramp only. The ramp is not orthogonal to the LO and RF feedthrough in the
+window, and the post tests, with 2 mV of LO feedthrough on a 5 mV IF tone,
+read the gain 0.02 to 0.03 dB low. The LO and RF tones are now fitted
+beside it.
+
+6.15 Loop gain of 4 from a one-sided injection
+----------------------------------------------
+
+The first loop bench injected a test voltage between each coupling cap and
+its gate and read -v(cap)/v(gate), which gave 4.0. At 1 MHz the cap's
+80 kohm is far above the gate's 20 kohm, so the reading was the impedance
+ratio, not the loop. The loop is now broken on the emitter side and read
+from a voltage and a current injection. On a test loop with a known return
+ratio of 0.667 the pair of injections returns it exactly.
+
+6.16 Quad past 1.5 V once the buffer was mended
+-----------------------------------------------
+
+Section 8.3.
+
+6.17 Two-tone on ngspice's floor
+--------------------------------
+
+With the pull-down buffer, the transistor two-tone at -35, -30 and
+-25 dBm read +3.20 dBm with an IM3 slope of 2.77. The IM3 at -35 dBm lay
+75 dB under the fundamentals, about where reltol 1e-4 limits ngspice.
+With the levels at -30, -25 and -20 dBm the slope is 3.00 and the intercept
++3.49 dBm.
+
+6.18 Decks refused for the 1 GHz rows
+-------------------------------------
+
+Once the locked limits held the 1 GHz rows, ``signoff sim`` refused every
+deck that did not read ``{if_mhz}``, so the design runs of the vce, noise,
+load and bias benches stopped. Each deck now reads the mode through
+``.csparam`` and stops with an error for any mode but 100 MHz, as the
+command benches do, so those rows fail and stay listed as open.
+
 7 Observations
 ==============
 
@@ -539,4 +637,249 @@ head, about 160 kohm at 12.2 GHz against the 200 ohm resistor.
 
 The LO common-mode chain carries the least current at 3.0 V (63 uA at ff
 and 85 C, 66 uA at ss and -40 C with the passives opposite), where the
-lowest DC Vce of either stacked device is still 0.86 V.
+lowest DC Vce of either stacked device is still 0.86 V. These figures are
+from the crossings run before the chain was lowered by 8 % (section 8.3).
+
+The noise estimate's lo_source term is about 2e-8 ohm at tt without
+mismatch, because with equal pair currents the LO's noise cancels at the
+differential output. Over the ten samples it rises to between 0.04 and
+6.55 ohm (sample 8), against a total of about 450 ohm, so the term does
+not move the noise figure (``signoff sim build/scratch/design.toml noise
+--corner tt --samples 10``, a scratch copy of the configuration without
+the 1 GHz rows, commit 1a4c629 with the first buffer, extracted core).
+
+8 IF buffer
+===========
+
+The first buffer was an npn13G2 follower a side, Nx 8 at 3.5 mA, with a
+170 ohm collector resistor and an HV NMOS sink. Its Vce was
+V_RL + V_BE - I Rc, so the follower that the load offset starves (section
+2.1) lost its collector drop: 1.84 V with the LO still in sample 7 at slow,
+85 C, 3.6 V, and 16 of 60 per-part values over 1.5 V, all in the
+followers. The follower's exponential also set the IIP3 at -1.5 dBm against
+the 0 dBm stretch target, and only 1.9 mW was left under the power limit.
+
+8.1 Options
+-----------
+
+The options were compared on a scratch bench of the buffer alone at tt
+(input from 420 ohm a side at the load node's DC, 50 ohm differential load,
+two tones of 10 mV a side at 95 and 105 MHz, IM3 from a 200 ns window).
+
+.. list-table::
+   :header-rows: 1
+
+   * - buffer
+     - gain at 100 MHz and 1.2 GHz (dB)
+     - IM3 (dBc)
+     - pull-down current over corners (mA)
+     - outcome
+   * - first buffer
+     - -3.53, -3.54
+     - -71.0
+     - 3.5
+     - Vce and IIP3 missed
+   * - 5 mA a side (hand estimate)
+     -
+     - about +3 dB of IIP3
+     -
+     - about 10 mW over the power limit
+   * - npn13G2 pull-down, 28 ohm emitter resistor, HV NMOS cascode, base
+       AC-driven from the opposite side, Nx 1 replica at 25 uA
+     - -3.59, -3.52
+     - -87.6
+     - 2.0 to 5.5
+     - dropped, bias cannot hold
+   * - HV NMOS pull-down, gate AC-coupled from the opposite IF node
+     -
+     -
+     -
+     - dropped, 0.23 pF of gate on the IF node
+   * - HV NMOS pull-down, gate AC-coupled from the opposite emitter
+     - -4.15, -4.19
+     - -89.5
+     - 2.97 to 3.61
+     - chosen
+
+The npn13G2 pull-down carries only about 96 mV on its emitter resistor. Its
+replica runs at 1/17 of its current density, so the V_BE difference, which
+follows temperature, and the resistor heads, which follow the resistor
+corner, each moved the current by about 25 %. The base current (beta 290 to
+2600 at Vce 0.9 V over corners and temperature) adds its own drop on any
+bias resistor. The MOS pull-down draws no gate current and is mirrored from
+a replica. Driven from the opposite IF node, its gate would load the node
+that the 1 GHz IF option needs light. Driven from the opposite emitter, the
+gate capacitance sits on a node of about 8 ohm, where it does no harm.
+
+8.2 Design
+----------
+
+Each side has a follower (npn13G2 Nx 8) whose collector is fed by a
+diode-connected npn13G2 Nx 8. The diode tracks the follower's V_BE at every
+current, so the follower's Vce is about V_RL whatever share of the offset
+current it carries. An HV NMOS pull-down (58 fingers of 1.45 um, L 0.45 um)
+under each emitter has its gate coupled through 2 pF from the opposite
+emitter. When one emitter rises the other falls, its pull-down takes less
+current, and the rising follower's current stays nearly still, so its V_BE
+no longer follows the signal. The pull-down gm (12.1 mS at tt) stays below
+the load conductance, so the buffer's gain depends little on the MOS gm.
+
+The gates are biased from a replica finger fed 25 uA, with a 6 kohm rsil
+under its source. The rsil lifts the gates by about 0.15 V and makes the
+pull-down current rise with temperature, which holds the follower's 1/gm
+and the pull-down gm closer to constant. With the replica at the same
+density as the pull-down, the buffer's loss from -40 to 85 C was 0.85 dB.
+With the rsil it is 0.66 dB, against 0.75 dB for the first buffer. The
+gain is set back by 22 rppd units of 99 ohm in parallel between each
+emitter and its pin (4.5 ohm), which also back-terminate the line.
+
+The figures below are from scratch runs of the conv bench in the whole
+mixer at tt, ``signoff sim`` at -40, 27 and 85 C, extracted core, before
+trim, mid code. The first row is the tree of commit 5491bd6 and the others
+are working trees of the buffer branch before commit dc1da3f. The buffer
+term is the IF port over the load nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - buffer
+     - pull-down fingers
+     - power at 27 C (mW)
+     - gain at -40, 27, 85 C (dB)
+     - buffer term at -40, 27, 85 C (dB)
+   * - first buffer
+     -
+     - 48.15
+     - 8.22, 7.99, 7.67
+     - -3.09, -3.48, -3.84
+   * - replica at the pull-down's density
+     - 126
+     - 47.95
+     - 8.23, 7.99, 7.66
+     - -3.18, -3.63, -4.03
+   * - 6 kohm rsil under the replica, 22 output units
+     - 58
+     - 47.75
+     - 8.09, 7.94, 7.69
+     - -3.31, -3.65, -3.97
+
+The gain of the whole mixer now falls by 0.40 dB from -40 to 85 C at tt,
+against 0.55 dB with the first buffer.
+
+8.3 Stack split
+---------------
+
+Once the followers no longer passed 1.5 V, the quad did. Sample 7 at fast,
+-40 C, 3.6 V read 1.512 V on Q5 (the if_p side, which the offset lifts
+with the LO still), while the transconductor's worst sample was 1.443 V.
+The LO common-mode chain resistors were lowered by 8 % (2.6 to 2.4 kohm
+rppd and 3.2 to 2.9 kohm rsil), which lifts the LO common mode by about
+35 mV and moves that much Vce from the quad to the transconductor. The
+same case then read 1.477 V on both.
+
+8.4 Results
+-----------
+
+Run V below is ``signoff sim`` on the tree of commit dc1da3f, with a
+scratch copy of the configuration that leaves out the 1 GHz rows (the
+decks did not read the IF mode yet, and ``signoff sim`` refuses such a
+deck for those rows). Corners, benches and rows are otherwise those of
+``signoff/kakra.toml``. Extracted core, 10 fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (run V)
+     - tt
+     - slow
+     - fast
+   * - highest npn13G2 Vce, 3.6 V, -40 C, worst sample (V)
+     - 1.428 quad
+     - 1.401 quad
+     - 1.483 transconductor
+   * - highest npn13G2 Vce, 3.6 V, 85 C, worst sample (V)
+     - 1.400 quad
+     - 1.388 quad
+     - 1.428 quad
+   * - highest buffer npn13G2 Vce, any sample (V)
+     - 1.147
+     - 1.265
+     - 1.021
+   * - trimmed gain over the samples, -40 C (dB)
+     - 8.05 to 8.26
+     - 7.95 to 8.18
+     - 8.16 to 8.37
+   * - trimmed gain over the samples, 85 C (dB)
+     - 7.64 to 7.88
+     - 7.50 to 7.77
+     - 7.69 to 7.94
+   * - trim codes chosen
+     - 7, 8
+     - 7, 8
+     - 6, 7
+
+The trimmed-gain row runs its samples at tt, and the slow and fast columns
+were run here to check the 0.4 dB margin on every part. The least margin
+is 0.50 dB (slow, 85 C, sample 10).
+
+IIP3 from the model bench (``signoff sim`` of the model bench at tt, slow and
+fast, same tree) is +4.21, +4.89 and +3.54 dBm, lowest over the band, with
+the transconductor alone at +15.9, +16.7 and +15.5 dBm referred to the
+input. The model reads 0.096, 0.108 and 0.086 dB from the transistor gain.
+The transistor two-tone at tt (``make twotone`` on the tree of commit 37e5064,
+extracted core, before trim, tones 20 MHz apart at -30, -25 and -20 dBm)
+reads +3.49 dBm with an IM3 slope of 3.00, 0.80 dB below the model's
++4.29 dBm at 12.2 GHz.
+
+The conv bench over the same ten samples (run V) reads a worst LO leakage
+of -44.4 dBm at tt, -45.5 dBm at slow and -43.3 dBm at fast, and a supply
+power of 47.76 mW at tt without mismatch, against 48.15 mW for the first
+buffer. The noise estimate at tt is 15.67 dB, with 3.5 ohm of it from the
+buffer (3.05 ohm for the first buffer).
+
+9 Settled benches
+=================
+
+The conv and trim benches start from an operating point at which the LO is
+still. With mismatch the load nodes then sit apart by the offset of section
+2.1, and when the LO starts the trim units (14.4 kohm and 1 pF, about
+15 ns) move to the switched average slowly. In the 5 to 15 ns window this
+tail read as gain: at fast, 85 C, 3.0 V the ten samples of the first
+release spread from 6.29 to 9.39 dB.
+
+Each run of the conv deck in the conv, trim and model benches is now
+preceded by a 2 ns settling run with the RF off and the LO on. The loads
+carry the quad's current and the trim units none, so the switched DC of a
+load node is vdd - (vdd - V_0) I_f / I_0, with V_0 and I_0 at the LO-still
+operating point and I_f the side's quad current averaged over 12 LO
+periods. The measured run then starts with every trim unit's inner node at
+that level. The trim bench settles once a temperature and supply, because
+the code does not move the DC.
+
+A residual tail of under 1 mV remains (the LO common-mode node and the bias
+lines move by about 1 mV over 20 ns), and across one IF period a ramp of a
+fraction of a millivolt still reads as a few percent of the IF tone. The
+IF tone is therefore read by a least-squares fit of the tone with an
+offset, a ramp and the LO and RF feedthrough. On samples 4, 7 and 10 at tt
+(scratch runs of the conv decks to 30 ns), the 5 to 15 ns and 20 to 30 ns
+windows agree within 0.05 dB, where the single-bin reading had differed by
+up to 0.12 dB. Over the ten samples at tt the gain spreads from 7.91 to
+8.07 dB (sigma 0.046 dB, ``signoff sim signoff/kakra.toml conv --corner tt
+--samples 10`` on commit 1a4c629, old buffer). Each settling run costs
+about an eighth of a measured run.
+
+10 Buffer loop
+==============
+
+The cross-coupled pull-downs close a loop through the two emitters. For the
+differential mode it is positive feedback and for the common mode negative.
+The loop bench breaks it where each emitter drives its coupling cap and
+takes the return ratio from a voltage and a current injection there
+(Middlebrook), with 1 nH and 80 fF on each output for the pad, bond wire
+and board. A return ratio below 1 in magnitude at every frequency cannot
+make the loop oscillate, whatever its phase. The project row holds it to
+0.5. At tt the largest magnitude from 1 MHz to 30 GHz is 0.141 in the
+differential and 0.161 in the common mode (``signoff sim`` of the loop
+bench at tt on the tree of commit 243d5d6). The first version injected a
+voltage alone at the gate side, where the coupling cap's impedance is far
+above the gate's at low frequencies, and read 4.0 (section 6.15).

@@ -187,3 +187,219 @@ work rather than by a review. Each is written as the review rows are.
      - None in the bench. No row judges the gain over mismatch samples, and
        the design notes give the sigma from a 55 ns run.
      - Recorded in the design notes, section 2.
+
+4 Per-part rows and the IF buffer, plan
+=======================================
+
+The plan for the per-part rows, the IF buffer and the 1 GHz IF was
+reviewed before design work (KAKRA design review, "Review of the plan for
+per-part rows, the IF buffer and the 1 GHz IF"). The rows below restate the
+findings that bear on the buffer, with the review's own numbers. Finding 12
+of that review belongs to the 1 GHz IF, which is not built yet. Run V, named
+in the rows, is the verification run of the design notes, section 8.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Review finding 11. fast, 3.6 V, 85 C. An npn13G2 pull-down at the IF
+       output sees about 1.9 V, and as it must be AC-coupled it cannot stop
+       the offset from steering DC between the followers.
+     - serious
+     - The pull-downs are sg13_hv_nmos (Vds up to about 2.1 V). A diode of
+       the follower's size feeds each follower's collector, so its Vce is
+       about V_RL at any current.
+     - vce_max and vce_max_mismatch (vce bench, 3.6 V, both ends, every
+       corner, 10 samples). Run V: worst buffer npn13G2 1.265 V.
+   * - 18
+     - Review finding 13. fast, -40 C, 3.6 V. Re-centring the gain through
+       RL would lift the stacked devices' Vce through the LO common-mode
+       replica.
+     - serious
+     - RL is unchanged. The gain is set in the buffer by 4.5 ohm of series
+       output resistance and a pull-down gm below the load conductance.
+     - function_typical, conversion_gain_trimmed, vce_max
+   * - 19
+     - Review finding 14. The per-part and 1 GHz rows add about 290
+       transients, and settling by longer transients would take the spec
+       phase to 31 to 45 minutes.
+     - serious
+     - One 2 ns settling run before each measured run, and the trim units
+       started at the switched DC. The per-part trimmed gain runs at tt
+       only.
+     - Wall time of the clean-clone CI run, in the README.
+   * - 20
+     - Review finding 15. slow, 85 C. A sample trimmed to the low edge of
+       the half step would read about 7.44 dB, so a 0.5 dB per-part margin
+       was out of reach.
+     - serious
+     - Aim of 0.4 dB. The new buffer loses 0.66 dB from -40 to 85 C
+       against 0.75 dB.
+     - conversion_gain_trimmed_mismatch. Run V at all three corners: least
+       margin 0.50 dB (slow, 85 C, sample 10).
+
+5 IF buffer change
+==================
+
+The buffer change (collector diodes, cross-driven HV NMOS pull-downs and
+their replica bias, series output units) was reviewed before it was built,
+by a reviewer who got the specification and the written plan only and
+worked by hand and with scratch circuits of the kit's devices (buffer alone,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - tt, 3.3 V. The plan's mirror ratio of 80 runs at 87.9, because the
+       replica's Vds is 0.92 V and the pull-down's 1.51 V at L 0.45 um, so
+       power would reach 50.1 mW. The current also moves with supply.
+     - serious
+     - The finger count is set from the simulated current (section 6.13 of
+       the design notes): 47.76 mW at tt. The supply dependence is kept,
+       as power is held at 3.3 V only.
+     - power (conv bench, tt)
+   * - 22
+     - tt, slow and fast, -40 to 85 C. With the replica at the pull-down's
+       density the current is flat over temperature and the buffer drifts
+       more than the first one (0.93 against 0.84 dB in the review's runs).
+     - moderate
+     - A 6 kohm rsil under the replica makes the pull-down current rise
+       with temperature. Buffer term 0.66 dB against 0.75 dB.
+     - conversion_gain_trimmed and conversion_gain_trimmed_mismatch (trim
+       bench, both ends)
+   * - 23
+     - Two-tone. The AC-coupled gates settle with about 110 ns, and a
+       200 ns window started at the operating point holds a floor near
+       -91 dBc, which the plan's IM3 figures had read as IM3.
+     - moderate
+     - The gate resistors are 20 kohm (44 ns). The transistor two-tone
+       settles 100 ns and its levels were raised to -30 to -20 dBm, where
+       the IM3 slope is 3.00.
+     - make twotone at tt, recorded in the design notes (section 8.4)
+   * - 24
+     - Vce with the LO running. A 10 ns run from the LO-still point covers
+       only half of the offset's move to its running value, so a device
+       on the side that rises as the offset closes is under-reported by
+       about 33 mV.
+     - moderate
+     - None. The side that the offset lifts with the LO still is the
+       highest at the start and falls as the offset closes, and each
+       device's Vce follows its collector side, so the maximum over all
+       devices is taken at the LO-still start.
+     - vce_max_mismatch. Run V, read from each of the 60 waveforms: the
+       worst device is a transconductor device in 32 runs and a quad device
+       on the side lifted at the start in the other 28.
+   * - 25
+     - Loop. The return ratio rises with frequency, to 0.32 near 12.6 GHz
+       with a 1 nH, 80 fF pin, and a step-overshoot row could not fail.
+     - minor
+     - A loop bench takes the return ratio from voltage and current
+       injections, differential and common mode, 1 MHz to 30 GHz, with the
+       pin model. Project row buffer_loop_gain at most 0.5.
+     - buffer_loop_gain (loop bench, every corner). 0.161 at tt.
+   * - 26
+     - Settling. The formula for the switched DC leaves out the followers'
+       base currents, about 2 mV of differential error.
+     - minor
+     - The IF tone is read with its drift fitted (design notes section 9).
+       Scratch runs to 30 ns on three samples agree within 0.05 dB between
+       the first and a later window.
+     - conversion_gain_trimmed_mismatch; the scratch runs in the design
+       notes
+   * - 27
+     - CI time. Checking the trimmed margin at both ends on every part
+       needs 120 runs, not 60.
+     - minor
+     - The per-part trimmed-gain row runs at tt only (20 trim runs). The
+       other corners' samples were run once, outside CI.
+     - Wall time of the clean-clone CI run, in the README.
+
+6 Findings on the first release
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - slow, 85 C, 3.6 V, sample 7. The followers' Vce reached 1.84 V with
+       the LO still (16 of 60 values over 1.5 V).
+     - serious
+     - New buffer (rows 17 to 25). The quad then read 1.512 V at fast,
+       -40 C, and the LO common-mode chain was lowered by 8 %.
+     - vce_max_mismatch. Run V: 1.483 V worst.
+   * - 29
+     - IIP3 stretch row missed at every corner (-1.58 dBm at fast).
+     - moderate
+     - New buffer. Model +4.21, +4.89 and +3.54 dBm.
+     - iip3_stretch (model bench); make twotone +3.49 dBm at tt
+   * - 30
+     - fast, 85 C, 3.0 V, 10 samples. cg_db spread from 6.29 to 9.39 dB
+       because the trim units were still settling.
+     - moderate
+     - Settled start and a drift-fitted IF tone.
+     - conversion_gain_trimmed_mismatch; tests/test_conv_bench.py and
+       tests/test_spectrum.py
+   * - 31
+     - The lot command wrote its results over the tester readings when
+       given the same file as output.
+     - moderate
+     - Refused after resolving links, written by rename.
+     - tests/test_lot.py
+   * - 32
+     - The datasheet gave 5.7 to 9.6 dB as the trimmable mid-code range,
+       and the command trims 5.72 to 9.62 dB.
+     - minor
+     - The datasheet gives 5.718 to 9.616 dB from the equation.
+     - tests/test_lot.py and tests/test_trim.py, both edges
+   * - 33
+     - One non-UTF-8 byte in one part's name refused the whole lot.
+     - moderate
+     - Reported as that part's error with its line, and the rest trimmed.
+     - tests/test_lot.py with tests/cases/lot_bad_byte.csv
+   * - 34
+     - kakra.trim and kakra.lot imported each other.
+     - minor
+     - The lot command runs as ``python3 -m kakra.lot``.
+     - tests/test_trim.py
+   * - 35
+     - Ten floating nodes in the core's extraction.
+     - minor
+     - They are the rppd bodies, which the kit's extraction always writes
+       as nodes of their own. Left as they are (design notes section 7).
+     - Read from the extraction of the core sign-off run.
+   * - 36
+     - lo_p carried 8.0 fF and lo_n 2.9 fF of wiring.
+     - minor
+     - LO lines drawn alike: 5.68 and 5.65 fF.
+     - Core sign-off run (signoff/kakra_core.toml)
+   * - 37
+     - The noise estimate's lo_source term (about 4e-8 ohm) was not shown
+       to follow mismatch.
+     - minor
+     - None needed. Over ten samples it rises to 6.55 ohm of about 450.
+     - Scratch noise run in the design notes, section 7
+   * - 38
+     - The layout plot had no title, and the README did not open with the
+       IP and its results.
+     - minor
+     - Titled plot, README rewritten.
+     - Read.

@@ -1,27 +1,29 @@
 # KAKRA
 
 KAKRA is a trimmed Ku-band downconversion mixer macro on IHP SG13G2 for the
-receiver chip of a satellite-TV LNB. It converts the 11.7 to 12.7 GHz downlink
-to a 100 MHz IF with low-side LO injection, and its conversion gain is trimmed
-in production to 8 dB by a 4-bit load array. The mixer is a double-balanced
-Gilbert cell built around current injection. A pair of sg13_hv PMOS sources
-feeds DC into the emitter nodes of the switching quad, so the npn13G2
-transconductor runs at 3.0 mA a side for linearity while the quad and its
-loads carry only 1.7 mA. The smaller load current lets the loads be large
-without eating headroom, which is where the gain comes from. Half of each
-load is rsil, whose positive temperature coefficient holds the gain within
-about 0.6 dB from -40 to 85 C.
+receiver chip of a satellite-TV LNB. It converts the 11.7 to 12.7 GHz
+downlink to a 100 MHz IF with low-side LO injection, and its conversion gain
+is trimmed in production to 8 dB by a 4-bit load array. The mixer is a
+double-balanced Gilbert cell built around current injection. A pair of
+sg13_hv PMOS sources feeds DC into the emitter nodes of the switching quad,
+so the npn13G2 transconductor runs at 3.0 mA a side for linearity while the
+quad and its loads carry only 1.7 mA. The smaller load current lets the
+loads be large without eating headroom, which is where the gain comes from.
+The IF buffer is a follower a side whose load current is taken by an HV NMOS
+pull-down driven from the opposite side, so the follower's current stays
+nearly still and the buffer is linear to an IIP3 of about +4 dBm at no
+extra power.
 
 ## 1 Block diagram
 
 ```
-                 vdd ────────┬──────────────────┬─────────────┐
-                             │ RL + trim array  │ Rc          │
+                 vdd ────────┬──────────────────┬──────────────┐
+                             │ RL + trim array  │ diode        │
   rf_p/n ─► kakra_rfin ─► kakra_gm ─► kakra_quad ─► IF node ─► kakra_ifbuf ─► if_p/n
-  (DC block, coil,        (Re)        ▲   ▲        (C_IF)     (followers)    50 ohm
-   shunt match)                       │   └── kakra_inject (1.3 mA a side)
-  lo_p/n ─► kakra_loin ───────────────┘
-  iref ─► kakra_bias: gm base, PMOS gate, buffer sinks, LO common mode
+  (DC block, coil,        (Re)        ▲   ▲        (C_IF)     (followers,     50 ohm
+   shunt match)                       │   └── kakra_inject     cross-driven
+  lo_p/n ─► kakra_loin ───────────────┘      (1.3 mA a side)   pull-downs)
+  iref ─► kakra_bias: gm base, PMOS gate, LO common mode; iref line to the buffer
   trim0..3 ─► gate dividers ─► kakra_load switches
 ```
 
@@ -37,30 +39,60 @@ The top cell is `kakra_mixer rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 tri
 |---|---|---|
 | rf_p, rf_n | input | AC-coupled, 50 ohm differential match |
 | lo_p, lo_n | input | AC-coupled, -5 dBm, no match |
-| if_p, if_n | output | DC about 1.45 V, drives 50 ohm differential |
+| if_p, if_n | output | DC about 1.5 V, drives 50 ohm differential |
 | trim0..trim3 | static input | 0 V or vdd, trim0 is the LSB, code 0 gives the highest gain |
 | iref | input | 100 uA sunk from a source on vdd, which must allow 1.45 V at the pin |
 | vdd, gnd | supply | 3.0 to 3.6 V, -40 to 85 C |
 
 ## 3 Results
 
-The KAKRA datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every figure of
-the specification at the tt, slow and fast corners, each marked extracted,
-schematic or model and before or after trim, with the run that made it. It
-also describes the trim procedure, the lot file of the production trim and
-the Verilog-A model with its fitted parameters, and shows the typical
-curves.
+Every row of the specification is listed below with its limit, its worst
+figure over the corners (tt 3.3 V 27 C, slow ss 3.0 V -40 C, fast ff 3.6 V
+85 C) and the margin to the limit. "Extracted" means the drawn core from its
+extraction with the other blocks as schematics. The figures come from two
+sets of runs on the circuits of commit dc1da3f, which are unchanged since:
 
-Both sign-off configurations end in SIGNOFF PASS in the clean-clone CI run
-of commit fa36dba (`bash .ci/run`). Every binding row is met at every corner,
-the drawn core passes the kit's DRC with zero errors and matches its
-schematic in LVS, and the three planted faults (trim dividers swapped, one
-quad collector row on the wrong IF side, IF buffer sinks a tenth as wide)
-are caught. The stretch row for IIP3 (0 dBm) is missed at every corner,
-which the datasheet explains, and the flatness stretch row is met. Parts
-not built yet are listed in `signoff/pending`, which CI prints. The drift
-split, the mismatch figures, the crossings and the design failures are in
-`doc/design_notes.rst`.
+- run F, `signoff sim signoff/kakra.toml BENCH --corner tt,slow,fast` of the
+  model, band, s11, load and loop benches on commit 979e586;
+- run V, `signoff sim` of the vce, trim, conv and noise benches at the three
+  corners with 10 fixed-seed samples, on the tree of commit dc1da3f with a
+  scratch copy of the configuration that left out the 1 GHz rows (design
+  notes, section 8.4).
+
+The clean-clone CI run recorded in section 6 judges every row again.
+
+| row | limit | worst, corner | margin | source | trim | run |
+|---|---|---|---|---|---|---|
+| conversion gain at 12.2 GHz, trimmed, -40 and 85 C | 7 to 9 dB | 7.57 dB, slow 85 C | 0.57 dB | extracted | after | V |
+| the same, each of 10 samples at tt | 7 to 9 dB | 7.64 dB, 85 C | 0.64 dB | extracted | after | V |
+| gain flatness 11.7 to 12.7 GHz | at most 1.5 dB | 0.050 dB, tt | 1.45 dB | extracted | before | F |
+| S11 across the band | at most -8 dB | -25.5 dB, slow | 17.5 dB | extracted | | F |
+| DSB noise figure (estimate from .noise) | at most 20 dB | 15.88 dB, slow | 4.1 dB | extracted | before | V |
+| IIP3, lowest over the band | at least -6 dBm | +3.50 dBm, fast | 9.5 dB | model | before | F |
+| LO leakage at the IF port, 10 samples at tt | at most -35 dBm | -44.4 dBm | 9.4 dB | extracted | before | V |
+| power at 3.3 V, tt | at most 50 mW | 47.76 mW | 2.24 mW | extracted | before | V |
+| highest npn13G2 Vce at 3.6 V, -40 and 85 C | at most 1.5 V | 1.466 V, fast -40 C | 34 mV | extracted | code 15 | V |
+| the same, each of 10 samples at every corner | at most 1.5 V | 1.483 V, fast -40 C, sample 10 | 17 mV | extracted | code 15 | V |
+| gain at mid code, tt | 6.5 to 9.5 dB | 7.94 dB | 1.44 dB | extracted | before | V |
+| gain at mid code, every corner | 5 to 11 dB | 7.54 dB, fast | 2.54 dB | extracted | before | V |
+| model against transistors at 12.2 GHz | at most 0.5 dB | 0.108 dB, slow | 0.39 dB | model and extracted | before | F |
+| stretch: flatness | at most 0.8 dB | 0.050 dB, tt | 0.75 dB | extracted | before | F |
+| stretch: IIP3 | at least 0 dBm | +3.50 dBm, fast | 3.5 dB | model | before | F |
+| project: highest sg13_hv Vgs at 3.6 V | at most 3.3 V | 3.034 V, slow | 0.27 V | extracted | code 15 | V |
+| project: lowest quad pair current | at least 0.1 mA | 1.07 mA, tt | 0.97 mA | extracted | before | V |
+| project: trim equation error | at most 0.1 dB | 0.037 dB, fast | 0.063 dB | schematic load and buffer | | F |
+| project: buffer loop return ratio | at most 0.5 | 0.166, slow | 0.33 | schematic buffer | | F |
+| core alone, gain at mid code (kakra_core.toml) | see its limits | 7.99 dB at tt | | extracted | before | core sign-off of commit c9e789b |
+
+The rows of the second IF option near 1 GHz (the if1g rows) are not built
+and stand in `signoff/pending`, which CI prints. The transistor two-tone at
+tt (`make twotone`, outside CI) reads +3.49 dBm, 0.77 dB below the model at
+12.2 GHz. The KAKRA datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives
+every figure at each corner, the per-part table, the trim procedure, the lot
+file and the Verilog-A model. The design notes (`doc/design_notes.rst`) hold
+the drift split, the mismatch and offset figures, the crossings, the buffer
+options and every design failure met, and `doc/design_review.rst` the review
+findings with the run that covers each.
 
 ## 4 Tools
 
@@ -96,14 +128,20 @@ layout and the model, runs `signoff run` on `signoff/kakra.toml` and on
 
 One bench at one corner runs with
 `signoff sim signoff/kakra.toml BENCH --corner tt`. The production trim of
-a lot runs with `python3 -m kakra.trim LOTFILE`, whose file format is given
+a lot runs with `python3 -m kakra.lot LOTFILE`, whose file format is given
 in the datasheet.
 
 ## 6 Benches
 
 Every transient uses tones on a 100 MHz grid, a 10 ns window after 5 ns of
-settling and a 1 ps maximum step. The two-tone runs put their tones on a
-20 MHz grid and use a 50 ns window after 100 ns of settling. The times below
+settling and a 1 ps maximum step. In the conv, trim and model benches a
+2 ns settling run (RF off, LO on) first finds each load node's DC with the
+LO switching, and the measured run starts with the trim units there. The
+IF tone is read with an offset, a ramp and the LO and RF feedthrough fitted
+beside it. The two-tone runs put their tones on a 20 MHz grid and use a
+50 ns window after 100 ns of settling. Every bench takes the IF mode from
+`if_mhz` (decks) or `SIGNOFF_IF_MHZ` (commands) and stops with an error for
+any mode but 100 MHz, because the 1 GHz IF is not built. The times below
 are the wall times of `signoff sim` for one bench at tt, with the extracted
 core, on the design machine with nothing else running, except where the
 table says otherwise. Each ngspice run uses one core, and
@@ -111,22 +149,20 @@ about 1.5 s of each time is the sign-off's own start-up.
 
 | bench | kind | prints | time at tt |
 |---|---|---|---|
-| conv | command, 15 ns transient at 12.2 GHz, probes found in the netlist | cg_db, lo_leak_dbm, power_mw, iq_min_ma, gain split, operating point | 26 s |
+| conv | command, 2 ns settling run and 15 ns transient at 12.2 GHz, probes found in the netlist | cg_db, lo_leak_dbm, power_mw, iq_min_ma, gain split, operating point | 26 s |
 | band | deck, five transients, 11.7 to 12.7 GHz | flatness_db, cg at each tone | 126 s |
 | s11 | deck, sp analysis, LO held at DC | s11_max_db | 1.9 s |
 | noise | deck, .noise on the block chain and one transient | nf_dsb_db and its terms | 24 s |
 | vce | deck, 10 ns transient, code 15, both temperature ends | vce_max_v, vgs_max_v | 21 s for both ends |
-| trim | command, trim procedure on the transistors, both temperature ends | cg_trimmed_db, trim_code | 44 s for both ends |
+| trim | command, trim procedure on the transistors, one settling run a temperature, both temperature ends | cg_trimmed_db, trim_code | 52 s for both ends |
 | load | deck, AC at 100 MHz at every code, load and buffer | trim steps, equation error, buffer gain | 1.8 s |
 | bias | deck, operating point | every bias current, Vce of each stack | 1.8 s |
+| loop | command, AC return ratio of the buffer's pull-down loop, broken at the emitters | loop_gain_max, differential and common mode | 1.2 s |
 | core | deck in `signoff/kakra_core.toml`, 15 ns transient | cg_db | 23 s |
 | model | command, transconductor and quad benches, noise and conv decks, fit, Verilog-A runs | iip3_min_dbm, cg_error_db, fitted parameters | 193 s for tt, slow and fast side by side |
-| twotone | command, three 150 ns two-tone transients on the transistors, outside CI | iip3_dbm | 181 s, levels side by side |
+| twotone | command, three 150 ns two-tone transients on the transistors at -30, -25 and -20 dBm, outside CI | iip3_dbm | 241 s, levels side by side, machine shared |
 
-The clean-clone CI run of commit fa36dba took 7 min 46 s on 8 cores
-(33.9 CPU-minutes), with the tests, both configurations, the layout and
-model builds, the three planted faults and the ten mismatch samples
-included.
+@@CI@@
 
 ## 7 Files
 
