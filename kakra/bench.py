@@ -17,6 +17,7 @@ TEMP    = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE)
 VDD     = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE)
 TRIM    = re.compile(r"^(Vt([0-3])\s+tset\2\s+0\s+)(\S+)\s*$")
 IF_MHZ  = 100.0
+ECHO    = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def environment(name):
@@ -153,6 +154,37 @@ def run_ngspice(deck, folder, expect):
     if not result.is_file():
         raise MeasurementError(f"ngspice wrote no {expect} in {folder}")
     return result
+
+
+# ----------------------------------------------------------------------------
+# Deck logs
+# ----------------------------------------------------------------------------
+
+def echoed(log_path, names):
+    """Figures that a deck echoes into its log as 'name = value'."""
+    log_path = Path(log_path)
+    try:
+        lines = log_path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{log_path}: cannot read ({error})") from None
+    figures = {}
+    for line in lines:
+        match = ECHO.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        if match.group(1) in figures:
+            raise MeasurementError(f"{log_path}: {match.group(1)} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(f"{log_path}: unusable line {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{log_path}: {match.group(1)} is not finite")
+        figures[match.group(1)] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"{log_path}: no {', '.join(missing)}")
+    return figures
 
 
 # ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from kakra.bench import (assemble, bench_if_mhz, environment, header, print_figures,
+from kakra.bench import (assemble, bench_if_mhz, echoed, environment, header, print_figures,
                          run_command, run_ngspice)
 from kakra.errors import MeasurementError
 from kakra.netlist import COLLECTORS, core_devices, flatten, quad_groups, read_subcircuits
@@ -26,7 +26,6 @@ LOAD_NODES     = {"if_p": "xdut.load_p", "if_n": "xdut.load_n"}
 LOAD_CELL      = "kakra_load"
 LOAD_PATH      = "xdut.xload."
 RF_SOURCE      = re.compile(r"^(Vrf[pn]\s+\S+\s+\S+\s+sin\(\s*\S+\s+)(\S+)(\s.*)$", re.IGNORECASE)
-SETTLE_FIGURE  = re.compile(r"^(settle_\w+) = (\S+)\s*$")
 
 
 def _quad_vectors(devices):
@@ -82,26 +81,21 @@ def probe_deck(deck_text, devices):
     return "\n".join(lines) + "\n"
 
 
-def echoed(log_path, pattern, needed):
-    """The 'name = value' figures that a deck echoes into its log."""
+def operating_point(log_path):
+    """The op_ figures that the deck echoes into its log."""
     figures = {}
     for line in Path(log_path).read_text(errors="replace").splitlines():
-        match = pattern.match(line.strip())
+        match = OP_FIGURE.match(line.strip())
         if not match:
             continue
         try:
             figures[match.group(1)] = float(match.group(2))
         except ValueError:
             raise MeasurementError(f"{log_path}: unusable line {line.strip()!r}") from None
-    missing = set(needed) - set(figures)
+    missing = {"op_gm_ma", "op_inj_ma"} - set(figures)
     if missing:
         raise MeasurementError(f"{log_path}: no {', '.join(sorted(missing))}")
     return figures
-
-
-def operating_point(log_path):
-    """The op_ figures that the deck echoes into its log."""
-    return echoed(log_path, OP_FIGURE, ("op_gm_ma", "op_inj_ma"))
 
 
 # ----------------------------------------------------------------------------
@@ -152,7 +146,7 @@ def settled_loads(folder, sides):
     switched DC is vdd - (vdd - V_0) I_f / I_0, with V_0 and I_0 at the
     LO-still point and I_f the side current averaged over whole LO periods.
     """
-    figures = echoed(folder / "run.log", SETTLE_FIGURE,
+    figures = echoed(folder / "run.log",
                      ["settle_vdd"] + [f"settle_{kind}_{net}" for net in COLLECTORS
                                        for kind in ("v0", "i0")])
     path = folder / SETTLE_FILE
@@ -205,7 +199,8 @@ def hold_loads(deck_text, levels, units):
 
 
 def settled(deck_text, header_text, netlist, root, sides, folder):
-    """The deck, assembled, with its loads started at their switched DC."""
+    """The deck with its trim units started at the loads' switched DC, from a
+    settling run in folder."""
     text = assemble(settle_deck(deck_text, sides), header_text, netlist, root)
     levels = settled_loads(run_ngspice(text, folder, SETTLE_FILE).parent, sides)
     return hold_loads(deck_text, levels, trim_unit_nodes(netlist))

@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate, optimize
 
+from kakra.bench import echoed
 from kakra.errors import MeasurementError
 from kakra.spectrum import column, read_wrdata, tone_amplitude, tone_phasor
 from kakra.trim import LoadParameters, load_admittance
@@ -38,7 +39,6 @@ GM_BAND_FILE = "gm_band.dat"
 GM_BAND_EMF  = 2 * 3.162e-3
 GM_LEVEL     = re.compile(r"^gm_(\d+(?:\.\d+)?)m\.dat$")
 QUAD_LEVEL   = re.compile(r"^quad_(\d+(?:\.\d+)?)u\.dat$")
-ECHO         = re.compile(r"^(\w+) = (\S+)\s*$")
 QUAD_ECHOES  = ("op_supply_a", "op_out_v", "op_iref_v", "ac_buffer_50", "ac_buffer_100")
 IREF_A       = 100e-6
 
@@ -151,33 +151,6 @@ def source_iip3_dbm(g1, g3, p1, p3):
 # ----------------------------------------------------------------------------
 # Bench readers
 # ----------------------------------------------------------------------------
-
-def echoed(log_path, names):
-    """Figures that a deck echoes into its log as 'name = value'."""
-    log_path = Path(log_path)
-    try:
-        lines = log_path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{log_path}: cannot read ({error})") from None
-    figures = {}
-    for line in lines:
-        match = ECHO.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        if match.group(1) in figures:
-            raise MeasurementError(f"{log_path}: {match.group(1)} printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasurementError(f"{log_path}: unusable line {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{log_path}: {match.group(1)} is not finite")
-        figures[match.group(1)] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise MeasurementError(f"{log_path}: no {', '.join(missing)}")
-    return figures
-
 
 def _levels(folder, pattern, scale, what):
     levels = {}

@@ -6,9 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-from kakra.bench import (assemble, bench_if_mhz, environment, header, print_figures,
+from kakra.bench import (assemble, bench_if_mhz, echoed, environment, header, print_figures,
                          run_command, run_ngspice)
-from kakra.conv_bench import echoed
 from kakra.errors import MeasurementError
 
 DECK        = "benches/loop.sp"
@@ -16,7 +15,6 @@ CELL        = "kakra_ifbuf"
 LOOP_CELL   = "kakra_ifbuf_loop"
 LOOP_FILE   = "kakra_ifbuf_loop.spice"
 BREAKS      = {"em_p": ("gate_n", "cap_p"), "em_n": ("gate_p", "cap_n")}
-FIGURE      = re.compile(r"^(loop_gain_\w+) = (\S+)\s*$")
 FIGURES     = ("loop_gain_dm_max", "loop_gain_cm_max")
 
 
@@ -69,7 +67,7 @@ def main():
     deck = deck.replace(include, f".include {variant}")
     path = run_ngspice(assemble(deck, header_text, netlist, root), folder / "run", "run.log")
 
-    figures = echoed(path, FIGURE, FIGURES)
+    figures = echoed(path, FIGURES)
     figures["loop_gain_max"] = max(figures[name] for name in FIGURES)
     print_figures(figures)
     return 0
