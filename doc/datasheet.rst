@@ -616,7 +616,8 @@ transistors, so the model is about 0.8 dB optimistic.
 ================
 
 The plots are drawn by ``doc/plots.py`` (``make plots``) from the outputs
-of run A, with the core extracted.
+of run C, the clean-clone CI run of commit e05f18c, with the core
+extracted. Run C gave the same worst figure as section 4 on every row that it judges.
 
 .. figure:: cg_frequency.png
 

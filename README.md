@@ -59,7 +59,9 @@ sets of runs on the circuits of commit dc1da3f, which are unchanged since:
   scratch copy of the configuration that left out the 1 GHz rows (design
   notes, section 8.4).
 
-The clean-clone CI run recorded in section 6 judges every row again.
+Run C, the clean-clone CI run of commit e05f18c recorded in section 6,
+judged every row again and gave the same worst figure on every row of the
+table below (its sign-off table read row by row).
 
 | row | limit | worst, corner | margin | source | trim | run |
 |---|---|---|---|---|---|---|
@@ -82,7 +84,7 @@ The clean-clone CI run recorded in section 6 judges every row again.
 | project: lowest quad pair current | at least 0.1 mA | 1.07 mA, tt | 0.97 mA | extracted | before | V |
 | project: trim equation error | at most 0.1 dB | 0.037 dB, fast | 0.063 dB | schematic load and buffer | | F |
 | project: buffer loop return ratio | at most 0.5 | 0.166, slow | 0.33 | schematic buffer | | F |
-| core alone, gain at mid code (kakra_core.toml) | see its limits | 7.99 dB at tt | | extracted | before | core sign-off of commit c9e789b |
+| core alone, gain at mid code (kakra_core.toml) | 5 to 11 dB | 7.53 dB, fast | 2.53 dB | extracted | before | C |
 
 The rows of the second IF option near 1 GHz (the if1g rows) are not built
 and stand in `signoff/pending`, which CI prints. The transistor two-tone at
@@ -162,7 +164,13 @@ about 1.5 s of each time is the sign-off's own start-up.
 | model | command, transconductor and quad benches, noise and conv decks, fit, Verilog-A runs | iip3_min_dbm, cg_error_db, fitted parameters | 193 s for tt, slow and fast side by side |
 | twotone | command, three 150 ns two-tone transients on the transistors at -30, -25 and -20 dBm, outside CI | iip3_dbm | 241 s, levels side by side, machine shared |
 
-@@CI@@
+The clean-clone CI run of commit e05f18c (run C, `bash .ci/run` with an
+empty HOME) took 14 min 5 s on 8 cores (85.8 CPU-minutes). It ran the 352
+tests, the layout and model builds, both sign-off configurations (spec
+phase 584 s, planted faults 206 s) and the three planted faults, which
+were all caught. `kakra` ended SIGNOFF OPEN, with only the rows of the
+1 GHz IF option failing, all listed in `signoff/pending`, and `kakra_core`
+ended SIGNOFF PASS.
 
 ## 7 Files
 
