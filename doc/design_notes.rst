@@ -228,7 +228,8 @@ buffer and on the quad's own Vce is handled in section 8.
 Each block's shortest bench ran once at every crossing that the ranges
 allow, with the core extracted and at mid code, by ``make crossings``
 (crossings/kakra_crossings.toml holds the two passives-opposite corners,
-outside CI). Power is held to 50 mW at 3.3 V only, so the power row's misses
+outside CI). The table is from the run on the tree of commit 37e5064, with
+the pull-down buffer. Power is held to 50 mW at 3.3 V only, so the power row's misses
 at 3.6 V are recorded and are not faults.
 
 .. list-table::
@@ -244,64 +245,68 @@ at 3.6 V are recorded and are not faults.
      - equation error (dB)
      - power (mW)
    * - ss, 3.6 V, -40 C
-     - 8.16
-     - 1.03
-     - 1.342
+     - 8.14
+     - 1.05
+     - 1.322
      - 3.03
      - -25.5
-     - +1.98/-1.41
-     - 0.016
-     - 52.9
+     - +1.99/-1.42
+     - 0.023
+     - 53.1
    * - ss, 3.6 V, 85 C
-     - 7.56
-     - 1.04
-     - 1.335
+     - 7.76
+     - 1.06
+     - 1.262
      - 3.03
      - -28.0
-     - +2.20/-1.55
-     - 0.061
-     - 52.4
+     - +2.22/-1.55
+     - 0.047
+     - 54.2
    * - ff, 3.0 V, 85 C
-     - 7.57
-     - 1.09
-     - 1.194
+     - 7.36
+     - 1.11
+     - 1.040
      - 2.52
      - -29.9
-     - +2.29/-1.58
-     - 0.027
-     - 43.5
+     - +2.30/-1.59
+     - 0.035
+     - 41.9
    * - ff, 3.6 V, -40 C
-     - 8.18
-     - 1.06
-     - 1.433
+     - 8.02
+     - 1.08
+     - 1.466
      - 3.03
-     - -33.3
-     - +2.02/-1.43
-     - 0.042
-     - 53.1
+     - -33.4
+     - +2.03/-1.43
+     - 0.049
+     - 52.0
    * - ss MOS, res and cap bcs, hbt wcs, 3.0 V, -40 C
-     - 6.98
-     - 0.98
-     - 1.163
+     - 6.73
+     - 1.00
+     - 1.132
      - 2.52
      - -31.2
-     - +2.00/-1.42
-     - 0.028
-     - 43.3
+     - +2.01/-1.43
+     - 0.034
+     - 39.7
    * - ff MOS, res and cap wcs, hbt bcs, 3.6 V, 85 C
-     - 8.79
-     - 1.13
-     - 1.349
+     - 8.98
+     - 1.15
+     - 1.206
      - 3.03
      - -27.4
-     - +2.25/-1.57
-     - 0.022
-     - 53.0
+     - +2.27/-1.58
+     - 0.024
+     - 56.7
 
-No block stopped working and no row other than power missed. The bias
-block kept every branch within 2 % of its current at tt (gm bias diode 0.98
-to 1.01 mA, buffer 3.50 to 3.52 mA), and the lowest DC Vce was 0.86 V (gm,
-ff, 3.0 V, 85 C). The LO common-mode chain carried 63 to 132 uA.
+No block stopped working and no row other than power missed. The gm bias
+diode stayed within 2 % of its current at tt (0.98 to 1.01 mA). The buffer
+carried 2.88 mA (ss MOS with bcs passives, 3.0 V, -40 C) to 4.00 mA (ff MOS
+with wcs passives, 3.6 V, 85 C) a side, because its pull-down current rises
+with temperature and with the drain voltage. The lowest DC Vce was 0.90 V
+on the transconductor (ff, 3.0 V, 85 C) and 0.76 V on a buffer follower (ss
+MOS with bcs passives, 3.0 V, -40 C). The LO common-mode chain carried 76
+to 152 uA.
 
 4 Drawn core
 ============
@@ -639,6 +644,7 @@ The LO common-mode chain carries the least current at 3.0 V (63 uA at ff
 and 85 C, 66 uA at ss and -40 C with the passives opposite), where the
 lowest DC Vce of either stacked device is still 0.86 V. These figures are
 from the crossings run before the chain was lowered by 8 % (section 8.3).
+In the run of section 3 the chain carries at least 76 uA.
 
 The noise estimate's lo_source term is about 2e-8 ohm at tt without
 mismatch, because with equal pair currents the LO's noise cancels at the
