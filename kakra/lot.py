@@ -238,8 +238,6 @@ def summary_line(results, line_errors):
 
 
 def same_file(first, second):
-    if os.path.realpath(first) == os.path.realpath(second):
-        return True
     try:
         return os.path.samefile(first, second)
     except OSError:
