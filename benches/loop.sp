@@ -1,6 +1,6 @@
 KAKRA loop: return ratio of the IF buffer's cross-coupled pull-downs
 * ============================================================================
-* loop.sp        buffer loop broken at the pull-down gates, AC
+* loop.sp        buffer loop broken at the emitters, AC
 * ============================================================================
 
 * The loop is broken where each emitter drives its coupling cap, and the

@@ -35,9 +35,10 @@ XCP vgp vdd cap_cmim w=36.5u l=36.5u             $ 2 pF
 * The chain gives (vdd + 2 V_BE - I_sink R)/2. I_sink R replicates
 * V_RL - V_Re, so the gm and quad split the remainder evenly at any supply,
 * sheet resistance or current. R is 55 % rsil, the share that follows
-* V_RL - V_Re over temperature. It is set 17 % above the first cut's
-* 5 kohm, which lowers the emitter node until the gm and quad reach about
-* the same highest Vce at 3.6 V and -40 C.
+* V_RL - V_Re over temperature. It is set 6 % above the first cut's
+* 5 kohm, so that the gm and quad reach about the same highest Vce at 3.6 V
+* and -40 C in the worst mismatch sample. The quad needs the extra room,
+* because with the LO still its area mismatch lifts one load node.
 XRX1 vdd lx1 gnd rppd w=1u l=8.93u               $ 2.4 kohm
 XRY1 lx1 locm gnd rsil w=0.5u l=217u             $ 2.9 kohm
 XQL1 locm locm lm1 gnd npn13G2 Nx=1
