@@ -16,9 +16,9 @@ Vrfn  rfs_n 0 sin(0 -3.162m 12.2G)
 Rrfp  rfs_p rf_p 25
 Rrfn  rfs_n rf_n 25
 
-* LO, -5 dBm available, 100 MHz below the RF
-Vlop  los_p 0 sin(0  0.1778 12.1G)
-Vlon  los_n 0 sin(0 -0.1778 12.1G)
+* LO, -5 dBm available, one IF below the RF
+Vlop  los_p 0 sin(0  0.1778 {12.2e9 - if_mhz*1e6})
+Vlon  los_n 0 sin(0 -0.1778 {12.2e9 - if_mhz*1e6})
 Rlop  los_p lo_p 25
 Rlon  los_n lo_n 25
 
@@ -35,29 +35,35 @@ Rt1   tset1 trim1 1k
 Rt2   tset2 trim2 1k
 Rt3   tset3 trim3 1k
 
-XDUT rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd 0 kakra_mixer
+* IF mode pin, 0 V for the 100 MHz IF and vdd for the 1 GHz IF
+Vsel  selset 0 {ifsel_v}
+Rsel  selset ifsel 1k
+
+XDUT rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 ifsel iref vdd 0 kakra_mixer
 
 .options method=gear reltol=1e-4
 
 .param if_mhz=100
+.param ifsel_v={if_mhz == 1000 ? vdd : 0}
 .csparam if_mhz_run={if_mhz}
 
 .control
 set num_threads=1
 
 * IF mode
-* Only the 100 MHz IF is built, so another mode stops the run.
-if if_mhz_run <> 100
-  echo "Error: IF of $&if_mhz_run MHz asked for, only the 100 MHz IF is built"
+* Only the 100 MHz and 1 GHz IFs are built, so another mode stops the run.
+if (if_mhz_run ne 100) and (if_mhz_run ne 1000)
+  echo "Error: IF of $&if_mhz_run MHz asked for, only 100 and 1000 MHz are built"
   quit 1
 end
+echo "bench_if_mhz = $&if_mhz_run"
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n)
 
 foreach mhz 11700 11900 12200 12500 12700
   let f_rf = $mhz*1e6
-  let f_lo = f_rf - 100e6
+  let f_lo = f_rf - if_mhz_run*1e6
   alter @vrfp[sin] = [ 0  3.162m $&f_rf ]
   alter @vrfn[sin] = [ 0 -3.162m $&f_rf ]
   alter @vlop[sin] = [ 0  0.1778 $&f_lo ]

@@ -1,4 +1,4 @@
-KAKRA load: IF load impedance against trim code at 100 MHz
+KAKRA load: IF load impedance against trim code at the IF
 * ============================================================================
 * load.sp        load and trim array testbench
 * ============================================================================
@@ -29,24 +29,31 @@ Rt1   tset1 trim1 1k
 Rt2   tset2 trim2 1k
 Rt3   tset3 trim3 1k
 
-XLOAD load_p load_n trim0 trim1 trim2 trim3 vdd 0 kakra_load
+* IF mode pin, 0 V for the 100 MHz IF and vdd for the 1 GHz IF
+Vsel  selset 0 {ifsel_v}
+Rsel  selset ifsel 1k
+
+XLOAD load_p load_n trim0 trim1 trim2 trim3 ifsel vdd 0 kakra_load
 XBUF  load_p load_n if_p if_n iref vdd 0 kakra_ifbuf
 
 .param if_mhz=100
+.param ifsel_v={if_mhz == 1000 ? vdd : 0}
 .csparam if_mhz_run={if_mhz}
 
 .control
 set num_threads=1
 
 * IF mode
-* Only the 100 MHz IF is built, so another mode stops the run.
-if if_mhz_run <> 100
-  echo "Error: IF of $&if_mhz_run MHz asked for, only the 100 MHz IF is built"
+* Only the 100 MHz and 1 GHz IFs are built, so another mode stops the run.
+if (if_mhz_run ne 100) and (if_mhz_run ne 1000)
+  echo "Error: IF of $&if_mhz_run MHz asked for, only 100 and 1000 MHz are built"
   quit 1
 end
+echo "bench_if_mhz = $&if_mhz_run"
 op
 setplot const
 let supply = op1.v(vdd)
+let f_if = if_mhz_run*1e6
 echo "code impedance_ohm buffer_gain" > load_z.txt
 let code = 0
 while code < 16
@@ -58,13 +65,24 @@ while code < 16
   alter vt1 dc = $&level1
   alter vt2 dc = $&level2
   alter vt3 dc = $&level3
-  ac lin 1 100e6 100e6
+  ac lin 1 $&const.f_if $&const.f_if
   let impedance = mag(v(load_p))
   let buffer = mag(v(if_p) - v(if_n))/mag(v(load_p) - v(load_n))
   echo "$&const.code $&impedance $&buffer" >> load_z.txt
   setplot const
   let code = code + 1
 end
+
+* IF response at mid code, quad current to the IF port
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = $&supply
+ac dec 20 10e6 5e9
+set wr_singlescale
+set wr_vecnames
+let transfer_ohm = mag(v(if_p) - v(if_n))
+wrdata load_sweep.txt transfer_ohm
 .endc
 
 .end

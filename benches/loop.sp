@@ -31,12 +31,17 @@ Rt1   tset1 trim1 1k
 Rt2   tset2 trim2 1k
 Rt3   tset3 trim3 1k
 
-XLOAD load_p load_n trim0 trim1 trim2 trim3 vdd 0 kakra_load
-XBUF  load_p load_n if_p if_n iref vdd 0 em_p cap_p em_n cap_n kakra_ifbuf_loop
+* IF mode pin, 0 V for the 100 MHz IF and vdd for the 1 GHz IF
+Vsel  selset 0 {ifsel_v}
+Rsel  selset ifsel 1k
+
+XLOAD load_p load_n trim0 trim1 trim2 trim3 ifsel vdd 0 kakra_load
+XBUF  load_p load_n if_p if_n iref vdd 0 cap_p cap_n kakra_ifbuf_loop
 
 * loop breaks, cap side against emitter side
-Vbp   cap_p em_p dc 0 ac 1
-Vbn   cap_n em_n dc 0 ac 1
+* The emitters are the buffer's outputs, if_p and if_n.
+Vbp   cap_p if_p dc 0 ac 1
+Vbn   cap_n if_n dc 0 ac 1
 Iip   0 cap_p dc 0 ac 0
 Iin   0 cap_n dc 0 ac 0
 
@@ -47,6 +52,9 @@ Lon   if_n pin_n 1n
 Cop   pin_p 0 80f
 Con   pin_n 0 80f
 Rif   pin_p pin_n 50
+
+.param if_mhz=100
+.param ifsel_v={if_mhz == 1000 ? vdd : 0}
 
 .control
 set num_threads=1
@@ -61,7 +69,7 @@ foreach sign -1 1
   alter iip ac = 0
   alter iin ac = 0
   ac dec 40 1e6 30e9
-  let voltage = -v(em_p)/v(cap_p)
+  let voltage = -v(if_p)/v(cap_p)
   set voltage_plot = $curplot
   alter vbp ac = 0
   alter vbn ac = 0

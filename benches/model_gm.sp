@@ -45,7 +45,11 @@ XRFIN  rf_p rf_n base_p base_n vbgm 0 kakra_rfin
 XLOINP lo_p lo_spare_n quad_p quad_spare_n locm_p 0 kakra_loin
 XLOINN lo_spare_p lo_n quad_spare_p quad_n locm_n 0 kakra_loin
 XCORE  base_p base_n quad_p quad_n load_p load_n vgp vdd 0 kakra_core
-XLOAD  load_p load_n trim0 trim1 trim2 trim3 vdd 0 kakra_load
+* IF mode pin, 0 V for the 100 MHz IF and vdd for the 1 GHz IF
+Vsel  selset 0 {ifsel_v}
+Rsel  selset ifsel 1k
+
+XLOAD  load_p load_n trim0 trim1 trim2 trim3 ifsel vdd 0 kakra_load
 XBUF   load_p load_n if_p if_n iref vdd 0 kakra_ifbuf
 XBIAS  iref vbgm vgp locm vdd 0 kakra_bias
 Rsparep lo_spare_p 0 25
@@ -64,6 +68,9 @@ XW5 if_p 0 cparasitic c=20f
 XW6 if_n 0 cparasitic c=20f
 
 .options method=gear reltol=1e-4
+
+.param if_mhz=100
+.param ifsel_v={if_mhz == 1000 ? vdd : 0}
 
 .control
 set num_threads=1

@@ -18,8 +18,8 @@ Rrfp  rf_p 0 25
 Rrfn  rf_n 0 25
 
 * LO, -5 dBm available from 50 ohm differential
-Vlop  los_p 0 dc 0 sin(0  0.1778 12.1G)
-Vlon  los_n 0 dc 0 sin(0 -0.1778 12.1G)
+Vlop  los_p 0 dc 0 sin(0  0.1778 {12.2e9 - if_mhz*1e6})
+Vlon  los_n 0 dc 0 sin(0 -0.1778 {12.2e9 - if_mhz*1e6})
 Rlop  los_p lo_p 25
 Rlon  los_n lo_n 25
 
@@ -33,6 +33,10 @@ Iacn  0 load_n dc 0 ac -0.5
 
 * IF load
 Rif   if_p if_n 50
+
+* IF mode pin, 0 V for the 100 MHz IF and vdd for the 1 GHz IF
+Vsel  selset 0 {ifsel_v}
+Rsel  selset ifsel 1k
 
 * trim pins, mid code 8
 Vt0   tset0 0 0
@@ -50,7 +54,7 @@ XLOIN  lo_p lo_n quad_p quad_n locm 0 kakra_loin
 XCORE  base_p base_n quad_p quad_n coll_p coll_n vgp vdd 0 kakra_core
 Vcolp  load_p coll_p dc 0
 Vcoln  load_n coll_n dc 0
-XLOAD  load_p load_n trim0 trim1 trim2 trim3 vdd 0 kakra_load
+XLOAD  load_p load_n trim0 trim1 trim2 trim3 ifsel vdd 0 kakra_load
 XBUF   load_p load_n if_p if_n iref vdd 0 kakra_ifbuf
 XBIAS  iref vbgm vgp locm vdd 0 kakra_bias
 
@@ -64,10 +68,24 @@ XW6 if_n 0 cparasitic c=20f
 
 .options method=gear reltol=1e-4
 
+.param if_mhz=100
+.param ifsel_v={if_mhz == 1000 ? vdd : 0}
+.csparam if_hz={if_mhz*1e6}
+
+* process of the corner, for the load equation
+.csparam sheet_rppd={rsh_rppd}
+.csparam sheet_rsil={rsh_rsil}
+.csparam sheet_rhigh={rsh_rhigh}
+.csparam cmim_scale={cap_cpara}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo "sheet_rppd = $&sheet_rppd"
+echo "sheet_rsil = $&sheet_rsil"
+echo "sheet_rhigh = $&sheet_rhigh"
+echo "cmim_scale = $&cmim_scale"
 
 * operating point
 op
@@ -78,12 +96,12 @@ echo "op_supply_a = $&supply_a"
 echo "op_out_v = $&out_v"
 echo "op_iref_v = $&iref_v"
 
-* buffer into 50 and 100 ohm
-ac lin 1 100e6 100e6
+* buffer into 50 and 100 ohm at the IF
+ac lin 1 $&const.if_hz $&const.if_hz
 let buffer_50 = mag(v(if_p) - v(if_n))/mag(v(load_p) - v(load_n))
 echo "ac_buffer_50 = $&buffer_50"
 alter rif 100
-ac lin 1 100e6 100e6
+ac lin 1 $&const.if_hz $&const.if_hz
 let buffer_100 = mag(v(if_p) - v(if_n))/mag(v(load_p) - v(load_n))
 echo "ac_buffer_100 = $&buffer_100"
 alter rif 50

@@ -22,8 +22,8 @@ Rrfp  rfs_p rf_p 25
 Rrfn  rfs_n rf_n 25
 
 * LO, -5 dBm available from 50 ohm differential
-Vlop  los_p 0 dc 0 sin(0  0.1778 12.1G)
-Vlon  los_n 0 dc 0 sin(0 -0.1778 12.1G)
+Vlop  los_p 0 dc 0 sin(0  0.1778 {12.2e9 - if_mhz*1e6})
+Vlon  los_n 0 dc 0 sin(0 -0.1778 {12.2e9 - if_mhz*1e6})
 Rlop  los_p lo_p 25
 Rlon  los_n lo_n 25
 
@@ -45,7 +45,11 @@ XRFIN  rf_p rf_n base_p base_n vbgm 0 kakra_rfin
 XLOINP lo_p lo_spare_n quad_p quad_spare_n locm_p 0 kakra_loin
 XLOINN lo_spare_p lo_n quad_spare_p quad_n locm_n 0 kakra_loin
 XCORE  base_p base_n quad_p quad_n load_p load_n vgp vdd 0 kakra_core
-XLOAD  load_p load_n trim0 trim1 trim2 trim3 vdd 0 kakra_load
+* IF mode pin, 0 V for the 100 MHz IF and vdd for the 1 GHz IF
+Vsel  selset 0 {ifsel_v}
+Rsel  selset ifsel 1k
+
+XLOAD  load_p load_n trim0 trim1 trim2 trim3 ifsel vdd 0 kakra_load
 XBUF   load_p load_n if_p if_n iref vdd 0 kakra_ifbuf
 XBIAS  iref vbgm vgp locm vdd 0 kakra_bias
 
@@ -68,32 +72,39 @@ XW6 if_n 0 cparasitic c=20f
 .options method=gear reltol=1e-4
 
 .param if_mhz=100
+.param ifsel_v={if_mhz == 1000 ? vdd : 0}
 .csparam if_mhz_run={if_mhz}
 
 .control
 set num_threads=1
 
 * IF mode
-* Only the 100 MHz IF is built, so another mode stops the run.
-if if_mhz_run <> 100
-  echo "Error: IF of $&if_mhz_run MHz asked for, only the 100 MHz IF is built"
+* Only the 100 MHz and 1 GHz IFs are built, so another mode stops the run.
+if (if_mhz_run ne 100) and (if_mhz_run ne 1000)
+  echo "Error: IF of $&if_mhz_run MHz asked for, only 100 and 1000 MHz are built"
   quit 1
 end
+echo "bench_if_mhz = $&if_mhz_run"
 set wr_singlescale
 set wr_vecnames
+
+* IF and the two RF sidebands of the LO
+let f_if = if_mhz_run*1e6
+let f_lsb = 12.2e9 - 2*f_if
+let f_usb = 12.2e9
 
 * switched run, 0.2 V differential at the quad bases
 alter voffp dc = 0.1
 alter voffn dc = 0.1
-noise v(if_p,if_n) vrfp lin 1 100e6 100e6 1
+noise v(if_p,if_n) vrfp lin 1 $&const.f_if $&const.f_if 1
 setplot noise1
 print all > noise_switched_if.txt
 destroy all
-noise v(load_p,load_n) vrfp lin 1 12.0e9 12.0e9 1
+noise v(load_p,load_n) vrfp lin 1 $&const.f_lsb $&const.f_lsb 1
 setplot noise1
 print all > noise_switched_lsb.txt
 destroy all
-noise v(load_p,load_n) vrfp lin 1 12.2e9 12.2e9 1
+noise v(load_p,load_n) vrfp lin 1 $&const.f_usb $&const.f_usb 1
 setplot noise1
 print all > noise_switched_usb.txt
 destroy all
@@ -101,7 +112,7 @@ destroy all
 * balanced run
 alter voffp dc = 0
 alter voffn dc = 0
-noise v(if_p,if_n) vrfp lin 1 100e6 100e6 1
+noise v(if_p,if_n) vrfp lin 1 $&const.f_if $&const.f_if 1
 setplot noise1
 print all > noise_balanced_if.txt
 destroy all

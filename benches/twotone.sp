@@ -40,7 +40,10 @@ Rt1   tset1 trim1 1k
 Rt2   tset2 trim2 1k
 Rt3   tset3 trim3 1k
 
-XDUT rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd 0 kakra_mixer
+* IF mode pin, 100 MHz IF
+Rsel  ifsel 0 1k
+
+XDUT rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 ifsel iref vdd 0 kakra_mixer
 
 .options method=gear reltol=1e-4
 

@@ -17,8 +17,8 @@ Rrfp  rfs_p rf_p 25
 Rrfn  rfs_n rf_n 25
 
 * LO, -5 dBm available from 50 ohm differential
-Vlop  los_p 0 sin(0  0.1778 12.1G)
-Vlon  los_n 0 sin(0 -0.1778 12.1G)
+Vlop  los_p 0 sin(0  0.1778 {12.2e9 - if_mhz*1e6})
+Vlon  los_n 0 sin(0 -0.1778 {12.2e9 - if_mhz*1e6})
 Rlop  los_p lo_p 25
 Rlon  los_n lo_n 25
 
@@ -36,22 +36,28 @@ Rt1   tset1 trim1 1k
 Rt2   tset2 trim2 1k
 Rt3   tset3 trim3 1k
 
-XDUT rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd 0 kakra_mixer
+* IF mode pin, 0 V for the 100 MHz IF and vdd for the 1 GHz IF
+Vsel  selset 0 {ifsel_v}
+Rsel  selset ifsel 1k
+
+XDUT rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 ifsel iref vdd 0 kakra_mixer
 
 .options method=gear reltol=1e-4
 
 .param if_mhz=100
+.param ifsel_v={if_mhz == 1000 ? vdd : 0}
 .csparam if_mhz_run={if_mhz}
 
 .control
 set num_threads=1
 
 * IF mode
-* Only the 100 MHz IF is built, so another mode stops the run.
-if if_mhz_run <> 100
-  echo "Error: IF of $&if_mhz_run MHz asked for, only the 100 MHz IF is built"
+* Only the 100 MHz and 1 GHz IFs are built, so another mode stops the run.
+if (if_mhz_run ne 100) and (if_mhz_run ne 1000)
+  echo "Error: IF of $&if_mhz_run MHz asked for, only 100 and 1000 MHz are built"
   quit 1
 end
+echo "bench_if_mhz = $&if_mhz_run"
 listing e > flat.txt
 tran 1p 10n 0 1p
 write vce.raw

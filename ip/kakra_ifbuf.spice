@@ -2,11 +2,18 @@
 * kakra_ifbuf.spice     IF buffer into 50 ohm, followers with active pull-downs
 * ============================================================================
 
-.subckt kakra_ifbuf in_p in_n out_p out_n vbn vdd gnd
+.subckt kakra_ifbuf in_p in_n em_p em_n vbn vdd gnd
 
-* followers
-XQ7 col_p in_p em_p gnd npn13G2 Nx=8
-XQ8 col_n in_n em_n gnd npn13G2 Nx=8
+* LO filter, second pole with the follower's input
+* Each base resistor and the follower's input capacitance make a pole
+* behind the IF node's own. With C_IF switched out in the 1 GHz mode, the
+* two poles together keep the LO at the pins under the limit.
+XRF1 in_p base_p gnd rppd w=1u l=2.3u           $ 600 ohm
+XRF2 in_n base_n gnd rppd w=1u l=2.3u
+
+* followers, driving the pins
+XQ7 col_p base_p em_p gnd npn13G2 Nx=8
+XQ8 col_n base_n em_n gnd npn13G2 Nx=8
 
 * collector diodes
 * A diode of the follower's size holds the follower's Vce near V_RL
@@ -17,75 +24,36 @@ XD8 vdd vdd col_n gnd npn13G2 Nx=8
 XCC1 col_p gnd cap_cmim w=36.5u l=36.5u          $ 2 pF
 XCC2 col_n gnd cap_cmim w=36.5u l=36.5u
 
-* series outputs, gain and back-termination
-* Repeated units because a single rppd under about 60 ohm stops ngspice's
-* transient at its first step.
-XRSPA em_p out_p gnd rppd w=2u l=0.5u           $ 99 ohm, 22 in parallel: 4.5 ohm
-XRSPB em_p out_p gnd rppd w=2u l=0.5u
-XRSPC em_p out_p gnd rppd w=2u l=0.5u
-XRSPD em_p out_p gnd rppd w=2u l=0.5u
-XRSPE em_p out_p gnd rppd w=2u l=0.5u
-XRSPF em_p out_p gnd rppd w=2u l=0.5u
-XRSPG em_p out_p gnd rppd w=2u l=0.5u
-XRSPH em_p out_p gnd rppd w=2u l=0.5u
-XRSPI em_p out_p gnd rppd w=2u l=0.5u
-XRSPJ em_p out_p gnd rppd w=2u l=0.5u
-XRSPK em_p out_p gnd rppd w=2u l=0.5u
-XRSPL em_p out_p gnd rppd w=2u l=0.5u
-XRSPM em_p out_p gnd rppd w=2u l=0.5u
-XRSPN em_p out_p gnd rppd w=2u l=0.5u
-XRSPO em_p out_p gnd rppd w=2u l=0.5u
-XRSPP em_p out_p gnd rppd w=2u l=0.5u
-XRSPQ em_p out_p gnd rppd w=2u l=0.5u
-XRSPR em_p out_p gnd rppd w=2u l=0.5u
-XRSPS em_p out_p gnd rppd w=2u l=0.5u
-XRSPT em_p out_p gnd rppd w=2u l=0.5u
-XRSPU em_p out_p gnd rppd w=2u l=0.5u
-XRSPV em_p out_p gnd rppd w=2u l=0.5u
-XRSNA em_n out_n gnd rppd w=2u l=0.5u           $ 99 ohm, 22 in parallel: 4.5 ohm
-XRSNB em_n out_n gnd rppd w=2u l=0.5u
-XRSNC em_n out_n gnd rppd w=2u l=0.5u
-XRSND em_n out_n gnd rppd w=2u l=0.5u
-XRSNE em_n out_n gnd rppd w=2u l=0.5u
-XRSNF em_n out_n gnd rppd w=2u l=0.5u
-XRSNG em_n out_n gnd rppd w=2u l=0.5u
-XRSNH em_n out_n gnd rppd w=2u l=0.5u
-XRSNI em_n out_n gnd rppd w=2u l=0.5u
-XRSNJ em_n out_n gnd rppd w=2u l=0.5u
-XRSNK em_n out_n gnd rppd w=2u l=0.5u
-XRSNL em_n out_n gnd rppd w=2u l=0.5u
-XRSNM em_n out_n gnd rppd w=2u l=0.5u
-XRSNN em_n out_n gnd rppd w=2u l=0.5u
-XRSNO em_n out_n gnd rppd w=2u l=0.5u
-XRSNP em_n out_n gnd rppd w=2u l=0.5u
-XRSNQ em_n out_n gnd rppd w=2u l=0.5u
-XRSNR em_n out_n gnd rppd w=2u l=0.5u
-XRSNS em_n out_n gnd rppd w=2u l=0.5u
-XRSNT em_n out_n gnd rppd w=2u l=0.5u
-XRSNU em_n out_n gnd rppd w=2u l=0.5u
-XRSNV em_n out_n gnd rppd w=2u l=0.5u
-
 * pull-downs, each gate driven from the opposite emitter
 * The pull-down takes the swing of the load current, so the follower's
 * current and V_BE stay nearly still. Its gm is kept below the load's
 * conductance, which keeps the buffer's gain off the MOS gm.
-XM9 em_p gate_p gnd gnd sg13_hv_nmos w=84.1u l=0.45u ng=58 as=16p ad=16p ps=100u pd=100u
-XM10 em_n gate_n gnd gnd sg13_hv_nmos w=84.1u l=0.45u ng=58 as=16p ad=16p ps=100u pd=100u
-XCG1 em_n gate_p cap_cmim w=36.5u l=36.5u        $ 2 pF
-XCG2 em_p gate_n cap_cmim w=36.5u l=36.5u
+* The base resistors make each follower's output inductive above a few
+* GHz, which lifts the loop through the pull-downs. The 200 ohm gate
+* resistors roll the pull-down drive off near 3 GHz to keep that loop low.
+XM9 em_p gate_p gnd gnd sg13_hv_nmos w=79.75u l=0.45u ng=55 as=15.2p ad=15.2p ps=94.8u pd=94.8u
+XM10 em_n gate_n gnd gnd sg13_hv_nmos w=79.75u l=0.45u ng=55 as=15.2p ad=15.2p ps=94.8u pd=94.8u
+XCG1 em_n drive_p cap_cmim w=36.5u l=36.5u       $ 2 pF
+XCG2 em_p drive_n cap_cmim w=36.5u l=36.5u
+XRD1 drive_p gate_p gnd rppd w=1u l=0.77u        $ 200 ohm, see below
+XRD2 drive_n gate_n gnd rppd w=1u l=0.77u
+XWD1 drive_p gnd cparasitic c=12.9f              $ estimated bottom-plate load
+XWD2 drive_n gnd cparasitic c=12.9f
 XRG1 gate_p vgn gnd rhigh w=0.5u l=6u            $ 20 kohm, 44 ns with the gate
 XRG2 gate_n vgn gnd rhigh w=0.5u l=6u
 
-* pull-down bias, 25 uA into one finger of the pull-down
+* pull-down bias, 100 uA into four fingers of the pull-down
 * The rsil under the replica lifts the pull-down gates by about 0.15 V, and
 * its +3100 ppm/K makes the pull-down current rise with temperature. The
 * followers' 1/gm and the pull-down gm then drift less, which keeps the
 * buffer's gain loss from -40 to 85 C under the old follower's 0.75 dB.
-XMB1 pmir vbn gnd gnd sg13_hv_nmos w=4u l=4u ng=2 as=0.85p ad=0.85p ps=5.7u pd=5.7u
-XMB2 pmir pmir vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMB3 vgn pmir vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMR vgn vgn srep gnd sg13_hv_nmos w=1.45u l=0.45u ng=1 as=0.28p ad=0.28p ps=1.73u pd=1.73u
-XRR srep gnd gnd rsil w=0.5u l=430u              $ 6 kohm
+* Four replica fingers rather than one halve the pull-down current's
+* mismatch spread, which moves supply power from part to part.
+XMB1 pmir vbn gnd gnd sg13_hv_nmos w=16u l=4u ng=8 as=3.4p ad=3.4p ps=22.8u pd=22.8u
+XMB2 pmir pmir vdd vdd sg13_hv_pmos w=16u l=2u ng=4 as=3.4p ad=3.4p ps=20.8u pd=20.8u
+XMB3 vgn pmir vdd vdd sg13_hv_pmos w=16u l=2u ng=4 as=3.4p ad=3.4p ps=20.8u pd=20.8u
+XMR vgn vgn srep gnd sg13_hv_nmos w=5.8u l=0.45u ng=4 as=1.537p ad=1.102p ps=10.82u pd=7.32u
+XRR srep gnd gnd rsil w=0.5u l=107.5u            $ 1.5 kohm
 XCB vgn gnd cap_cmim w=25.8u l=25.8u             $ 1 pF
 
 .ends kakra_ifbuf

@@ -2,7 +2,7 @@
 * kakra_load.spice      IF loads with the AC-coupled 4-bit trim array
 * ============================================================================
 
-.subckt kakra_load if_p if_n trim0 trim1 trim2 trim3 vdd gnd
+.subckt kakra_load if_p if_n trim0 trim1 trim2 trim3 ifsel vdd gnd
 
 * loads, 560 ohm and 0.95 V at 1.7 mA and 27 C
 * Half of RL is rsil, so RL rises 21 % from -40 to 85 C and the load
@@ -13,9 +13,36 @@ XRS1 rl_p if_p gnd rsil w=2u l=78.3u             $ 275 ohm
 XRL2 vdd rl_n gnd rppd w=2u l=1.93u
 XRS2 rl_n if_n gnd rsil w=2u l=78.3u
 
-* C_IF, shunts the LO and its leakage
-XC1 if_p gnd cap_cmim w=18.2u l=18.2u            $ 0.5 pF
-XC2 if_n gnd cap_cmim w=18.2u l=18.2u
+* C_IF and the mode branch, on in the 100 MHz mode
+* C_IF shunts the LO. The mode branch takes the 100 MHz gain down to that
+* of the 1 GHz mode, where C_IF and the branch are off.
+XC1 if_p cif_p cap_cmim w=18.2u l=18.2u          $ 0.5 pF
+XC2 if_n cif_n cap_cmim w=18.2u l=18.2u
+XCM1 if_p mode_p cap_cmim w=36.5u l=36.5u        $ 2 pF
+XCM2 if_n mode_n cap_cmim w=36.5u l=36.5u
+XRM1 mode_p cif_p gnd rppd w=0.5u l=2.9u          $ 1.5 kohm
+XRM2 mode_n cif_n gnd rppd w=0.5u l=2.9u
+XMC1 cif_p mode_gate gnd gnd sg13_hv_nmos w=51.2u l=0.6u ng=8 as=11.65p ad=9.728p ps=67.64u pd=54.24u $ 40 ohm, 24 fF off
+XMC2 cif_n mode_gate gnd gnd sg13_hv_nmos w=51.2u l=0.6u ng=8 as=11.65p ad=9.728p ps=67.64u pd=54.24u
+XPC1 cif_p gnd gnd rhigh w=0.5u l=170u           $ 500 kohm
+XPC2 cif_n gnd gnd rhigh w=0.5u l=170u
+
+* estimated bottom-plate loads of C_IF and the mode branch
+* The kit's cmim model leaves the bottom plate's substrate capacitance to
+* extraction. Values from the kit's rfcmim formulas, every bottom plate
+* turned away from the IF node.
+XWC1 cif_p gnd cparasitic c=5.6f
+XWC2 cif_n gnd cparasitic c=5.6f
+XWM1 mode_p gnd cparasitic c=12.9f
+XWM2 mode_n gnd cparasitic c=12.9f
+
+* mode gate, 0.85 vdd in the 100 MHz mode and near 0 V in the 1 GHz mode
+* The pin's divider pulls a floating ifsel to the 100 MHz mode.
+XRTS ifsel sel_gate gnd rppd w=0.5u l=29u        $ 15 kohm
+XRBS sel_gate gnd gnd rppd w=0.5u l=166u         $ 85 kohm
+XMI mode_gate sel_gate gnd gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRU vdd mode_gate gnd rhigh w=0.5u l=51u         $ 150 kohm, 22 uA in the 1 GHz mode
+XRD mode_gate gnd gnd rhigh w=0.5u l=289u        $ 850 kohm
 
 * gate dividers, 0.85 of the pin
 * The HV NMOS is rated 3.3 V gate-source, so the gates see 2.55 to 3.06 V.
@@ -42,43 +69,47 @@ XAN if_n gate0 gate1 gate2 gate3 gnd kakra_trim_side
 .subckt kakra_trim_side node gate0 gate1 gate2 gate3 gnd
 
 * bit 0
-XU0A node u0 gnd kakra_trim_unit
-XM0 u0 gate0 gnd gnd sg13_hv_nmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XP0 u0 gnd gnd rhigh w=0.5u l=170u              $ 500 kohm pull-down, defines the off drain
+XU0A node m0 u0 gnd kakra_trim_unit
+XM0 u0 gate0 gnd gnd sg13_hv_nmos w=6.4u l=0.6u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 2 % of the branch at slow, -40 C
+XP0 m0 gnd gnd rhigh w=0.5u l=170u              $ 500 kohm, defines the off branch
 
 * bit 1
-XU1A node u1 gnd kakra_trim_unit
-XU1B node u1 gnd kakra_trim_unit
-XM1 u1 gate1 gnd gnd sg13_hv_nmos w=32u l=0.6u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XP1 u1 gnd gnd rhigh w=0.5u l=170u
+XU1A node m1 u1 gnd kakra_trim_unit
+XU1B node m1 u1 gnd kakra_trim_unit
+XM1 u1 gate1 gnd gnd sg13_hv_nmos w=12.8u l=0.6u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
+XP1 m1 gnd gnd rhigh w=0.5u l=170u
 
 * bit 2
-XU2A node u2 gnd kakra_trim_unit
-XU2B node u2 gnd kakra_trim_unit
-XU2C node u2 gnd kakra_trim_unit
-XU2D node u2 gnd kakra_trim_unit
-XM2 u2 gate2 gnd gnd sg13_hv_nmos w=64u l=0.6u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
-XP2 u2 gnd gnd rhigh w=0.5u l=170u
+XU2A node m2 u2 gnd kakra_trim_unit
+XU2B node m2 u2 gnd kakra_trim_unit
+XU2C node m2 u2 gnd kakra_trim_unit
+XU2D node m2 u2 gnd kakra_trim_unit
+XM2 u2 gate2 gnd gnd sg13_hv_nmos w=25.6u l=0.6u ng=4 as=6.784p ad=4.864p ps=40.52u pd=27.12u
+XP2 m2 gnd gnd rhigh w=0.5u l=170u
 
 * bit 3
-XU3A node u3 gnd kakra_trim_unit
-XU3B node u3 gnd kakra_trim_unit
-XU3C node u3 gnd kakra_trim_unit
-XU3D node u3 gnd kakra_trim_unit
-XU3E node u3 gnd kakra_trim_unit
-XU3F node u3 gnd kakra_trim_unit
-XU3G node u3 gnd kakra_trim_unit
-XU3H node u3 gnd kakra_trim_unit
-XM3 u3 gate3 gnd gnd sg13_hv_nmos w=128u l=0.6u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
-XP3 u3 gnd gnd rhigh w=0.5u l=170u
+XU3A node m3 u3 gnd kakra_trim_unit
+XU3B node m3 u3 gnd kakra_trim_unit
+XU3C node m3 u3 gnd kakra_trim_unit
+XU3D node m3 u3 gnd kakra_trim_unit
+XU3E node m3 u3 gnd kakra_trim_unit
+XU3F node m3 u3 gnd kakra_trim_unit
+XU3G node m3 u3 gnd kakra_trim_unit
+XU3H node m3 u3 gnd kakra_trim_unit
+XM3 u3 gate3 gnd gnd sg13_hv_nmos w=51.2u l=0.6u ng=8 as=11.65p ad=9.728p ps=67.64u pd=54.24u
+XP3 m3 gnd gnd rhigh w=0.5u l=170u
 
 .ends kakra_trim_side
 
 * ----------------------------------------------------------------------------
-* trim unit: 14.4 kohm in series with 1 pF
+* trim unit: 0.35 pF in series with 10.5 kohm
 * ----------------------------------------------------------------------------
 
-.subckt kakra_trim_unit node switch gnd
-XR1 node mid gnd rppd w=0.5u l=27.9u             $ 14.4 kohm, 0.039 of RL's conductance
-XC1 mid switch cap_cmim w=25.8u l=25.8u          $ 1 pF, 1.6 kohm at 100 MHz
+* The cap faces the IF node, so its bottom plate's substrate load sits in
+* front of the resistor. Behind the resistor it would load an off branch
+* almost as much as an on one at 1 GHz, and the 1 GHz steps would vanish.
+.subckt kakra_trim_unit node mid switch gnd
+XC1 node mid cap_cmim w=15.2u l=15.2u            $ 0.35 pF, 4.5 kohm at 100 MHz
+XR1 mid switch gnd rppd w=0.5u l=20.3u           $ 10.5 kohm
+XW1 mid gnd cparasitic c=4.6f                    $ estimated bottom-plate load
 .ends kakra_trim_unit

@@ -2,12 +2,12 @@
 * kakra_mixer.spice     KAKRA Ku-band downconversion mixer, top level
 * ============================================================================
 
-.subckt kakra_mixer rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd gnd
+.subckt kakra_mixer rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 ifsel iref vdd gnd
 
 XRFIN rf_p rf_n base_p base_n vbgm gnd kakra_rfin
 XLOIN lo_p lo_n quad_p quad_n locm gnd kakra_loin
 XCORE base_p base_n quad_p quad_n load_p load_n vgp vdd gnd kakra_core
-XLOAD load_p load_n trim0 trim1 trim2 trim3 vdd gnd kakra_load
+XLOAD load_p load_n trim0 trim1 trim2 trim3 ifsel vdd gnd kakra_load
 XBUF load_p load_n if_p if_n iref vdd gnd kakra_ifbuf
 XBIAS iref vbgm vgp locm vdd gnd kakra_bias
 

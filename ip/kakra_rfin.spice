@@ -4,9 +4,11 @@
 
 .subckt kakra_rfin rf_p rf_n base_p base_n vbias gnd
 
-* DC blocks
-XC1 rf_p blk_p cap_cmim w=36.5u l=36.5u          $ 2 pF, 6.5 ohm at 12.2 GHz
-XC2 rf_n blk_n cap_cmim w=36.5u l=36.5u
+* DC blocks, bottom plates on the pins
+XC1 blk_p rf_p cap_cmim w=36.5u l=36.5u          $ 2 pF, 6.5 ohm at 12.2 GHz
+XC2 blk_n rf_n cap_cmim w=36.5u l=36.5u
+XW1 rf_p gnd cparasitic c=12.9f                  $ estimated bottom-plate load
+XW2 rf_n gnd cparasitic c=12.9f
 
 * input coil, Q 10 at 12.2 GHz
 * The kit has no inductor model, so the coil is a lumped L with its loss as a
@@ -17,7 +19,13 @@ L2 blk_n coil_n 120p
 R2 coil_n base_n 0.92
 
 * shunt match to the base bias centre tap
-XR3 base_p vbias gnd rppd w=8u l=0.5u            $ 25 ohm, 50 ohm differential
-XR4 base_n vbias gnd rppd w=8u l=0.5u
+* Set above 25 ohm for gain, so S11 stays far under the limit. Half of
+* each shunt is rsil, whose rise with temperature lifts the base drive by
+* about 0.6 dB from -40 to 85 C against the followers' and transconductor's
+* loss.
+XR3 base_p sh_p gnd rppd w=12u l=0.6u            $ 18.8 ohm
+XR5 sh_p vbias gnd rsil w=8u l=22u               $ 20.4 ohm
+XR4 base_n sh_n gnd rppd w=12u l=0.6u
+XR6 sh_n vbias gnd rsil w=8u l=22u
 
 .ends kakra_rfin

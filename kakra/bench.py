@@ -16,7 +16,8 @@ INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 TEMP    = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE)
 VDD     = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE)
 TRIM    = re.compile(r"^(Vt([0-3])\s+tset\2\s+0\s+)(\S+)\s*$")
-IF_MHZ  = 100.0
+IF_MODES = (100.0, 1000.0)
+IF_PARAM = re.compile(r"^\.param\s+if_mhz\s*=\s*\S+\s*$", re.IGNORECASE)
 ECHO    = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -27,22 +28,34 @@ def environment(name):
     return value
 
 
+def if_mode(text, source):
+    """The IF mode in MHz from its text, which must name a built mode."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{source} {text!r} is not a number") from None
+    if value not in IF_MODES:
+        built = " and ".join(f"{mode:g}" for mode in IF_MODES)
+        raise MeasurementError(f"{source}: IF of {text} MHz asked for; only {built} MHz are built")
+    return value
+
+
 def bench_if_mhz():
     """The IF of the run in MHz, from SIGNOFF_IF_MHZ; unset is the 100 MHz IF.
 
-    Only the 100 MHz IF is built. Any other mode stops the bench, so that a
-    row of another IF fails instead of reading this mode's figures.
+    A mode that is not built stops the bench, so that its rows fail instead
+    of reading another mode's figures.
     """
     text = os.environ.get("SIGNOFF_IF_MHZ")
     if text is None:
-        return IF_MHZ
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_IF_MHZ {text!r} is not a number") from None
-    if value != IF_MHZ:
-        raise MeasurementError(f"IF of {text} MHz asked for; only the {IF_MHZ:g} MHz IF is built")
-    return value
+        return IF_MODES[0]
+    return if_mode(text, "SIGNOFF_IF_MHZ")
+
+
+def deck_if_mhz(folder):
+    """The IF mode that a deck echoed into its log."""
+    value = echoed(Path(folder) / "run.log", ["bench_if_mhz"])["bench_if_mhz"]
+    return if_mode(value, f"{folder}: bench_if_mhz")
 
 
 def bench_temperature():
@@ -125,6 +138,17 @@ def set_trim_code(deck_text, code):
         lines.append(line)
     if found != {0, 1, 2, 3}:
         raise MeasurementError(f"deck drives trim bits {sorted(found)}, not 0 to 3")
+    return "\n".join(lines) + "\n"
+
+
+def set_if_mode(deck_text, if_mhz):
+    """Deck text with its one if_mhz parameter line set to the mode."""
+    if_mode(if_mhz, "IF mode")
+    lines = deck_text.splitlines()
+    found = [index for index, line in enumerate(lines) if IF_PARAM.match(line.strip())]
+    if len(found) != 1:
+        raise MeasurementError(f"deck holds {len(found)} lines like '.param if_mhz=X', need one")
+    lines[found[0]] = f".param if_mhz={if_mhz:g}"
     return "\n".join(lines) + "\n"
 
 

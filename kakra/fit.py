@@ -6,8 +6,8 @@
 The transconductor bench gives the signal current of the gm pair against the
 RF source EMF, with the quad held on as its load. The quad bench drives an
 RF current into the quad emitter nodes at the real LO swing and gives the
-quad efficiency, the load, the buffer and their joint compression. Every
-current is per side and every voltage differential, peak.
+quad efficiency, the load, the buffer and their joint compression at the
+mode's IF. Every current is per side and every voltage differential, peak.
 """
 
 import math
@@ -21,14 +21,12 @@ from scipy import integrate, optimize
 from kakra.bench import echoed
 from kakra.errors import MeasurementError
 from kakra.spectrum import column, read_wrdata, tone_amplitude, tone_phasor
-from kakra.trim import LoadParameters, load_admittance
+from kakra.trim import LoadParameters, filter_transfer, load_admittance
 
 SOURCE_OHM   = 50.0        # RF and LO sources, differential
 IF_LOAD_OHM  = 50.0
 RF_HZ        = 12.2e9
 BAND_HZ      = (11.7e9, 12.7e9)
-LO_HZ        = 12.1e9
-IF_HZ        = 100e6
 LO_EMF_V     = 2 * 0.1778
 MID_CODE     = 8
 NO_POLE_HZ   = 1e12
@@ -40,6 +38,8 @@ GM_BAND_EMF  = 2 * 3.162e-3
 GM_LEVEL     = re.compile(r"^gm_(\d+(?:\.\d+)?)m\.dat$")
 QUAD_LEVEL   = re.compile(r"^quad_(\d+(?:\.\d+)?)u\.dat$")
 QUAD_ECHOES  = ("op_supply_a", "op_out_v", "op_iref_v", "ac_buffer_50", "ac_buffer_100")
+PROCESS      = {"rppd_sheet": "sheet_rppd", "rsil_sheet": "sheet_rsil",
+                "rhigh_sheet": "sheet_rhigh", "cmim_scale": "cmim_scale"}
 IREF_A       = 100e-6
 
 
@@ -54,6 +54,7 @@ class Transconductor:
 
 @dataclass(frozen=True)
 class Quad:
+    if_hz:      float       # IF of the mode
     efficiency: float       # IF collector current over RF emitter current
     load_ohm:   float       # load impedance per side at the IF
     buffer:     float       # buffer gain into 50 ohm, from the transient
@@ -65,6 +66,7 @@ class Quad:
     supply_a:   float
     iref_v:     float
     compression: tuple      # quad efficiency and buffer gain, top level over lowest, dB
+    process:    dict        # sheets and cmim scale of the corner, as LoadParameters takes them
 
 
 # ----------------------------------------------------------------------------
@@ -193,22 +195,23 @@ def read_transconductor(folder):
     return Transconductor(g1, g3, complex(z_in), gain[BAND_HZ[0]], gain[BAND_HZ[1]])
 
 
-def read_quad(folder):
+def read_quad(folder, if_hz):
     folder = Path(folder)
-    echoes = echoed(folder / "run.log", QUAD_ECHOES)
+    echoes = echoed(folder / "run.log", QUAD_ECHOES + tuple(PROCESS.values()))
+    lo_hz = RF_HZ - if_hz
 
     currents, outputs, readings = [], [], []
     for level, path in _levels(folder, QUAD_LEVEL, 1e-6, "quad level").items():
         data = read_wrdata(path)
         time = data["time"]
 
-        def tone(signal, freq=IF_HZ):
+        def tone(signal, freq=if_hz):
             return tone_amplitude(time, signal, freq, *QUAD_WINDOW)
 
         output = tone(column(data, "v(if_p)", path) - column(data, "v(if_n)", path))
         collector = tone((column(data, "i(vcolp)", path) - column(data, "i(vcoln)", path)) / 2)
         load = tone(column(data, "v(load_p)", path) - column(data, "v(load_n)", path))
-        lo_pin = tone(column(data, "v(lo_p)", path) - column(data, "v(lo_n)", path), LO_HZ)
+        lo_pin = tone(column(data, "v(lo_p)", path) - column(data, "v(lo_n)", path), lo_hz)
         if collector <= 0 or load <= 0:
             raise MeasurementError(f"{path}: no IF current or load voltage")
         currents.append(level)
@@ -219,14 +222,20 @@ def read_quad(folder):
     efficiency, load_ohm, buffer, lo_pin = readings[0]
     compression = (20 * math.log10(readings[-1][0] / efficiency),
                    20 * math.log10(readings[-1][2] / buffer))
-    return Quad(efficiency, load_ohm, buffer, echoes["ac_buffer_100"] / echoes["ac_buffer_50"],
-                lo_pin, p1, p3, echoes["op_out_v"], echoes["op_supply_a"], echoes["op_iref_v"],
-                compression)
+    return Quad(if_hz, efficiency, load_ohm, buffer,
+                echoes["ac_buffer_100"] / echoes["ac_buffer_50"], lo_pin, p1, p3,
+                echoes["op_out_v"], echoes["op_supply_a"], echoes["op_iref_v"], compression,
+                {name: echoes[echo] for name, echo in PROCESS.items()})
 
 
 # ----------------------------------------------------------------------------
 # Model parameters
 # ----------------------------------------------------------------------------
+
+def load_parameters(quad, temperature_c):
+    """The load equation in the quad bench's mode, at its corner's process."""
+    return LoadParameters(temperature=temperature_c, if_mhz=quad.if_hz / 1e6, **quad.process)
+
 
 def model_parameters(transconductor, quad, nf_db, temperature_c):
     """Instance parameters of kakra_mixer.va at the bench corner."""
@@ -249,9 +258,10 @@ def model_parameters(transconductor, quad, nf_db, temperature_c):
     r_lo = SOURCE_OHM * share / (1 - share)
     v_switch = quad.lo_pin_v / switching_ratio(quad.efficiency)
 
-    # load against its equation at mid code
-    equation = 1 / abs(load_admittance(MID_CODE, LoadParameters(temperature=temperature_c)))
-    load_scale = quad.load_ohm / equation
+    # load against its equation at mid code, buffer from behind its filter
+    load = load_parameters(quad, temperature_c)
+    load_scale = quad.load_ohm * abs(load_admittance(MID_CODE, load))
+    filter_share = abs(filter_transfer(load))
 
     # buffer output resistance from the 50 and 100 ohm gains
     ratio = quad.buffer_100
@@ -259,7 +269,7 @@ def model_parameters(transconductor, quad, nf_db, temperature_c):
         raise MeasurementError(f"buffer gain ratio {ratio} between 100 and 50 ohm is outside 1 to 2")
     r_out = 2 * IF_LOAD_OHM * (ratio - 1) / (4 - 2 * ratio)
     share_out = IF_LOAD_OHM / (IF_LOAD_OHM + 2 * r_out)
-    load_volts = 2 * quad.load_ohm * quad.efficiency
+    base_volts = 2 * quad.load_ohm * quad.efficiency * filter_share
 
     return {
         "r_in":         r_in,
@@ -270,12 +280,13 @@ def model_parameters(transconductor, quad, nf_db, temperature_c):
         "r_lo":         r_lo,
         "v_switch":     v_switch,
         "load_scale":   load_scale,
-        "buffer_gain":  quad.p1 / (share_out * load_volts),
-        "buffer_cubic": quad.p3 / (share_out * load_volts**3),
+        "buffer_gain":  quad.p1 / (share_out * base_volts),
+        "buffer_cubic": quad.p3 / (share_out * base_volts**3),
         "r_out":        r_out,
         "v_out":        quad.out_v,
         "i_supply":     quad.supply_a,
         "r_iref":       quad.iref_v / IREF_A,
+        **quad.process,
     }
 
 

@@ -7,22 +7,22 @@ import sys
 from pathlib import Path
 
 from kakra.bench import (assemble, bench_if_mhz, echoed, environment, header, print_figures,
-                         run_command, run_ngspice)
+                         run_command, run_ngspice, set_if_mode)
 from kakra.errors import MeasurementError
 
 DECK        = "benches/loop.sp"
 CELL        = "kakra_ifbuf"
 LOOP_CELL   = "kakra_ifbuf_loop"
 LOOP_FILE   = "kakra_ifbuf_loop.spice"
-BREAKS      = {"em_p": ("gate_n", "cap_p"), "em_n": ("gate_p", "cap_n")}
+BREAKS      = {"em_p": ("drive_n", "cap_p"), "em_n": ("drive_p", "cap_n")}
 FIGURES     = ("loop_gain_dm_max", "loop_gain_cm_max")
 
 
 def loop_cell(netlist_text):
     """The buffer with each coupling cap cut from the emitter that drives it.
 
-    The emitters and the caps' freed ends become ports, in the order em_p,
-    cap_p, em_n, cap_n, after the buffer's own.
+    The emitters are the buffer's output ports. The caps' freed ends become
+    ports, cap_p then cap_n, after the buffer's own.
     """
     lines = netlist_text.splitlines()
     starts = [index for index, line in enumerate(lines)
@@ -36,8 +36,12 @@ def loop_cell(netlist_text):
         raise MeasurementError(f"{CELL} has no .ends")
 
     cell = lines[start:stop + 1]
+    ports = cell[0].split()[2:]
+    missing = [emitter for emitter in BREAKS if emitter not in ports]
+    if missing:
+        raise MeasurementError(f"{CELL} has no port {', '.join(missing)}")
     cell[0] = re.sub(rf"\b{CELL}\b", LOOP_CELL, cell[0]) + " " + " ".join(
-        f"{emitter} {cut}" for emitter, (_, cut) in BREAKS.items())
+        cut for _, cut in BREAKS.values())
     cell[-1] = f".ends {LOOP_CELL}"
     for emitter, (gate, cut) in BREAKS.items():
         found = [index for index, line in enumerate(cell)
@@ -51,7 +55,7 @@ def loop_cell(netlist_text):
 
 
 def main():
-    bench_if_mhz()
+    if_mhz = bench_if_mhz()
     root = Path.cwd()
     folder = Path(environment("SIGNOFF_DIR")) / "loop"
     netlist = environment("SIGNOFF_NETLIST")
@@ -60,7 +64,7 @@ def main():
     folder.mkdir(parents=True)
     variant = folder / LOOP_FILE
     variant.write_text(loop_cell(Path(netlist).read_text(errors="replace")))
-    deck = (root / DECK).read_text()
+    deck = set_if_mode((root / DECK).read_text(), if_mhz)
     include = f".include {LOOP_FILE}"
     if deck.count(include) != 1:
         raise MeasurementError(f"{DECK}: no single line '{include}'")

@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kakra.errors import MeasurementError
-from kakra.trim import CODES, READING_MAX, READING_MIN, LoadParameters, trim
+from kakra.trim import CODES, IF_MODES, READING_MAX, READING_MIN, LoadParameters, trim
 
 PROGRAM    = "lot"
 HEADER     = ["part", "code", "gain_db"]
@@ -283,11 +283,25 @@ def write_results(path, results):
 # Command
 # ----------------------------------------------------------------------------
 
+def if_mode(text):
+    """The IF mode of the option, in MHz; only built modes pass."""
+    built = " or ".join(f"{mode:g}" for mode in IF_MODES)
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number; give {built}") from None
+    if value not in IF_MODES:
+        raise argparse.ArgumentTypeError(f"no IF mode of {text} MHz is built; give {built}")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m kakra.lot",
         description="Trim every part of a lot from its tester readings.")
     parser.add_argument("lotfile", help="CSV of tester readings, header part,code,gain_db")
+    parser.add_argument("--if-mhz", required=True, type=if_mode, metavar="MHZ",
+                        help="IF mode the lot was read in, 100 or 1000; each mode has its own steps")
     parser.add_argument("--out", metavar="FILE", help="write the results as CSV")
     args = parser.parse_args(argv)
 
@@ -301,7 +315,7 @@ def main(argv=None):
     except LotFileError as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return 2
-    results = trim_lot(lot, LoadParameters())
+    results = trim_lot(lot, LoadParameters(if_mhz=args.if_mhz))
 
     for line in table_lines(results):
         print(line)

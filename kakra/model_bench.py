@@ -10,7 +10,7 @@ from pathlib import Path
 
 from kakra import fit
 from kakra.bench import (TEMP, VDD, assemble, bench_if_mhz, bench_temperature, environment,
-                         header, print_figures, run_command, run_ngspice)
+                         header, print_figures, run_command, run_ngspice, set_if_mode)
 from kakra.conv_bench import settled
 from kakra.errors import MeasurementError
 from kakra.netlist import EMITTERS, core_devices, quad_groups
@@ -21,9 +21,9 @@ from kakra.post_conv import DATA_FILE, conversion_gain_db
 from kakra.post_noise import KELVIN, NETLIST_FILE
 from kakra.post_noise import measure as noise_measure
 from kakra.spectrum import column, read_wrdata
-from kakra.trim import CODES, LoadParameters, gain_step_db
-from kakra.twotone import (IF_LOW_HZ, LOAD_OHM, SPACING_HZ, WINDOW_S, available_dbm, intercept,
-                           tone_emf_v, twotone_levels)
+from kakra.trim import CODES, gain_step_db
+from kakra.twotone import (LOAD_OHM, SPACING_HZ, WINDOW_S, available_dbm, intercept, tone_emf_v,
+                           twotone_levels)
 
 GM_DECK     = "benches/model_gm.sp"
 QUAD_DECK   = "benches/model_quad.sp"
@@ -106,7 +106,7 @@ def model_deck(deck_text, header_text, osdi, card, levels):
 # Model figures
 # ----------------------------------------------------------------------------
 
-def model_iip3(folder, levels):
+def model_iip3(folder, levels, if_hz):
     results = {}
     for mhz in BAND_MHZ:
         fundamentals, products = [], []
@@ -114,7 +114,7 @@ def model_iip3(folder, levels):
             path = folder / f"model_twotone_{mhz}_{level:.6e}.dat"
             data = read_wrdata(path)
             signal = column(data, "v(if_p)", path) - column(data, "v(if_n)", path)
-            fundamental, product = twotone_levels(data["time"], signal, LOAD_OHM, IF_LOW_HZ,
+            fundamental, product = twotone_levels(data["time"], signal, LOAD_OHM, if_hz,
                                                   SPACING_HZ, *WINDOW_S)
             fundamentals.append(fundamental)
             products.append(product)
@@ -123,7 +123,7 @@ def model_iip3(folder, levels):
     return results
 
 
-def model_steps(folder, temperature_c):
+def model_steps(folder, params):
     """Largest gap between the model's gain step and the trim equation."""
     path = folder / "model_steps.txt"
     try:
@@ -144,7 +144,6 @@ def model_steps(folder, temperature_c):
         gains[code] = gain
     if sorted(gains) != list(CODES):
         raise MeasurementError(f"{path}: codes {sorted(gains)}, not 0 to 15")
-    params = LoadParameters(temperature=temperature_c)
     return max(abs(20 * math.log10(gains[code] / gains[MID_CODE])
                    - gain_step_db(code, params, reference=MID_CODE)) for code in CODES)
 
@@ -165,7 +164,8 @@ def model_noise_db(folder):
 # ----------------------------------------------------------------------------
 
 def main():
-    bench_if_mhz()
+    if_mhz = bench_if_mhz()
+    if_hz = if_mhz * 1e6
     root = Path.cwd()
     folder = Path(environment("SIGNOFF_DIR"))
     header_text = header(Path(environment("SIGNOFF_HEADER")).read_text())
@@ -175,24 +175,27 @@ def main():
     if not osdi.is_file():
         raise MeasurementError(f"{osdi} is missing; `make model` builds it")
 
-    def transistors(deck, label, expect):
-        text = assemble(deck, header_text, netlist, root)
+    def deck(name):
+        return set_if_mode((root / name).read_text(), if_mhz)
+
+    def transistors(text, label, expect):
+        text = assemble(text, header_text, netlist, root)
         return run_ngspice(text, folder / label, expect).parent
 
     # block benches
     devices = core_devices(netlist)
-    gm_text = gm_probes((root / GM_DECK).read_text(), devices)
+    gm_text = gm_probes(deck(GM_DECK), devices)
     transconductor = fit.read_transconductor(transistors(gm_text, "gm", fit.GM_BAND_FILE))
-    quad = fit.read_quad(transistors((root / QUAD_DECK).read_text(), "quad", "run.log"))
+    quad = fit.read_quad(transistors(deck(QUAD_DECK), "quad", "run.log"), if_hz)
 
     # transistor noise and conversion gain
-    noise_folder = transistors((root / NOISE_DECK).read_text(), "noise", "noise_tran.dat")
+    noise_folder = transistors(deck(NOISE_DECK), "noise", "noise_tran.dat")
     shutil.copyfile(netlist, noise_folder / NETLIST_FILE)
     noise, _ = noise_measure(noise_folder, temperature_c + KELVIN)
-    conv_deck = settled((root / CONV_DECK).read_text(), header_text, netlist, root,
-                        quad_groups(devices)[1], folder / "conv_settle")
+    conv_deck = settled(deck(CONV_DECK), header_text, netlist, root,
+                        quad_groups(devices)[1], folder / "conv_settle", if_hz)
     conv = transistors(conv_deck, "conv", DATA_FILE) / DATA_FILE
-    cg_transistor = conversion_gain_db(read_wrdata(conv), conv)
+    cg_transistor = conversion_gain_db(read_wrdata(conv), conv, if_hz)
 
     # fit and model card
     parameters = fit.model_parameters(transconductor, quad, noise["nf_dsb_db"], temperature_c)
@@ -203,14 +206,14 @@ def main():
 
     # model runs
     levels = twotone_emf(predicted)
-    deck = model_deck((root / MODEL_DECK).read_text(), header_text, osdi,
-                      model_folder / CARD_FILE, levels)
+    text = model_deck(deck(MODEL_DECK), header_text, osdi, model_folder / CARD_FILE, levels)
     runs = model_folder / "run"
-    run_ngspice(deck, runs, "model_noise.txt")
-    gains = band_gains(runs, "model_band")
-    intercepts = model_iip3(runs, levels)
+    run_ngspice(text, runs, "model_noise.txt")
+    gains = band_gains(runs, if_hz, "model_band")
+    intercepts = model_iip3(runs, levels, if_hz)
 
     figures = {
+        "bench_if_mhz":       if_mhz,
         "iip3_min_dbm":       min(result.iip3_dbm for result in intercepts.values()),
         "cg_db":              gains[RF_MHZ],
         "cg_transistor_db":   cg_transistor,
@@ -223,7 +226,7 @@ def main():
         "im3_slope_max":      max(result.im3_slope for result in intercepts.values()),
         "nf_model_db":        model_noise_db(runs),
         "nf_transistor_db":   noise["nf_dsb_db"],
-        "step_error_db":      model_steps(runs, temperature_c),
+        "step_error_db":      model_steps(runs, fit.load_parameters(quad, temperature_c)),
     }
     for mhz, result in intercepts.items():
         figures[f"iip3_{mhz}_dbm"] = result.iip3_dbm
@@ -243,6 +246,10 @@ def main():
         "fit_buffer_gain":       parameters["buffer_gain"],
         "fit_buffer_cubic":      parameters["buffer_cubic"],
         "fit_r_out_ohm":         parameters["r_out"],
+        "fit_rppd_sheet":        parameters["rppd_sheet"],
+        "fit_rsil_sheet":        parameters["rsil_sheet"],
+        "fit_rhigh_sheet":       parameters["rhigh_sheet"],
+        "fit_cmim_scale":        parameters["cmim_scale"],
     })
     print_figures(figures)
     return 0

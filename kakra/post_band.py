@@ -6,6 +6,7 @@ import math
 import sys
 from collections.abc import Mapping
 
+from kakra.bench import deck_if_mhz
 from kakra.errors import MeasurementError
 from kakra.post_conv import conversion_gain_db
 from kakra.spectrum import read_wrdata, run_post
@@ -27,17 +28,17 @@ def flatness_db(gains):
     return max(values) - min(values)
 
 
-def band_gains(folder, prefix="band"):
+def band_gains(folder, if_hz, prefix="band"):
     """Conversion gain at each band tone, from PREFIX_MHZ.dat files."""
     gains = {}
     for rf_mhz in RF_MHZ:
         path = folder / f"{prefix}_{rf_mhz}.dat"
-        gains[rf_mhz] = conversion_gain_db(read_wrdata(path), path)
+        gains[rf_mhz] = conversion_gain_db(read_wrdata(path), path, if_hz, rf_mhz * 1e6)
     return gains
 
 
 def measure(folder):
-    gains = band_gains(folder)
+    gains = band_gains(folder, deck_if_mhz(folder) * 1e6)
     figures = {f"cg_{rf_mhz}_db": gain for rf_mhz, gain in gains.items()}
     figures["flatness_db"] = flatness_db(gains)
     return figures, []

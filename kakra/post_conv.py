@@ -11,8 +11,6 @@ from kakra.spectrum import (column, column_by_suffix, dbm, mean_in_window,
                             min_in_window, read_wrdata, tone_amplitude)
 
 RF_HZ            = 12.2e9
-LO_HZ            = 12.1e9
-IF_HZ            = 100e6
 WINDOW_START_S   = 5e-9
 WINDOW_STOP_S    = 15e-9
 LOAD_OHM         = 50.0
@@ -33,23 +31,30 @@ def if_voltage(data, path):
     return column(data, "v(if_p)", path) - column(data, "v(if_n)", path)
 
 
+def lo_hz(if_hz, rf_hz=RF_HZ):
+    """LO of a run, one IF below the RF."""
+    return rf_hz - if_hz
+
+
 def tone_dbm(data, freq_hz, path):
     amplitude = tone_amplitude(data["time"], if_voltage(data, path), freq_hz,
                                WINDOW_START_S, WINDOW_STOP_S)
     return dbm(amplitude, LOAD_OHM)
 
 
-def if_tone(time, signal, window, path):
+def if_tone(time, signal, window, path, if_hz, rf_hz=RF_HZ):
     """IF amplitude, fitted with an offset, a ramp and the LO and RF feedthrough,
-    because the window holds one IF period."""
-    amplitude = tone_amplitude(time, signal, IF_HZ, *window, drift=True, beside=(LO_HZ, RF_HZ))
+    because the window may hold a single IF period."""
+    amplitude = tone_amplitude(time, signal, if_hz, *window, drift=True,
+                               beside=(lo_hz(if_hz, rf_hz), rf_hz))
     if amplitude <= 0:
         raise MeasurementError(f"{path}: no IF tone")
     return amplitude
 
 
-def conversion_gain_db(data, path):
-    amplitude = if_tone(data["time"], if_voltage(data, path), (WINDOW_START_S, WINDOW_STOP_S), path)
+def conversion_gain_db(data, path, if_hz, rf_hz=RF_HZ):
+    amplitude = if_tone(data["time"], if_voltage(data, path), (WINDOW_START_S, WINDOW_STOP_S),
+                        path, if_hz, rf_hz)
     return dbm(amplitude, LOAD_OHM) - RF_AVAILABLE_DBM
 
 
@@ -77,7 +82,7 @@ def pair_current(data, devices, path):
 # Gain split at the block boundaries
 # ----------------------------------------------------------------------------
 
-def gain_split(data, path, pairs, sides):
+def gain_split(data, path, pairs, sides, if_hz):
     """Gain terms of the input network, transconductor, quad, load and buffer.
 
     Their product is the conversion gain: input (base over source EMF) times
@@ -90,8 +95,8 @@ def gain_split(data, path, pairs, sides):
     window = (WINDOW_START_S, WINDOW_STOP_S)
 
     def tone(signal, freq_hz):
-        if freq_hz == IF_HZ:
-            return if_tone(time, signal, window, path)
+        if freq_hz == if_hz:
+            return if_tone(time, signal, window, path, if_hz)
         amplitude = tone_amplitude(time, signal, freq_hz, *window)
         if amplitude <= 0:
             raise MeasurementError(f"{path}: no tone at {freq_hz:g} Hz in a split term")
@@ -102,16 +107,16 @@ def gain_split(data, path, pairs, sides):
     pair = [pair_current(data, pairs[net], path) for net in ("em_p", "em_n")]
     collector = [terminal_sum(data, sides[net], "ic", path) for net in ("if_p", "if_n")]
     rf_current = tone((pair[0] - pair[1]) / 2, RF_HZ)
-    if_current = tone((collector[0] - collector[1]) / 2, IF_HZ)
+    if_current = tone((collector[0] - collector[1]) / 2, if_hz)
     base_volts = tone(base, RF_HZ)
-    load_volts = tone(load, IF_HZ)
+    load_volts = tone(load, if_hz)
 
     return {
         "split_input_db":  20 * math.log10(base_volts / RF_EMF_V),
         "split_gm_ms":     1e3 * rf_current / base_volts,
         "split_quad_db":   20 * math.log10(if_current / rf_current),
         "split_load_ohm":  load_volts / if_current,
-        "split_buffer_db": 20 * math.log10(tone(if_voltage(data, path), IF_HZ) / load_volts),
+        "split_buffer_db": 20 * math.log10(tone(if_voltage(data, path), if_hz) / load_volts),
     }
 
 
@@ -127,7 +132,7 @@ def read_data(folder):
     return {**nodes, **devices}
 
 
-def measure(folder, pairs, sides):
+def measure(folder, pairs, sides, if_hz):
     path = folder / DATA_FILE
     data = read_data(folder)
     time = data["time"]
@@ -144,11 +149,11 @@ def measure(folder, pairs, sides):
     iq_ma = np.mean([mean_in_window(time, current, *window) for current in pair]) * 1e3
 
     figures = {
-        "cg_db":       conversion_gain_db(data, path),
-        "lo_leak_dbm": tone_dbm(data, LO_HZ, path),
+        "cg_db":       conversion_gain_db(data, path, if_hz),
+        "lo_leak_dbm": tone_dbm(data, lo_hz(if_hz), path),
         "power_mw":    power_mw,
         "iq_min_ma":   iq_min_ma,
         "iq_ma":       float(iq_ma),
     }
-    figures.update(gain_split(data, path, pairs, sides))
+    figures.update(gain_split(data, path, pairs, sides, if_hz))
     return figures

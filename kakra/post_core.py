@@ -8,11 +8,12 @@ from kakra.post_conv import conversion_gain_db
 from kakra.spectrum import read_wrdata, run_post
 
 DATA_FILE = "core.dat"
+IF_HZ     = 100e6
 
 
 def measure(folder):
     path = folder / DATA_FILE
-    return {"cg_db": conversion_gain_db(read_wrdata(path), path)}, []
+    return {"cg_db": conversion_gain_db(read_wrdata(path), path, IF_HZ)}, []
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 import math
 import sys
 
-from kakra.bench import bench_temperature
+from kakra.bench import bench_temperature, deck_if_mhz
 from kakra.errors import MeasurementError
 from kakra.spectrum import run_post
 from kakra.trim import CODES, LoadParameters, gain_step_db
@@ -46,11 +46,12 @@ def read_table(path):
 def measure(folder, temperature=None):
     if temperature is None:
         temperature = bench_temperature()
+    if_mhz = deck_if_mhz(folder)
     table = read_table(folder / DATA_FILE)
     reference = table[MID_CODE][0]
     gain = [20 * math.log10(table[code][0] / reference) for code in CODES]
     steps = [gain[code] - gain[code + 1] for code in CODES[:-1]]
-    params = LoadParameters(temperature=temperature)
+    params = LoadParameters(temperature=temperature, if_mhz=if_mhz)
     error = max(abs(gain[code] - gain_step_db(code, params, reference=MID_CODE)) for code in CODES)
 
     figures = {

@@ -4,10 +4,10 @@
 
 import sys
 
-from kakra.bench import bench_temperature
+from kakra.bench import bench_temperature, deck_if_mhz
 from kakra.netlist import core_devices
 from kakra.noise import dsb_noise, group_noise, read_noise_dump
-from kakra.post_conv import LO_HZ, WINDOW_START_S, WINDOW_STOP_S, conversion_gain_db
+from kakra.post_conv import WINDOW_START_S, WINDOW_STOP_S, conversion_gain_db, lo_hz
 from kakra.spectrum import column, read_wrdata, run_post, tone_amplitude
 
 KELVIN = 273.15
@@ -33,7 +33,7 @@ TERMS = {
     "inject":      [],
     "quad":        [],
     "lo_source":   ["rlop", "rlon", "*.xloinp.*", "*.xloinn.*"],
-    "loads_trim":  ["*.xload.*", "rt?"],
+    "loads_trim":  ["*.xload.*", "rt?", "rsel"],
     "buffer":      ["*.xbuf.*"],
     "bias":        ["*.xbias.*"],
 }
@@ -67,11 +67,13 @@ def measure(folder, temperature=None):
         temperature = temperature_k()
 
     # gain and LO swing of the mixer run
+    if_hz = deck_if_mhz(folder) * 1e6
     path = folder / TRANSIENT_FILE
     data = read_wrdata(path)
-    gain = conversion_gain_db(data, path)
+    gain = conversion_gain_db(data, path, if_hz)
     lo_base = column(data, "v(quad_p)", path) - column(data, "v(quad_n)", path)
-    lo_amplitude = tone_amplitude(data["time"], lo_base, LO_HZ, WINDOW_START_S, WINDOW_STOP_S)
+    lo_amplitude = tone_amplitude(data["time"], lo_base, lo_hz(if_hz), WINDOW_START_S,
+                                  WINDOW_STOP_S)
 
     # noise dumps
     terms = noise_terms(folder / NETLIST_FILE)

@@ -3,13 +3,15 @@
 # ============================================================================
 """Conversion gain trim through the 4-bit IF load array.
 
-Each side of the IF load is RL in parallel with C_IF, the buffer input and
-four AC-coupled branches. Bit k is a branch of 2^k units (R_u in series with
-C_u) ending on an NMOS switch. An on bit closes the branch through R_on,k.
-An off bit leaves it on the pull-down resistor in parallel with the drain
-capacitance, which still loads the node a little. The IF signal current
-drives the node, so the gain follows 1/|Y(code)|. Code 0 gives the highest
-gain.
+Each side of the IF load is RL in parallel with the node capacitance, the
+buffer input behind its filter resistor, the mode branch and four
+AC-coupled branches. Bit k is a branch of 2^k units (C_u toward the node,
+then R_u) ending on an NMOS switch, with a pull-down on the inner node. An
+on bit closes the branch through R_on,k; an off bit leaves it on the drain
+capacitance, which still loads the node at 1 GHz. The mode branch, C_IF
+beside C_M and R_M, ends on a switch that is on in the 100 MHz mode and off
+in the 1 GHz mode. The IF signal current drives the node, so the gain
+follows 1/|Y(code)| at the mode's IF. Code 0 gives the highest gain.
 
 The trim measures the gain at the mid code, predicts every code from the
 model's gain step, applies the code nearest the target and measures it. A
@@ -29,15 +31,19 @@ from kakra.errors import MeasurementError
 
 CODES         = range(16)
 BITS          = 4
+IF_MODES      = (100.0, 1000.0)   # MHz, the first has the mode switch on
 READING_MIN   = -20.0   # dB
 READING_MAX   = 40.0    # dB
 
 LOAD_FILE = Path(__file__).resolve().parents[1] / "model" / "kakra_load.vams"
 PARAMETER = re.compile(r"^parameter\s+real\s+(\w+)\s*=\s*(\S+?)\s*"
                        r"(?:from\s*[\[(][^;]*[\])]\s*)?;\s*(?://.*)?$")
-LOAD_NAMES = ("r_load", "load_tc1", "load_tc2", "unit_tc1", "unit_tc2", "c_if", "r_unit",
-              "c_unit", "r_pulldown", "r_on0", "r_on1", "r_on2", "r_on3", "c_drain0",
-              "c_drain1", "c_drain2", "c_drain3", "g_buffer", "c_buffer")
+LOAD_NAMES = ("r_load", "load_rsil", "load_tc1", "load_tc2", "rppd_typical", "rsil_typical",
+              "rhigh_typical", "rppd_sheet", "rsil_sheet", "rhigh_sheet", "cmim_scale", "c_unit",
+              "r_unit", "unit_tc1", "unit_tc2", "c_mid", "r_pulldown", "r_on0", "r_on1", "r_on2",
+              "r_on3", "c_drain0", "c_drain1", "c_drain2", "c_drain3", "c_if", "c_mode", "r_mode",
+              "c_mode_mid", "r_on_mode", "c_drain_mode", "c_node", "r_filter", "g_buffer",
+              "c_buffer")
 
 
 class TrimReadingError(MeasurementError):
@@ -82,6 +88,7 @@ def read_load_file(path=LOAD_FILE):
 
 
 _SHARED = read_load_file()
+_TYPICAL = {name: _SHARED[f"{name}_typical"] for name in ("rppd", "rsil", "rhigh")}
 
 
 def _shared(*names):
@@ -95,23 +102,55 @@ class LoadParameters:
 
     The values come from the parameter file of the Verilog-A model. RL is
     rppd in series with rsil and rises about 21 % from -40 to 85 C, while the
-    rppd units move about 2 %, so both resistances follow their own
-    quadratic fit about 27 C (kit models, tt).
+    rppd of the units, R_M and the filter moves about 2 %, so both follow
+    their own quadratic fit about 27 C (kit models, tt). The sheets and the
+    cmim scale take the resistors and capacitors from the typical process to
+    the part's; they stay typical unless a bench knows its corner's.
     """
 
-    r_load:      float = _shared("r_load")
-    load_tc:     tuple = _shared("load_tc1", "load_tc2")
-    unit_tc:     tuple = _shared("unit_tc1", "unit_tc2")
-    temperature: float = 27.0
-    c_if:        float = _shared("c_if")
-    r_unit:      float = _shared("r_unit")
-    c_unit:      float = _shared("c_unit")
-    r_pulldown:  float = _shared("r_pulldown")
-    r_on:        tuple = _shared("r_on0", "r_on1", "r_on2", "r_on3")
-    c_drain:     tuple = _shared("c_drain0", "c_drain1", "c_drain2", "c_drain3")
-    g_buffer:    float = _shared("g_buffer")
-    c_buffer:    float = _shared("c_buffer")
-    frequency:   float = 100e6
+    temperature:  float = 27.0
+    if_mhz:       float = IF_MODES[0]
+    r_load:       float = _shared("r_load")
+    load_rsil:    float = _shared("load_rsil")
+    load_tc:      tuple = _shared("load_tc1", "load_tc2")
+    rppd_sheet:   float = _shared("rppd_sheet")
+    rsil_sheet:   float = _shared("rsil_sheet")
+    rhigh_sheet:  float = _shared("rhigh_sheet")
+    cmim_scale:   float = _shared("cmim_scale")
+    c_unit:       float = _shared("c_unit")
+    r_unit:       float = _shared("r_unit")
+    unit_tc:      tuple = _shared("unit_tc1", "unit_tc2")
+    c_mid:        float = _shared("c_mid")
+    r_pulldown:   float = _shared("r_pulldown")
+    r_on:         tuple = _shared("r_on0", "r_on1", "r_on2", "r_on3")
+    c_drain:      tuple = _shared("c_drain0", "c_drain1", "c_drain2", "c_drain3")
+    c_if:         float = _shared("c_if")
+    c_mode:       float = _shared("c_mode")
+    r_mode:       float = _shared("r_mode")
+    c_mode_mid:   float = _shared("c_mode_mid")
+    r_on_mode:    float = _shared("r_on_mode")
+    c_drain_mode: float = _shared("c_drain_mode")
+    c_node:       float = _shared("c_node")
+    r_filter:     float = _shared("r_filter")
+    g_buffer:     float = _shared("g_buffer")
+    c_buffer:     float = _shared("c_buffer")
+
+    def __post_init__(self):
+        mode = self.if_mhz
+        if isinstance(mode, bool) or not isinstance(mode, numbers.Real) or mode not in IF_MODES:
+            built = " and ".join(f"{value:g}" for value in IF_MODES)
+            raise ValueError(f"IF mode {mode!r} MHz is not built; the modes are {built} MHz")
+        object.__setattr__(self, "if_mhz", float(mode))
+
+    @property
+    def frequency(self):
+        """The IF of the mode, in hertz."""
+        return self.if_mhz * 1e6
+
+    @property
+    def mode_on(self):
+        """Whether the mode switch is on, as it is in the 100 MHz mode."""
+        return self.if_mhz == IF_MODES[0]
 
 
 @dataclass
@@ -139,24 +178,77 @@ def _drift(coefficients, celsius):
     return 1 + first * offset + second * offset**2
 
 
+def _process(params):
+    """Resistors and cmim at the part's process and temperature."""
+    rppd = params.rppd_sheet / _TYPICAL["rppd"]
+    rsil = params.rsil_sheet / _TYPICAL["rsil"]
+    rppd_drift = rppd * _drift(params.unit_tc, params.temperature)
+    return {
+        "r_load":     params.r_load * ((1 - params.load_rsil) * rppd + params.load_rsil * rsil)
+                      * _drift(params.load_tc, params.temperature),
+        "r_unit":     params.r_unit * rppd_drift,
+        "r_mode":     params.r_mode * rppd_drift,
+        "r_filter":   params.r_filter * rppd_drift,
+        "r_pulldown": params.r_pulldown * params.rhigh_sheet / _TYPICAL["rhigh"],
+        "c_unit":     params.c_unit * params.cmim_scale,
+        "c_if":       params.c_if * params.cmim_scale,
+        "c_mode":     params.c_mode * params.cmim_scale,
+    }
+
+
+def _buffer_input(params, omega):
+    return params.g_buffer + 1j * omega * params.c_buffer
+
+
+def _mode_branch(params, values, omega):
+    """Admittance of C_IF beside C_M and R_M, down to the mode switch.
+
+    The node between C_M and R_M and the switch drain are solved with the
+    IF node at 1 V."""
+    if params.mode_on:
+        switch = 1 / params.r_on_mode
+    else:
+        switch = 1 / values["r_pulldown"] + 1j * omega * params.c_drain_mode
+    c_if = 1j * omega * values["c_if"]
+    c_mode = 1j * omega * values["c_mode"]
+    g_mode = 1 / values["r_mode"]
+
+    middle = c_mode + 1j * omega * params.c_mode_mid + g_mode
+    drain = c_if + g_mode + switch
+    determinant = middle * drain - g_mode**2
+    v_middle = (c_mode * drain + g_mode * c_if) / determinant
+    v_drain = (middle * c_if + g_mode * c_mode) / determinant
+    return c_if * (1 - v_drain) + c_mode * (1 - v_middle)
+
+
 def load_admittance(code, params):
     """Admittance of one side of the IF load at the given code, in siemens."""
     _check_code(code)
     omega = 2 * math.pi * params.frequency
-    r_load = params.r_load * _drift(params.load_tc, params.temperature)
-    r_unit = params.r_unit * _drift(params.unit_tc, params.temperature)
-    admittance = (1 / r_load + params.g_buffer
-                  + 1j * omega * (params.c_if + params.c_buffer))
-    unit = r_unit + 1 / (1j * omega * params.c_unit)
+    values = _process(params)
 
+    # node, filter and buffer input
+    admittance = 1 / values["r_load"] + 1j * omega * params.c_node
+    admittance += 1 / (values["r_filter"] + 1 / _buffer_input(params, omega))
+
+    # trim branches
     for bit in range(BITS):
         units = 2 ** bit
         if code >> bit & 1:
             switch = params.r_on[bit]
         else:
-            switch = params.r_pulldown / (1 + 1j * omega * params.r_pulldown * params.c_drain[bit])
-        admittance += 1 / (unit / units + switch)
-    return admittance
+            switch = 1 / (1j * omega * params.c_drain[bit])
+        inner = (1 / values["r_pulldown"] + 1j * omega * units * params.c_mid
+                 + 1 / (values["r_unit"] / units + switch))
+        admittance += 1 / (1 / (1j * omega * units * values["c_unit"]) + 1 / inner)
+
+    return admittance + _mode_branch(params, values, omega)
+
+
+def filter_transfer(params):
+    """Buffer input voltage over load node voltage at the mode's IF."""
+    omega = 2 * math.pi * params.frequency
+    return 1 / (1 + _process(params)["r_filter"] * _buffer_input(params, omega))
 
 
 def gain_step_db(code, params, reference=8):
@@ -240,4 +332,4 @@ def trim(measure, params, target_db=8.0, mid_code=8, extra_codes=2):
 # The lot command lives in kakra.lot. Running this module fails rather than
 # exiting 0 with nothing trimmed, because tester scripts may still call it.
 if __name__ == "__main__":
-    sys.exit("trim: the lot trim runs with python3 -m kakra.lot LOTFILE")
+    sys.exit("trim: the lot trim runs with python3 -m kakra.lot LOTFILE --if-mhz MHZ")

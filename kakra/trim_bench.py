@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from kakra.bench import (assemble, bench_if_mhz, environment, header, run_command, run_ngspice,
-                         set_trim_code)
+                         set_if_mode, set_trim_code)
 from kakra.conv_bench import settled
 from kakra.errors import MeasurementError
 from kakra.netlist import core_devices, quad_groups
@@ -21,12 +21,12 @@ TARGET_DB = 8.0
 
 
 def main():
-    bench_if_mhz()
+    if_mhz = bench_if_mhz()
     root = Path.cwd()
     folder = Path(environment("SIGNOFF_DIR"))
     header_text = Path(environment("SIGNOFF_HEADER")).read_text()
     netlist = environment("SIGNOFF_NETLIST")
-    deck = (root / DECK).read_text()
+    deck = set_if_mode((root / DECK).read_text(), if_mhz)
     _, sides = quad_groups(core_devices(netlist))
 
     # The trim units carry no DC, so the loads' switched DC does not depend
@@ -37,14 +37,14 @@ def main():
         corner = header(header_text, temp_c, vdd)
         if (temp_c, vdd) not in starts:
             starts[temp_c, vdd] = settled(deck, corner, netlist, root, sides,
-                                          folder / f"settle_{label}")
+                                          folder / f"settle_{label}", if_mhz * 1e6)
         text = assemble(set_trim_code(starts[temp_c, vdd], code), corner, netlist, root)
         path = run_ngspice(text, folder / label, DATA_FILE)
-        return conversion_gain_db(read_wrdata(path), path)
+        return conversion_gain_db(read_wrdata(path), path, if_mhz * 1e6)
 
     # trim at 27 C and 3.3 V on the corner's process
     result = trim(lambda code: gain(code, TRIM_TEMP, TRIM_VDD, f"trim_code{code:02d}"),
-                  LoadParameters(), target_db=TARGET_DB)
+                  LoadParameters(if_mhz=if_mhz), target_db=TARGET_DB)
     for code, reading in result.readings:
         print(f"trim reading code {code:2d} gives {reading:.3f} dB at {TRIM_TEMP} C and {TRIM_VDD} V")
     if result.status != "trimmed":

@@ -15,10 +15,10 @@ IM3_TOLERANCE         = 0.5
 FUNDAMENTAL_SLOPE     = 1.0
 FUNDAMENTAL_TOLERANCE = 0.2
 
-# IF tones of both two-tone benches, differential into 50 ohm
+# IF tones of both two-tone benches, at the mode's IF and 20 MHz above it,
+# differential into 50 ohm
 # The trim branches settle with up to 18 ns after the tones start, and their
 # skirt reaches the IM3 bins, so the window opens at 100 ns.
-IF_LOW_HZ             = 100e6
 SPACING_HZ            = 20e6
 WINDOW_S              = (100e-9, 150e-9)
 LOAD_OHM              = 50.0

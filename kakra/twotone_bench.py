@@ -12,10 +12,10 @@ from kakra.bench import (assemble, bench_if_mhz, environment, header, print_figu
 from kakra.errors import MeasurementError
 from kakra.post_conv import if_voltage
 from kakra.spectrum import read_wrdata
-from kakra.twotone import (IF_LOW_HZ, LOAD_OHM, SPACING_HZ, WINDOW_S, intercept, tone_emf_v,
-                           twotone_levels)
+from kakra.twotone import LOAD_OHM, SPACING_HZ, WINDOW_S, intercept, tone_emf_v, twotone_levels
 
 DECK           = "benches/twotone.sp"
+DECK_IF_MHZ    = 100.0
 DATA_FILE      = "twotone.dat"
 # Two 20 MHz-spaced tones at each level. With the pull-down buffer the IM3
 # at -35 dBm lies near ngspice's own floor (reltol 1e-4), so the lowest
@@ -39,7 +39,12 @@ def level_name(level_dbm):
 
 
 def main():
-    bench_if_mhz()
+    # The deck ties ifsel to gnd and its LO to 12.1 GHz, so another mode would
+    # read the 100 MHz IF under its rows.
+    if_mhz = bench_if_mhz()
+    if if_mhz != DECK_IF_MHZ:
+        raise MeasurementError(f"{DECK} runs the {DECK_IF_MHZ:g} MHz IF only, "
+                               f"not {if_mhz:g} MHz")
     root = Path.cwd()
     folder = Path(environment("SIGNOFF_DIR"))
     header_text = header(Path(environment("SIGNOFF_HEADER")).read_text())
@@ -51,7 +56,7 @@ def main():
         path = run_ngspice(text, folder / f"tone_{level_name(level_dbm)}dbm", DATA_FILE)
         data = read_wrdata(path)
         return twotone_levels(data["time"], if_voltage(data, path), LOAD_OHM,
-                              IF_LOW_HZ, SPACING_HZ, *WINDOW_S)
+                              if_mhz * 1e6, SPACING_HZ, *WINDOW_S)
 
     # One ngspice a level, run side by side
     with ThreadPoolExecutor(max_workers=len(LEVELS_DBM)) as pool:

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from kakra.bench import (assemble, bench_if_mhz, body, header, print_figures, run_command, run_ngspice,
-                         set_trim_code)
+from kakra.bench import (assemble, bench_if_mhz, body, deck_if_mhz, header, print_figures, run_command,
+                         run_ngspice, set_if_mode, set_trim_code)
 from kakra.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -203,12 +203,52 @@ def test_command_exit_status(capsys):
 def test_if_mode_defaults_to_100_mhz(monkeypatch):
     monkeypatch.delenv("SIGNOFF_IF_MHZ", raising=False)
     assert bench_if_mhz() == 100.0
-    monkeypatch.setenv("SIGNOFF_IF_MHZ", "100.0")
-    assert bench_if_mhz() == 100.0
 
 
-@pytest.mark.parametrize("value", ["1000.0", "1000", "99", "", "fast", "nan"])
+@pytest.mark.parametrize("value, mode", [("100", 100.0), ("100.0", 100.0), ("1000", 1000.0),
+                                         ("1e3", 1000.0)])
+def test_built_if_modes(monkeypatch, value, mode):
+    monkeypatch.setenv("SIGNOFF_IF_MHZ", value)
+    assert bench_if_mhz() == mode
+
+
+@pytest.mark.parametrize("value", ["99", "1000.5", "10000", "", "fast", "nan", "inf"])
 def test_other_if_modes_stop_the_bench(monkeypatch, value):
     monkeypatch.setenv("SIGNOFF_IF_MHZ", value)
     with pytest.raises(MeasurementError):
         bench_if_mhz()
+
+
+MODE_DECK = "title\n.param if_mhz=100\n.param ifsel_v={if_mhz == 1000 ? vdd : 0}\nR1 a 0 1k\n"
+
+
+@pytest.mark.parametrize("mode", [100.0, 1000.0])
+def test_set_if_mode_sets_the_one_parameter(mode):
+    lines = set_if_mode(MODE_DECK, mode).splitlines()
+    assert lines[1] == f".param if_mhz={mode:g}"
+    assert lines[2:] == MODE_DECK.splitlines()[2:]
+
+
+@pytest.mark.parametrize("deck, mode", [
+    (MODE_DECK, 500.0),
+    (MODE_DECK.replace(".param if_mhz=100\n", ""), 1000.0),
+    (MODE_DECK + ".param if_mhz=100\n", 1000.0),
+])
+def test_set_if_mode_refuses(deck, mode):
+    with pytest.raises(MeasurementError):
+        set_if_mode(deck, mode)
+
+
+@pytest.mark.parametrize("log, mode", [("bench_if_mhz = 100\n", 100.0),
+                                       ("x = 1\nbench_if_mhz = 1000\n", 1000.0)])
+def test_deck_if_mhz_from_the_log(tmp_path, log, mode):
+    (tmp_path / "run.log").write_text(log)
+    assert deck_if_mhz(tmp_path) == mode
+
+
+@pytest.mark.parametrize("log", ["", "bench_if_mhz = 200\n", "bench_if_mhz = fast\n",
+                                 "bench_if_mhz = 100\nbench_if_mhz = 1000\n"])
+def test_deck_if_mhz_refuses(tmp_path, log):
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(MeasurementError):
+        deck_if_mhz(tmp_path)

@@ -70,7 +70,7 @@ def test_settle_deck_turns_the_rf_off_and_keeps_the_lo():
     lines = settle_deck(DECK, SIDES).splitlines()
     rf = [line for line in lines if line.startswith("Vrf")]
     assert rf == ["Vrfp  rfs_p 0 sin(0  0 12.2G)", "Vrfn  rfs_n 0 sin(0 0 12.2G)"]
-    assert "Vlop  los_p 0 sin(0  0.1778 12.1G)" in lines
+    assert "Vlop  los_p 0 sin(0  0.1778 {12.2e9 - if_mhz*1e6})" in lines
     assert "tran 1p 2e-09 0 1p" in lines
     side = next(line for line in lines if line.startswith("let settle_i0_if_p"))
     assert side == ("let settle_i0_if_p = @q.xdut.xcore.x38.qnpn13g2[ic]"
@@ -83,7 +83,7 @@ def test_settle_deck_needs_both_rf_sources():
         settle_deck(DECK.replace("Vrfn  rfs_n 0 sin(0 -3.162m 12.2G)", "* gone"), SIDES)
 
 
-def write_settle(folder, still, switched, log_extra=""):
+def write_settle(folder, still, switched, log_extra="", lo_hz=12.1e9):
     """A settling run: LO-still figures in the log, switched side currents."""
     lines = ["settle_vdd = 3.3"]
     for net, (volts, amps) in still.items():
@@ -91,7 +91,7 @@ def write_settle(folder, still, switched, log_extra=""):
     (folder / "run.log").write_text("\n".join(lines) + "\n" + log_extra)
 
     time = np.linspace(0, 2e-9, 4001)
-    ripple = np.sin(2 * np.pi * 12.1e9 * time)
+    ripple = np.sin(2 * np.pi * lo_hz * time)
     columns = {"time": time}
     for net in ("if_p", "if_n"):
         for index, path in enumerate(SIDES[net]):
@@ -101,20 +101,21 @@ def write_settle(folder, still, switched, log_extra=""):
     np.savetxt(folder / SETTLE_FILE, table, fmt="%.10e", header=" ".join(columns), comments=" ")
 
 
-def test_settled_loads_known_answer(tmp_path):
+@pytest.mark.parametrize("if_hz", [100e6, 1e9])
+def test_settled_loads_known_answer(tmp_path, if_hz):
     write_settle(tmp_path, {"if_p": (2.35, 1.7e-3), "if_n": (2.40, 1.6e-3)},
-                 {"if_p": 1.65e-3, "if_n": 1.64e-3})
-    levels = settled_loads(tmp_path, SIDES)
-    assert levels["xdut.load_p"] == pytest.approx(3.3 - 0.95 * 1.65 / 1.7, abs=2e-5)
-    assert levels["xdut.load_n"] == pytest.approx(3.3 - 0.90 * 1.64 / 1.6, abs=2e-5)
+                 {"if_p": 1.65e-3, "if_n": 1.64e-3}, lo_hz=12.2e9 - if_hz)
+    steps = settled_loads(tmp_path, SIDES, if_hz)
+    assert steps["xdut.load_p"] == pytest.approx(3.3 - 0.95 * 1.65 / 1.7 - 2.35, abs=2e-5)
+    assert steps["xdut.load_n"] == pytest.approx(3.3 - 0.90 * 1.64 / 1.6 - 2.40, abs=2e-5)
 
 
 def test_settled_loads_sides_not_swapped(tmp_path):
     write_settle(tmp_path, {"if_p": (2.40, 1.6e-3), "if_n": (2.35, 1.7e-3)},
-                 {"if_p": 1.6e-3, "if_n": 1.7e-3})
-    levels = settled_loads(tmp_path, SIDES)
-    assert levels["xdut.load_p"] == pytest.approx(2.40, abs=2e-5)
-    assert levels["xdut.load_n"] == pytest.approx(2.35, abs=2e-5)
+                 {"if_p": 1.5e-3, "if_n": 1.7e-3})
+    steps = settled_loads(tmp_path, SIDES, 100e6)
+    assert steps["xdut.load_p"] == pytest.approx(0.9 * (1 - 1.5 / 1.6), abs=2e-5)
+    assert steps["xdut.load_n"] == pytest.approx(0.0, abs=2e-5)
 
 
 @pytest.mark.parametrize("still, extra", [
@@ -125,7 +126,7 @@ def test_settled_loads_sides_not_swapped(tmp_path):
 def test_settled_loads_refuses_bad_runs(tmp_path, still, extra):
     write_settle(tmp_path, still, {"if_p": 1.65e-3, "if_n": 1.64e-3}, extra)
     with pytest.raises(MeasurementError):
-        settled_loads(tmp_path, SIDES)
+        settled_loads(tmp_path, SIDES, 100e6)
 
 
 def test_settled_loads_needs_the_data_file(tmp_path):
@@ -133,16 +134,14 @@ def test_settled_loads_needs_the_data_file(tmp_path):
                  {"if_p": 1.65e-3, "if_n": 1.64e-3})
     (tmp_path / SETTLE_FILE).unlink()
     with pytest.raises(MeasurementError):
-        settled_loads(tmp_path, SIDES)
+        settled_loads(tmp_path, SIDES, 100e6)
 
 
 def test_trim_units_found_on_each_side():
     units = trim_unit_nodes(ROOT / "ip" / "kakra_load.spice")
     assert sorted(units) == ["xdut.load_n", "xdut.load_p"]
-    for node, side in (("xdut.load_p", "xap"), ("xdut.load_n", "xan")):
-        assert len(units[node]) == 15
-        assert all(unit.startswith(f"xdut.xload.{side}.xu") and unit.endswith(".mid")
-                   for unit in units[node])
+    for node, side, mode in (("xdut.load_p", "xap", "mode_p"), ("xdut.load_n", "xan", "mode_n")):
+        assert units[node] == [f"xdut.xload.{mode}"] + [f"xdut.xload.{side}.m{bit}" for bit in range(4)]
 
 
 def test_trim_units_need_the_load_cell(tmp_path):
@@ -153,9 +152,9 @@ def test_trim_units_need_the_load_cell(tmp_path):
 
 
 def test_hold_loads_sets_every_unit_before_the_control_section():
-    units = {"xdut.load_p": ["xdut.xload.xap.xu0a.mid"],
-             "xdut.load_n": ["xdut.xload.xan.xu0a.mid", "xdut.xload.xan.xu1a.mid"]}
-    lines = hold_loads(DECK, {"xdut.load_p": 2.3, "xdut.load_n": 2.31}, units).splitlines()
-    held = lines.index(".ic v(xdut.xload.xap.xu0a.mid)=2.300000 v(xdut.xload.xan.xu0a.mid)=2.310000"
-                       " v(xdut.xload.xan.xu1a.mid)=2.310000")
+    units = {"xdut.load_p": ["xdut.xload.xap.m0"],
+             "xdut.load_n": ["xdut.xload.xan.m0", "xdut.xload.xan.m1"]}
+    lines = hold_loads(DECK, {"xdut.load_p": 0.012, "xdut.load_n": -0.03}, units).splitlines()
+    held = lines.index(".ic v(xdut.xload.xap.m0)=-0.012000 v(xdut.xload.xan.m0)=0.030000"
+                       " v(xdut.xload.xan.m1)=0.030000")
     assert lines[held + 1] == ".control"

@@ -9,7 +9,7 @@ import pytest
 
 from kakra import fit
 from kakra.errors import MeasurementError
-from kakra.trim import LoadParameters, load_admittance
+from kakra.trim import filter_transfer, load_admittance
 
 G1        = 3.83e-3
 G3        = 3.4e-4
@@ -24,12 +24,18 @@ P1         = 325.8
 P3         = 1.05e8
 BUFFER_100 = 1.2003
 
-QUAD_LOG = """op_supply_a = 0.0145866
+QUAD_LOG = """sheet_rppd = 286
+sheet_rsil = 7.98
+sheet_rhigh = 1700
+cmim_scale = 1.1
+op_supply_a = 0.0145866
 op_out_v = 1.50424
 op_iref_v = 1.31746
 ac_buffer_50 = 0.665717
 ac_buffer_100 = {:.6f}
 """
+IF_MODES_HZ = (100e6, 1e9)
+SLOW = {"rppd_sheet": 286.0, "rsil_sheet": 7.98, "rhigh_sheet": 1700.0, "cmim_scale": 1.1}
 
 
 # Waveforms are written on a 0.5 ps grid, whose linear interpolation reads
@@ -73,14 +79,14 @@ def gm_folder(tmp_path, g3=G3):
     return tmp_path
 
 
-def quad_folder(tmp_path, p3=P3, buffer_100=BUFFER_100):
+def quad_folder(tmp_path, p3=P3, buffer_100=BUFFER_100, if_hz=100e6):
     tmp_path.mkdir(parents=True, exist_ok=True)
     time = np.arange(0, 15e-9 + 0.25e-12, 0.5e-12)
     for name, level in (("25u", 25e-6), ("250u", 250e-6), ("450u", 450e-6)):
-        collector = sine(time, EFFICIENCY * level, 100e6)
-        load = sine(time, 2 * LOAD_OHM * EFFICIENCY * level, 100e6)
-        output = sine(time, P1 * level - 0.75 * p3 * level**3, 100e6)
-        lo = sine(time, LO_PIN_V, 12.1e9)
+        collector = sine(time, EFFICIENCY * level, if_hz)
+        load = sine(time, 2 * LOAD_OHM * EFFICIENCY * level, if_hz)
+        output = sine(time, P1 * level - 0.75 * p3 * level**3, if_hz)
+        lo = sine(time, LO_PIN_V, fit.RF_HZ - if_hz)
         write_columns(tmp_path / f"quad_{name}.dat", {
             "time": time, "v(if_p)": 1.5 + output / 2, "v(if_n)": 1.5 - output / 2,
             "v(load_p)": 2.3 + load / 2, "v(load_n)": 2.3 - load / 2,
@@ -182,8 +188,10 @@ def test_read_transconductor_sign_of_third_order(tmp_path):
     assert result.g3 == pytest.approx(-G3, rel=5e-3)
 
 
-def test_read_quad(tmp_path):
-    result = fit.read_quad(quad_folder(tmp_path))
+@pytest.mark.parametrize("if_hz", IF_MODES_HZ)
+def test_read_quad(tmp_path, if_hz):
+    result = fit.read_quad(quad_folder(tmp_path, if_hz=if_hz), if_hz)
+    assert result.if_hz == if_hz
     assert result.efficiency == pytest.approx(EFFICIENCY, rel=1e-4)
     assert result.load_ohm == pytest.approx(LOAD_OHM, rel=1e-4)
     assert result.lo_pin_v == pytest.approx(LO_PIN_V, rel=1e-3)
@@ -191,6 +199,7 @@ def test_read_quad(tmp_path):
     assert result.p3 == pytest.approx(P3, rel=2e-3)
     assert result.buffer_100 == pytest.approx(BUFFER_100, rel=1e-6)
     assert result.out_v == 1.50424
+    assert result.process == SLOW
     assert result.compression[0] == pytest.approx(0.0, abs=1e-3)
     assert result.compression[1] == pytest.approx(
         20 * math.log10((1 - 0.75 * P3 * 450e-6**2 / P1) / (1 - 0.75 * P3 * 25e-6**2 / P1)),
@@ -215,52 +224,86 @@ def test_missing_or_garbled_bench_output_fails(tmp_path):
     text[100] = " ".join(["nan"] * len(text[100].split()))
     (folder / "quad_250u.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(MeasurementError):
-        fit.read_quad(folder)
+        fit.read_quad(folder, 100e6)
 
     folder = quad_folder(tmp_path / "quad_log")
     (folder / "run.log").write_text("op_supply_a = 0.0145866\nop_out_v = 1.5\n")
     with pytest.raises(MeasurementError):
-        fit.read_quad(folder)
+        fit.read_quad(folder, 100e6)
+
+    folder = quad_folder(tmp_path / "quad_process")
+    (folder / "run.log").write_text(QUAD_LOG.format(0.665717 * BUFFER_100).replace(
+        "cmim_scale = 1.1\n", ""))
+    with pytest.raises(MeasurementError):
+        fit.read_quad(folder, 100e6)
 
     folder = quad_folder(tmp_path / "quad_text")
     (folder / "run.log").write_text(QUAD_LOG.format(0.665717 * BUFFER_100).replace("1.31746", "high"))
     with pytest.raises(MeasurementError):
-        fit.read_quad(folder)
+        fit.read_quad(folder, 100e6)
 
 
 # ----------------------------------------------------------------------------
 # Model parameters
 # ----------------------------------------------------------------------------
 
-def model_gain(parameters, temperature_c):
+def model_gain(parameters, quad, temperature_c):
     """Small-signal IF voltage over RF EMF, from the model's own equations."""
     divider = parameters["r_in"] / (parameters["r_in"] + fit.SOURCE_OHM)
     reach = divider / math.sqrt(1 + (fit.RF_HZ / parameters["rf_pole"]) ** 2)
     lo_pin = fit.LO_EMF_V * parameters["r_lo"] / (parameters["r_lo"] + fit.SOURCE_OHM)
     switched = fit.tanh_fundamental(lo_pin / parameters["v_switch"]) / 2
-    load = parameters["load_scale"] / abs(load_admittance(8, LoadParameters(temperature=temperature_c)))
+    load_params = fit.load_parameters(quad, temperature_c)
+    load = parameters["load_scale"] / abs(load_admittance(8, load_params))
+    base = abs(filter_transfer(load_params))
     share = fit.IF_LOAD_OHM / (fit.IF_LOAD_OHM + 2 * parameters["r_out"])
-    return parameters["gm1"] * reach * switched * 2 * load * parameters["buffer_gain"] * share
+    return (parameters["gm1"] * reach * switched * 2 * load * base * parameters["buffer_gain"]
+            * share)
 
 
-def test_model_parameters_reproduce_the_benches(tmp_path):
+@pytest.mark.parametrize("if_hz", IF_MODES_HZ)
+def test_model_parameters_reproduce_the_benches(tmp_path, if_hz):
     transconductor = fit.read_transconductor(gm_folder(tmp_path / "gm"))
-    quad = fit.read_quad(quad_folder(tmp_path / "quad"))
+    quad = fit.read_quad(quad_folder(tmp_path / "quad", if_hz=if_hz), if_hz)
     parameters = fit.model_parameters(transconductor, quad, 15.64, -40.0)
 
-    assert model_gain(parameters, -40.0) == pytest.approx(transconductor.g1 * quad.p1, rel=1e-6)
+    assert model_gain(parameters, quad, -40.0) == pytest.approx(transconductor.g1 * quad.p1,
+                                                                rel=1e-6)
     assert parameters["r_out"] == pytest.approx(12.5, rel=0.01)
     divider = parameters["r_in"] / (parameters["r_in"] + 50)
     assert parameters["r_noise"] == pytest.approx((10**1.564 - 1) * 50 * divider**2, rel=1e-9)
     assert parameters["gm3"] > 0 and parameters["buffer_cubic"] > 0
+    assert {name: parameters[name] for name in SLOW} == SLOW
+
+
+def test_load_parameters_follow_the_quad_bench(tmp_path):
+    quad = fit.read_quad(quad_folder(tmp_path, if_hz=1e9), 1e9)
+    params = fit.load_parameters(quad, 85.0)
+    assert (params.if_mhz, params.temperature) == (1000.0, 85.0)
+    assert {name: getattr(params, name) for name in SLOW} == SLOW
+
+
+def test_buffer_gain_from_behind_the_filter(tmp_path):
+    # the same benches at 1 GHz lose more in the filter, so the buffer gains more
+    transconductor = fit.read_transconductor(gm_folder(tmp_path / "gm"))
+    gains = []
+    for if_hz in IF_MODES_HZ:
+        quad = fit.read_quad(quad_folder(tmp_path / f"quad_{if_hz:g}", if_hz=if_hz), if_hz)
+        parameters = fit.model_parameters(transconductor, quad, 15.64, 27.0)
+        share = abs(filter_transfer(fit.load_parameters(quad, 27.0)))
+        gains.append(parameters["buffer_gain"] * share)
+        assert parameters["buffer_cubic"] == pytest.approx(
+            parameters["buffer_gain"] * quad.p3 / quad.p1
+            / (2 * quad.load_ohm * quad.efficiency * share) ** 2, rel=1e-9)
+    assert gains[0] == pytest.approx(gains[1], rel=1e-9)
 
 
 def test_model_parameters_refuse_impossible_benches(tmp_path):
     transconductor = fit.read_transconductor(gm_folder(tmp_path / "gm"))
-    quad = fit.read_quad(quad_folder(tmp_path / "quad", buffer_100=2.5))
+    quad = fit.read_quad(quad_folder(tmp_path / "quad", buffer_100=2.5), 100e6)
     with pytest.raises(MeasurementError):
         fit.model_parameters(transconductor, quad, 15.64, 27.0)
-    quad = fit.read_quad(quad_folder(tmp_path / "quad_ok"))
+    quad = fit.read_quad(quad_folder(tmp_path / "quad_ok"), 100e6)
     with pytest.raises(MeasurementError):
         fit.model_parameters(transconductor, quad, float("nan"), 27.0)
 

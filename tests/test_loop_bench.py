@@ -17,10 +17,10 @@ def test_each_cap_is_cut_from_its_emitter():
     lines = loop_cell(BUFFER).splitlines()
     head = next(line for line in lines if line.startswith(".subckt"))
     assert head.split()[1] == "kakra_ifbuf_loop"
-    assert head.split()[-4:] == ["em_p", "cap_p", "em_n", "cap_n"]
+    assert head.split()[2:] == ["in_p", "in_n", "em_p", "em_n", "vbn", "vdd", "gnd", "cap_p", "cap_n"]
     assert lines[-1] == ".ends kakra_ifbuf_loop"
     caps = [line.split()[:3] for line in lines if line.startswith("XCG")]
-    assert caps == [["XCG1", "cap_n", "gate_p"], ["XCG2", "cap_p", "gate_n"]]
+    assert caps == [["XCG1", "cap_n", "drive_p"], ["XCG2", "cap_p", "drive_n"]]
 
 
 def test_everything_else_is_kept():
@@ -37,10 +37,11 @@ def test_other_cells_are_left_out():
 
 
 @pytest.mark.parametrize("broken", [
-    lambda text: text.replace("XCG1 em_n gate_p", "XCG1 em_p gate_p"),
-    lambda text: text.replace("XCG2 em_p gate_n", "* gone"),
+    lambda text: text.replace("XCG1 em_n drive_p", "XCG1 em_p drive_p"),
+    lambda text: text.replace("XCG2 em_p drive_n", "* gone"),
     lambda text: text + text,
     lambda text: text.replace(".ends kakra_ifbuf", ""),
+    lambda text: text.replace("in_n em_p em_n vbn", "in_n out_p em_n vbn"),
     lambda text: "",
 ])
 def test_broken_buffers_fail(broken):

@@ -23,7 +23,8 @@ STEPS  = [gain_step_db(code, PARAMS) for code in range(16)]
 
 # mid-code gain and slope against the equation per part
 GOOD = {"G1": (7.0, 1.0), "G2": (9.3, 1.0), "G3": (6.6, 1.0), "G4": (7.0, 1.2)}
-GOOD_CODES = {"G1": 4, "G2": 14, "G3": 3, "G4": 5}
+GOOD_CODES = {"G1": 4, "G2": 14, "G3": 2, "G4": 5}
+MODE = ["--if-mhz", "100"]
 
 
 def nearest_code(mid_gain, slope=1.0):
@@ -42,7 +43,7 @@ def good_lines():
 def run(tmp_path, lines, *options):
     path = tmp_path / "lot.csv"
     path.write_text("\n".join(["part,code,gain_db"] + lines) + "\n")
-    status = lot.main([str(path), *options])
+    status = lot.main([str(path), *MODE, *options])
     results = {result.part: result for result in lot.trim_lot(lot.read_lot(path), PARAMS)}
     return status, results
 
@@ -61,45 +62,90 @@ def test_good_codes_from_equation():
     assert GOOD_CODES == {part: nearest_code(*law) for part, law in GOOD.items()}
 
 
-def test_example_lot(tmp_path, capsys):
-    mid_gains = {"K01": 7.0, "K02": 8.0, "K03": 9.3, "K04": 6.0}
+@pytest.mark.parametrize("mhz, name, mid_gains, far", [
+    (100, "lot_example.csv", {"K01": 7.0, "K02": 8.0, "K03": 9.3, "K04": 6.0}, "11.5"),
+    (1000, "lot_example_1ghz.csv", {"K01": 7.0, "K02": 8.0, "K03": 8.6, "K04": 6.5}, "9.5"),
+])
+def test_example_lot(tmp_path, capsys, mhz, name, mid_gains, far):
+    steps = [gain_step_db(code, LoadParameters(if_mhz=mhz)) for code in range(16)]
     out = tmp_path / "results.csv"
-    assert lot.main([str(CASES / "lot_example.csv"), "--out", str(out)]) == 0
+    assert lot.main([str(CASES / name), "--if-mhz", str(mhz), "--out", str(out)]) == 0
 
     rows = {row["part"]: row for row in csv.DictReader(out.open())}
     assert list(rows) == ["K01", "K02", "K03", "K04", "K05", "K06"]
     for part, mid_gain in mid_gains.items():
-        code = nearest_code(mid_gain)
+        gains = [mid_gain + step for step in steps]
+        code = min(range(16), key=lambda code: abs(gains[code] - 8.0))
         assert (rows[part]["status"], int(rows[part]["code"])) == ("trimmed", code)
-        assert float(rows[part]["gain_db"]) == pytest.approx(mid_gain + STEPS[code], abs=5e-4)
-    assert (rows["K05"]["status"], rows["K05"]["code"]) == ("measure", "5")
-    assert (rows["K06"]["status"], rows["K06"]["code"], rows["K06"]["gain_db"]) == ("out_of_range", "", "11.5")
+        assert float(rows[part]["gain_db"]) == pytest.approx(gains[code], abs=5e-4)
+
+    # K05 is steeper than the equation and misses its first code
+    first = min(range(16), key=lambda code: abs(7.0 + steps[code] - 8.0))
+    assert (rows["K05"]["status"], rows["K05"]["code"]) == ("measure", str(first + 1))
+    assert (rows["K06"]["status"], rows["K06"]["code"], rows["K06"]["gain_db"]) == \
+        ("out_of_range", "", far)
 
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 8
     assert lines[-1] == "6 parts: 4 trimmed, 1 out_of_range, 1 measure, 0 error"
 
 
+def test_mode_changes_the_codes(tmp_path):
+    # the 1 GHz readings trimmed on the 100 MHz steps ask for other codes
+    out = {}
+    for mhz in (100, 1000):
+        out[mhz] = tmp_path / f"results_{mhz}.csv"
+        lot.main([str(CASES / "lot_example_1ghz.csv"), "--if-mhz", str(mhz), "--out", str(out[mhz])])
+    rows = {mhz: {row["part"]: (row["status"], row["code"]) for row in csv.DictReader(path.open())}
+            for mhz, path in out.items()}
+    assert rows[1000]["K01"] == ("trimmed", "3")
+    assert rows[100]["K01"] == ("measure", "4")
+    assert rows[100]["K04"] != rows[1000]["K04"]
+
+
+@pytest.mark.parametrize("options, problem", [
+    ([], "the following arguments are required: --if-mhz"),
+    (["--if-mhz", "500"], "no IF mode of 500 MHz is built; give 100 or 1000"),
+    (["--if-mhz", "1e3x"], "'1e3x' is not a number; give 100 or 1000"),
+    (["--if-mhz", "nan"], "no IF mode of nan MHz is built"),
+    (["--if-mhz", ""], "'' is not a number"),
+])
+def test_missing_or_unknown_mode_trims_nothing(tmp_path, capsys, options, problem):
+    out = tmp_path / "results.csv"
+    with pytest.raises(SystemExit) as caught:
+        lot.main([str(CASES / "lot_example.csv"), "--out", str(out), *options])
+    assert caught.value.code == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert problem in captured.err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("mhz", ["100", "1000", "100.0", "1e3"])
+def test_mode_spellings(tmp_path, mhz):
+    assert lot.main([str(CASES / "lot_example.csv"), "--if-mhz", mhz]) == 0
+
+
 def test_range_edges_from_equation():
     # mid-code reading at either end, equation at 27 C
     top = STEPS[0] + (STEPS[0] - STEPS[1]) / 2
     bottom = STEPS[15] - (STEPS[14] - STEPS[15]) / 2
-    assert 8.0 - top == pytest.approx(5.71761, abs=5e-6)
-    assert 8.0 - bottom == pytest.approx(9.61624, abs=5e-6)
+    assert 8.0 - top == pytest.approx(5.78768, abs=5e-6)
+    assert 8.0 - bottom == pytest.approx(9.57392, abs=5e-6)
 
 
 def test_range_edges_at_tester_resolution(tmp_path):
-    # readings to 1 mdB: 5.718 and 9.616 dB trim, 5.717 and 9.617 dB do not
+    # readings to 1 mdB: 5.788 and 9.573 dB trim, 5.787 and 9.574 dB do not
     lines = good_lines()
-    for part, mid_gain, code in (("LOW_IN", 5.718, 0), ("HIGH_IN", 9.616, 15)):
+    for part, mid_gain, code in (("LOW_IN", 5.788, 0), ("HIGH_IN", 9.573, 15)):
         lines += [f"{part},8,{mid_gain:.3f}", f"{part},{code},{mid_gain + STEPS[code]:.6f}"]
-    lines += ["LOW_OUT,8,5.717", "HIGH_OUT,8,9.617", "OLD_LOW,8,5.700"]
+    lines += ["LOW_OUT,8,5.787", "HIGH_OUT,8,9.574", "OLD_LOW,8,5.700"]
     status, results = run(tmp_path, lines)
     assert status == 0
     check_good(results)
     assert (results["LOW_IN"].status, results["LOW_IN"].code) == ("trimmed", 0)
     assert (results["HIGH_IN"].status, results["HIGH_IN"].code) == ("trimmed", 15)
-    for part, gain in (("LOW_OUT", 5.717), ("HIGH_OUT", 9.617), ("OLD_LOW", 5.7)):
+    for part, gain in (("LOW_OUT", 5.787), ("HIGH_OUT", 9.574), ("OLD_LOW", 5.7)):
         assert (results[part].status, results[part].code, results[part].gain_db) == \
             ("out_of_range", None, gain)
 
@@ -125,7 +171,7 @@ def test_out_of_range(tmp_path):
             ("out_of_range", None, gain)
 
 
-@pytest.mark.parametrize("gain_4, gain_6, best", [(8.5, 7.4, 4), (8.6, 7.55, 6)])
+@pytest.mark.parametrize("gain_4, gain_6, best", [(8.5, 7.4, 4), (8.45, 7.6, 6)])
 @pytest.mark.parametrize("reverse", [False, True])
 def test_nearer_reading_wins(tmp_path, gain_4, gain_6, best, reverse):
     # 4 overshoots, 6 undershoots and the prediction points back at 4
@@ -177,12 +223,12 @@ def test_bad_byte_in_part_name(tmp_path, capsys):
         path.read_bytes().decode("utf-8")
 
     out = tmp_path / "results.csv"
-    assert lot.main([str(path), "--out", str(out)]) == 1
+    assert lot.main([str(path), *MODE, "--out", str(out)]) == 1
     rows = {row["part"]: row for row in csv.DictReader(out.open())}
     assert list(rows) == ["K01", "K02", "K\\xe903", "K04"]
     assert [(rows[part]["status"], rows[part]["code"], rows[part]["gain_db"])
             for part in ("K01", "K02", "K04")] == \
-        [("trimmed", "4", "8.01"), ("trimmed", "8", "8.0"), ("trimmed", "0", "8.138")]
+        [("trimmed", "4", "7.975"), ("trimmed", "8", "8.0"), ("trimmed", "0", "8.07")]
     bad = rows["K\\xe903"]
     assert (bad["status"], bad["code"], bad["gain_db"]) == ("error", "", "")
     assert bad["reason"] == "line 5: part K\\xe903 is not UTF-8 (byte 0xe9)"
@@ -204,7 +250,7 @@ def test_bad_byte_in_reading(tmp_path, line, problem):
     lines = ["part,code,gain_db"] + good_lines()[:20]
     path.write_bytes("\n".join(lines).encode() + b"\n" + line + b"\n"
                      + "\n".join(good_lines()[20:]).encode() + b"\n")
-    assert lot.main([str(path)]) == 1
+    assert lot.main([str(path), *MODE]) == 1
     results = {result.part: result for result in lot.trim_lot(lot.read_lot(path), PARAMS)}
     check_good(results)
     assert results["BAD"].status == "error"
@@ -231,18 +277,29 @@ def test_file_failures(tmp_path, capsys, text):
     path = tmp_path / "lot.csv"
     if text is not None:
         path.write_text(text)
-    assert lot.main([str(path)]) == 2
+    assert lot.main([str(path), *MODE]) == 2
     assert capsys.readouterr().err.startswith("lot: ")
     with pytest.raises(MeasurementError):
         lot.read_lot(path)
 
 
-def test_module_command():
-    command = [sys.executable, "-m", "kakra.lot", str(CASES / "lot_example.csv")]
+@pytest.mark.parametrize("mhz, name", [("100", "lot_example.csv"), ("1000", "lot_example_1ghz.csv")])
+def test_module_command(mhz, name):
+    command = [sys.executable, "-m", "kakra.lot", str(CASES / name), "--if-mhz", mhz]
     finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert finished.returncode == 0
     assert finished.stderr == ""
     assert finished.stdout.splitlines()[2].split() == ["K02", "trimmed", "8", "8.000"]
+
+
+def test_module_command_without_mode(tmp_path):
+    out = tmp_path / "results.csv"
+    command = [sys.executable, "-m", "kakra.lot", str(CASES / "lot_example.csv"), "--out", str(out)]
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert finished.returncode == 2
+    assert finished.stdout == ""
+    assert "required: --if-mhz" in finished.stderr
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_command_name(capsys):
@@ -258,12 +315,12 @@ def test_old_command_refused(tmp_path):
     finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert finished.returncode != 0
     assert finished.stdout == ""
-    assert "python3 -m kakra.lot LOTFILE" in finished.stderr
+    assert "python3 -m kakra.lot LOTFILE --if-mhz MHZ" in finished.stderr
     assert list(tmp_path.iterdir()) == []
 
 
 def test_bad_byte_command():
-    command = [sys.executable, "-m", "kakra.lot", str(CASES / "lot_bad_byte.csv")]
+    command = [sys.executable, "-m", "kakra.lot", str(CASES / "lot_bad_byte.csv"), *MODE]
     finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert finished.returncode == 1
     assert finished.stdout.splitlines()[3].split()[:2] == ["K\\xe903", "error"]
@@ -307,7 +364,7 @@ def test_out_is_lot_file(tmp_path, capsys, kind):
     lotfile, out = other_name(kind, path)
     files = sorted(tmp_path.rglob("*"))
 
-    assert lot.main([str(lotfile), "--out", str(out)]) == 2
+    assert lot.main([str(lotfile), *MODE, "--out", str(out)]) == 2
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err == (f"lot: {out}: same file as the lot file {lotfile}, "
@@ -319,7 +376,7 @@ def test_out_is_lot_file(tmp_path, capsys, kind):
 def test_out_is_lot_file_command(tmp_path):
     path = lot_copy(tmp_path)
     readings = path.read_bytes()
-    command = [sys.executable, "-m", "kakra.lot", str(path), "--out", str(path)]
+    command = [sys.executable, "-m", "kakra.lot", str(path), *MODE, "--out", str(path)]
     finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert finished.returncode == 2
     assert finished.stdout == ""
@@ -351,7 +408,7 @@ def test_failed_write_keeps_old_output(tmp_path, capsys, monkeypatch, old):
 
     writer = csv.writer
     monkeypatch.setattr(lot.csv, "writer", lambda *args, **kwargs: FailingWriter(writer(*args, **kwargs)))
-    assert lot.main([str(path), "--out", str(out)]) == 2
+    assert lot.main([str(path), *MODE, "--out", str(out)]) == 2
     assert f"lot: {out}: cannot write" in capsys.readouterr().err
     assert sorted(tmp_path.iterdir()) == files
     if old is None:
@@ -370,7 +427,7 @@ def test_write_replaces_output(tmp_path):
     link = tmp_path / "latest.csv"
     link.symlink_to(out)
 
-    assert lot.main([str(path), "--out", str(link)]) == 0
+    assert lot.main([str(path), *MODE, "--out", str(link)]) == 0
     assert link.is_symlink()
     assert sorted(folder.iterdir()) == [out]
     assert out.stat().st_mode & 0o777 == 0o640
@@ -380,7 +437,7 @@ def test_write_replaces_output(tmp_path):
     umask = os.umask(0o022)
     try:
         new = tmp_path / "new.csv"
-        assert lot.main([str(path), "--out", str(new)]) == 0
+        assert lot.main([str(path), *MODE, "--out", str(new)]) == 0
     finally:
         os.umask(umask)
     assert new.stat().st_mode & 0o777 == 0o644

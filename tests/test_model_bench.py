@@ -3,13 +3,17 @@
 # ============================================================================
 
 import math
+import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kakra import model_bench
+from kakra.bench import set_if_mode
 from kakra.errors import MeasurementError
 from kakra.netlist import Device
+from kakra.post_band import RF_MHZ as BAND_MHZ
 from kakra.trim import LoadParameters, gain_step_db
 from kakra.twotone import available_dbm
 
@@ -63,6 +67,26 @@ def test_model_deck_levels_card_and_corner():
     assert ".lib" not in text
 
 
+@pytest.mark.parametrize("deck", [model_bench.MODEL_DECK, model_bench.QUAD_DECK,
+                                  model_bench.GM_DECK])
+def test_decks_take_the_mode(deck):
+    # one mode line, ifsel driven from it, and no IF or LO written as a number
+    text = (ROOT / deck).read_text()
+    assert re.findall(r"(?m)^\.param if_mhz=.*$", text) == [".param if_mhz=100"]
+    assert "Vsel  selset 0 {ifsel_v}" in text
+    assert re.search(r"(?m)^(NMIX|XLOAD) .* trim3 ifsel ", text)
+    for fixed in ("12.1G", "100e6", "100 MHz below"):
+        assert fixed not in text
+    assert ".param if_mhz=1000\n" in set_if_mode(text, 1000)
+
+
+def test_model_deck_in_the_1ghz_mode():
+    deck = set_if_mode((ROOT / model_bench.MODEL_DECK).read_text(), 1000)
+    text = model_bench.model_deck(deck, HEADER, Path("/a.osdi"), Path("/b.mod"), [0.01])
+    assert text.count(".param if_mhz=1000") == 1
+    assert "if_mhz=100\n" not in text
+
+
 def test_model_deck_refuses_a_changed_deck():
     deck = (ROOT / model_bench.MODEL_DECK).read_text()
     for broken in (deck.replace("foreach level", "foreach step"),
@@ -89,22 +113,24 @@ def write_steps(folder, gains):
     (folder / "model_steps.txt").write_text("\n".join(lines) + "\n")
 
 
-def equation_gains(temperature_c, mid=4.2):
-    params = LoadParameters(temperature=temperature_c)
+def equation_gains(params, mid=4.2):
     return {code: mid * 10 ** (gain_step_db(code, params) / 20) for code in range(16)}
 
 
-def test_model_steps_against_the_equation(tmp_path):
-    gains = equation_gains(85.0)
+@pytest.mark.parametrize("mhz", [100, 1000])
+def test_model_steps_against_the_equation(tmp_path, mhz):
+    params = LoadParameters(temperature=85.0, if_mhz=mhz)
+    gains = equation_gains(params)
     write_steps(tmp_path, gains)
-    assert model_bench.model_steps(tmp_path, 85.0) < 1e-6
+    assert model_bench.model_steps(tmp_path, params) < 1e-6
 
-    # the same steps read at another temperature, and one step doubled
-    assert model_bench.model_steps(tmp_path, -40.0) > 0.05
-    gains[15] = gains[15] / 10 ** (gain_step_db(15, LoadParameters(temperature=85.0)) / 20)
+    # the same steps read in the other mode, and one step doubled
+    other = LoadParameters(temperature=85.0, if_mhz=1100 - mhz)
+    assert model_bench.model_steps(tmp_path, other) > 0.3
+    gains[15] = gains[15] / 10 ** (gain_step_db(15, params) / 20)
     write_steps(tmp_path, gains)
-    assert model_bench.model_steps(tmp_path, 85.0) == pytest.approx(
-        -gain_step_db(15, LoadParameters(temperature=85.0)), abs=1e-6)
+    assert model_bench.model_steps(tmp_path, params) == pytest.approx(
+        -gain_step_db(15, params), abs=1e-6)
 
 
 @pytest.mark.parametrize("text", [
@@ -118,7 +144,43 @@ def test_model_steps_against_the_equation(tmp_path):
 def test_model_steps_garbled(tmp_path, text):
     (tmp_path / "model_steps.txt").write_text(text)
     with pytest.raises(MeasurementError):
-        model_bench.model_steps(tmp_path, 27.0)
+        model_bench.model_steps(tmp_path, LoadParameters())
+
+
+# two tones through a memoryless cubic at the IF, EMF per side in the name
+A1 = 1.6
+A3 = -0.9
+
+
+def write_twotone(folder, levels, if_hz):
+    time = np.arange(99.99e-9, 150.0001e-9, 5e-12)
+    for mhz in BAND_MHZ:
+        for level in levels:
+            drive = 2 * level * (np.cos(2 * np.pi * if_hz * time)
+                                 + np.cos(2 * np.pi * (if_hz + 20e6) * time + 0.4))
+            output = A1 * drive + A3 * drive**3
+            table = np.column_stack([time, 1.5 + output / 2, 1.5 - output / 2])
+            np.savetxt(folder / f"model_twotone_{mhz}_{level:.6e}.dat", table,
+                       header="time v(if_p) v(if_n)", comments="", fmt="%.12e")
+
+
+@pytest.mark.parametrize("if_hz", [100e6, 1e9])
+def test_model_iip3_of_a_cubic(tmp_path, if_hz):
+    levels = model_bench.twotone_emf(-2.0)
+    write_twotone(tmp_path, levels, if_hz)
+    results = model_bench.model_iip3(tmp_path, levels, if_hz)
+    expected = 10 * math.log10(4 / 3 * abs(A1 / A3) / 400 / 1e-3)
+    assert list(results) == list(BAND_MHZ)
+    for result in results.values():
+        assert result.iip3_dbm == pytest.approx(expected, abs=0.01)
+        assert result.im3_slope == pytest.approx(3.0, abs=0.01)
+
+
+def test_model_iip3_needs_the_mode_of_the_run(tmp_path):
+    levels = model_bench.twotone_emf(-2.0)
+    write_twotone(tmp_path, levels, 1e9)
+    with pytest.raises(MeasurementError):
+        model_bench.model_iip3(tmp_path, levels, 100e6)
 
 
 def write_noise(folder, model, source):

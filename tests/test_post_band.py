@@ -18,15 +18,15 @@ GAINS_DB = {11700: 7.1, 11900: 8.3, 12200: 8.0, 12500: 7.6, 12700: 6.9}
 # Synthetic band files
 # ----------------------------------------------------------------------------
 
-def write_band(folder, rf_mhz, gain_db):
+def write_band(folder, rf_mhz, gain_db, if_mhz=100):
     rng = np.random.default_rng(rf_mhz)
     steps = rng.uniform(0.2e-12, 1.0e-12, 30000)
     time = np.concatenate(([0.0], np.cumsum(steps)))
     time = np.append(time[time < 15e-9 - 0.1e-12], 15e-9)
 
     amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** ((gain_db - 40) / 10))
-    lo_hz = (rf_mhz - 100) * 1e6
-    half_if = (amplitude * np.sin(2 * np.pi * 100e6 * time - 1.1)
+    lo_hz = (rf_mhz - if_mhz) * 1e6
+    half_if = (amplitude * np.sin(2 * np.pi * if_mhz * 1e6 * time - 1.1)
                + 1e-3 * np.sin(2 * np.pi * lo_hz * time)) / 2
     table = np.column_stack((time, 1.44 + half_if, 1.44 - half_if))
     np.savetxt(folder / f"band_{rf_mhz}.dat", table, fmt="%.8e",
@@ -37,9 +37,11 @@ def write_band(folder, rf_mhz, gain_db):
 # Post command
 # ----------------------------------------------------------------------------
 
-def test_band_figures(tmp_path, post_figures):
+@pytest.mark.parametrize("if_mhz", [100, 1000])
+def test_band_figures(tmp_path, post_figures, if_mhz):
     for rf_mhz, gain_db in GAINS_DB.items():
-        write_band(tmp_path, rf_mhz, gain_db)
+        write_band(tmp_path, rf_mhz, gain_db, if_mhz)
+    (tmp_path / "run.log").write_text(f"bench_if_mhz = {if_mhz}\n")
     code, figures, error = post_figures("kakra.post_band", tmp_path)
     assert code == 0, error
 
@@ -53,8 +55,18 @@ def test_missing_band_file_fails(tmp_path, post_figures):
     for rf_mhz, gain_db in GAINS_DB.items():
         if rf_mhz != 12500:
             write_band(tmp_path, rf_mhz, gain_db)
+    (tmp_path / "run.log").write_text("bench_if_mhz = 100\n")
     code, figures, error = post_figures("kakra.post_band", tmp_path)
     assert code != 0 and not figures and "band_12500.dat" in error
+
+
+@pytest.mark.parametrize("log", ["", "bench_if_mhz = 300\n"])
+def test_band_needs_a_built_mode(tmp_path, post_figures, log):
+    for rf_mhz, gain_db in GAINS_DB.items():
+        write_band(tmp_path, rf_mhz, gain_db)
+    (tmp_path / "run.log").write_text(log)
+    code, figures, error = post_figures("kakra.post_band", tmp_path)
+    assert code != 0 and not figures and "bench_if_mhz" in error
 
 
 # ----------------------------------------------------------------------------

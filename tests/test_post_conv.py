@@ -52,27 +52,28 @@ EXPECTED = {
 # Synthetic conv.dat
 # ----------------------------------------------------------------------------
 
-def conv_columns(prefix="@q.xdut.xcore.xquad.", swap_pairs=False):
+def conv_columns(prefix="@q.xdut.xcore.xquad.", swap_pairs=False, if_hz=100e6):
     rng = np.random.default_rng(7)
     steps = rng.uniform(0.2e-12, 1.0e-12, 30000)
     time = np.concatenate(([0.0], np.cumsum(steps)))
     time = np.append(time[time < 15e-9 - 0.1e-12], 15e-9)
 
-    lo = np.sin(2 * np.pi * 12.1e9 * time)
-    half_if = (IF_AMPLITUDE_V * np.sin(2 * np.pi * 100e6 * time + 0.4)
-               + LEAK_AMPLITUDE_V * np.cos(2 * np.pi * 12.1e9 * time)
+    lo_hz = 12.2e9 - if_hz
+    lo = np.sin(2 * np.pi * lo_hz * time)
+    half_if = (IF_AMPLITUDE_V * np.sin(2 * np.pi * if_hz * time + 0.4)
+               + LEAK_AMPLITUDE_V * np.cos(2 * np.pi * lo_hz * time)
                + 2e-3 * np.sin(2 * np.pi * 12.2e9 * time)) / 2
     columns = {
         "time":    time,
         "v(if_p)": 1.44 + half_if,
         "v(if_n)": 1.44 - half_if,
         "v(vdd)":  np.full_like(time, 3.3),
-        "i(vdd)":  -(12e-3 + 1e-3 * np.sin(2 * np.pi * 100e6 * time)),
+        "i(vdd)":  -(12e-3 + 1e-3 * np.sin(2 * np.pi * if_hz * time)),
     }
 
     # Base and load nodes
     base = BASE_V * np.sin(2 * np.pi * 12.2e9 * time + 0.3) / 2
-    load = LOAD_V * np.sin(2 * np.pi * 100e6 * time - 0.7) / 2
+    load = LOAD_V * np.sin(2 * np.pi * if_hz * time - 0.7) / 2
     columns["v(xdut.base_p)"] = 1.0 + base
     columns["v(xdut.base_n)"] = 1.0 - base
     columns["v(xdut.load_p)"] = 2.3 + load
@@ -86,7 +87,7 @@ def conv_columns(prefix="@q.xdut.xcore.xquad.", swap_pairs=False):
     if swap_pairs:
         names = names[4:] + names[:4]
     rf = RF_A * np.sin(2 * np.pi * 12.2e9 * time + 0.3)
-    if_current = IF_A * np.sin(2 * np.pi * 100e6 * time - 0.7)
+    if_current = IF_A * np.sin(2 * np.pi * if_hz * time - 0.7)
     for device, (mean, swing) in zip(names, QUAD_CURRENTS.values()):
         rf_sign = 1 if device[2] in "34" else -1
         if_sign = 1 if device[2] in "35" else -1
@@ -114,9 +115,9 @@ SIDES = {"if_p": ["xquad.xq3a", "xquad.xq3b", "xquad.xq5a", "xquad.xq5b"],
          "if_n": ["xquad.xq4a", "xquad.xq4b", "xquad.xq6a", "xquad.xq6b"]}
 
 
-def run_post(folder, pairs=PAIRS, sides=SIDES):
+def run_post(folder, pairs=PAIRS, sides=SIDES, if_hz=100e6):
     try:
-        return 0, post_conv.measure(folder, pairs, sides), ""
+        return 0, post_conv.measure(folder, pairs, sides, if_hz), ""
     except MeasurementError as error:
         return 1, {}, str(error)
 
@@ -131,11 +132,19 @@ def check(figures):
 # Figures
 # ----------------------------------------------------------------------------
 
-def test_known_figures(tmp_path):
-    write_conv(tmp_path, conv_columns())
-    code, figures, error = run_post(tmp_path)
+@pytest.mark.parametrize("if_hz", [100e6, 1e9])
+def test_known_figures(tmp_path, if_hz):
+    write_conv(tmp_path, conv_columns(if_hz=if_hz))
+    code, figures, error = run_post(tmp_path, if_hz=if_hz)
     assert code == 0, error
     check(figures)
+
+
+@pytest.mark.parametrize("written, read", [(100e6, 1e9), (1e9, 100e6)])
+def test_other_mode_reads_no_gain(tmp_path, written, read):
+    write_conv(tmp_path, conv_columns(if_hz=written))
+    code, figures, error = run_post(tmp_path, if_hz=read)
+    assert code != 0 or figures["cg_db"] < EXPECTED["cg_db"] - 10
 
 
 def test_column_order_and_prefix_do_not_matter(tmp_path):

@@ -13,9 +13,10 @@ from kakra.trim import LoadParameters, load_admittance
 PARAMS = LoadParameters()
 
 
-def write_table(path, impedances, gain=0.5, header="code impedance_ohm buffer_gain"):
+def write_table(path, impedances, gain=0.5, header="code impedance_ohm buffer_gain", if_mhz=100):
     lines = [header] + [f"{code} {value} {gain}" for code, value in enumerate(impedances)]
     path.write_text("\n".join(lines) + "\n")
+    (path.parent / "run.log").write_text(f"bench_if_mhz = {if_mhz}\n")
 
 
 def equation_impedances(scale=1.0, params=PARAMS):
@@ -86,6 +87,25 @@ def test_hot_table_needs_the_hot_equation(tmp_path):
     assert figures["trim_equation_error_db"] == pytest.approx(0, abs=1e-9)
     figures, _ = post_load.measure(tmp_path, temperature=-40.0)
     assert figures["trim_equation_error_db"] > 0.1
+
+
+@pytest.mark.parametrize("table_mhz, read_mhz", [(1000, 100), (100, 1000)])
+def test_table_needs_its_own_mode(tmp_path, table_mhz, read_mhz):
+    params = LoadParameters(if_mhz=table_mhz)
+    write_table(tmp_path / "load_z.txt", equation_impedances(params=params), if_mhz=table_mhz)
+    figures, _ = post_load.measure(tmp_path, temperature=27.0)
+    assert figures["trim_equation_error_db"] == pytest.approx(0, abs=1e-9)
+    write_table(tmp_path / "load_z.txt", equation_impedances(params=params), if_mhz=read_mhz)
+    figures, _ = post_load.measure(tmp_path, temperature=27.0)
+    assert figures["trim_equation_error_db"] > 0.1
+
+
+@pytest.mark.parametrize("log", ["", "bench_if_mhz = 500\n"])
+def test_missing_or_unknown_mode_fails(tmp_path, log):
+    write_table(tmp_path / "load_z.txt", equation_impedances())
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(MeasurementError):
+        post_load.measure(tmp_path, temperature=27.0)
 
 
 def test_load_rises_with_temperature():

@@ -53,22 +53,24 @@ def write_dump(path, frequency, densities):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_transient(path):
+def write_transient(path, if_hz=100e6):
     time = np.linspace(0, 15e-9, 60001)
     amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** ((-40 + GAIN_DB) / 10))
-    if_p = 1.4 + amplitude / 2 * np.sin(2 * np.pi * 100e6 * time)
-    quad_p = 2.0 + LO_V / 2 * np.sin(2 * np.pi * 12.1e9 * time)
+    if_p = 1.4 + amplitude / 2 * np.sin(2 * np.pi * if_hz * time)
+    quad_p = 2.0 + LO_V / 2 * np.sin(2 * np.pi * (12.2e9 - if_hz) * time)
     rows = np.column_stack([time, if_p, 2.8 - if_p, quad_p, 4.0 - quad_p])
     np.savetxt(path, rows, header="time v(if_p) v(if_n) v(quad_p) v(quad_n)", comments="")
 
 
-@pytest.fixture
-def folder(tmp_path):
-    write_dump(tmp_path / "noise_switched_if.txt", 100e6, SWITCHED)
-    write_dump(tmp_path / "noise_balanced_if.txt", 100e6, BALANCED)
-    write_dump(tmp_path / "noise_switched_lsb.txt", 12.0e9, SIDEBAND)
+@pytest.fixture(params=[100, 1000])
+def folder(tmp_path, request):
+    if_hz = request.param * 1e6
+    write_dump(tmp_path / "noise_switched_if.txt", if_hz, SWITCHED)
+    write_dump(tmp_path / "noise_balanced_if.txt", if_hz, BALANCED)
+    write_dump(tmp_path / "noise_switched_lsb.txt", 12.2e9 - 2 * if_hz, SIDEBAND)
     write_dump(tmp_path / "noise_switched_usb.txt", 12.2e9, UPPER)
-    write_transient(tmp_path / "noise_tran.dat")
+    write_transient(tmp_path / "noise_tran.dat", if_hz)
+    (tmp_path / "run.log").write_text(f"bench_if_mhz = {request.param}\n")
     (tmp_path / "cells.spice").write_text("".join((ROOT / "ip" / name).read_text() for name in CORE))
     return tmp_path
 

@@ -12,12 +12,20 @@ import numpy as np
 import pytest
 
 from kakra.errors import MeasurementError
-from kakra.trim import (LoadParameters, TrimReadingError, gain_step_db,
+from kakra.trim import (LoadParameters, TrimReadingError, filter_transfer, gain_step_db,
                         load_admittance, trim)
 
 PARAMS = LoadParameters()
 STEPS  = [gain_step_db(code, PARAMS) for code in range(16)]
+MODES  = {mhz: LoadParameters(if_mhz=mhz) for mhz in (100, 1000)}
 ROOT   = Path(__file__).resolve().parents[1]
+
+# steps from mid code at 27 C and typical sheets, codes 0, 4, 7, 9, 15
+KNOWN_STEPS = {
+    100:  (2.0699, 0.9747, 0.2374, -0.2255, -1.4764),
+    1000: (1.5166, 0.7685, 0.2354, -0.1618, -1.2492),
+}
+KNOWN_CODES = (0, 4, 7, 9, 15)
 
 
 class Part:
@@ -32,8 +40,9 @@ class Part:
         return self.law(code)
 
 
-def model_part(mid_gain, slope=1.0):
-    return Part(lambda code: mid_gain + slope * STEPS[code])
+def model_part(mid_gain, slope=1.0, params=PARAMS):
+    steps = [gain_step_db(code, params) for code in range(16)]
+    return Part(lambda code: mid_gain + slope * steps[code])
 
 
 def local_half_step(gains, code):
@@ -42,47 +51,157 @@ def local_half_step(gains, code):
 
 
 # ----------------------------------------------------------------------------
+# Load network by nodal analysis
+# ----------------------------------------------------------------------------
+
+def drift(first, second, celsius):
+    return 1 + first * (celsius - 27) + second * (celsius - 27) ** 2
+
+
+def nodal_impedance(code, params):
+    """Impedance of one side of the load, from the admittance matrix of its
+    every node: load, buffer input, mode branch, unit inner nodes and drains."""
+    omega = 2 * math.pi * (1e9 if params.if_mhz == 1000 else 1e8)
+    rppd = params.rppd_sheet / 260.0
+    rsil = params.rsil_sheet / 7.0
+    rppd_t = rppd * drift(*params.unit_tc, params.temperature)
+    r_load = (560.3 * (0.508 * rppd + 0.492 * rsil)
+              * drift(*params.load_tc, params.temperature))
+    r_pulldown = params.r_pulldown * params.rhigh_sheet / 1360.0
+    cmim = params.cmim_scale
+
+    names = ["load", "base", "mode_mid", "mode_drain"]
+    names += [f"{kind}{bit}" for bit in range(4) for kind in ("inner", "drain")]
+    index = {name: number for number, name in enumerate(names)}
+    matrix = np.zeros((len(names), len(names)), dtype=complex)
+
+    def element(first, second, admittance):
+        for node in (first, second):
+            if node is not None:
+                matrix[index[node], index[node]] += admittance
+        if first is not None and second is not None:
+            matrix[index[first], index[second]] -= admittance
+            matrix[index[second], index[first]] -= admittance
+
+    def capacitor(first, second, farad):
+        element(first, second, 1j * omega * farad)
+
+    element("load", None, 1 / r_load)
+    capacitor("load", None, params.c_node)
+    element("load", "base", 1 / (params.r_filter * rppd_t))
+    element("base", None, params.g_buffer)
+    capacitor("base", None, params.c_buffer)
+    for bit in range(4):
+        units = 2 ** bit
+        capacitor("load", f"inner{bit}", units * params.c_unit * cmim)
+        element(f"inner{bit}", None, 1 / r_pulldown)
+        capacitor(f"inner{bit}", None, units * params.c_mid)
+        element(f"inner{bit}", f"drain{bit}", units / (params.r_unit * rppd_t))
+        if code >> bit & 1:
+            element(f"drain{bit}", None, 1 / params.r_on[bit])
+        else:
+            capacitor(f"drain{bit}", None, params.c_drain[bit])
+    capacitor("load", "mode_drain", params.c_if * cmim)
+    capacitor("load", "mode_mid", params.c_mode * cmim)
+    capacitor("mode_mid", None, params.c_mode_mid)
+    element("mode_mid", "mode_drain", 1 / (params.r_mode * rppd_t))
+    if params.if_mhz == 100:
+        element("mode_drain", None, 1 / params.r_on_mode)
+    else:
+        element("mode_drain", None, 1 / r_pulldown)
+        capacitor("mode_drain", None, params.c_drain_mode)
+
+    current = np.zeros(len(names), dtype=complex)
+    current[index["load"]] = 1.0
+    return np.linalg.solve(matrix, current)[index["load"]]
+
+
+# ----------------------------------------------------------------------------
 # Gain-versus-code model
 # ----------------------------------------------------------------------------
 
-def test_default_steps():
-    assert STEPS[8] == 0.0
-    assert STEPS[0] == pytest.approx(2.1376, abs=1e-4)
-    assert STEPS[15] == pytest.approx(-1.5170, abs=1e-4)
-    assert all(high > low for high, low in zip(STEPS, STEPS[1:]))
-    assert gain_step_db(3, PARAMS, reference=3) == 0.0
-    assert gain_step_db(0, PARAMS, reference=15) == pytest.approx(2.1376 + 1.5170, abs=2e-4)
+@pytest.mark.parametrize("mhz", [100, 1000])
+def test_known_steps(mhz):
+    params = MODES[mhz]
+    steps = [gain_step_db(code, params) for code in range(16)]
+    assert steps[8] == 0.0
+    assert [steps[code] for code in KNOWN_CODES] == pytest.approx(KNOWN_STEPS[mhz], abs=1e-4)
+    assert all(high > low for high, low in zip(steps, steps[1:]))
+    assert gain_step_db(3, params, reference=3) == 0.0
+    assert gain_step_db(0, params, reference=15) == pytest.approx(
+        KNOWN_STEPS[mhz][0] - KNOWN_STEPS[mhz][-1], abs=2e-4)
 
 
-def series_to_parallel(resistance, capacitance, omega):
-    """Conductance and susceptance of a series R-C."""
-    denominator = 1 + (omega * resistance * capacitance) ** 2
-    conductance = omega ** 2 * capacitance ** 2 * resistance / denominator
-    susceptance = omega * capacitance / denominator
-    return conductance, susceptance
+def test_modes_differ():
+    # the 1 GHz range is narrower, and its mid code sits above the 100 MHz one
+    assert KNOWN_STEPS[1000][0] < KNOWN_STEPS[100][0] - 0.5
+    assert abs(load_admittance(8, MODES[1000])) < abs(load_admittance(8, MODES[100]))
 
 
-def magnitude_by_hand(code, params):
-    omega = 2 * math.pi * params.frequency
-    conductance = 1 / params.r_load + params.g_buffer
-    susceptance = omega * (params.c_if + params.c_buffer)
-    for bit in range(4):
-        units = 2 ** bit
-        resistance = params.r_unit / units
-        if not code >> bit & 1:
-            resistance += params.r_pulldown
-        g, b = series_to_parallel(resistance, units * params.c_unit, omega)
-        conductance += g
-        susceptance += b
-    return math.hypot(conductance, susceptance)
+@pytest.mark.parametrize("mhz", [100, 1000])
+@pytest.mark.parametrize("temperature", [-40.0, 27.0, 85.0])
+@pytest.mark.parametrize("code", [0, 5, 8, 10, 15])
+def test_network_by_nodal_analysis(mhz, temperature, code):
+    params = LoadParameters(temperature=temperature, if_mhz=mhz)
+    assert 1 / load_admittance(code, params) == pytest.approx(nodal_impedance(code, params),
+                                                              rel=1e-9)
 
 
-@pytest.mark.parametrize("code", [0, 5, 10, 15])
-def test_ideal_switch_by_hand(code):
-    ideal = replace(PARAMS, r_on=(0.0,) * 4, c_drain=(0.0,) * 4, g_buffer=1e-4)
-    expected = 20 * math.log10(magnitude_by_hand(8, ideal) / magnitude_by_hand(code, ideal))
-    assert gain_step_db(code, ideal) == pytest.approx(expected, abs=1e-12)
-    assert abs(load_admittance(code, ideal)) == pytest.approx(magnitude_by_hand(code, ideal), rel=1e-12)
+SLOW = {"rppd_sheet": 286.0, "rsil_sheet": 7.98, "rhigh_sheet": 1700.0, "cmim_scale": 1.1}
+FAST = {"rppd_sheet": 234.0, "rsil_sheet": 6.02, "rhigh_sheet": 1020.0, "cmim_scale": 0.9}
+
+
+@pytest.mark.parametrize("mhz", [100, 1000])
+@pytest.mark.parametrize("process", [SLOW, FAST])
+def test_process_by_nodal_analysis(mhz, process):
+    params = LoadParameters(temperature=27.0, if_mhz=mhz, **process)
+    for code in (0, 7, 15):
+        assert 1 / load_admittance(code, params) == pytest.approx(
+            nodal_impedance(code, params), rel=1e-9)
+
+
+@pytest.mark.parametrize("name, value", [("rppd_sheet", 286.0), ("rsil_sheet", 7.7),
+                                         ("rhigh_sheet", 1700.0), ("cmim_scale", 1.1)])
+def test_each_process_term_counts(name, value):
+    for params in MODES.values():
+        other = replace(params, **{name: value})
+        assert abs(gain_step_db(0, other) - gain_step_db(0, params)) > 1e-4
+
+
+def test_process_moves_the_load():
+    # 10 % more resistance raises the mid-code load, more at 100 MHz than at 1 GHz
+    for mhz, low, high in ((100, 1.06, 1.11), (1000, 1.03, 1.08)):
+        params = MODES[mhz]
+        raised = replace(params, rppd_sheet=286.0, rsil_sheet=7.7)
+        ratio = abs(load_admittance(8, params)) / abs(load_admittance(8, raised))
+        assert low < ratio < high
+
+
+def test_filter_transfer():
+    for params in MODES.values():
+        omega = 2 * math.pi * params.frequency
+        expected = 1 / (1 + params.r_filter * (params.g_buffer + 1j * omega * params.c_buffer))
+        assert filter_transfer(params) == pytest.approx(expected, rel=1e-12)
+    assert abs(filter_transfer(MODES[1000])) < abs(filter_transfer(MODES[100])) < 1
+    slow = LoadParameters(**SLOW)
+    assert abs(filter_transfer(slow)) < abs(filter_transfer(PARAMS))
+
+
+@pytest.mark.parametrize("mhz, frequency, mode_on", [(100, 1e8, True), (1000, 1e9, False),
+                                                     (100.0, 1e8, True), (np.float64(1000), 1e9, False)])
+def test_mode_sets_frequency_and_switch(mhz, frequency, mode_on):
+    params = LoadParameters(if_mhz=mhz)
+    assert (params.frequency, params.mode_on, params.if_mhz) == (frequency, mode_on, float(mhz))
+    assert LoadParameters().if_mhz == 100.0
+
+
+@pytest.mark.parametrize("mhz", [0, 10, 500, 999.9, 1e4, -100, math.nan, math.inf, "100", None,
+                                 True])
+def test_unbuilt_mode_refused(mhz):
+    with pytest.raises(ValueError):
+        LoadParameters(if_mhz=mhz)
+    with pytest.raises(ValueError):
+        replace(PARAMS, if_mhz=mhz)
 
 
 def test_bad_code():
@@ -95,11 +214,15 @@ def test_bad_code():
 # Trim on model parts
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("mid_gain, code", [(6.0, 0), (7.0, 4), (8.0, 8), (9.3, 14), (9.6, 15)])
-def test_exact_model(mid_gain, code):
-    part = model_part(mid_gain)
-    result = trim(part, PARAMS)
-    gains = [mid_gain + step for step in STEPS]
+@pytest.mark.parametrize("mhz, mid_gain, code", [
+    (100, 6.0, 0), (100, 7.0, 4), (100, 8.0, 8), (100, 9.3, 14), (100, 9.5, 15),
+    (1000, 6.5, 0), (1000, 7.0, 3), (1000, 8.0, 8), (1000, 8.6, 11), (1000, 9.3, 15),
+])
+def test_exact_model(mhz, mid_gain, code):
+    params = MODES[mhz]
+    part = model_part(mid_gain, params=params)
+    result = trim(part, params)
+    gains = [mid_gain + gain_step_db(c, params) for c in range(16)]
     assert min(range(16), key=lambda c: abs(gains[c] - 8.0)) == code
     assert result.status == "trimmed"
     assert result.code == code
@@ -109,65 +232,83 @@ def test_exact_model(mid_gain, code):
     assert result.readings == [(c, pytest.approx(gains[c])) for c in part.calls]
 
 
+@pytest.mark.parametrize("mhz, mid_gain, code", [(100, 7.0, 4), (1000, 7.0, 3)])
+def test_other_mode_picks_another_code(mhz, mid_gain, code):
+    # readings of one mode trimmed with the other mode's steps miss the code
+    other = MODES[1100 - mhz]
+    part = model_part(mid_gain, params=MODES[mhz])
+    result = trim(part, other, extra_codes=0)
+    assert part.calls[1] != code
+    assert result.code != code
+
+
+@pytest.mark.parametrize("mhz", [100, 1000])
 @pytest.mark.parametrize("slope", [0.8, 1.2])
-@pytest.mark.parametrize("mid_gain", [6.6, 7.0, 9.2])
-def test_slope_mismatch(mid_gain, slope):
-    part = model_part(mid_gain, slope)
-    result = trim(part, PARAMS)
-    gains = [mid_gain + slope * step for step in STEPS]
+@pytest.mark.parametrize("mid_gain", [7.0, 7.4, 8.6])
+def test_slope_mismatch(mhz, mid_gain, slope):
+    params = MODES[mhz]
+    part = model_part(mid_gain, slope, params)
+    result = trim(part, params)
+    gains = [mid_gain + slope * gain_step_db(code, params) for code in range(16)]
     assert result.status == "trimmed"
     assert result.code == min(range(16), key=lambda c: abs(gains[c] - 8.0))
     assert abs(result.gain_db - 8.0) <= local_half_step(gains, result.code)
     assert len(part.calls) <= 4
 
 
-def test_reanchor_needed():
-    # 7.0 dB at slope 1.2 misses at code 4 (8.21 dB) and settles on 5
-    part = model_part(7.0, 1.2)
-    result = trim(part, PARAMS)
-    assert part.calls == [8, 4, 5]
-    assert result.code == 5
+@pytest.mark.parametrize("mhz, calls", [(100, [8, 4, 5]), (1000, [8, 3, 4])])
+def test_reanchor_needed(mhz, calls):
+    # 7.0 dB at slope 1.2 misses its first code and settles one code up
+    part = model_part(7.0, 1.2, MODES[mhz])
+    result = trim(part, MODES[mhz])
+    assert part.calls == calls
+    assert result.code == calls[-1]
 
 
-@pytest.mark.parametrize("mid_gain", [4.0, 11.5])
-def test_out_of_range(mid_gain):
-    part = model_part(mid_gain)
-    result = trim(part, PARAMS)
-    assert result.status == "out_of_range"
-    assert result.code is None
-    assert result.gain_db == mid_gain
-    assert part.calls == [8]
+@pytest.mark.parametrize("mhz, mid_gains", [(100, (4.0, 11.5)), (1000, (6.3, 9.4))])
+def test_out_of_range(mhz, mid_gains):
+    for mid_gain in mid_gains:
+        part = model_part(mid_gain, params=MODES[mhz])
+        result = trim(part, MODES[mhz])
+        assert result.status == "out_of_range"
+        assert result.code is None
+        assert result.gain_db == mid_gain
+        assert part.calls == [8]
 
 
+@pytest.mark.parametrize("mhz, top, bottom", [(100, 2.2123, -1.5739), (1000, 1.5935, -1.3278)])
 @pytest.mark.parametrize("margin_db, status", [(0.01, "trimmed"), (-0.01, "out_of_range")])
-def test_range_edges(margin_db, status):
-    # half an end step beyond code 0 (2.282 dB) and code 15 (-1.616 dB)
-    top = STEPS[0] + (STEPS[0] - STEPS[1]) / 2
-    bottom = STEPS[15] - (STEPS[14] - STEPS[15]) / 2
-    assert top == pytest.approx(2.2824, abs=1e-4)
-    assert bottom == pytest.approx(-1.6162, abs=1e-4)
+def test_range_edges(mhz, top, bottom, margin_db, status):
+    # half an end step beyond code 0 and code 15
+    params = MODES[mhz]
+    steps = [gain_step_db(code, params) for code in range(16)]
+    assert steps[0] + (steps[0] - steps[1]) / 2 == pytest.approx(top, abs=1e-4)
+    assert steps[15] - (steps[14] - steps[15]) / 2 == pytest.approx(bottom, abs=1e-4)
 
-    low = trim(model_part(8.0 - top + margin_db), PARAMS)
-    high = trim(model_part(8.0 - bottom - margin_db), PARAMS)
+    low = trim(model_part(8.0 - top + margin_db, params=params), params)
+    high = trim(model_part(8.0 - bottom - margin_db, params=params), params)
     assert (low.status, high.status) == (status, status)
     if status == "trimmed":
         assert (low.code, high.code) == (0, 15)
 
 
+@pytest.mark.parametrize("mhz, low_edge, high_edge", [(100, 5.78768, 9.57392),
+                                                      (1000, 6.40652, 9.32778)])
 @pytest.mark.parametrize("margin_db, status", [(1e-5, "trimmed"), (-1e-5, "out_of_range")])
-def test_mid_reading_edges(margin_db, status):
-    # mid-code readings of 5.71761 and 9.61624 dB reach the ends
-    low = trim(model_part(5.71761 + margin_db), PARAMS)
-    high = trim(model_part(9.61624 - margin_db), PARAMS)
+def test_mid_reading_edges(mhz, low_edge, high_edge, margin_db, status):
+    params = MODES[mhz]
+    steps = [gain_step_db(code, params) for code in range(16)]
+    low = trim(model_part(low_edge + margin_db, params=params), params)
+    high = trim(model_part(high_edge - margin_db, params=params), params)
     assert (low.status, high.status) == (status, status)
     if status == "trimmed":
         assert (low.code, high.code) == (0, 15)
-        assert abs(low.gain_db - 8.0) <= (STEPS[0] - STEPS[1]) / 2
-        assert abs(high.gain_db - 8.0) <= (STEPS[14] - STEPS[15]) / 2
+        assert abs(low.gain_db - 8.0) <= (steps[0] - steps[1]) / 2
+        assert abs(high.gain_db - 8.0) <= (steps[14] - steps[15]) / 2
 
 
 def test_out_of_range_after_reanchor():
-    # code 14 reads 8.51 dB and code 15 would still be above 8.2 dB
+    # code 14 reads 8.53 dB and code 15 would still be above 8.2 dB
     part = model_part(9.3, 0.6)
     result = trim(part, PARAMS)
     assert part.calls == [8, 14]
@@ -176,28 +317,28 @@ def test_out_of_range_after_reanchor():
     assert result.gain_db == pytest.approx(9.3 + 0.6 * STEPS[14])
 
 
-@pytest.mark.parametrize("gain_4, gain_6, best", [(8.5, 7.4, 4), (8.6, 7.55, 6)])
-def test_best_code_either_order(gain_4, gain_6, best):
+def test_best_code_either_order():
     # 4 overshoots, 6 undershoots and the prediction points back at 4
-    table = {8: 7.0, 4: gain_4, 6: gain_6}
+    table = {8: 7.0, 4: 8.5, 6: 7.4}
     part = Part(table.__getitem__)
     result = trim(part, PARAMS)
     assert part.calls == [8, 4, 6]
     assert result.status == "trimmed"
-    assert result.code == best
-    assert result.gain_db == table[best]
+    assert result.code == 4
+    assert result.gain_db == table[4]
 
 
+@pytest.mark.parametrize("mhz", [100, 1000])
 @pytest.mark.parametrize("extra_codes", [0, 1, 2, 3])
-def test_reading_budget(extra_codes):
+def test_reading_budget(mhz, extra_codes):
     rng = np.random.default_rng(7)
     for _ in range(200):
         mid_gain = rng.uniform(4.0, 12.0)
         slope = rng.uniform(0.3, 2.0)
         ripple = rng.normal(0.0, 0.3, 16)
-        part = model_part(mid_gain, slope)
+        part = model_part(mid_gain, slope, MODES[mhz])
         part.law = lambda code, law=part.law: law(code) + ripple[code]
-        result = trim(part, PARAMS, extra_codes=extra_codes)
+        result = trim(part, MODES[mhz], extra_codes=extra_codes)
         assert len(part.calls) <= 2 + extra_codes
         assert len(set(part.calls)) == len(part.calls)
         if result.status == "trimmed":
@@ -205,16 +346,16 @@ def test_reading_budget(extra_codes):
 
 
 def test_budget_used_up():
-    # slope 0.6 from 7.0 dB needs codes 4, 3 and 2
-    part = model_part(7.0, 0.6)
-    assert trim(part, PARAMS, extra_codes=2).code == 2
-    assert part.calls == [8, 4, 3, 2]
+    # slope 0.6 from 7.3 dB needs codes 5 and 4
+    part = model_part(7.3, 0.6)
+    assert trim(part, PARAMS, extra_codes=2).code == 4
+    assert part.calls == [8, 5, 4]
 
-    part = model_part(7.0, 0.6)
+    part = model_part(7.3, 0.6)
     result = trim(part, PARAMS, extra_codes=0)
-    assert part.calls == [8, 4]
+    assert part.calls == [8, 5]
     assert result.status == "trimmed"
-    assert result.code == 4
+    assert result.code == 5
 
 
 # ----------------------------------------------------------------------------

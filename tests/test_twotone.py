@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kakra import twotone_bench
 from kakra.errors import MeasurementError
 from kakra.spectrum import dbm
-from kakra.twotone import intercept, tone_emf_v, tone_powers, twotone_levels
+from kakra.twotone import WINDOW_S, intercept, tone_emf_v, tone_powers, twotone_levels
 from kakra.twotone_bench import DECK, set_tone_level
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,13 +37,13 @@ def cubic_iip3_dbm(a1, a3):
     return dbm(math.sqrt(4 / 3 * abs(a1 / a3)), LOAD_OHM)
 
 
-def drive(level_dbm):
-    return peak_v(level_dbm) * (np.cos(2 * np.pi * IF_LOW_HZ * TIME)
-                                + np.cos(2 * np.pi * (IF_LOW_HZ + SPACING_HZ) * TIME))
+def drive(level_dbm, if_hz=IF_LOW_HZ):
+    return peak_v(level_dbm) * (np.cos(2 * np.pi * if_hz * TIME)
+                                + np.cos(2 * np.pi * (if_hz + SPACING_HZ) * TIME))
 
 
-def readings(response, levels=LEVELS_DBM):
-    pairs = [twotone_levels(TIME, response(drive(level)), LOAD_OHM, IF_LOW_HZ, SPACING_HZ,
+def readings(response, levels=LEVELS_DBM, if_hz=IF_LOW_HZ):
+    pairs = [twotone_levels(TIME, response(drive(level, if_hz)), LOAD_OHM, if_hz, SPACING_HZ,
                             START_S, STOP_S) for level in levels]
     return list(levels), [pair[0] for pair in pairs], [pair[1] for pair in pairs]
 
@@ -114,12 +115,23 @@ def test_empty_waveform_fails():
 # Intercept of a known cubic
 # ----------------------------------------------------------------------------
 
-def test_cubic_intercept_recovered():
-    result = intercept(*readings(cubic(A1, A3)))
+@pytest.mark.parametrize("if_hz", [100e6, 1e9])
+def test_cubic_intercept_recovered(if_hz):
+    result = intercept(*readings(cubic(A1, A3), if_hz=if_hz))
     assert result.iip3_dbm == pytest.approx(cubic_iip3_dbm(A1, A3), abs=0.1)
     assert result.im3_slope == pytest.approx(3.0, abs=0.01)
     assert result.fundamental_slope == pytest.approx(1.0, abs=0.02)
     assert result.gain_db == pytest.approx(20 * math.log10(A1), abs=0.1)
+
+
+def test_window_holds_whole_cycles_in_both_modes():
+    # tones, products and LO of both modes on the 20 MHz grid
+    start, stop = WINDOW_S
+    for if_hz in (100e6, 1e9):
+        for freq in (if_hz - SPACING_HZ, if_hz, if_hz + SPACING_HZ, if_hz + 2 * SPACING_HZ,
+                     12.2e9, 12.2e9 + SPACING_HZ, 12.2e9 - if_hz):
+            cycles = freq * (stop - start)
+            assert cycles == pytest.approx(round(cycles), abs=1e-6)
 
 
 def test_doubled_cubic_term_lowers_intercept_by_3db():
@@ -210,6 +222,14 @@ def test_garbled_readings_fail(levels, fundamental, im3):
 def test_tone_level_matches_conversion_bench():
     assert tone_emf_v(-40.0) == pytest.approx(3.162e-3, rel=1e-3)
     assert tone_emf_v(-20.0) == pytest.approx(10 * tone_emf_v(-40.0))
+
+
+def test_bench_refuses_the_1ghz_mode(monkeypatch):
+    # the deck runs the 100 MHz IF only, so the other mode stops before any run
+    monkeypatch.setenv("SIGNOFF_IF_MHZ", "1000")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasurementError, match="100 MHz IF only"):
+        twotone_bench.main()
 
 
 def test_deck_tone_level_set_once():
