@@ -6,40 +6,48 @@ KAKRA Ku-band downconversion mixer, IHP SG13G2, datasheet
 =============
 
 KAKRA is a double-balanced downconversion mixer macro for the receiver chip
-of a satellite-TV LNB. It converts the 11.7 to 12.7 GHz downlink to a
-100 MHz IF with low-side LO injection, and its conversion gain is trimmed
-in production to 8 dB by a 4-bit load array, so that the LNB's gain plan
-holds from part to part.
+of a satellite-TV LNB. It converts the 11.7 to 12.7 GHz downlink with
+low-side LO injection to a 100 MHz IF, or to a 1 GHz IF when its ifsel pin
+is high. Its conversion gain is trimmed in production to 8 dB by a 4-bit
+load array in either mode, so that the LNB's gain plan holds from part to
+part.
 
 The mixer is a Gilbert cell built around current injection. An
 rppd-degenerated npn13G2 pair converts the RF voltage to current at 3.0 mA
 a side. A pair of sg13_hv PMOS sources injects 1.3 mA a side into the
 emitter nodes of the switching quad, so the quad and its loads carry only
 1.7 mA a side. The loads can then be large without eating headroom, which
-is where the gain comes from. Half of each load is rsil, whose positive
-temperature coefficient holds the gain within about 0.4 dB from -40 to
-85 C. An emitter follower a side drives the 50 ohm IF load, and an HV NMOS
-pull-down under each follower, driven from the opposite side, takes the
-load current, so the follower's current stays nearly still and the buffer
-adds little distortion.
+is where the gain comes from. Half of each load and half of each input
+shunt are rsil, whose positive temperature coefficient holds the gain
+within about 0.5 dB from -40 to 85 C. An emitter follower a side drives
+the 50 ohm IF load, and an HV NMOS pull-down under each follower, driven
+from the opposite side, takes the load current, so the follower's current
+stays nearly still and the buffer adds little distortion.
+
+In the 1 GHz mode C_IF and a mode branch beside it are switched out of the
+IF node. A 600 ohm resistor in front of each follower base then makes the
+second pole that keeps the LO off the IF port, and the mode branch, which
+is in only at 100 MHz, brings the two modes to about the same gain.
 
 ::
 
-                 vdd ────────┬──────────────────┬─────────────┐
-                             │ RL + trim array  │ diode       │
-  rf_p/n ─► RF input ─► transconductor ─► quad ─► IF node ─► follower ─► if_p/n
-  (DC block, coil,      (Re)              ▲  ▲    (C_IF)     + cross-    50 ohm
-   shunt match)                           │  │               driven
+                 vdd ────────┬──────────────────┬──────────────┐
+                             │ RL + trim array  │ diode        │
+  rf_p/n ─► RF input ─► transconductor ─► quad ─► IF node ─► filter ─► follower ─► if_p/n
+  (DC block, coil,      (Re)              ▲  ▲    (C_IF and            + cross-    50 ohm
+   shunt match)                           │  │     mode branch,         driven
+                                          │  │     switched)            pull-down
                                           │  └── PMOS injection, 1.3 mA a side
-  lo_p/n ─► LO coupling ──────────────────┘      pull-down
+  lo_p/n ─► LO coupling ──────────────────┘
   iref ─► bias: gm base, PMOS gate, LO common mode, buffer replica
   trim0..3 ─► gate dividers ─► trim switches
+  ifsel ─► divider ─► mode inverter ─► C_IF and mode-branch switches
 
 The transconductor, injection pair and quad form the drawn core
 (66.6 x 39 um). The input coil, loads, trim array, buffer and bias stay
 schematic, as the specification places them outside the core. A Verilog-A
 model of the whole macro (section 6) gives gain, third-order intercept and
-noise for system simulation.
+noise for system simulation in either mode.
 
 2 Pins
 ======
@@ -64,12 +72,18 @@ The macro is ``kakra_mixer``. Its pins are listed below.
    * - trim0 to trim3
      - static input
      - 0 V or vdd, trim0 is the LSB, code 0 gives the highest gain
+   * - ifsel
+     - static input
+     - 0 V or open for the 100 MHz IF, vdd for the 1 GHz IF
    * - iref
      - input
      - 100 uA sunk from a source on vdd, pin at about 1.3 V
    * - vdd, gnd
      - supply
      - 3.0 to 3.6 V
+
+The ifsel and trim pins each see a divider of 100 kohm to ground and draw
+no more than 36 uA at 3.6 V.
 
 3 Operating conditions
 ======================
@@ -88,13 +102,14 @@ Every figure of this datasheet holds within the conditions below.
    * - RF input
      - 11.7 to 12.7 GHz, -40 dBm available from 50 ohm differential
    * - LO input
-     - RF minus 100 MHz, -5 dBm available from 50 ohm differential
+     - RF minus the IF (100 MHz or 1 GHz), -5 dBm available from 50 ohm
+       differential
    * - IF load
      - 50 ohm differential
    * - Reference current
      - 100 uA
-   * - Trim code
-     - set once at 27 C and 3.3 V, then held
+   * - Trim code and mode
+     - set once, the code at 27 C and 3.3 V in the mode of use, then held
 
 The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors,
 capacitors and HBT wcs) and fast (ff, 3.6 V, 85 C, bcs).
@@ -102,21 +117,19 @@ capacitors and HBT wcs) and fast (ff, 3.6 V, 85 C, bcs).
 4 Electrical characteristics
 ============================
 
-The table below gives every figure of the specification at the three
-corners. The source column says where each figure comes from. "Extracted"
-means the drawn core from its Magic extraction (wiring capacitance) with
-the other blocks as schematics. The sign-off labels these rows
-"schematic" because those other blocks have no layout. "Model" means the
-Verilog-A model fitted at that corner. Every figure is before trim at mid
-code 8, except where the trim column says after. The runs are:
+The two tables below give every figure of the specification at the three
+corners, the first in the 100 MHz mode and the second in the 1 GHz mode.
+The source column says where each figure comes from. "Extracted" means
+the drawn core from its Magic extraction (wiring capacitance) with the
+other blocks as schematics. The sign-off labels these rows "schematic"
+because those other blocks have no layout. "Model" means the Verilog-A
+model fitted at that corner. Every figure is before trim at mid code 8,
+except where the trim column says after. Every figure is from run S,
+``make layout model`` and ``signoff run`` of signoff/kakra.toml and
+signoff/kakra_core.toml on commit 8ff4219, whose circuits are those of
+this datasheet.
 
-- run F: ``signoff sim signoff/kakra.toml BENCH --corner tt,slow,fast`` of
-  the model, band, s11, load and loop benches on commit 979e586;
-- run V: ``signoff sim`` of the vce, trim, conv and noise benches at the
-  three corners with 10 fixed-seed mismatch samples, on the tree of commit
-  dc1da3f, whose circuits are those of this datasheet, with a scratch copy
-  of the configuration that leaves out the rows of the 1 GHz IF option;
-- run T: ``make twotone`` at tt on the tree of commit 37e5064.
+The table below is the 100 MHz mode.
 
 .. list-table::
    :header-rows: 1
@@ -126,199 +139,301 @@ code 8, except where the trim column says after. The runs are:
      - tt
      - slow
      - fast
-     - Source, trim, run
-   * - Conversion gain at 12.2 GHz (dB)
+     - Source, trim
+   * - Conversion gain at 12.2 GHz, mid code (dB)
      - 6.5 to 9.5 at tt, 5 to 11
-     - 7.94
-     - 8.01
-     - 7.54
-     - extracted, before, V
+     - 8.26
+     - 8.04
+     - 8.20
+     - extracted, before
+   * - Conversion gain at 12.2 GHz, -40 C (dB)
+     - 7 to 9
+     - 8.05
+     - 8.04
+     - 8.13
+     - extracted, after
+   * - Conversion gain at 12.2 GHz, 85 C (dB)
+     - 7 to 9
+     - 7.87
+     - 7.69
+     - 7.98
+     - extracted, after
+   * - Trim code chosen at 27 C and 3.3 V
+     - 
+     - 9
+     - 8
+     - 9
+     - extracted
+   * - Gain flatness, 11.7 to 12.7 GHz (dB)
+     - at most 1.5, stretch 0.8
+     - 0.045
+     - 0.046
+     - 0.043
+     - extracted, before
+   * - Highest S11 in band (dB)
+     - at most -8
+     - -12.6
+     - -12.9
+     - -13.0
+     - extracted
+   * - DSB noise figure, estimate from .noise (dB)
+     - at most 20
+     - 14.72
+     - 15.33
+     - 14.27
+     - extracted, before
+   * - IIP3, lowest over the band (dBm)
+     - at least -6, stretch 0
+     - +1.39
+     - +2.22
+     - +0.57
+     - model, before
+   * - Model against transistor gain at 12.2 GHz (dB)
+     - at most 0.5
+     - 0.033
+     - 0.052
+     - 0.013
+     - model and extracted, before
+   * - LO leakage at the IF port, worst of 10 mismatch samples (dBm)
+     - at most -35
+     - -46.8
+     - 
+     - 
+     - extracted, before
+   * - Supply power at 3.3 V (mW)
+     - at most 50
+     - 47.16
+     - 
+     - 
+     - extracted
+   * - Highest npn13G2 Vce at 3.6 V, -40 and 85 C (V)
+     - at most 1.5
+     - 1.396
+     - 1.322
+     - 1.467
+     - extracted, code 15
+   * - Highest sg13_hv Vgs at 3.6 V (V)
+     - at most 3.3
+     - 3.066
+     - 3.067
+     - 3.065
+     - extracted, code 15
+   * - Lowest quad pair current (mA)
+     - above 0.1
+     - 1.06
+     - 1.07
+     - 1.10
+     - extracted, before
+   * - Trim array against the gain-versus-code equation (dB)
+     - at most 0.1
+     - 0.021
+     - 0.051
+     - 0.064
+     - schematic load and buffer
+   * - Buffer loop return ratio, largest over 1 MHz to 30 GHz
+     - at most 0.5
+     - 0.167
+     - 0.174
+     - 0.157
+     - schematic buffer
+
+The table below is the 1 GHz mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source, trim
+   * - Conversion gain at 12.2 GHz, mid code (dB)
+     - 6.5 to 9.5 at tt, 5 to 11
+     - 7.99
+     - 7.59
+     - 8.04
+     - extracted, before
    * - Conversion gain at 12.2 GHz, -40 C (dB)
      - 7 to 9
      - 8.09
-     - 8.01
-     - 8.27
-     - extracted, after, V
+     - 8.05
+     - 8.15
+     - extracted, after
    * - Conversion gain at 12.2 GHz, 85 C (dB)
      - 7 to 9
-     - 7.68
-     - 7.57
-     - 7.83
-     - extracted, after, V
+     - 7.72
+     - 7.41
+     - 7.88
+     - extracted, after
    * - Trim code chosen at 27 C and 3.3 V
-     -
+     - 
      - 8
-     - 8
-     - 7
-     - extracted, V
+     - 5
+     - 9
+     - extracted
    * - Gain flatness, 11.7 to 12.7 GHz (dB)
-     - at most 1.5
-     - 0.050
-     - 0.049
-     - 0.047
-     - extracted, before, F
+     - at most 1.5, stretch 0.8
+     - 0.041
+     - 0.041
+     - 0.038
+     - extracted, before
    * - Highest S11 in band (dB)
      - at most -8
-     - -33.7
-     - -25.5
-     - -30.0
-     - extracted, F
+     - -12.6
+     - -12.9
+     - -13.0
+     - extracted
    * - DSB noise figure, estimate from .noise (dB)
      - at most 20
-     - 15.67
-     - 15.88
-     - 15.52
-     - extracted, before, V
+     - 14.68
+     - 15.30
+     - 14.23
+     - extracted, before
    * - IIP3, lowest over the band (dBm)
      - at least -6, stretch 0
-     - +4.19
-     - +4.87
-     - +3.50
-     - model, before, F
-   * - IIP3 at 12.2 GHz, two-tone (dBm)
-     -
-     - +3.49
-     -
-     -
-     - extracted, before, T
+     - +1.27
+     - +2.06
+     - +0.47
+     - model, before
    * - Model against transistor gain at 12.2 GHz (dB)
      - at most 0.5
-     - 0.096
-     - 0.108
-     - 0.086
-     - model and extracted, before, F
+     - 0.079
+     - 0.095
+     - 0.065
+     - model and extracted, before
    * - LO leakage at the IF port, worst of 10 mismatch samples (dBm)
      - at most -35
-     - -44.4
-     - -45.5
-     - -43.3
-     - extracted, before, V
+     - -40.2
+     - 
+     - 
+     - extracted, before
    * - Supply power at 3.3 V (mW)
      - at most 50
-     - 47.76
-     -
-     -
-     - extracted, V
+     - 47.21
+     - 
+     - 
+     - extracted
    * - Highest npn13G2 Vce at 3.6 V, -40 and 85 C (V)
      - at most 1.5
      - 1.396
      - 1.322
      - 1.466
-     - extracted, code 15, V
-   * - Highest sg13_hv Vgs at 3.6 V (V)
-     - at most 3.3
-     - 3.03
-     - 3.03
-     - 3.03
-     - extracted, V
+     - extracted, code 15
    * - Lowest quad pair current (mA)
-     - above 0.1
-     - 1.07
-     - 1.08
-     - 1.12
-     - extracted, before, V
+     - 
+     - 1.10
+     - 1.11
+     - 1.15
+     - extracted, before
    * - Trim array against the gain-versus-code equation (dB)
      - at most 0.1
-     - 0.032
-     - 0.022
-     - 0.037
-     - schematic load and buffer, F
+     - 0.009
+     - 0.184 (open)
+     - 0.228 (open)
+     - schematic load and buffer
    * - Buffer loop return ratio, largest over 1 MHz to 30 GHz
      - at most 0.5
-     - 0.161
-     - 0.166
-     - 0.157
-     - schematic buffer, F
+     - 0.181
+     - 0.188
+     - 0.169
+     - schematic buffer
+
+The trim equation misses its 0.1 dB at the slow and fast corners in the
+1 GHz mode, and the row stands open. At 1 GHz the steps follow RL against
+the IF node's capacitance, and RL moves with the resistor corner, while
+the equation that the trim procedure uses is the typical one. The trim
+procedure measures each chosen code, so the trimmed gain, which is met,
+carries the effect.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It is built from .noise runs with the quad held by a DC offset
 at its bases and weighted by the share of the LO period spent in
 transition. The LO leakage row is judged at tt on ten fixed-seed mismatch
-samples, and the slow and fast samples were run as a check. Supply power
-is 42.3 mW at the slow corner (3.0 V) and 52.4 mW at the fast corner
-(3.6 V), where the specification sets no limit.
+samples. Supply power is 41.7 mW at the slow corner (3.0 V) and 51.8 mW
+at the fast corner (3.6 V), where the specification sets no limit. The
+transistor two-tone at tt (``make twotone``, outside CI) was not run on
+these circuits. On the first release it read 0.77 dB below the model at
+12.2 GHz.
 
 4.1 Every part
 --------------
 
 The specification holds for each part, so the Vce and trimmed-gain rows
 also run over the ten fixed-seed mismatch samples. The table gives the
-worst sample at each corner (run V, extracted core). The trimmed-gain row
-is judged at tt. The slow and fast samples were trimmed as a check of the
-margin on every part.
+worst sample. The 100 MHz figures are from run S. The locked rows of the
+1 GHz mode do not run over samples, and their figures are from run P,
+``signoff sim`` of the vce bench at every corner and the trim bench at tt
+with scratch configurations that hold the 1 GHz rows over ten samples, on
+commit 8ff4219.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure over the 10 samples
      - Limit
-     - tt
-     - slow
-     - fast
-   * - Highest npn13G2 Vce, 3.6 V, -40 C (V)
+     - 100 MHz
+     - 1 GHz
+   * - Highest npn13G2 Vce, 3.6 V, -40 C, tt, slow, fast (V)
      - at most 1.5
-     - 1.428
-     - 1.401
-     - 1.483
-   * - Highest npn13G2 Vce, 3.6 V, 85 C (V)
+     - 1.417, 1.389, 1.475
+     - 1.415, 1.386, 1.476
+   * - Highest npn13G2 Vce, 3.6 V, 85 C, tt, slow, fast (V)
      - at most 1.5
-     - 1.400
-     - 1.388
-     - 1.428
-   * - Trimmed gain at -40 C (dB)
+     - 1.385, 1.372, 1.414
+     - 1.383, 1.369, 1.412
+   * - Trimmed gain at -40 C, tt (dB)
      - 7 to 9
-     - 8.05 to 8.26
-     - 7.95 to 8.18
-     - 8.16 to 8.37
-   * - Trimmed gain at 85 C (dB)
+     - 7.91 to 8.10
+     - 7.99 to 8.19
+   * - Trimmed gain at 85 C, tt (dB)
      - 7 to 9
-     - 7.64 to 7.88
-     - 7.50 to 7.77
-     - 7.69 to 7.94
-   * - Trim codes chosen
+     - 7.71 to 7.93
+     - 7.62 to 7.83
+   * - Trim codes chosen, tt
      -
-     - 7, 8
-     - 7, 8
-     - 6, 7
+     - 8, 9
+     - 6, 7, 8
 
 With the LO absent, as at power-up, each quad pair splits its current in
 the ratio of its two devices' areas, so one load node of a part can sit up
-to about 0.2 V above the other. The quad device on the raised side then
-carries the highest Vce, and the buffer steers part of that offset as DC
-through the IF load. Each follower's collector is fed by a diode of its own
-size, so its Vce stays near the load drop (at most 1.27 V) whatever share of
-the offset current it carries.
+to about 0.2 V above the other. The buffer steers part of that offset as
+DC through the IF load. Each follower's collector is fed by a diode of its
+own size, so its Vce stays near the load drop whatever share of the offset
+current it carries. The transconductor holds the highest Vce of every
+sample at fast and -40 C in both modes.
 
 4.2 IF buffer
 -------------
 
-Each side is an npn13G2 follower (Nx 8) with a diode-connected npn13G2 on
-its collector, an HV NMOS pull-down (58 fingers, L 0.45 um) whose gate is
-coupled through 2 pF from the opposite follower's emitter, and 4.5 ohm of
-series output resistance to the pin. At tt each side carries 3.43 mA, and
-the pull-down current rises with temperature through a 6 kohm rsil under
-its replica. The buffer loses 0.66 dB from -40 to 85 C. The model fit gives
-an output resistance of 19.1 ohm a side at tt (run F). The IF port is DC
+Each side is a 600 ohm base resistor, an npn13G2 follower (Nx 8) with a
+diode-connected npn13G2 on its collector, and an HV NMOS pull-down (55
+fingers, L 0.45 um) whose gate is driven through 2 pF and 200 ohm from the
+opposite follower's emitter. The followers drive the pins directly. The
+pull-down gates come from a four-finger replica at 100 uA over a 1.5 kohm
+rsil, so the pull-down current rises with temperature. The model fit
+gives an output resistance of 16.3 ohm a side at tt. The IF port is DC
 coupled. A mismatch offset between the load nodes drives DC through the
 load, which an application that AC-couples the port does not see. The
-cross-coupling closes a loop whose return ratio stays below 0.17 at every
-corner, so it cannot oscillate.
+cross-coupling closes a loop whose return ratio stays below 0.19 at every
+corner in both modes, so it cannot oscillate.
 
-IIP3 is set by the quad with the loads and buffer (+4.3 dBm referred to the
-input at tt, run F) more than by the transconductor (+15.9 dBm). The model
-meets the 0 dBm stretch target at every corner, and the transistor
-two-tone at tt reads +3.49 dBm, 0.77 dB below the model at 12.2 GHz.
+IIP3 is set by the quad with the loads and buffer (+1.76 dBm referred to
+the input at tt and 100 MHz, +1.51 dBm at 1 GHz) more than by the
+transconductor (+13.6 dBm). The model meets the 0 dBm stretch target at
+every corner in both modes, by 0.47 dB at fast in the 1 GHz mode.
 
 5 Trim procedure
 ================
 
-The gain is trimmed once at 27 C and 3.3 V, and the code is then held over
-supply and temperature. The procedure is product code in
+The gain is trimmed once at 27 C and 3.3 V in the mode in which the part is
+used, and the code is then held over supply and temperature. A part used in
+both modes needs a code for each. The procedure is product code in
 ``kakra/trim.py``:
 
 1. Program mid code 8 and measure the conversion gain at 12.2 GHz.
 2. Predict the gain at every code from the measured gain and the model's
-   gain step, and program the code nearest 8 dB.
+   gain step in that mode, and program the code nearest 8 dB.
 3. Measure again. A reading within half a step of 8 dB ends the trim.
 4. Otherwise predict again from the new reading, and move at most two
    more codes before reporting the nearest reading.
@@ -327,13 +442,17 @@ A part whose 8 dB lies beyond codes 0 to 15 is reported as out of range,
 never clamped. A reading that is missing, not a number, not finite or
 outside -20 to 40 dB is refused, and no code is picked from it.
 
-The gain step is that of the load network in the Verilog-A model. Each
-side of the IF load is RL in parallel with C_IF, the buffer input and four
-binary-weighted branches of rppd units in series with cmim, each ending on
-an sg13_hv NMOS switch. The Python procedure and the Verilog-A model read
-one parameter file, ``model/kakra_load.vams``, whose resistances follow
-quadratic fits to the kit models about 27 C. The steps at 27 C from the
-gain-versus-code equation are given below, relative to code 8.
+The gain step is that of the load network in the Verilog-A model,
+evaluated at the mode's IF. Each side of the IF load is RL, the node's
+fixed capacitance, the buffer input behind its 600 ohm filter resistor,
+the mode branch (C_IF beside 2 pF and 1.6 kohm, on a switch that is on in
+the 100 MHz mode only) and four binary-weighted branches of units, each
+0.35 pF toward the node and then 10.5 kohm, ending on an sg13_hv NMOS
+switch. The Python procedure and the Verilog-A model read one parameter
+file, ``model/kakra_load.vams``, with the kit's typical values, fitted
+drain and inner-node capacitances and quadratic fits of the resistors to
+the kit models about 27 C. The steps at 27 C from the gain-versus-code
+equation are given below, relative to code 8.
 
 .. list-table::
    :header-rows: 1
@@ -348,33 +467,46 @@ gain-versus-code equation are given below, relative to code 8.
      - 12
      - 14
      - 15
-   * - Gain step (dB)
-     - +2.14
-     - +1.56
-     - +1.01
-     - +0.50
+   * - Gain step at 100 MHz (dB)
+     - +2.07
+     - +1.51
+     - +0.97
+     - +0.48
      - 0
-     - -0.46
-     - -0.90
-     - -1.32
-     - -1.52
+     - -0.45
+     - -0.88
+     - -1.28
+     - -1.48
+   * - Gain step at 1 GHz (dB)
+     - +1.52
+     - +1.15
+     - +0.77
+     - +0.40
+     - 0
+     - -0.37
+     - -0.74
+     - -1.09
+     - -1.25
 
 The first prediction from mid code sets the trim range. Its code 0 end lies
 half the step from code 0 to code 1 beyond the gain at code 0, and its code
 15 end half the step from code 14 to code 15 beyond the gain at code 15. A
 part whose steps follow the equation is therefore trimmed when it reads
-5.71761 to 9.61624 dB at mid code, and is out of range otherwise. With
-readings given to 0.001 dB, 5.718 and 9.616 dB are the last readings that
-trim, while 5.717 and 9.617 dB are out of range. These edges are computed
-by ``make test`` from the gain-versus-code equation with the load
-parameters at 27 C (model, before trim). Within the range the part trims
-to within half a step of 8 dB, which is at most 0.15 dB.
+5.78768 to 9.57392 dB at mid code in the 100 MHz mode, and 6.40652 to
+9.32778 dB in the 1 GHz mode, and is out of range otherwise. With readings
+given to 0.001 dB, 5.788 and 9.573 dB are the last readings that trim at
+100 MHz. These edges are computed by ``make test`` from the
+gain-versus-code equation with the load parameters at 27 C (model, before
+trim). Within the range the part trims to within half a step of 8 dB,
+which is at most 0.15 dB.
 
 5.1 Production entry point
 --------------------------
 
-``python3 -m kakra.lot LOTFILE`` trims a lot from a file of tester
-readings. The file is CSV with the header line ``part,code,gain_db`` and
+``python3 -m kakra.lot LOTFILE --if-mhz MODE`` trims a lot from a file of
+tester readings taken in one mode, where MODE is 100 or 1000 and selects
+that mode's gain steps. The option is required, and a missing or unknown
+mode trims nothing and exits with status 2. The file is CSV with the header line ``part,code,gain_db`` and
 one reading a line, giving the part, the code at which the reading was
 taken and the conversion gain in dB at 27 C and 3.3 V. Blank lines and
 lines starting with ``#`` are ignored, and the order of lines has no
@@ -426,14 +558,15 @@ another path, a symbolic link or a hard link, is refused before anything
 is printed or written.
 
 The exit status is 0 when no part or line has an error and 1 otherwise.
-It is 2 when the lot file cannot be read, has a wrong header or holds no
-reading, and when the output is the lot file or cannot be written.
+It is 2 when the mode is missing or unknown, when the lot file cannot be
+read, has a wrong header or holds no reading, and when the output is the
+lot file or cannot be written.
 
 6 Verilog-A model
 =================
 
 ``model/kakra_mixer.va`` models the whole macro with the pins of
-``kakra_mixer``. ``make model`` compiles it with OpenVAF into
+``kakra_mixer``, ifsel included. ``make model`` compiles it with OpenVAF into
 ``build/model/kakra_mixer.osdi``, which ngspice loads with ``pre_osdi``.
 The model uses continuous-time constructs only. Its equations are:
 
@@ -444,19 +577,23 @@ The model uses continuous-time constructs only. Its equations are:
 - Quad: that current times tanh(v_LO / v_switch) enters the loads, scaled
   by load_scale, the ratio of the simulated load at mid code to the load
   equation. The LO pins see r_lo.
-- Load: on each side RL with C_IF and the buffer input, and the four trim
-  branches decoded from the trim pins, with the parameters of the shared
-  load file and RL and the units drifting with temperature.
+- Load: on each side RL and the node capacitance, the mode branch
+  switched by a mode bit decoded from ifsel, the four trim branches
+  decoded from the trim pins and the filter resistor to the buffer input,
+  with the parameters of the shared load file, the resistors drifting with
+  temperature and scaled to the corner's sheet resistance on the fitted
+  card.
 - Buffer: an open-circuit gain buffer_gain and a third-order term
-  buffer_cubic on the differential load voltage, through r_out a side to
-  the IF pins, at a DC level v_out.
+  buffer_cubic on the differential voltage at the buffer input, through
+  r_out a side to the IF pins, at a DC level v_out.
 - Supply and reference: i_supply from vdd and r_iref at iref.
 
 6.1 Fit
 -------
 
-The ``model`` bench fits the model at each corner from two block benches
-run on the same netlists as every other row, with the core extracted.
+The ``model`` bench fits the model at each corner and in each mode from
+two block benches run on the same netlists as every other row, with the
+core extracted. The quad bench runs at the mode's IF and LO.
 
 .. list-table::
    :header-rows: 1
@@ -480,7 +617,8 @@ run on the same netlists as every other row, with the core extracted.
 The fit (``kakra/fit.py``) refers every gain to the source EMF, so the
 model is exact at 12.2 GHz and mid code where the two benches are
 exact. The bench then runs the model alone, and the conv deck on the
-transistors for comparison. The fitted parameters of run F are given below.
+transistors for comparison. The fitted parameters of run S are given below,
+100 MHz mode first and 1 GHz mode second in each cell.
 
 .. list-table::
    :header-rows: 1
@@ -490,63 +628,66 @@ transistors for comparison. The fitted parameters of run F are given below.
      - slow
      - fast
    * - r_in (ohm)
-     - 51.3
-     - 55.2
-     - 47.6
+     - 76.5
+     - 75.5
+     - 75.0
    * - rf_pole (GHz)
-     - 141
-     - 126
-     - 183
+     - 1000
+     - 365, 352
+     - 1000
    * - gm1 (mS)
-     - 7.587
-     - 7.230
-     - 7.972
+     - 7.763
+     - 7.368
+     - 8.177
    * - gm3 (mA/V^3)
-     - 2.57
-     - 1.90
-     - 3.15
+     - 3.12
+     - 2.33
+     - 3.75
    * - r_noise (ohm)
-     - 461
-     - 519
-     - 411
+     - 524, 518
+     - 599, 594
+     - 463, 459
    * - r_lo (ohm)
-     - 3565
-     - 3635
-     - 3433
+     - 3348, 3430
+     - 3370, 3482
+     - 3267, 3323
    * - v_switch (mV)
-     - 129.6
-     - 127.8
-     - 130.4
+     - 129.8, 140.9
+     - 127.8, 140.9
+     - 130.7, 140.1
    * - quad efficiency
-     - 0.5954
-     - 0.5966
-     - 0.5947
+     - 0.5952, 0.5872
+     - 0.5965, 0.5871
+     - 0.5945, 0.5877
    * - load per side at code 8 (ohm)
-     - 413.5
-     - 419.4
-     - 396.3
+     - 326.1, 324.7
+     - 330.6, 324.5
+     - 316.8, 317.9
    * - load_scale
-     - 0.9828
-     - 1.0825
-     - 0.8821
+     - 0.996, 0.965
+     - 0.990, 0.947
+     - 1.003, 0.984
    * - buffer_gain
-     - 1.1589
-     - 1.1670
-     - 1.1523
+     - 1.190, 1.195
+     - 1.201, 1.208
+     - 1.176, 1.180
    * - buffer_cubic (1/V^2)
-     - 0.400
-     - 0.346
-     - 0.497
+     - 0.829, 0.929
+     - 0.759, 0.887
+     - 0.964, 1.046
    * - r_out (ohm)
-     - 19.13
-     - 19.24
-     - 19.50
+     - 16.27, 16.78
+     - 15.94, 16.59
+     - 16.67, 17.03
+
+An rf_pole of 1000 GHz stands for no pole: the transconductor's gain does
+not fall across the band at that corner.
 
 6.2 Agreement with the transistors
 ----------------------------------
 
 The model and the transistors are compared at each corner in the table
-below (run F).
+below (run S), 100 MHz mode first and 1 GHz mode second in each cell.
 
 .. list-table::
    :header-rows: 1
@@ -557,71 +698,73 @@ below (run F).
      - fast
      - Source
    * - Conversion gain at 12.2 GHz, model (dB)
-     - 7.84
-     - 7.90
-     - 7.45
+     - 8.23, 7.91
+     - 7.99, 7.50
+     - 8.18, 7.98
      - model, before
    * - Conversion gain at 12.2 GHz, transistors (dB)
-     - 7.94
-     - 8.01
-     - 7.54
+     - 8.26, 7.99
+     - 8.04, 7.59
+     - 8.20, 8.04
      - extracted, before
-   * - Model minus transistors (dB)
-     - -0.096
-     - -0.108
-     - -0.086
+   * - Magnitude of model minus transistors (dB)
+     - 0.033, 0.079
+     - 0.052, 0.095
+     - 0.013, 0.065
      - model and extracted
    * - Model flatness, 11.7 to 12.7 GHz (dB)
-     - 0.010
-     - 0.012
-     - 0.008
+     - 0.001, 0.008
+     - 0.001, 0.006
+     - 0.001, 0.007
      - model, before
-   * - DSB noise figure, model (dB)
-     - 15.67
-     - 15.88
-     - 15.52
-     - model, before
-   * - DSB noise figure, transistor estimate (dB)
-     - 15.67
-     - 15.88
-     - 15.52
-     - extracted, before
+   * - DSB noise figure, model and transistor estimate (dB)
+     - 14.72, 14.68
+     - 15.33, 15.30
+     - 14.27, 14.23
+     - model and extracted, before
    * - IIP3 at 12.2 GHz, model (dBm)
-     - +4.26
-     - +4.92
-     - +3.56
+     - +1.40, +1.29
+     - +2.22, +2.07
+     - +0.58, +0.49
      - model, before
    * - IIP3 predicted by the fit (dBm)
-     - +4.05
-     - +4.70
-     - +3.37
+     - +1.48, +1.24
+     - +2.30, +2.04
+     - +0.66, +0.46
      - fit
    * - IM3 slope of the model two-tone (dB/dB)
-     - 3.07 to 3.12
-     - 3.09 to 3.15
-     - 3.06 to 3.11
+     - 2.99, 3.04 to 3.05
+     - 2.99, 3.04 to 3.06
+     - 2.99 to 3.00, 3.03 to 3.05
      - model
 
-The model's gain step over codes 0 to 15 differs from the Python equation by
-less than 2e-5 dB, which shows that both use the same load. The model's
-two-tone uses tones 20 MHz apart at 30, 25 and 20 dB below the cascade IIP3
-that the fit predicts, with a 50 ns window after 100 ns of settling, because
-the trim branches settle with up to 18 ns and their start-up skirt would
-reach the IM3 bins. The transistor two-tone of run T uses -30, -25 and -20
-dBm a tone with the same window, and gives an IM3 slope of 3.00. At tt the
-model reads +4.26 dBm at 12.2 GHz against +3.49 dBm on the
-transistors, so the model is about 0.8 dB optimistic.
+The model's gain step over codes 0 to 15 differs from the Python equation,
+in the same mode and process, by less than 2e-5 dB, which shows that both
+use the same load. The model's two-tone uses tones 20 MHz apart at 30, 25
+and 20 dB below the cascade IIP3 that the fit predicts, with a 50 ns window
+after 100 ns of settling, because the trim branches settle slowly after
+the tones start and their start-up skirt would reach the IM3 bins. The
+transistor two-tone (``make twotone``) runs the 100 MHz mode only and was
+not run on these circuits.
 
 7 Typical curves
 ================
 
 The plots are drawn by ``doc/plots.py`` (``make plots``) from the outputs
-of run C, the clean-clone CI run of commit e05f18c, with the core
-extracted. Run C gave the same worst figure as section 4 on every row that it judges.
+of run S, with the core extracted. All but the IF plot are of the 100 MHz
+mode.
 
 .. figure:: cg_frequency.png
 
    Conversion gain against RF frequency, mid code, before trim.
+
+.. figure:: cg_if.png
+
+   Conversion gain against IF frequency at tt in both modes, mid code,
+   before trim. Each curve is the load bench's response from the quad
+   current to the IF port, scaled through the conv bench's gain at the
+   mode's IF (marked). The rise below 100 MHz is the trim units' caps
+   opening.
 
 .. figure:: cg_code.png
 
@@ -641,5 +784,5 @@ extracted. Run C gave the same worst figure as section 4 on every row that it ju
 .. figure:: core_layout.png
 
    The drawn core. The quad is a common-centroid cross-quad with dummies
-   at the ends, the gm pair is interdigitated and the injection pair is
-   ABBA with dummy fingers.
+   at the ends, the gm pair alternates its two sides and the injection
+   pair is ABBA with dummy fingers.

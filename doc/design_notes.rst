@@ -611,6 +611,96 @@ load and bias benches stopped. Each deck now reads the mode through
 ``.csparam`` and stops with an error for any mode but 100 MHz, as the
 command benches do, so those rows fail and stay listed as open.
 
+6.19 The LO at the IF port with C_IF switched out
+-------------------------------------------------
+
+With C_IF simply taken out of the first release and the LO at 11.2 GHz,
+the worst of the ten samples at tt read -28.8 dBm of LO at the IF port
+against -35 dBm, and the mid-code gain at 1 GHz read 6.77 dB (scratch
+conv runs of the sample decks of commit d214d3a, extracted core). In
+sample 1 the two quad pairs carried 1.756 and 1.646 mA, an imbalance of
+110 uA, mostly the transconductor's V_BE mismatch (3.7 mV between the
+sides). The quad puts about 2/pi of that imbalance into each IF node as LO
+current, and without C_IF the node holds only about 0.1 pF. The cure is
+the second pole of section 11.1 behind the IF node.
+
+6.20 Buffer loop lifted by the base resistors
+---------------------------------------------
+
+The first LO filter was 1.5 kohm in series with each follower base, with
+the series output resistors removed. The buffer loop then read 0.47 in
+the common mode at tt against the 0.5 limit, where it had read 0.16. The
+base resistor makes the follower's output impedance inductive above a few
+GHz, and the cross-coupled pull-downs see it. A 200 ohm resistor between
+each coupling cap and its pull-down gate rolls the pull-down drive off near
+3 GHz, which brought the loop to 0.27. The 600 ohm filter of the final
+design reads under 0.2 (section 11.4).
+
+6.21 One sample over 50 mW
+--------------------------
+
+With the series output resistors gone, sample 10 at tt read 50.44 mW and
+the ten samples spread from 46.6 to 50.4 mW, against 47.78 mW without
+mismatch. The pull-down gates of that sample sat at 1.135 V against
+1.089 V in sample 7, so each pull-down carried 3.79 against 3.26 mA. Both
+pull-downs take their gate from one replica finger of 1.45 by 0.45 um,
+whose threshold mismatch moves both currents together. The replica is now
+four fingers at 100 uA with a quarter of the rsil, which halves the
+spread, and the pull-downs are 55 fingers instead of 58, which returns
+about 1.2 mW. The samples then read 46.7 to 48.7 mW (scratch runs of the
+conv bench at tt, ten samples, on the working tree before commit
+8ff4219).
+
+6.22 Trim steps lost to the cmim bottom plates at 1 GHz
+-------------------------------------------------------
+
+The kit's cap_cmim model has no bottom-plate capacitance, and the load's
+caps stay schematic, so the first 1 GHz design had none. The kit's rfcmim
+formulas give about 8.4 fF for a 1 pF plate. With that estimate on the
+switch side of every trim unit (14.4 kohm, then 1 pF), an off branch at
+1 GHz conducts almost as much as an on one, because the plate sits behind
+the unit resistor. The scratch load bench at 1 GHz read a trim range of
++0.37 and -0.31 dB, and an LSB step of 0.00 dB. Turning the cap round does
+not help with 1 pF, since the big cap ties both of its plates together at
+1 GHz. The units are now 0.35 pF toward the IF node, then 10.5 kohm to the
+switch, with the pull-down on the inner node. The plate and the pull-down
+then load the IF node as a fixed capacitance, and the switch drain carries
+only the switch's own few femtofarads, so an off branch stays nearly off.
+The same load bench reads +1.52 and -1.24 dB at 1 GHz, with steps of 0.15
+to 0.24 dB. The smaller cap gives each unit 4.5 kohm of reactance at
+100 MHz, which the trim equation carries.
+
+Before the pull-down moved, the 1 GHz LSB step was 0.057 dB. The 500 kohm
+rhigh pull-down carries about 8 fF of its own at each end (the kit's r3
+model), which doubled the drain capacitance of the smallest switch.
+
+6.23 Drift doubled by the re-centring
+-------------------------------------
+
+The first balanced design lost 0.87 dB from -40 to 85 C at tt and 100 MHz,
+against 0.40 dB before, and the trimmed gain at slow and 85 C read 7.37 dB
+(7.25 dB in sample 7), and 7.16 dB in the 1 GHz mode (scratch trim runs on
+the working tree before commit 8ff4219). The split at tt put 0.96 dB on
+the buffer (0.66 dB before) and -0.92 dB on the load (-1.11 dB before).
+Without the series output resistors the followers' 1/gm is a larger share
+of the buffer's source, the filter resistor divides against a follower
+input resistance that falls when hot, and the stronger units and the mode
+branch are rppd, which does not drift, so RL's rsil compensates less. Half
+of each input shunt is now rsil, which lifts the base drive by about
+0.6 dB from -40 to 85 C. The 1 GHz mode still drifts more than the 100 MHz
+mode, because its IF node's capacitance does not scale with RL.
+
+6.24 Holding the trim units in the new order
+--------------------------------------------
+
+The settled start used to hold each unit's inner node, between its
+resistor and its cap, at the load node's switched DC. With the cap now
+toward the IF node, the inner node sits at 0 V, and the cap's charge is
+what settles. The inner node is therefore held at minus the load node's
+step from its LO-still value, so that the cap starts charged to the
+switched DC. C_IF's own node is left unheld. Its switch holds it in the
+100 MHz mode, and in the 1 GHz mode it draws no current worth settling.
+
 7 Observations
 ==============
 
@@ -656,6 +746,11 @@ the 1 GHz rows, commit 1a4c629 with the first buffer, extracted core).
 
 8 IF buffer
 ===========
+
+This section gives the buffer of the per-part release. Section 11.1 gives
+the changes made to it for the 1 GHz IF option: the base resistors, the
+gate resistors, the four-finger replica, 55 pull-down fingers and no series
+output resistors.
 
 The first buffer was an npn13G2 follower a side, Nx 8 at 3.5 mA, with a
 170 ohm collector resistor and an HV NMOS sink. Its Vce was
@@ -889,3 +984,160 @@ differential and 0.161 in the common mode (``signoff sim`` of the loop
 bench at tt on the tree of commit 243d5d6). The first version injected a
 voltage alone at the gate side, where the coupling cap's impedance is far
 above the gate's at low frequencies, and read 4.0 (section 6.15).
+
+11 Second IF option
+===================
+
+The static pin ifsel selects the IF. At 0 V the mixer converts to 100 MHz
+as before. At vdd it converts to 1 GHz with the LO 1 GHz below the RF, and
+it is trimmed in that mode. The pin reaches a small HV NMOS inverter
+through the same 15 and 85 kohm divider as a trim pin, and the inverter's
+rhigh load (150 and 850 kohm from vdd) gives a mode gate of 0.85 vdd in the
+100 MHz mode and about 20 mV in the 1 GHz mode. A floating pin selects the
+100 MHz mode. The mode gate drives one switch a side (eight fingers of
+6.4 um, as bit 3), which grounds C_IF and the mode branch in the 100 MHz
+mode and leaves them on their pull-down in the 1 GHz mode. The figures of
+sections 11.1 to 11.4 are from run S (section 11.5) unless a scratch run
+is named. All are with the core extracted and before trim, except where
+trimmed gain is given.
+
+11.1 Design
+-----------
+
+The 1 GHz mode took five changes to the first release, each needed by one
+of the budgets below.
+
+- C_IF of 0.5 pF a side is switched out in the 1 GHz mode. The switch's
+  own off capacitance, 24 fF, stays in series with it.
+- The trim switches are cut 2.5 times, to 6.4 um fingers (1, 2, 4 and 8),
+  which is 35 ohm for bit 3 at ss, -40 C and a 2.55 V gate, against 2 %
+  of its 1.3 kohm branch. The units are 0.35 pF toward the IF node, then
+  10.5 kohm to the switch, with the 500 kohm pull-down on the inner node
+  (section 6.22).
+- A 600 ohm rppd in series with each follower base makes a second pole
+  with the follower's input, behind the IF node's own. A 200 ohm resistor
+  in each pull-down gate keeps the buffer loop low (section 6.20).
+- The gain is re-centred in both modes. The series output resistors are
+  gone, and the input shunt is 39 ohm a side, half of it rsil
+  (section 6.23).
+- A mode branch of 2 pF and 1.6 kohm a side beside C_IF, on the same
+  switch, takes the 100 MHz gain down toward the 1 GHz gain. Without it
+  the 100 MHz mode read about 1.2 dB above the 1 GHz mode (scratch conv
+  run at tt on the working tree before commit 8ff4219).
+
+Every cmim bottom plate that faces neither a supply nor ground carries an
+estimated substrate load from the kit's rfcmim formulas (4.6 fF for a unit,
+5.6 fF for C_IF, 12.9 fF for a 2 pF cap, 8.4 fF for a 1 pF LO block), and
+faces away from the node that it would load most.
+
+11.2 Budgets in the 1 GHz mode
+------------------------------
+
+The table below gives the four budgets of the 1 GHz mode as measured, with
+the 100 MHz mode beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - budget
+     - figure
+     - 100 MHz
+     - 1 GHz
+   * - IF pole
+     - load term of the gain split at tt, both sides (ohm)
+     - 649.5
+     - 638.8
+   * - IF pole
+     - buffer term at tt, filter included (dB)
+     - -3.02
+     - -3.15
+   * - IF pole
+     - flatness over 11.7 to 12.7 GHz, worst corner (dB)
+     - 0.046
+     - 0.041
+   * - LO rejection
+     - LO at the IF port, worst of 10 samples at tt (dBm)
+     - -46.8
+     - -40.2
+   * - off trim branches
+     - trim range at code 0 and code 15 against code 8, tt (dB)
+     - +2.08, -1.46
+     - +1.52, -1.24
+   * - off trim branches
+     - the same at slow and fast (dB)
+     - +1.99, -1.41 and +2.11, -1.48
+     - +1.32, -1.10 and +1.74, -1.38
+   * - off trim branches
+     - steps between codes, every corner (dB)
+     - 0.18 to 0.29
+     - 0.13 to 0.27
+   * - trim centre
+     - mid-code gain at 27 C and 3.3 V, tt, slow, fast (dB)
+     - 8.26, 8.05, 8.26
+     - 7.99, 7.48, 8.16
+
+The trim range comes from the load bench, which runs at each corner's own
+supply and temperature (slow at -40 C, fast at 85 C). The mid-code gains
+are the trim bench's first readings. With C_IF simply taken out of the
+first release, the LO at the IF port read -28.8 dBm (section 6.19). The
+worst sample of the 1 GHz mode reads 0.6 dB higher at RF 11.7 GHz
+(LO 10.7 GHz) than at 12.2 GHz, and 0.5 dB lower at 12.7 GHz (scratch conv
+runs of samples 1 and 2 at tt on the working tree before commit 8ff4219,
+without the final shunt).
+
+11.3 Every part in the 1 GHz mode
+---------------------------------
+
+The locked 1 GHz rows hold the Vce and trimmed-gain rows at the corners
+without mismatch. Two scratch configurations outside signoff/ ran the
+1 GHz mode over the ten fixed-seed samples as well (run P, section 11.5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, 1 GHz mode, 10 samples
+     - limit
+     - worst
+   * - highest npn13G2 Vce, 3.6 V, -40 and 85 C, every corner (V)
+     - at most 1.5
+     - 1.476, fast, -40 C, sample 10
+   * - trimmed gain at -40 and 85 C, tt (dB)
+     - 7 to 9
+     - 7.62, 85 C, sample 4 (codes 6 to 8)
+
+The transconductor, not the quad, holds the highest Vce in every sample at
+fast and -40 C, in both modes. The quad's LO ripple grows without C_IF, as
+the review expected, but it stays below the transconductor's figure.
+
+11.4 Trim equation at the corners
+---------------------------------
+
+The trim equation is evaluated at the mode's IF from the load network of
+the Verilog-A model, with the kit's typical resistor and cmim values and
+the part's temperature. At 100 MHz it follows the load bench within
+0.064 dB at every corner. At 1 GHz it follows within 0.009 dB at tt, but
+reads 0.184 dB off at slow and 0.228 dB off at fast. At 1 GHz the steps
+follow RL against the node's capacitance, and RL moves with the resistor
+corner, while the equation is the typical one that the trim procedure uses.
+This is the first recorded attempt at the if1g_trim_equation row, which
+stays listed as open. An equation that takes the corner's sheet resistances
+reads 0.055 dB at fast (a scratch copy of the load bench and its post
+command), but a part's corner is not known to the tester. The trim
+procedure measures each chosen code again, so the trimmed-gain rows carry
+the effect, and they are met.
+
+The buffer loop reads at most 0.174 at 100 MHz and 0.188 at 1 GHz (slow).
+The lowest IIP3 is +0.57 dBm at 100 MHz and +0.47 dBm at 1 GHz (model,
+fast), lower than the first release's +3.50 dBm because the input drive and
+the buffer gain are higher.
+
+11.5 Runs
+---------
+
+Run S is ``make layout model`` and ``signoff run`` of signoff/kakra.toml
+and signoff/kakra_core.toml on commit 8ff4219. It judged every row in both
+modes. Its spec phase took 1165 s and its fault phase 519 s on 8 cores, and
+kakra_core ended in SIGNOFF PASS. Run P is ``signoff sim`` of the vce bench
+at tt, slow and fast and of the trim bench at tt, with scratch
+configurations that hold one 1 GHz row each over ten samples, on the same
+commit.

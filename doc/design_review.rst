@@ -195,7 +195,7 @@ The plan for the per-part rows, the IF buffer and the 1 GHz IF was
 reviewed before design work (KAKRA design review, "Review of the plan for
 per-part rows, the IF buffer and the 1 GHz IF"). The rows below restate the
 findings that bear on the buffer, with the review's own numbers. Finding 12
-of that review belongs to the 1 GHz IF, which is not built yet. Run V, named
+of that review belongs to the 1 GHz IF and is row 39 of section 7. Run V, named
 in the rows, is the verification run of the design notes, section 8.4.
 
 .. list-table::
@@ -403,3 +403,100 @@ schematic).
      - minor
      - Titled plot, README rewritten.
      - Read.
+
+7 Second IF option
+==================
+
+The plan for the 1 GHz IF option (the ifsel pin, the switched C_IF and
+mode branch, the cut trim switches, the LO filter and the gain
+re-centring) was reviewed before it was built, by one reviewer who had
+the specification and the plan only. The reviewer worked on decks of the
+kit's devices with ideal resistors and bias, checked against the plan's
+own figures. Row 39 restates finding 12 of the review of section 4, and
+rows 40 to 45 the findings of this review. Row 46 was found while building.
+Run S is the sign-off run of the design notes, section 11.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Finding 12 of the review of section 4. tt, 1 GHz IF, mid code. The
+       off trim branches and the IF pole without C_IF take the mid-code
+       gain to about 6.6 dB, code 0 reaches only about 7.4 dB, and no code
+       gives 8 dB.
+     - serious
+     - Trim switches cut 2.5 times to the 2 % on-resistance limit, units
+       of 0.35 pF toward the node then 10.5 kohm, a mode branch that takes
+       the 100 MHz gain down to the 1 GHz gain, and the gain re-centred in
+       both modes (no series output resistors, input shunt 39 ohm).
+     - if1g_function_typical, if1g_function_corners and
+       if1g_conversion_gain_trimmed in run S; the load bench's trim range
+       in both modes (design notes, section 11.2).
+   * - 40
+     - fast, -40 C, 3.6 V, 1 GHz mode. Without C_IF the LO ripple on the IF
+       node grows from 27 to 121 mV peak to peak and would lift the quad's
+       peak Vce by 53 mV, over 1.5 V if the quad holds the worst figure.
+     - serious
+     - None needed in the circuit. The transconductor, not the quad, holds
+       the highest Vce in both modes, in every sample at fast and -40 C
+       (1.476 V in the 1 GHz mode, run P, against 1.475 V at 100 MHz,
+       run S).
+     - if1g_vce_max in run S, and run P, the vce bench over the ten
+       samples at every corner in the 1 GHz mode (design notes, section
+       11.3), whose post names the device.
+   * - 41
+     - 1 GHz mode, lowest LO (10.7 GHz, RF 11.7 GHz). The LO leakage is
+       quoted at 11.2 GHz only, and the reviewer's deck reads -34.9 dBm at
+       the band edge.
+     - moderate
+     - The filter and the cmim plates together give the IF node enough
+       rejection. The worst sample reads 0.6 dB higher at RF 11.7 GHz than
+       at 12.2 GHz.
+     - if1g_lo_leakage in run S, and scratch conv runs of the worst
+       samples at RF 11.7 and 12.7 GHz (design notes, section 11.2).
+   * - 42
+     - The 1.5 kohm filter divides against a follower input resistance
+       that falls from 77 to 24.5 kohm from -40 to 85 C, so it loses up to
+       0.87 dB at 100 MHz, which a model of the filter as a pole misses.
+     - moderate
+     - Filter cut to 600 ohm. The model's buffer input carries a fitted
+       conductance beside its capacitance, and the buffer gain is fitted
+       at each corner behind the filter.
+     - model_agreement and if1g_model_agreement in run S.
+   * - 43
+     - The return ratio of the buffer loop peaks at 3 to 8 GHz with the
+       filter, and at 0.33 with the pins unloaded.
+     - minor
+     - 200 ohm gate resistors on the pull-downs. The loop bench sweeps to
+       30 GHz with the pad and bond wire on each pin in both modes.
+     - buffer_loop_gain and if1g_buffer_loop_gain in run S.
+   * - 44
+     - The input shunt from 25 to 28 ohm gives at most +0.48 dB, not the
+       plan's +1.0 dB.
+     - minor
+     - The re-centring was set from simulated gain. The shunt is 39 ohm,
+       half of it rsil (design notes, section 6.23).
+     - function_typical, if1g_function_typical and input_match in run S.
+   * - 45
+     - The cmim bottom plates of C_IF and the mode branch are neither
+       budgeted nor simulated, about 56 fF a side.
+     - minor
+     - Every bottom plate that does not face a supply carries an estimated
+       load from the kit's rfcmim formulas, and faces away from the IF node
+       where that loads it least.
+     - The load bench's trim range in both modes in run S.
+   * - 46
+     - Found while building. The trim units' own bottom plates, behind the
+       unit resistors, make an off branch conduct almost as much as an on
+       one at 1 GHz. The 1 GHz trim range fell to +0.37 and -0.31 dB.
+     - serious
+     - Units turned round (cap toward the node) and cut to 0.35 pF, pull-
+       downs on the inner nodes (design notes, section 6.22).
+     - trim_equation and if1g_trim_equation, and the load bench's trim
+       range, in run S.

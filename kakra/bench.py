@@ -141,15 +141,20 @@ def set_trim_code(deck_text, code):
     return "\n".join(lines) + "\n"
 
 
+def set_line(deck_text, pattern, line, what):
+    """Deck text with its one line matching pattern replaced by line."""
+    lines = deck_text.splitlines()
+    found = [index for index, entry in enumerate(lines) if pattern.match(entry.strip())]
+    if len(found) != 1:
+        raise MeasurementError(f"deck holds {len(found)} lines setting {what}, need one")
+    lines[found[0]] = line
+    return "\n".join(lines) + "\n"
+
+
 def set_if_mode(deck_text, if_mhz):
     """Deck text with its one if_mhz parameter line set to the mode."""
     if_mode(if_mhz, "IF mode")
-    lines = deck_text.splitlines()
-    found = [index for index, line in enumerate(lines) if IF_PARAM.match(line.strip())]
-    if len(found) != 1:
-        raise MeasurementError(f"deck holds {len(found)} lines like '.param if_mhz=X', need one")
-    lines[found[0]] = f".param if_mhz={if_mhz:g}"
-    return "\n".join(lines) + "\n"
+    return set_line(deck_text, IF_PARAM, f".param if_mhz={if_mhz:g}", "if_mhz")
 
 
 def assemble(deck_text, header_text, netlist_path, root):

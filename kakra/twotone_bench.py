@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kakra.bench import (assemble, bench_if_mhz, environment, header, print_figures, run_command,
-                         run_ngspice)
+                         run_ngspice, set_line)
 from kakra.errors import MeasurementError
 from kakra.post_conv import if_voltage
 from kakra.spectrum import read_wrdata
@@ -26,12 +26,7 @@ TONE_PARAM     = re.compile(r"^\.param\s+tone_v\s*=\s*\S+\s*$", re.IGNORECASE)
 
 def set_tone_level(deck_text, level_dbm):
     """Deck text with both RF tones at level_dbm available, each."""
-    lines = deck_text.splitlines()
-    found = [index for index, line in enumerate(lines) if TONE_PARAM.match(line.strip())]
-    if len(found) != 1:
-        raise MeasurementError(f"{DECK}: {len(found)} lines setting tone_v, need one")
-    lines[found[0]] = f".param tone_v = {tone_emf_v(level_dbm):.6g}"
-    return "\n".join(lines) + "\n"
+    return set_line(deck_text, TONE_PARAM, f".param tone_v = {tone_emf_v(level_dbm):.6g}", "tone_v")
 
 
 def level_name(level_dbm):

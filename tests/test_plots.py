@@ -137,3 +137,46 @@ def test_damaged_run_fails(tmp_path, damage, message):
         drop_line(spec / "conv" / "slow" / "header.spice", ".temp")
     with pytest.raises(MeasurementError, match=message):
         plots.read_run(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# IF response in both modes
+# ----------------------------------------------------------------------------
+
+def write_sweeps(folder, transfer=lambda hz: 400 / math.sqrt(1 + (hz / 2e9) ** 2)):
+    spec = folder / "spec"
+    for name, gain in (("tt", 8.1), ("tt_if_mhz_1000", 7.9)):
+        write(spec / "conv" / name / "command.log", [f"cg_db = {gain}"])
+        points = [10e6 * 10 ** (index / 20) for index in range(55)]
+        write(spec / "load" / name / "load_sweep.txt",
+              ["frequency transfer_ohm"] + [f"{hz:.10e} {transfer(hz):.10e}" for hz in points])
+
+
+def test_if_response_passes_through_each_modes_gain(tmp_path):
+    write_sweeps(tmp_path)
+    curves = plots.read_if_response(tmp_path)
+    for mode, gain in ((100, 8.1), (1000, 7.9)):
+        points = dict(curves[mode]["points"])
+        at_if = min(points, key=lambda hz: abs(hz - mode * 1e6))
+        assert points[at_if] == pytest.approx(gain, abs=1e-6)
+    high = dict(curves[1000]["points"])
+    top = max(high)
+    expected = 7.9 + 20 * math.log10(math.sqrt(1 + 0.25) / math.sqrt(1 + (top / 2e9) ** 2))
+    assert high[top] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["header", "missing", "falling", "short"])
+def test_damaged_sweep_fails(tmp_path, damage):
+    write_sweeps(tmp_path)
+    path = tmp_path / "spec" / "load" / "tt_if_mhz_1000" / "load_sweep.txt"
+    lines = path.read_text().splitlines()
+    if damage == "header":
+        path.write_text("\n".join(["frequency z"] + lines[1:]) + "\n")
+    elif damage == "missing":
+        path.unlink()
+    elif damage == "falling":
+        path.write_text("\n".join(lines[:1] + lines[1:][::-1]) + "\n")
+    elif damage == "short":
+        path.write_text("\n".join(lines[:5]) + "\n")
+    with pytest.raises(MeasurementError):
+        plots.read_if_response(tmp_path)

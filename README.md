@@ -2,17 +2,19 @@
 
 KAKRA is a trimmed Ku-band downconversion mixer macro on IHP SG13G2 for the
 receiver chip of a satellite-TV LNB. It converts the 11.7 to 12.7 GHz
-downlink to a 100 MHz IF with low-side LO injection, and its conversion gain
-is trimmed in production to 8 dB by a 4-bit load array. The mixer is a
-double-balanced Gilbert cell built around current injection. A pair of
-sg13_hv PMOS sources feeds DC into the emitter nodes of the switching quad,
-so the npn13G2 transconductor runs at 3.0 mA a side for linearity while the
-quad and its loads carry only 1.7 mA. The smaller load current lets the
-loads be large without eating headroom, which is where the gain comes from.
-The IF buffer is a follower a side whose load current is taken by an HV NMOS
+downlink with low-side LO injection to a 100 MHz IF, or to a 1 GHz IF when
+its ifsel pin is high, and its conversion gain is trimmed in production to
+8 dB by a 4-bit load array in either mode. The mixer is a double-balanced
+Gilbert cell built around current injection. A pair of sg13_hv PMOS
+sources feeds DC into the emitter nodes of the switching quad, so the
+npn13G2 transconductor runs at 3.0 mA a side for linearity while the quad
+and its loads carry only 1.7 mA. The smaller load current lets the loads
+be large without eating headroom, which is where the gain comes from. The
+IF buffer is a follower a side whose load current is taken by an HV NMOS
 pull-down driven from the opposite side, so the follower's current stays
-nearly still and the buffer is linear to an IIP3 of about +4 dBm at no
-extra power.
+nearly still. In the 1 GHz mode the IF node's C_IF is switched out, and a
+resistor in front of each follower base adds the second pole that keeps
+the LO off the IF port.
 
 ## 1 Block diagram
 
@@ -20,11 +22,12 @@ extra power.
                  vdd ────────┬──────────────────┬──────────────┐
                              │ RL + trim array  │ diode        │
   rf_p/n ─► kakra_rfin ─► kakra_gm ─► kakra_quad ─► IF node ─► kakra_ifbuf ─► if_p/n
-  (DC block, coil,        (Re)        ▲   ▲        (C_IF)     (followers,     50 ohm
-   shunt match)                       │   └── kakra_inject     cross-driven
-  lo_p/n ─► kakra_loin ───────────────┘      (1.3 mA a side)   pull-downs)
-  iref ─► kakra_bias: gm base, PMOS gate, LO common mode; iref line to the buffer
+  (DC block, coil,        (Re)        ▲   ▲        (C_IF and  (base filter,   50 ohm
+   shunt match)                       │   └── kakra_inject      mode branch,  followers,
+  lo_p/n ─► kakra_loin ───────────────┘      (1.3 mA a side)    switched)     cross-driven
+  iref ─► kakra_bias: gm base, PMOS gate, LO common mode; iref line to the buffer   pull-downs)
   trim0..3 ─► gate dividers ─► kakra_load switches
+  ifsel ─► divider ─► mode inverter ─► C_IF and mode-branch switches
 ```
 
 The circuits are hand-written SPICE, one block a file in `ip/`. `kakra_core`
@@ -33,67 +36,63 @@ holds the transconductor, injection pair and quad, and is drawn in Magic by
 
 ## 2 Ports
 
-The top cell is `kakra_mixer rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 iref vdd gnd`.
+The top cell is `kakra_mixer rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 ifsel iref vdd gnd`.
 
 | pin | kind | level |
 |---|---|---|
 | rf_p, rf_n | input | AC-coupled, 50 ohm differential match |
-| lo_p, lo_n | input | AC-coupled, -5 dBm, no match |
+| lo_p, lo_n | input | AC-coupled, -5 dBm, no match, RF minus the IF |
 | if_p, if_n | output | DC about 1.5 V, drives 50 ohm differential |
 | trim0..trim3 | static input | 0 V or vdd, trim0 is the LSB, code 0 gives the highest gain |
+| ifsel | static input | 0 V or open for the 100 MHz IF, vdd for the 1 GHz IF |
 | iref | input | 100 uA sunk from a source on vdd, which must allow 1.45 V at the pin |
 | vdd, gnd | supply | 3.0 to 3.6 V, -40 to 85 C |
 
 ## 3 Results
 
-Every row of the specification is listed below with its limit, its worst
-figure over the corners (tt 3.3 V 27 C, slow ss 3.0 V -40 C, fast ff 3.6 V
-85 C) and the margin to the limit. "Extracted" means the drawn core from its
-extraction with the other blocks as schematics. The figures come from two
-sets of runs on the circuits of commit dc1da3f, which are unchanged since:
+Every row of the specification is listed below in both modes, with its
+limit and its worst figure over the corners (tt 3.3 V 27 C, slow ss 3.0 V
+-40 C, fast ff 3.6 V 85 C). "Extracted" means the drawn core from its
+extraction with the other blocks as schematics. Every figure is from run S,
+`make layout model` and `signoff run` of both configurations on commit
+8ff4219, whose circuits are those of this tree, except the two figures
+marked run P. The locked 1 GHz rows do not run over mismatch samples, so
+run P ran the 1 GHz Vce and trimmed-gain rows over the ten samples with
+scratch configurations on the same commit (design notes, section 11.5).
 
-- run F, `signoff sim signoff/kakra.toml BENCH --corner tt,slow,fast` of the
-  model, band, s11, load and loop benches on commit 979e586;
-- run V, `signoff sim` of the vce, trim, conv and noise benches at the three
-  corners with 10 fixed-seed samples, on the tree of commit dc1da3f with a
-  scratch copy of the configuration that left out the 1 GHz rows (design
-  notes, section 8.4).
+| row | limit | 100 MHz, worst, where | 1 GHz, worst, where | source | trim |
+|---|---|---|---|---|---|
+| conversion gain at 12.2 GHz, trimmed, -40 and 85 C | 7 to 9 dB | 7.69 dB, slow 85 C | 7.41 dB, slow 85 C | extracted | after |
+| the same, each of 10 samples at tt | 7 to 9 dB | 7.71 dB, 85 C, sample 5 | 7.62 dB, 85 C, sample 4 (run P) | extracted | after |
+| gain flatness 11.7 to 12.7 GHz | at most 1.5 dB | 0.046 dB, slow | 0.041 dB, tt | extracted | before |
+| S11 across the band | at most -8 dB | -12.6 dB, tt | -12.6 dB, tt | extracted | |
+| DSB noise figure (estimate from .noise) | at most 20 dB | 15.33 dB, slow | 15.30 dB, slow | extracted | before |
+| IIP3, lowest over the band | at least -6 dBm | +0.57 dBm, fast | +0.47 dBm, fast | model | before |
+| LO leakage at the IF port, 10 samples at tt | at most -35 dBm | -46.8 dBm, sample 2 | -40.2 dBm, sample 2 | extracted | before |
+| power at 3.3 V, tt | at most 50 mW | 47.16 mW | 47.21 mW | extracted | before |
+| highest npn13G2 Vce at 3.6 V, -40 and 85 C | at most 1.5 V | 1.467 V, fast -40 C | 1.466 V, fast -40 C | extracted | code 15 |
+| the same, each of 10 samples at every corner | at most 1.5 V | 1.475 V, fast -40 C, sample 3 | 1.476 V, fast -40 C, sample 10 (run P) | extracted | code 15 |
+| gain at mid code, tt | 6.5 to 9.5 dB | 8.26 dB | 7.99 dB | extracted | before |
+| gain at mid code, every corner | 5 to 11 dB | 8.04 to 8.26 dB | 7.59 to 8.04 dB | extracted | before |
+| model against transistors at 12.2 GHz | at most 0.5 dB | 0.052 dB, slow | 0.095 dB, slow | model and extracted | before |
+| stretch: flatness | at most 0.8 dB | 0.046 dB, slow | 0.041 dB, tt | extracted | before |
+| stretch: IIP3 | at least 0 dBm | +0.57 dBm, fast | +0.47 dBm, fast | model | before |
+| buffer loop return ratio | at most 0.5 | 0.174, slow | 0.188, slow | schematic buffer | |
+| project: highest sg13_hv Vgs at 3.6 V | at most 3.3 V | 3.067 V, slow 85 C | | extracted | code 15 |
+| project: lowest quad pair current | at least 0.1 mA | 1.06 mA, tt | | extracted | before |
+| project: trim equation error | at most 0.1 dB | 0.064 dB, fast | 0.228 dB, fast, open | schematic load and buffer | |
+| core alone, gain at mid code (kakra_core.toml) | 5 to 11 dB | 8.04 to 8.26 dB | | extracted | before |
 
-Run C, the clean-clone CI run of commit e05f18c recorded in section 6,
-judged every row again and gave the same worst figure on every row of the
-table below (its sign-off table read row by row).
-
-| row | limit | worst, corner | margin | source | trim | run |
-|---|---|---|---|---|---|---|
-| conversion gain at 12.2 GHz, trimmed, -40 and 85 C | 7 to 9 dB | 7.57 dB, slow 85 C | 0.57 dB | extracted | after | V |
-| the same, each of 10 samples at tt | 7 to 9 dB | 7.64 dB, 85 C | 0.64 dB | extracted | after | V |
-| gain flatness 11.7 to 12.7 GHz | at most 1.5 dB | 0.050 dB, tt | 1.45 dB | extracted | before | F |
-| S11 across the band | at most -8 dB | -25.5 dB, slow | 17.5 dB | extracted | | F |
-| DSB noise figure (estimate from .noise) | at most 20 dB | 15.88 dB, slow | 4.1 dB | extracted | before | V |
-| IIP3, lowest over the band | at least -6 dBm | +3.50 dBm, fast | 9.5 dB | model | before | F |
-| LO leakage at the IF port, 10 samples at tt | at most -35 dBm | -44.4 dBm | 9.4 dB | extracted | before | V |
-| power at 3.3 V, tt | at most 50 mW | 47.76 mW | 2.24 mW | extracted | before | V |
-| highest npn13G2 Vce at 3.6 V, -40 and 85 C | at most 1.5 V | 1.466 V, fast -40 C | 34 mV | extracted | code 15 | V |
-| the same, each of 10 samples at every corner | at most 1.5 V | 1.483 V, fast -40 C, sample 10 | 17 mV | extracted | code 15 | V |
-| gain at mid code, tt | 6.5 to 9.5 dB | 7.94 dB | 1.44 dB | extracted | before | V |
-| gain at mid code, every corner | 5 to 11 dB | 7.54 dB, fast | 2.54 dB | extracted | before | V |
-| model against transistors at 12.2 GHz | at most 0.5 dB | 0.108 dB, slow | 0.39 dB | model and extracted | before | F |
-| stretch: flatness | at most 0.8 dB | 0.050 dB, tt | 0.75 dB | extracted | before | F |
-| stretch: IIP3 | at least 0 dBm | +3.50 dBm, fast | 3.5 dB | model | before | F |
-| project: highest sg13_hv Vgs at 3.6 V | at most 3.3 V | 3.034 V, slow | 0.27 V | extracted | code 15 | V |
-| project: lowest quad pair current | at least 0.1 mA | 1.07 mA, tt | 0.97 mA | extracted | before | V |
-| project: trim equation error | at most 0.1 dB | 0.037 dB, fast | 0.063 dB | schematic load and buffer | | F |
-| project: buffer loop return ratio | at most 0.5 | 0.166, slow | 0.33 | schematic buffer | | F |
-| core alone, gain at mid code (kakra_core.toml) | 5 to 11 dB | 7.53 dB, fast | 2.53 dB | extracted | before | C |
-
-The rows of the second IF option near 1 GHz (the if1g rows) are not built
-and stand in `signoff/pending`, which CI prints. The transistor two-tone at
-tt (`make twotone`, outside CI) reads +3.49 dBm, 0.77 dB below the model at
-12.2 GHz. The KAKRA datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives
-every figure at each corner, the per-part table, the trim procedure, the lot
-file and the Verilog-A model. The design notes (`doc/design_notes.rst`) hold
-the drift split, the mismatch and offset figures, the crossings, the buffer
-options and every design failure met, and `doc/design_review.rst` the review
+One row is open and stands in `signoff/pending`, which CI prints: the trim
+equation at 1 GHz misses at slow and fast, because the steps there follow
+the resistor corner while the equation is the typical one (design notes,
+section 11.4). The trimmed-gain rows, which measure each chosen code, are
+met in both modes. The KAKRA datasheet ([doc/datasheet.rst](doc/datasheet.rst))
+gives every figure at each corner in both modes, the per-part tables, the
+trim procedure, the lot file and the Verilog-A model. The design notes
+(`doc/design_notes.rst`) hold the budgets of the 1 GHz mode, the drift
+split, the mismatch and offset figures, the crossings, the buffer options
+and every design failure met, and `doc/design_review.rst` the review
 findings with the run that covers each.
 
 ## 4 Tools
@@ -130,8 +129,8 @@ layout and the model, runs `signoff run` on `signoff/kakra.toml` and on
 
 One bench at one corner runs with
 `signoff sim signoff/kakra.toml BENCH --corner tt`. The production trim of
-a lot runs with `python3 -m kakra.lot LOTFILE`, whose file format is given
-in the datasheet.
+a lot runs with `python3 -m kakra.lot LOTFILE --if-mhz 100` (or 1000 for
+a lot read in the 1 GHz mode), whose file format is given in the datasheet.
 
 ## 6 Benches
 
@@ -142,11 +141,13 @@ LO switching, and the measured run starts with the trim units there. The
 IF tone is read with an offset, a ramp and the LO and RF feedthrough fitted
 beside it. The two-tone runs put their tones on a 20 MHz grid and use a
 50 ns window after 100 ns of settling. Every bench takes the IF mode from
-`if_mhz` (decks) or `SIGNOFF_IF_MHZ` (commands) and stops with an error for
-any mode but 100 MHz, because the 1 GHz IF is not built. The times below
-are the wall times of `signoff sim` for one bench at tt, with the extracted
-core, on the design machine with nothing else running, except where the
-table says otherwise. Each ngspice run uses one core, and
+`if_mhz` (decks) or `SIGNOFF_IF_MHZ` (commands), 100 unless a row sets
+1000. From it the bench drives ifsel through 1 kohm, puts the LO one IF
+below the RF and reads the IF tone at the mode's IF. Any other mode stops
+the bench with an error, and the two-tone bench runs the 100 MHz mode only.
+The times below are the wall times of `signoff sim` for one bench at tt in
+one mode, with the extracted core, measured on the design machine before
+the 1 GHz mode was built, except where the table says otherwise. Each ngspice run uses one core, and
 about 1.5 s of each time is the sign-off's own start-up.
 
 | bench | kind | prints | time at tt |
@@ -157,20 +158,19 @@ about 1.5 s of each time is the sign-off's own start-up.
 | noise | deck, .noise on the block chain and one transient | nf_dsb_db and its terms | 24 s |
 | vce | deck, 10 ns transient, code 15, both temperature ends | vce_max_v, vgs_max_v | 21 s for both ends |
 | trim | command, trim procedure on the transistors, one settling run a temperature, both temperature ends | cg_trimmed_db, trim_code | 52 s for both ends |
-| load | deck, AC at 100 MHz at every code, load and buffer | trim steps, equation error, buffer gain | 1.8 s |
+| load | deck, AC at the IF at every code, load and buffer, and the IF response at mid code | trim steps, equation error, buffer gain | 1.8 s |
 | bias | deck, operating point | every bias current, Vce of each stack | 1.8 s |
 | loop | command, AC return ratio of the buffer's pull-down loop, broken at the emitters | loop_gain_max, differential and common mode | 1.2 s |
 | core | deck in `signoff/kakra_core.toml`, 15 ns transient | cg_db | 23 s |
 | model | command, transconductor and quad benches, noise and conv decks, fit, Verilog-A runs | iip3_min_dbm, cg_error_db, fitted parameters | 193 s for tt, slow and fast side by side |
 | twotone | command, three 150 ns two-tone transients on the transistors at -30, -25 and -20 dBm, outside CI | iip3_dbm | 241 s, levels side by side, machine shared |
 
-The clean-clone CI run of commit e05f18c (run C, `bash .ci/run` with an
-empty HOME) took 14 min 5 s on 8 cores (85.8 CPU-minutes). It ran the 352
-tests, the layout and model builds, both sign-off configurations (spec
-phase 584 s, planted faults 206 s) and the three planted faults, which
-were all caught. `kakra` ended SIGNOFF OPEN, with only the rows of the
-1 GHz IF option failing, all listed in `signoff/pending`, and `kakra_core`
-ended SIGNOFF PASS.
+Run S, `make layout model` and `signoff run` of both configurations on
+commit 8ff4219 on 8 cores, took 1165 s for the spec phase (every row in
+both modes) and 519 s for the three planted faults of `kakra`, which were
+all caught, and 45 s for `kakra_core`. `kakra` ended SIGNOFF OPEN with only
+the 1 GHz trim-equation row failing, listed in `signoff/pending`, and
+`kakra_core` ended SIGNOFF PASS.
 
 ## 7 Files
 
