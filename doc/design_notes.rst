@@ -1120,7 +1120,9 @@ reads 0.184 dB off at slow and 0.228 dB off at fast. At 1 GHz the steps
 follow RL against the node's capacitance, and RL moves with the resistor
 corner, while the equation is the typical one that the trim procedure uses.
 This is the first recorded attempt at the if1g_trim_equation row, which
-stays listed as open. An equation that takes the corner's sheet resistances
+stays listed as open. A fit of the fitted capacitances to the three corners
+at once reached about 0.09 dB only with a negative drain capacitance, so it
+was not taken, as it would not describe the circuit. An equation that takes the corner's sheet resistances
 reads 0.055 dB at fast (a scratch copy of the load bench and its post
 command), but a part's corner is not known to the tester. The trim
 procedure measures each chosen code again, so the trimmed-gain rows carry

@@ -172,6 +172,12 @@ all caught, and 45 s for `kakra_core`. `kakra` ended SIGNOFF OPEN with only
 the 1 GHz trim-equation row failing, listed in `signoff/pending`, and
 `kakra_core` ended SIGNOFF PASS.
 
+Run C, the clean-clone CI run of commit adcbc7c (`bash .ci/run` with an
+empty HOME, circuits as in run S), took 30 min 31 s on 8 cores, against
+the 30 minute aim. It ran the 494 tests, the layout and model builds and
+both sign-off configurations (spec phase 1164 s, planted faults 560 s),
+gave the same figure as run S on every row, and ended as run S did.
+
 ## 7 Files
 
 | folder | contents |
