@@ -11,14 +11,14 @@ from pathlib import Path
 
 from kakra.errors import MeasurementError
 from kakra.netlist import read_subcircuits
+from kakra.trim import IF_MODES
 
-INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
-TEMP    = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE)
-VDD     = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE)
-TRIM    = re.compile(r"^(Vt([0-3])\s+tset\2\s+0\s+)(\S+)\s*$")
-IF_MODES = (100.0, 1000.0)
+INCLUDE  = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+TEMP     = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE)
+VDD      = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.IGNORECASE)
+TRIM     = re.compile(r"^(Vt([0-3])\s+tset\2\s+0\s+)(\S+)\s*$")
 IF_PARAM = re.compile(r"^\.param\s+if_mhz\s*=\s*\S+\s*$", re.IGNORECASE)
-ECHO    = re.compile(r"^(\w+) = (\S+)\s*$")
+ECHO     = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def environment(name):

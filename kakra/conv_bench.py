@@ -156,7 +156,7 @@ def settled_loads(folder, sides, if_hz):
     lo = lo_hz(if_hz)
     stop = SETTLE_FROM_S + math.floor((SETTLE_STOP_S - SETTLE_FROM_S) * lo) / lo
     supply = figures["settle_vdd"]
-    levels = {}
+    steps = {}
     for net in COLLECTORS:
         current = mean_in_window(data["time"], terminal_sum(data, sides[net], "ic", path),
                                  SETTLE_FROM_S, stop)
@@ -164,8 +164,8 @@ def settled_loads(folder, sides, if_hz):
         if not (still > 0 and current > 0):
             raise MeasurementError(f"{path}: side {net} carries no quad current")
         v0 = figures[f"settle_v0_{net}"]
-        levels[LOAD_NODES[net]] = (supply - v0) * (1 - current / still)
-    return levels
+        steps[LOAD_NODES[net]] = (supply - v0) * (1 - current / still)
+    return steps
 
 
 def trim_unit_nodes(netlist):
@@ -214,8 +214,8 @@ def settled(deck_text, header_text, netlist, root, sides, folder, if_hz):
     """The deck with its trim units charged to the loads' switched DC, from a
     settling run in folder."""
     text = assemble(settle_deck(deck_text, sides), header_text, netlist, root)
-    levels = settled_loads(run_ngspice(text, folder, SETTLE_FILE).parent, sides, if_hz)
-    return hold_loads(deck_text, levels, trim_unit_nodes(netlist))
+    steps = settled_loads(run_ngspice(text, folder, SETTLE_FILE).parent, sides, if_hz)
+    return hold_loads(deck_text, steps, trim_unit_nodes(netlist))
 
 
 def main():
