@@ -22,8 +22,8 @@ from kakra.post_noise import KELVIN, NETLIST_FILE
 from kakra.post_noise import measure as noise_measure
 from kakra.spectrum import column, read_wrdata
 from kakra.trim import CODES, gain_step_db
-from kakra.twotone import (LOAD_OHM, SPACING_HZ, WINDOW_S, available_dbm, intercept, tone_emf_v,
-                           twotone_levels)
+from kakra.twotone import (LOAD_OHM, SPACING_HZ, WINDOW_S, SlopeError, available_dbm, intercept,
+                           tone_emf_v, twotone_levels)
 
 GM_DECK     = "benches/model_gm.sp"
 QUAD_DECK   = "benches/model_quad.sp"
@@ -36,6 +36,7 @@ CARD_FILE   = "kakra_fitted.mod"
 
 RF_MHZ          = 12200
 BACKOFF_DB      = (30.0, 25.0, 20.0)
+LEVEL_SHIFTS_DB = (0.0, 5.0, 10.0)
 MID_CODE        = 8
 LEVEL_LINE      = re.compile(r"^(\s*foreach level)\s+\S+(\s+\S+)*\s*$")
 SOURCE_DEVICES  = ("rrfp", "rrfn")
@@ -205,12 +206,23 @@ def main():
     (model_folder / CARD_FILE).write_text(fit.model_card(CARD_NAME, parameters))
 
     # model runs
-    levels = twotone_emf(predicted)
-    text = model_deck(deck(MODEL_DECK), header_text, osdi, model_folder / CARD_FILE, levels)
-    runs = model_folder / "run"
-    run_ngspice(text, runs, "model_noise.txt")
+    # A part with a low IF level puts its lowest IM3 reading on ngspice's
+    # floor, near -110 dBm at the IF port, so a slope miss moves the tones
+    # 5 dB toward the intercept, twice at most.
+    for shift in LEVEL_SHIFTS_DB:
+        levels = twotone_emf(predicted + shift)
+        text = model_deck(deck(MODEL_DECK), header_text, osdi, model_folder / CARD_FILE, levels)
+        runs = model_folder / ("run" if shift == 0 else f"run_{shift:g}db")
+        run_ngspice(text, runs, "model_noise.txt")
+        try:
+            intercepts = model_iip3(runs, levels, if_hz)
+            break
+        except SlopeError as error:
+            missed = error
+    else:
+        raise SlopeError(f"no slope-3 region with the tones up to {shift:g} dB above "
+                         f"their first levels: {missed}")
     gains = band_gains(runs, if_hz, "model_band")
-    intercepts = model_iip3(runs, levels, if_hz)
 
     figures = {
         "bench_if_mhz":       if_mhz,
@@ -224,6 +236,7 @@ def main():
         "iip3_quad_dbm":      fit.source_iip3_dbm(transconductor.g1, 0.0, quad.p1, quad.p3),
         "im3_slope_min":      min(result.im3_slope for result in intercepts.values()),
         "im3_slope_max":      max(result.im3_slope for result in intercepts.values()),
+        "twotone_shift_db":   shift,
         "nf_model_db":        model_noise_db(runs),
         "nf_transistor_db":   noise["nf_dsb_db"],
         "step_error_db":      model_steps(runs, fit.load_parameters(quad, temperature_c)),

@@ -6,9 +6,11 @@
 Each side of the IF load is RL in parallel with the node capacitance, the
 buffer input behind its filter resistor, the mode branch and four
 AC-coupled branches. Bit k is a branch of 2^k units (C_u toward the node,
-then R_u) ending on an NMOS switch, with a pull-down on the inner node. An
-on bit closes the branch through R_on,k; an off bit leaves it on the drain
-capacitance, which still loads the node at 1 GHz. The mode branch, C_IF
+then R_u with its phase cap C_p across it) ending on an NMOS switch, with a
+pull-down on the inner node. An on bit closes the branch through R_on,k;
+an off bit leaves it on the drain capacitance, which still loads the node
+at 1 GHz. C_p gives an on unit the node's own phase at 1 GHz, so that a
+resistor corner scales every code alike. The mode branch, C_IF
 beside C_M and R_M, ends on a switch that is on in the 100 MHz mode and off
 in the 1 GHz mode. The IF signal current drives the node, so the gain
 follows 1/|Y(code)| at the mode's IF. Code 0 gives the highest gain.
@@ -40,10 +42,10 @@ PARAMETER = re.compile(r"^parameter\s+real\s+(\w+)\s*=\s*(\S+?)\s*"
                        r"(?:from\s*[\[(][^;]*[\])]\s*)?;\s*(?://.*)?$")
 LOAD_NAMES = ("r_load", "load_rsil", "load_tc1", "load_tc2", "rppd_typical", "rsil_typical",
               "rhigh_typical", "rppd_sheet", "rsil_sheet", "rhigh_sheet", "cmim_scale", "c_unit",
-              "r_unit", "unit_tc1", "unit_tc2", "c_mid", "r_pulldown", "r_on0", "r_on1", "r_on2",
-              "r_on3", "c_drain0", "c_drain1", "c_drain2", "c_drain3", "c_if", "c_mode", "r_mode",
-              "c_mode_mid", "r_on_mode", "c_drain_mode", "c_node", "r_filter", "g_buffer",
-              "c_buffer")
+              "r_unit", "unit_tc1", "unit_tc2", "c_phase", "c_mid", "r_pulldown", "r_on0",
+              "r_on1", "r_on2", "r_on3", "c_drain0", "c_drain1", "c_drain2", "c_drain3", "c_if",
+              "c_mode", "r_mode", "c_mode_mid", "r_on_mode", "c_drain_mode", "c_node", "r_filter",
+              "g_buffer", "c_buffer")
 
 
 class TrimReadingError(MeasurementError):
@@ -120,6 +122,7 @@ class LoadParameters:
     c_unit:       float = _shared("c_unit")
     r_unit:       float = _shared("r_unit")
     unit_tc:      tuple = _shared("unit_tc1", "unit_tc2")
+    c_phase:      float = _shared("c_phase")
     c_mid:        float = _shared("c_mid")
     r_pulldown:   float = _shared("r_pulldown")
     r_on:         tuple = _shared("r_on0", "r_on1", "r_on2", "r_on3")
@@ -191,6 +194,7 @@ def _process(params):
         "r_filter":   params.r_filter * rppd_drift,
         "r_pulldown": params.r_pulldown * params.rhigh_sheet / _TYPICAL["rhigh"],
         "c_unit":     params.c_unit * params.cmim_scale,
+        "c_phase":    params.c_phase * params.cmim_scale,
         "c_if":       params.c_if * params.cmim_scale,
         "c_mode":     params.c_mode * params.cmim_scale,
     }
@@ -238,8 +242,9 @@ def load_admittance(code, params):
             switch = params.r_on[bit]
         else:
             switch = 1 / (1j * omega * params.c_drain[bit])
+        unit = 1 / (units / values["r_unit"] + 1j * omega * units * values["c_phase"])
         inner = (1 / values["r_pulldown"] + 1j * omega * units * params.c_mid
-                 + 1 / (values["r_unit"] / units + switch))
+                 + 1 / (unit + switch))
         admittance += 1 / (1 / (1j * omega * units * values["c_unit"]) + 1 / inner)
 
     return admittance + _mode_branch(params, values, omega)

@@ -25,6 +25,10 @@ LOAD_OHM              = 50.0
 SOURCE_OHM            = 50.0
 
 
+class SlopeError(MeasurementError):
+    """Two-tone readings outside the region of slopes 1 and 3."""
+
+
 @dataclass(frozen=True)
 class Intercept:
     iip3_dbm:          float
@@ -120,11 +124,11 @@ def intercept(levels_dbm, fundamental_dbm, im3_dbm):
     im3_slope = float((im3[-1] - im3[0]) / span)
     fundamental_slope = float((fundamental[-1] - fundamental[0]) / span)
     if abs(im3_slope - IM3_SLOPE) > IM3_TOLERANCE:
-        raise MeasurementError(
+        raise SlopeError(
             f"IM3 slope {im3_slope:.3f} dB/dB is outside {IM3_SLOPE:g} +- {IM3_TOLERANCE:g}, "
             f"levels {levels[0]:g} to {levels[-1]:g} dBm are not in the slope-3 region")
     if abs(fundamental_slope - FUNDAMENTAL_SLOPE) > FUNDAMENTAL_TOLERANCE:
-        raise MeasurementError(
+        raise SlopeError(
             f"fundamental slope {fundamental_slope:.3f} dB/dB is outside "
             f"{FUNDAMENTAL_SLOPE:g} +- {FUNDAMENTAL_TOLERANCE:g}, "
             f"levels {levels[0]:g} to {levels[-1]:g} dBm are not in the slope-3 region")

@@ -6,12 +6,13 @@
 `include "constants.vams"
 
 // One branch of the trim array: units in parallel (C*units toward the node,
-// then R/units) to the switch drain, which is r_on when the bit is set and
-// the drain capacitance when it is not. The inner node has its pull-down.
+// then R/units beside the phase caps C_p*units) to the switch drain, which
+// is r_on when the bit is set and the drain capacitance when it is not. The
+// inner node has its pull-down.
 `define TRIM_BRANCH(node, inner, drain, units, bit, r_on, c_drain) \
     I(node, inner)  <+ (units) * c_unit_t * ddt(V(node, inner)); \
     I(inner, gnd)   <+ V(inner, gnd) / r_pulldown_t + (units) * c_mid * ddt(V(inner, gnd)); \
-    I(inner, drain) <+ (units) * V(inner, drain) / r_unit_t; \
+    I(inner, drain) <+ (units) * (V(inner, drain) / r_unit_t + c_phase_t * ddt(V(inner, drain))); \
     I(drain, gnd)   <+ (bit) * V(drain, gnd) / (r_on) + ddt((1 - (bit)) * (c_drain) * V(drain, gnd));
 
 // One side of the IF node: RL and the node capacitance, the mode branch
@@ -69,7 +70,7 @@ parameter real r_iref       = 14e3     from (0:inf);   // reference pin
 parameter real bit_width    = 0.05     from (0:inf);   // trim and mode pin decision width, V
 
 real offset, rppd, rsil, rppd_t, r_load_t, r_unit_t, r_mode_t, r_filter_t, r_pulldown_t;
-real c_unit_t, c_if_t, c_mode_t, bit0, bit1, bit2, bit3, mode;
+real c_unit_t, c_phase_t, c_if_t, c_mode_t, bit0, bit1, bit2, bit3, mode;
 real x, i_rf, lo_switch, v_base, v_open;
 
 analog begin
@@ -95,6 +96,7 @@ analog begin
     r_filter_t   = r_filter * rppd_t;
     r_pulldown_t = r_pulldown * rhigh_sheet / rhigh_typical;
     c_unit_t     = c_unit * cmim_scale;
+    c_phase_t    = c_phase * cmim_scale;
     c_if_t       = c_if * cmim_scale;
     c_mode_t     = c_mode * cmim_scale;
 

@@ -22,8 +22,8 @@ PARAMS = LoadParameters()
 STEPS  = [gain_step_db(code, PARAMS) for code in range(16)]
 
 # mid-code gain and slope against the equation per part
-GOOD = {"G1": (7.0, 1.0), "G2": (9.3, 1.0), "G3": (6.6, 1.0), "G4": (7.0, 1.2)}
-GOOD_CODES = {"G1": 4, "G2": 14, "G3": 2, "G4": 5}
+GOOD = {"G1": (7.0, 1.0), "G2": (9.0, 1.0), "G3": (6.6, 1.0), "G4": (7.0, 1.2)}
+GOOD_CODES = {"G1": 3, "G2": 14, "G3": 1, "G4": 3}
 MODE = ["--if-mhz", "100"]
 
 
@@ -63,8 +63,8 @@ def test_good_codes_from_equation():
 
 
 @pytest.mark.parametrize("mhz, name, mid_gains, far", [
-    (100, "lot_example.csv", {"K01": 7.0, "K02": 8.0, "K03": 9.3, "K04": 6.0}, "11.5"),
-    (1000, "lot_example_1ghz.csv", {"K01": 7.0, "K02": 8.0, "K03": 8.6, "K04": 6.5}, "9.5"),
+    (100, "lot_example.csv", {"K01": 7.0, "K02": 8.0, "K03": 9.0, "K04": 6.4}, "11.5"),
+    (1000, "lot_example_1ghz.csv", {"K01": 7.0, "K02": 8.0, "K03": 8.6, "K04": 6.3}, "9.5"),
 ])
 def test_example_lot(tmp_path, capsys, mhz, name, mid_gains, far):
     steps = [gain_step_db(code, LoadParameters(if_mhz=mhz)) for code in range(16)]
@@ -91,15 +91,16 @@ def test_example_lot(tmp_path, capsys, mhz, name, mid_gains, far):
 
 
 def test_mode_changes_the_codes(tmp_path):
-    # the 1 GHz readings trimmed on the 100 MHz steps ask for other codes
+    # the 1 GHz readings trimmed on the 100 MHz steps ask for another code or fall out of range
     out = {}
     for mhz in (100, 1000):
         out[mhz] = tmp_path / f"results_{mhz}.csv"
         lot.main([str(CASES / "lot_example_1ghz.csv"), "--if-mhz", str(mhz), "--out", str(out[mhz])])
     rows = {mhz: {row["part"]: (row["status"], row["code"]) for row in csv.DictReader(path.open())}
             for mhz, path in out.items()}
-    assert rows[1000]["K01"] == ("trimmed", "3")
-    assert rows[100]["K01"] == ("measure", "4")
+    assert rows[1000]["K03"] == ("trimmed", "11")
+    assert rows[100]["K03"] == ("measure", "12")
+    assert rows[1000]["K04"] == ("trimmed", "0")
     assert rows[100]["K04"] != rows[1000]["K04"]
 
 
@@ -130,36 +131,36 @@ def test_range_edges_from_equation():
     # mid-code reading at either end, equation at 27 C
     top = STEPS[0] + (STEPS[0] - STEPS[1]) / 2
     bottom = STEPS[15] - (STEPS[14] - STEPS[15]) / 2
-    assert 8.0 - top == pytest.approx(5.78768, abs=5e-6)
-    assert 8.0 - bottom == pytest.approx(9.57392, abs=5e-6)
+    assert 8.0 - top == pytest.approx(6.39647, abs=5e-6)
+    assert 8.0 - bottom == pytest.approx(9.20092, abs=5e-6)
 
 
 def test_range_edges_at_tester_resolution(tmp_path):
-    # readings to 1 mdB: 5.788 and 9.573 dB trim, 5.787 and 9.574 dB do not
+    # readings to 1 mdB: 6.397 and 9.200 dB trim, 6.396 and 9.201 dB do not
     lines = good_lines()
-    for part, mid_gain, code in (("LOW_IN", 5.788, 0), ("HIGH_IN", 9.573, 15)):
+    for part, mid_gain, code in (("LOW_IN", 6.397, 0), ("HIGH_IN", 9.200, 15)):
         lines += [f"{part},8,{mid_gain:.3f}", f"{part},{code},{mid_gain + STEPS[code]:.6f}"]
-    lines += ["LOW_OUT,8,5.787", "HIGH_OUT,8,9.574", "OLD_LOW,8,5.700"]
+    lines += ["LOW_OUT,8,6.396", "HIGH_OUT,8,9.201", "OLD_LOW,8,5.700"]
     status, results = run(tmp_path, lines)
     assert status == 0
     check_good(results)
     assert (results["LOW_IN"].status, results["LOW_IN"].code) == ("trimmed", 0)
     assert (results["HIGH_IN"].status, results["HIGH_IN"].code) == ("trimmed", 15)
-    for part, gain in (("LOW_OUT", 5.787), ("HIGH_OUT", 9.574), ("OLD_LOW", 5.7)):
+    for part, gain in (("LOW_OUT", 6.396), ("HIGH_OUT", 9.201), ("OLD_LOW", 5.7)):
         assert (results[part].status, results[part].code, results[part].gain_db) == \
             ("out_of_range", None, gain)
 
 
 def test_further_reading(tmp_path):
-    # 7.0 dB at slope 1.2 misses at code 4 (8.21 dB) and asks for code 5
-    lines = ["M1,8,7.0", "M2,8,7.0", f"M2,4,{7.0 + 1.2 * STEPS[4]}"]
+    # 7.05 dB at slope 1.2 misses at code 3 (8.15 dB) and asks for code 4
+    lines = ["M1,8,7.05", "M2,8,7.05", f"M2,3,{7.05 + 1.2 * STEPS[3]}"]
     status, results = run(tmp_path, lines)
     assert status == 0
     assert [(results[part].status, results[part].code) for part in ("M1", "M2")] == \
-        [("measure", 4), ("measure", 5)]
+        [("measure", 3), ("measure", 4)]
 
-    status, results = run(tmp_path, lines + [f"M2,5,{7.0 + 1.2 * STEPS[5]}"])
-    assert (results["M2"].status, results["M2"].code) == ("trimmed", 5)
+    status, results = run(tmp_path, lines + [f"M2,4,{7.05 + 1.2 * STEPS[4]}"])
+    assert (results["M2"].status, results["M2"].code) == ("trimmed", 4)
 
 
 def test_out_of_range(tmp_path):
@@ -171,18 +172,18 @@ def test_out_of_range(tmp_path):
             ("out_of_range", None, gain)
 
 
-@pytest.mark.parametrize("gain_4, gain_6, best", [(8.5, 7.4, 4), (8.45, 7.6, 6)])
+@pytest.mark.parametrize("gain_3, gain_6, best", [(8.5, 7.4, 3), (8.55, 7.5, 6)])
 @pytest.mark.parametrize("reverse", [False, True])
-def test_nearer_reading_wins(tmp_path, gain_4, gain_6, best, reverse):
-    # 4 overshoots, 6 undershoots and the prediction points back at 4
-    lines = good_lines() + ["U,8,7.0", f"U,4,{gain_4}", f"U,6,{gain_6}"]
+def test_nearer_reading_wins(tmp_path, gain_3, gain_6, best, reverse):
+    # 3 overshoots, 6 undershoots and the prediction points back at 3
+    lines = good_lines() + ["U,8,7.0", f"U,3,{gain_3}", f"U,6,{gain_6}"]
     if reverse:
         lines.reverse()
     status, results = run(tmp_path, lines)
     assert status == 0
     check_good(results)
     assert (results["U"].status, results["U"].code) == ("trimmed", best)
-    assert results["U"].gain_db == {4: gain_4, 6: gain_6}[best]
+    assert results["U"].gain_db == {3: gain_3, 6: gain_6}[best]
 
 
 # ----------------------------------------------------------------------------
@@ -226,9 +227,10 @@ def test_bad_byte_in_part_name(tmp_path, capsys):
     assert lot.main([str(path), *MODE, "--out", str(out)]) == 1
     rows = {row["part"]: row for row in csv.DictReader(out.open())}
     assert list(rows) == ["K01", "K02", "K\\xe903", "K04"]
+
     assert [(rows[part]["status"], rows[part]["code"], rows[part]["gain_db"])
             for part in ("K01", "K02", "K04")] == \
-        [("trimmed", "4", "7.975"), ("trimmed", "8", "8.0"), ("trimmed", "0", "8.07")]
+        [("trimmed", "3", "7.915"), ("trimmed", "8", "8.0"), ("trimmed", "0", "7.904")]
     bad = rows["K\\xe903"]
     assert (bad["status"], bad["code"], bad["gain_db"]) == ("error", "", "")
     assert bad["reason"] == "line 5: part K\\xe903 is not UTF-8 (byte 0xe9)"

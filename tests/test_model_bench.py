@@ -124,9 +124,9 @@ def test_model_steps_against_the_equation(tmp_path, mhz):
     write_steps(tmp_path, gains)
     assert model_bench.model_steps(tmp_path, params) < 1e-6
 
-    # the same steps read in the other mode, and one step doubled
+    # the same steps read in the other mode, 0.16 dB apart at code 0, and one step doubled
     other = LoadParameters(temperature=85.0, if_mhz=1100 - mhz)
-    assert model_bench.model_steps(tmp_path, other) > 0.3
+    assert model_bench.model_steps(tmp_path, other) > 0.1
     gains[15] = gains[15] / 10 ** (gain_step_db(15, params) / 20)
     write_steps(tmp_path, gains)
     assert model_bench.model_steps(tmp_path, params) == pytest.approx(

@@ -22,8 +22,8 @@ ROOT   = Path(__file__).resolve().parents[1]
 
 # steps from mid code at 27 C and typical sheets, codes 0, 4, 7, 9, 15
 KNOWN_STEPS = {
-    100:  (2.0699, 0.9747, 0.2374, -0.2255, -1.4764),
-    1000: (1.5166, 0.7685, 0.2354, -0.1618, -1.2492),
+    100:  (1.5040, 0.7209, 0.1810, -0.1678, -1.1258),
+    1000: (1.6797, 0.8063, 0.2232, -0.1727, -1.2254),
 }
 KNOWN_CODES = (0, 4, 7, 9, 15)
 
@@ -65,7 +65,7 @@ def nodal_impedance(code, params):
     rppd = params.rppd_sheet / 260.0
     rsil = params.rsil_sheet / 7.0
     rppd_t = rppd * drift(*params.unit_tc, params.temperature)
-    r_load = (560.3 * (0.508 * rppd + 0.492 * rsil)
+    r_load = (params.r_load * ((1 - params.load_rsil) * rppd + params.load_rsil * rsil)
               * drift(*params.load_tc, params.temperature))
     r_pulldown = params.r_pulldown * params.rhigh_sheet / 1360.0
     cmim = params.cmim_scale
@@ -97,6 +97,7 @@ def nodal_impedance(code, params):
         element(f"inner{bit}", None, 1 / r_pulldown)
         capacitor(f"inner{bit}", None, units * params.c_mid)
         element(f"inner{bit}", f"drain{bit}", units / (params.r_unit * rppd_t))
+        capacitor(f"inner{bit}", f"drain{bit}", units * params.c_phase * cmim)
         if code >> bit & 1:
             element(f"drain{bit}", None, 1 / params.r_on[bit])
         else:
@@ -133,8 +134,8 @@ def test_known_steps(mhz):
 
 
 def test_modes_differ():
-    # the 1 GHz range is narrower, and its mid code sits above the 100 MHz one
-    assert KNOWN_STEPS[1000][0] < KNOWN_STEPS[100][0] - 0.5
+    # the 1 GHz range is wider, by 0.18 dB at code 0, and its mid code sits above the 100 MHz one
+    assert KNOWN_STEPS[1000][0] > KNOWN_STEPS[100][0] + 0.1
     assert abs(load_admittance(8, MODES[1000])) < abs(load_admittance(8, MODES[100]))
 
 
@@ -215,8 +216,8 @@ def test_bad_code():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("mhz, mid_gain, code", [
-    (100, 6.0, 0), (100, 7.0, 4), (100, 8.0, 8), (100, 9.3, 14), (100, 9.5, 15),
-    (1000, 6.5, 0), (1000, 7.0, 3), (1000, 8.0, 8), (1000, 8.6, 11), (1000, 9.3, 15),
+    (100, 6.4, 0), (100, 7.0, 3), (100, 8.0, 8), (100, 9.0, 14), (100, 9.2, 15),
+    (1000, 6.4, 0), (1000, 7.0, 3), (1000, 8.0, 8), (1000, 8.6, 11), (1000, 9.3, 15),
 ])
 def test_exact_model(mhz, mid_gain, code):
     params = MODES[mhz]
@@ -232,7 +233,7 @@ def test_exact_model(mhz, mid_gain, code):
     assert result.readings == [(c, pytest.approx(gains[c])) for c in part.calls]
 
 
-@pytest.mark.parametrize("mhz, mid_gain, code", [(100, 7.0, 4), (1000, 7.0, 3)])
+@pytest.mark.parametrize("mhz, mid_gain, code", [(100, 6.95, 2), (1000, 6.95, 3)])
 def test_other_mode_picks_another_code(mhz, mid_gain, code):
     # readings of one mode trimmed with the other mode's steps miss the code
     other = MODES[1100 - mhz]
@@ -244,7 +245,7 @@ def test_other_mode_picks_another_code(mhz, mid_gain, code):
 
 @pytest.mark.parametrize("mhz", [100, 1000])
 @pytest.mark.parametrize("slope", [0.8, 1.2])
-@pytest.mark.parametrize("mid_gain", [7.0, 7.4, 8.6])
+@pytest.mark.parametrize("mid_gain", [7.0, 7.4, 8.55])
 def test_slope_mismatch(mhz, mid_gain, slope):
     params = MODES[mhz]
     part = model_part(mid_gain, slope, params)
@@ -256,16 +257,16 @@ def test_slope_mismatch(mhz, mid_gain, slope):
     assert len(part.calls) <= 4
 
 
-@pytest.mark.parametrize("mhz, calls", [(100, [8, 4, 5]), (1000, [8, 3, 4])])
-def test_reanchor_needed(mhz, calls):
-    # 7.0 dB at slope 1.2 misses its first code and settles one code up
-    part = model_part(7.0, 1.2, MODES[mhz])
+@pytest.mark.parametrize("mhz, mid_gain, calls", [(100, 7.05, [8, 3, 4]), (1000, 7.0, [8, 3, 4])])
+def test_reanchor_needed(mhz, mid_gain, calls):
+    # slope 1.2 misses its first code and settles one code up
+    part = model_part(mid_gain, 1.2, MODES[mhz])
     result = trim(part, MODES[mhz])
     assert part.calls == calls
     assert result.code == calls[-1]
 
 
-@pytest.mark.parametrize("mhz, mid_gains", [(100, (4.0, 11.5)), (1000, (6.3, 9.4))])
+@pytest.mark.parametrize("mhz, mid_gains", [(100, (4.0, 11.5)), (1000, (6.2, 9.4))])
 def test_out_of_range(mhz, mid_gains):
     for mid_gain in mid_gains:
         part = model_part(mid_gain, params=MODES[mhz])
@@ -276,7 +277,7 @@ def test_out_of_range(mhz, mid_gains):
         assert part.calls == [8]
 
 
-@pytest.mark.parametrize("mhz, top, bottom", [(100, 2.2123, -1.5739), (1000, 1.5935, -1.3278)])
+@pytest.mark.parametrize("mhz, top, bottom", [(100, 1.6035, -1.2009), (1000, 1.7832, -1.3021)])
 @pytest.mark.parametrize("margin_db, status", [(0.01, "trimmed"), (-0.01, "out_of_range")])
 def test_range_edges(mhz, top, bottom, margin_db, status):
     # half an end step beyond code 0 and code 15
@@ -292,8 +293,8 @@ def test_range_edges(mhz, top, bottom, margin_db, status):
         assert (low.code, high.code) == (0, 15)
 
 
-@pytest.mark.parametrize("mhz, low_edge, high_edge", [(100, 5.78768, 9.57392),
-                                                      (1000, 6.40652, 9.32778)])
+@pytest.mark.parametrize("mhz, low_edge, high_edge", [(100, 6.39647, 9.20092),
+                                                      (1000, 6.21681, 9.30214)])
 @pytest.mark.parametrize("margin_db, status", [(1e-5, "trimmed"), (-1e-5, "out_of_range")])
 def test_mid_reading_edges(mhz, low_edge, high_edge, margin_db, status):
     params = MODES[mhz]
@@ -308,24 +309,24 @@ def test_mid_reading_edges(mhz, low_edge, high_edge, margin_db, status):
 
 
 def test_out_of_range_after_reanchor():
-    # code 14 reads 8.53 dB and code 15 would still be above 8.2 dB
-    part = model_part(9.3, 0.6)
+    # code 14 reads 8.46 dB and code 15 would still be above 8.2 dB
+    part = model_part(9.05, 0.6)
     result = trim(part, PARAMS)
     assert part.calls == [8, 14]
     assert result.status == "out_of_range"
     assert result.code is None
-    assert result.gain_db == pytest.approx(9.3 + 0.6 * STEPS[14])
+    assert result.gain_db == pytest.approx(9.05 + 0.6 * STEPS[14])
 
 
 def test_best_code_either_order():
-    # 4 overshoots, 6 undershoots and the prediction points back at 4
-    table = {8: 7.0, 4: 8.5, 6: 7.4}
+    # 3 overshoots, 6 undershoots and the prediction points back at 3
+    table = {8: 7.0, 3: 8.5, 6: 7.4}
     part = Part(table.__getitem__)
     result = trim(part, PARAMS)
-    assert part.calls == [8, 4, 6]
+    assert part.calls == [8, 3, 6]
     assert result.status == "trimmed"
-    assert result.code == 4
-    assert result.gain_db == table[4]
+    assert result.code == 3
+    assert result.gain_db == table[3]
 
 
 @pytest.mark.parametrize("mhz", [100, 1000])
@@ -346,16 +347,16 @@ def test_reading_budget(mhz, extra_codes):
 
 
 def test_budget_used_up():
-    # slope 0.6 from 7.3 dB needs codes 5 and 4
+    # slope 0.6 from 7.3 dB needs codes 4, 3 and 2
     part = model_part(7.3, 0.6)
-    assert trim(part, PARAMS, extra_codes=2).code == 4
-    assert part.calls == [8, 5, 4]
+    assert trim(part, PARAMS, extra_codes=2).code == 2
+    assert part.calls == [8, 4, 3, 2]
 
     part = model_part(7.3, 0.6)
     result = trim(part, PARAMS, extra_codes=0)
-    assert part.calls == [8, 5]
+    assert part.calls == [8, 4]
     assert result.status == "trimmed"
-    assert result.code == 5
+    assert result.code == 4
 
 
 # ----------------------------------------------------------------------------

@@ -11,7 +11,8 @@ import pytest
 from kakra import twotone_bench
 from kakra.errors import MeasurementError
 from kakra.spectrum import dbm
-from kakra.twotone import WINDOW_S, intercept, tone_emf_v, tone_powers, twotone_levels
+from kakra.twotone import (WINDOW_S, SlopeError, intercept, tone_emf_v, tone_powers,
+                            twotone_levels)
 from kakra.twotone_bench import DECK, set_tone_level
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -192,6 +193,23 @@ def test_slope_limits(im3_top, fundamental_top, passes):
     else:
         with pytest.raises(MeasurementError):
             intercept(levels, fundamental, im3)
+
+
+# IF-port readings of the model with one tenth of the buffer pull-downs, at
+# tt and 11.7 GHz: the lowest IM3 lies on the floor near -110 dBm, and 5 dB
+# up the three readings follow slope 3
+FLOOR_LEVELS_DBM  = [-42.614, -37.614, -32.614, -27.614]
+FLOOR_FUNDAMENTAL = [-44.23, -39.28, -34.46, -30.05]
+FLOOR_IM3         = [-109.27, -89.41, -74.24, -59.20]
+
+
+def test_floor_reading_is_a_slope_error():
+    with pytest.raises(SlopeError, match="IM3 slope"):
+        intercept(FLOOR_LEVELS_DBM[:3], FLOOR_FUNDAMENTAL[:3], FLOOR_IM3[:3])
+    result = intercept(FLOOR_LEVELS_DBM[1:], FLOOR_FUNDAMENTAL[1:], FLOOR_IM3[1:])
+    assert result.im3_slope == pytest.approx(3.02, abs=0.01)
+    assert -13.5 < result.iip3_dbm < -12.0
+    assert issubclass(SlopeError, MeasurementError)
 
 
 # ----------------------------------------------------------------------------
