@@ -124,10 +124,11 @@ the drawn core from its Magic extraction (wiring capacitance) with the
 other blocks as schematics. The sign-off labels these rows "schematic"
 because those other blocks have no layout. "Model" means the Verilog-A
 model fitted at that corner. Every figure is before trim at mid code 8,
-except where the trim column says after. Every figure is from run S,
-``make layout model`` and ``signoff run`` of signoff/kakra.toml and
-signoff/kakra_core.toml on commit 8ff4219, whose circuits are those of
-this datasheet.
+except where the trim column says after. Every figure is from run T,
+``make model`` and ``signoff run`` of signoff/kakra.toml on the circuits
+of commit 3651260, which are those of this datasheet. The drawn core and
+its layout are those of run S on commit 8ff4219, where
+signoff/kakra_core.toml passed.
 
 The table below is the 100 MHz mode.
 
@@ -142,21 +143,21 @@ The table below is the 100 MHz mode.
      - Source, trim
    * - Conversion gain at 12.2 GHz, mid code (dB)
      - 6.5 to 9.5 at tt, 5 to 11
-     - 8.26
-     - 8.04
-     - 8.20
+     - 8.17
+     - 7.99
+     - 8.06
      - extracted, before
    * - Conversion gain at 12.2 GHz, -40 C (dB)
      - 7 to 9
      - 8.05
-     - 8.04
-     - 8.13
+     - 7.99
+     - 8.12
      - extracted, after
    * - Conversion gain at 12.2 GHz, 85 C (dB)
      - 7 to 9
-     - 7.87
-     - 7.69
-     - 7.98
+     - 7.80
+     - 7.55
+     - 7.89
      - extracted, after
    * - Trim code chosen at 27 C and 3.3 V
      - 
@@ -168,7 +169,7 @@ The table below is the 100 MHz mode.
      - at most 1.5, stretch 0.8
      - 0.045
      - 0.046
-     - 0.043
+     - 0.042
      - extracted, before
    * - Highest S11 in band (dB)
      - at most -8
@@ -178,31 +179,31 @@ The table below is the 100 MHz mode.
      - extracted
    * - DSB noise figure, estimate from .noise (dB)
      - at most 20
-     - 14.72
+     - 14.73
      - 15.33
-     - 14.27
+     - 14.29
      - extracted, before
    * - IIP3, lowest over the band (dBm)
      - at least -6, stretch 0
-     - +1.39
-     - +2.22
-     - +0.57
+     - +1.41
+     - +2.17
+     - +0.65
      - model, before
    * - Model against transistor gain at 12.2 GHz (dB)
      - at most 0.5
-     - 0.033
-     - 0.052
-     - 0.013
+     - 0.037
+     - 0.055
+     - 0.019
      - model and extracted, before
    * - LO leakage at the IF port, worst of 10 mismatch samples (dBm)
      - at most -35
-     - -46.8
+     - -48.0
      - 
      - 
      - extracted, before
    * - Supply power at 3.3 V (mW)
      - at most 50
-     - 47.16
+     - 47.04
      - 
      - 
      - extracted
@@ -210,13 +211,13 @@ The table below is the 100 MHz mode.
      - at most 1.5
      - 1.396
      - 1.322
-     - 1.467
+     - 1.466
      - extracted, code 15
    * - Highest sg13_hv Vgs at 3.6 V (V)
      - at most 3.3
-     - 3.066
-     - 3.067
      - 3.065
+     - 3.065
+     - 3.064
      - extracted, code 15
    * - Lowest quad pair current (mA)
      - above 0.1
@@ -226,15 +227,15 @@ The table below is the 100 MHz mode.
      - extracted, before
    * - Trim array against the gain-versus-code equation (dB)
      - at most 0.1
-     - 0.021
-     - 0.051
-     - 0.064
+     - 0.004
+     - 0.011
+     - 0.020
      - schematic load and buffer
    * - Buffer loop return ratio, largest over 1 MHz to 30 GHz
      - at most 0.5
-     - 0.167
-     - 0.174
-     - 0.157
+     - 0.166
+     - 0.173
+     - 0.156
      - schematic buffer
 
 The table below is the 1 GHz mode.
@@ -250,27 +251,27 @@ The table below is the 1 GHz mode.
      - Source, trim
    * - Conversion gain at 12.2 GHz, mid code (dB)
      - 6.5 to 9.5 at tt, 5 to 11
-     - 7.99
-     - 7.59
-     - 8.04
+     - 8.07
+     - 7.55
+     - 8.25
      - extracted, before
    * - Conversion gain at 12.2 GHz, -40 C (dB)
      - 7 to 9
-     - 8.09
-     - 8.05
-     - 8.15
+     - 8.24
+     - 8.10
+     - 8.29
      - extracted, after
    * - Conversion gain at 12.2 GHz, 85 C (dB)
      - 7 to 9
-     - 7.72
-     - 7.41
-     - 7.88
+     - 7.75
+     - 7.34
+     - 7.91
      - extracted, after
    * - Trim code chosen at 27 C and 3.3 V
      - 
      - 8
      - 5
-     - 9
+     - 10
      - extracted
    * - Gain flatness, 11.7 to 12.7 GHz (dB)
      - at most 1.5, stretch 0.8
@@ -286,31 +287,31 @@ The table below is the 1 GHz mode.
      - extracted
    * - DSB noise figure, estimate from .noise (dB)
      - at most 20
-     - 14.68
-     - 15.30
-     - 14.23
+     - 14.63
+     - 15.27
+     - 14.17
      - extracted, before
    * - IIP3, lowest over the band (dBm)
      - at least -6, stretch 0
-     - +1.27
-     - +2.06
-     - +0.47
+     - +1.05
+     - +1.92
+     - +0.15
      - model, before
    * - Model against transistor gain at 12.2 GHz (dB)
      - at most 0.5
-     - 0.079
+     - 0.076
      - 0.095
-     - 0.065
+     - 0.063
      - model and extracted, before
    * - LO leakage at the IF port, worst of 10 mismatch samples (dBm)
      - at most -35
-     - -40.2
+     - -42.3
      - 
      - 
      - extracted, before
    * - Supply power at 3.3 V (mW)
      - at most 50
-     - 47.21
+     - 47.10
      - 
      - 
      - extracted
@@ -328,29 +329,22 @@ The table below is the 1 GHz mode.
      - extracted, before
    * - Trim array against the gain-versus-code equation (dB)
      - at most 0.1
-     - 0.009
-     - 0.184 (open)
-     - 0.228 (open)
+     - 0.003
+     - 0.031
+     - 0.003
      - schematic load and buffer
    * - Buffer loop return ratio, largest over 1 MHz to 30 GHz
      - at most 0.5
-     - 0.181
-     - 0.188
-     - 0.169
+     - 0.177
+     - 0.184
+     - 0.167
      - schematic buffer
-
-The trim equation misses its 0.1 dB at the slow and fast corners in the
-1 GHz mode, and the row stands open. At 1 GHz the steps follow RL against
-the IF node's capacitance, and RL moves with the resistor corner, while
-the equation that the trim procedure uses is the typical one. The trim
-procedure measures each chosen code, so the trimmed gain, which is met,
-carries the effect.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It is built from .noise runs with the quad held by a DC offset
 at its bases and weighted by the share of the LO period spent in
 transition. The LO leakage row is judged at tt on ten fixed-seed mismatch
-samples. Supply power is 41.7 mW at the slow corner (3.0 V) and 51.8 mW
+samples. Supply power is 41.6 mW at the slow corner (3.0 V) and 51.6 mW
 at the fast corner (3.6 V), where the specification sets no limit. The
 transistor two-tone at tt (``make twotone``, outside CI) was not run on
 these circuits. On the first release it read 0.77 dB below the model at
@@ -361,11 +355,13 @@ these circuits. On the first release it read 0.77 dB below the model at
 
 The specification holds for each part, so the Vce and trimmed-gain rows
 also run over the ten fixed-seed mismatch samples. The table gives the
-worst sample. The 100 MHz figures are from run S. The locked rows of the
-1 GHz mode do not run over samples, and their figures are from run P,
+worst sample. The 100 MHz figures are from run T. The locked rows of the
+1 GHz mode do not run over samples, and their figures are from run P2,
 ``signoff sim`` of the vce bench at every corner and the trim bench at tt
 with scratch configurations that hold the 1 GHz rows over ten samples, on
-commit 8ff4219.
+the circuits of commit 3651260. At slow, run P3 held the 1 GHz
+trimmed-gain row over the ten samples as well, and its worst sample read
+7.29 dB at 85 C (codes 3 and 4).
 
 .. list-table::
    :header-rows: 1
@@ -376,24 +372,24 @@ commit 8ff4219.
      - 1 GHz
    * - Highest npn13G2 Vce, 3.6 V, -40 C, tt, slow, fast (V)
      - at most 1.5
-     - 1.417, 1.389, 1.475
-     - 1.415, 1.386, 1.476
+     - 1.409, 1.337, 1.478
+     - 1.410, 1.338, 1.478
    * - Highest npn13G2 Vce, 3.6 V, 85 C, tt, slow, fast (V)
      - at most 1.5
-     - 1.385, 1.372, 1.414
-     - 1.383, 1.369, 1.412
+     - 1.314, 1.368, 1.373
+     - 1.314, 1.373, 1.373
    * - Trimmed gain at -40 C, tt (dB)
      - 7 to 9
-     - 7.91 to 8.10
-     - 7.99 to 8.19
+     - 7.98 to 8.13
+     - 8.08 to 8.24
    * - Trimmed gain at 85 C, tt (dB)
      - 7 to 9
-     - 7.71 to 7.93
-     - 7.62 to 7.83
+     - 7.71 to 7.88
+     - 7.56 to 7.70
    * - Trim codes chosen, tt
      -
-     - 8, 9
-     - 6, 7, 8
+     - 7, 8, 9
+     - 7, 8
 
 With the LO absent, as at power-up, each quad pair splits its current in
 the ratio of its two devices' areas, so one load node of a part can sit up
@@ -418,10 +414,10 @@ load, which an application that AC-couples the port does not see. The
 cross-coupling closes a loop whose return ratio stays below 0.19 at every
 corner in both modes, so it cannot oscillate.
 
-IIP3 is set by the quad with the loads and buffer (+1.76 dBm referred to
-the input at tt and 100 MHz, +1.51 dBm at 1 GHz) more than by the
+IIP3 is set by the quad with the loads and buffer (+1.77 dBm referred to
+the input at tt and 100 MHz, +1.35 dBm at 1 GHz) more than by the
 transconductor (+13.6 dBm). The model meets the 0 dBm stretch target at
-every corner in both modes, by 0.47 dB at fast in the 1 GHz mode.
+every corner in both modes, by 0.15 dB at fast in the 1 GHz mode.
 
 5 Trim procedure
 ================
@@ -445,10 +441,12 @@ outside -20 to 40 dB is refused, and no code is picked from it.
 The gain step is that of the load network in the Verilog-A model,
 evaluated at the mode's IF. Each side of the IF load is RL, the node's
 fixed capacitance, the buffer input behind its 600 ohm filter resistor,
-the mode branch (C_IF beside 2 pF and 1.6 kohm, on a switch that is on in
+the mode branch (C_IF beside 3 pF and 1.1 kohm, on a switch that is on in
 the 100 MHz mode only) and four binary-weighted branches of units, each
-0.35 pF toward the node and then 10.5 kohm, ending on an sg13_hv NMOS
-switch. The Python procedure and the Verilog-A model read one parameter
+0.35 pF toward the node and then 14.1 kohm with a 9 fF phase cap across
+it, ending on an sg13_hv NMOS switch. The phase cap gives an on unit the
+IF node's own phase at 1 GHz, so that the steps hold at every resistor
+corner. The Python procedure and the Verilog-A model read one parameter
 file, ``model/kakra_load.vams``, with the kit's typical values, fitted
 drain and inner-node capacitances and quadratic fits of the resistors to
 the kit models about 27 C. The steps at 27 C from the gain-versus-code
@@ -468,37 +466,37 @@ equation are given below, relative to code 8.
      - 14
      - 15
    * - Gain step at 100 MHz (dB)
-     - +2.07
-     - +1.51
-     - +0.97
-     - +0.48
+     - +1.50
+     - +1.11
+     - +0.72
+     - +0.36
      - 0
-     - -0.45
-     - -0.88
-     - -1.28
-     - -1.48
+     - -0.34
+     - -0.66
+     - -0.98
+     - -1.13
    * - Gain step at 1 GHz (dB)
-     - +1.52
-     - +1.15
-     - +0.77
+     - +1.68
+     - +1.24
+     - +0.81
      - +0.40
      - 0
      - -0.37
-     - -0.74
-     - -1.09
-     - -1.25
+     - -0.73
+     - -1.07
+     - -1.23
 
 The first prediction from mid code sets the trim range. Its code 0 end lies
 half the step from code 0 to code 1 beyond the gain at code 0, and its code
 15 end half the step from code 14 to code 15 beyond the gain at code 15. A
 part whose steps follow the equation is therefore trimmed when it reads
-5.78768 to 9.57392 dB at mid code in the 100 MHz mode, and 6.40652 to
-9.32778 dB in the 1 GHz mode, and is out of range otherwise. With readings
-given to 0.001 dB, 5.788 and 9.573 dB are the last readings that trim at
+6.39647 to 9.20092 dB at mid code in the 100 MHz mode, and 6.21681 to
+9.30214 dB in the 1 GHz mode, and is out of range otherwise. With readings
+given to 0.001 dB, 6.397 and 9.200 dB are the last readings that trim at
 100 MHz. These edges are computed by ``make test`` from the
 gain-versus-code equation with the load parameters at 27 C (model, before
 trim). Within the range the part trims to within half a step of 8 dB,
-which is at most 0.15 dB.
+which is at most 0.12 dB.
 
 5.1 Production entry point
 --------------------------
@@ -617,7 +615,7 @@ core extracted. The quad bench runs at the mode's IF and LO.
 The fit (``kakra/fit.py``) refers every gain to the source EMF, so the
 model is exact at 12.2 GHz and mid code where the two benches are
 exact. The bench then runs the model alone, and the conv deck on the
-transistors for comparison. The fitted parameters of run S are given below,
+transistors for comparison. The fitted parameters of run T are given below,
 100 MHz mode first and 1 GHz mode second in each cell.
 
 .. list-table::
@@ -633,7 +631,7 @@ transistors for comparison. The fitted parameters of run S are given below,
      - 75.0
    * - rf_pole (GHz)
      - 1000
-     - 365, 352
+     - 367, 357
      - 1000
    * - gm1 (mS)
      - 7.763
@@ -644,41 +642,41 @@ transistors for comparison. The fitted parameters of run S are given below,
      - 2.33
      - 3.75
    * - r_noise (ohm)
-     - 524, 518
-     - 599, 594
-     - 463, 459
+     - 525, 513
+     - 599, 590
+     - 466, 452
    * - r_lo (ohm)
      - 3348, 3430
-     - 3370, 3482
-     - 3267, 3323
+     - 3369, 3482
+     - 3266, 3323
    * - v_switch (mV)
-     - 129.8, 140.9
-     - 127.8, 140.9
-     - 130.7, 140.1
+     - 129.9, 143.9
+     - 127.9, 144.2
+     - 130.7, 142.7
    * - quad efficiency
-     - 0.5952, 0.5872
-     - 0.5965, 0.5871
-     - 0.5945, 0.5877
+     - 0.5951, 0.5849
+     - 0.5964, 0.5847
+     - 0.5945, 0.5857
    * - load per side at code 8 (ohm)
-     - 326.1, 324.7
-     - 330.6, 324.5
-     - 316.8, 317.9
+     - 323.3, 329.5
+     - 329.3, 324.8
+     - 312.1, 327.3
    * - load_scale
-     - 0.996, 0.965
-     - 0.990, 0.947
-     - 1.003, 0.984
+     - 0.997, 0.960
+     - 0.991, 0.939
+     - 1.003, 0.981
    * - buffer_gain
-     - 1.190, 1.195
-     - 1.201, 1.208
-     - 1.176, 1.180
+     - 1.185, 1.191
+     - 1.195, 1.203
+     - 1.172, 1.176
    * - buffer_cubic (1/V^2)
-     - 0.829, 0.929
-     - 0.759, 0.887
-     - 0.964, 1.046
+     - 0.830, 0.932
+     - 0.763, 0.897
+     - 0.965, 1.046
    * - r_out (ohm)
-     - 16.27, 16.78
-     - 15.94, 16.59
-     - 16.67, 17.03
+     - 16.34, 16.83
+     - 16.00, 16.65
+     - 16.73, 17.09
 
 An rf_pole of 1000 GHz stands for no pole: the transconductor's gain does
 not fall across the band at that corner.
@@ -687,7 +685,7 @@ not fall across the band at that corner.
 ----------------------------------
 
 The model and the transistors are compared at each corner in the table
-below (run S), 100 MHz mode first and 1 GHz mode second in each cell.
+below (run T), 100 MHz mode first and 1 GHz mode second in each cell.
 
 .. list-table::
    :header-rows: 1
@@ -698,44 +696,44 @@ below (run S), 100 MHz mode first and 1 GHz mode second in each cell.
      - fast
      - Source
    * - Conversion gain at 12.2 GHz, model (dB)
-     - 8.23, 7.91
-     - 7.99, 7.50
-     - 8.18, 7.98
+     - 8.13, 7.99
+     - 7.94, 7.45
+     - 8.04, 8.19
      - model, before
    * - Conversion gain at 12.2 GHz, transistors (dB)
-     - 8.26, 7.99
-     - 8.04, 7.59
-     - 8.20, 8.04
+     - 8.17, 8.07
+     - 7.99, 7.55
+     - 8.06, 8.25
      - extracted, before
    * - Magnitude of model minus transistors (dB)
-     - 0.033, 0.079
-     - 0.052, 0.095
-     - 0.013, 0.065
+     - 0.037, 0.076
+     - 0.055, 0.095
+     - 0.019, 0.063
      - model and extracted
    * - Model flatness, 11.7 to 12.7 GHz (dB)
-     - 0.001, 0.008
+     - 0.002, 0.010
+     - 0.001, 0.010
      - 0.001, 0.006
-     - 0.001, 0.007
      - model, before
    * - DSB noise figure, model and transistor estimate (dB)
-     - 14.72, 14.68
-     - 15.33, 15.30
-     - 14.27, 14.23
+     - 14.73, 14.63
+     - 15.33, 15.27
+     - 14.29, 14.17
      - model and extracted, before
    * - IIP3 at 12.2 GHz, model (dBm)
-     - +1.40, +1.29
-     - +2.22, +2.07
-     - +0.58, +0.49
+     - +1.41, +1.05
+     - +2.17, +1.93
+     - +0.66, +0.16
      - model, before
    * - IIP3 predicted by the fit (dBm)
-     - +1.48, +1.24
-     - +2.30, +2.04
-     - +0.66, +0.46
+     - +1.49, +1.10
+     - +2.26, +1.98
+     - +0.73, +0.21
      - fit
    * - IM3 slope of the model two-tone (dB/dB)
-     - 2.99, 3.04 to 3.05
-     - 2.99, 3.04 to 3.06
-     - 2.99 to 3.00, 3.03 to 3.05
+     - 2.99, 3.00 to 3.02
+     - 2.98 to 2.99, 3.00 to 3.01
+     - 2.99 to 3.00, 3.00 to 3.02
      - model
 
 The model's gain step over codes 0 to 15 differs from the Python equation,
@@ -743,15 +741,18 @@ in the same mode and process, by less than 2e-5 dB, which shows that both
 use the same load. The model's two-tone uses tones 20 MHz apart at 30, 25
 and 20 dB below the cascade IIP3 that the fit predicts, with a 50 ns window
 after 100 ns of settling, because the trim branches settle slowly after
-the tones start and their start-up skirt would reach the IM3 bins. The
-transistor two-tone (``make twotone``) runs the 100 MHz mode only and was
+the tones start and their start-up skirt would reach the IM3 bins. A part
+with a low IF level puts its lowest IM3 reading on ngspice's floor, near
+-110 dBm at the IF port, so when the IM3 slope misses 3 +- 0.5 the bench
+moves the tones 5 dB up and runs again, twice at most. Every run of run T
+passed at the first levels. The transistor two-tone (``make twotone``) runs the 100 MHz mode only and was
 not run on these circuits.
 
 7 Typical curves
 ================
 
 The plots are drawn by ``doc/plots.py`` (``make plots``) from the outputs
-of run S, with the core extracted. All but the IF plot are of the 100 MHz
+of run T, with the core extracted. All but the IF plot are of the 100 MHz
 mode.
 
 .. figure:: cg_frequency.png

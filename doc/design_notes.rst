@@ -701,6 +701,59 @@ step from its LO-still value, so that the cap starts charged to the
 switched DC. C_IF's own node is left unheld. Its switch holds it in the
 100 MHz mode, and in the 1 GHz mode it draws no current worth settling.
 
+6.25 Trim steps that moved with the resistor corner at 1 GHz
+------------------------------------------------------------
+
+With the units of section 6.22 the trim equation followed the load bench
+within 0.009 dB at tt in the 1 GHz mode, but read 0.184 dB off at slow and
+0.228 dB off at fast (run S, first recorded attempt at the
+if1g_trim_equation row). The off branches gave the IF node about 250 fF
+at 1 GHz, so the node's susceptance was 0.82 of its conductance at code 0
+and 0.41 at code 15. Turning a unit on added conductance and took its off
+capacitance away. A resistor corner scales the conductance and leaves the
+susceptance, so it moved each code's admittance by a different share, and
+the steps moved with it. A typical equation cannot follow that, and the
+tester does not know the part's corner.
+
+The fix gives every code the same phase. A cmim of 9 fF (2.4 um square) now
+sits across each unit's resistor, so an on unit adds susceptance in the
+node's own ratio to its conductance, and a corner then scales every code's
+admittance alike. The caps widen the 1 GHz range, so the unit resistor
+went from 10.5 to 14.1 kohm. The inner-node pull-downs went from 500 to
+130 kohm (rhigh 40 um long instead of 170 um), which takes about 6 fF of
+their own capacitance off each inner node. Scratch load runs at 27 C with
+the process corners alone read step shifts of 0.22 dB at 1 GHz before,
+and 0.005 to 0.019 dB with caps of 2.32 and 2.49 um square at this
+resistor, between which the 2.4 um cap was placed. At 100 MHz the shifts fell from 0.06 to 0.02 dB. The fitted load
+parameters were fitted again to the load bench's complex node impedance at
+tt in both modes (magnitude within 0.002 dB and phase within 0.06 degree
+at every code). The C_M node's capacitance is the bottom-plate estimate,
+since a free fit drove it to zero.
+
+With the 10.5 kohm units the caps took 0.9 dB off the 1 GHz load at mid
+code (scratch load runs), and the 14.1 kohm units bring most of it back.
+RL went from 560 to 589 ohm, which lifts both modes by about 0.2 dB, and
+the mode branch from 2 pF and 1.6 kohm to 3 pF and 1.1 kohm, which takes
+the 100 MHz mode back down. In run T the trim equation reads at most
+0.031 dB in the 1 GHz mode (slow) and 0.020 dB at 100 MHz (fast), and the
+row is met at the second recorded attempt.
+
+6.26 Model two-tone on ngspice's floor
+--------------------------------------
+
+In run T the planted fault with a tenth of the buffer pull-downs was not
+caught. The model bench stopped at tt and slow with an IM3 slope of 3.50
+and 3.59, so the IIP3 row had no value there, and a row without a value is
+not a failed row. The faulty part's gain is about 10 dB lower, so its
+lowest IM3 reading at 30 dB below the predicted intercept sat at
+-109 dBm at the IF port, on ngspice's floor near -110 dBm. The same
+readings 5 dB higher follow slope 3 (-89, -74 and -59 dBm). The bench now
+moves the tones 5 dB up and runs again when the slope misses, twice at
+most, and prints the shift it used. A ``signoff sim`` of the model bench
+on a copy with the fault applied then failed the IIP3 rows at every corner
+in both modes (-13.0 to -12.0 dBm). Every run of the intact design passes
+at the first levels.
+
 7 Observations
 ==============
 
@@ -997,7 +1050,7 @@ rhigh load (150 and 850 kohm from vdd) gives a mode gate of 0.85 vdd in the
 100 MHz mode. The mode gate drives one switch a side (eight fingers of
 6.4 um, as bit 3), which grounds C_IF and the mode branch in the 100 MHz
 mode and leaves them on their pull-down in the 1 GHz mode. The figures of
-sections 11.1 to 11.4 are from run S (section 11.5) unless a scratch run
+sections 11.1 to 11.4 are from run T (section 11.5) unless another run
 is named. All are with the core extracted and before trim, except where
 trimmed gain is given.
 
@@ -1011,23 +1064,26 @@ of the budgets below.
   own off capacitance, 24 fF, stays in series with it.
 - The trim switches are cut 2.5 times, to 6.4 um fingers (1, 2, 4 and 8),
   which is 35 ohm for bit 3 at ss, -40 C and a 2.55 V gate, against 2 %
-  of its 1.3 kohm branch. The units are 0.35 pF toward the IF node, then
-  10.5 kohm to the switch, with the 500 kohm pull-down on the inner node
-  (section 6.22).
+  of its branch when the units were 10.5 kohm. The units are 0.35 pF
+  toward the IF node, then 14.1 kohm to the switch with a 9 fF phase cap
+  across it, and a 130 kohm pull-down on the inner node (sections 6.22
+  and 6.25).
 - A 600 ohm rppd in series with each follower base makes a second pole
   with the follower's input, behind the IF node's own. A 200 ohm resistor
   in each pull-down gate keeps the buffer loop low (section 6.20).
 - The gain is re-centred in both modes. The series output resistors are
   gone, and the input shunt is 39 ohm a side, half of it rsil
   (section 6.23).
-- A mode branch of 2 pF and 1.6 kohm a side beside C_IF, on the same
-  switch, takes the 100 MHz gain down toward the 1 GHz gain. Without it
-  the 100 MHz mode read about 1.2 dB above the 1 GHz mode (scratch conv
-  run at tt on the working tree before commit 8ff4219).
+- A mode branch of 3 pF and 1.1 kohm a side beside C_IF, on the same
+  switch, takes the 100 MHz gain down toward the 1 GHz gain. Without the
+  first branch (2 pF and 1.6 kohm) the 100 MHz mode read about 1.2 dB
+  above the 1 GHz mode (scratch conv run at tt on the working tree before
+  commit 8ff4219). RL is 589 ohm (section 6.25).
 
 Every cmim bottom plate that faces neither a supply nor ground carries an
 estimated substrate load from the kit's rfcmim formulas (4.6 fF for a unit,
-5.6 fF for C_IF, 12.9 fF for a 2 pF cap, 8.4 fF for a 1 pF LO block), and
+5.6 fF for C_IF, 16.7 fF for the 3 pF mode cap, 12.9 fF for a 2 pF cap,
+8.4 fF for a 1 pF LO block, 1.1 fF for a phase cap), and
 faces away from the node that it would load most.
 
 11.2 Budgets in the 1 GHz mode
@@ -1045,36 +1101,36 @@ the 100 MHz mode beside them.
      - 1 GHz
    * - IF pole
      - load term of the gain split at tt, both sides (ohm)
-     - 649.5
-     - 638.8
+     - 644.0
+     - 646.2
    * - IF pole
      - buffer term at tt, filter included (dB)
-     - -3.02
-     - -3.15
+     - -3.03
+     - -3.17
    * - IF pole
      - flatness over 11.7 to 12.7 GHz, worst corner (dB)
      - 0.046
      - 0.041
    * - LO rejection
      - LO at the IF port, worst of 10 samples at tt (dBm)
-     - -46.8
-     - -40.2
+     - -48.0
+     - -42.3
    * - off trim branches
      - trim range at code 0 and code 15 against code 8, tt (dB)
-     - +2.08, -1.46
-     - +1.52, -1.24
+     - +1.50, -1.12
+     - +1.68, -1.23
    * - off trim branches
      - the same at slow and fast (dB)
-     - +1.99, -1.41 and +2.11, -1.48
-     - +1.32, -1.10 and +1.74, -1.38
+     - +1.43, -1.08 and +1.55, -1.15
+     - +1.64, -1.20 and +1.73, -1.26
    * - off trim branches
      - steps between codes, every corner (dB)
-     - 0.18 to 0.29
-     - 0.13 to 0.27
+     - 0.14 to 0.21
+     - 0.15 to 0.24
    * - trim centre
      - mid-code gain at 27 C and 3.3 V, tt, slow, fast (dB)
-     - 8.26, 8.05, 8.26
-     - 7.99, 7.48, 8.16
+     - 8.17, 7.97, 8.15
+     - 8.07, 7.37, 8.42
 
 The trim range comes from the load bench, which runs at each corner's own
 supply and temperature (slow at -40 C, fast at 85 C). The mid-code gains
@@ -1090,7 +1146,7 @@ without the final shunt).
 
 The locked 1 GHz rows hold the Vce and trimmed-gain rows at the corners
 without mismatch. Two scratch configurations outside signoff/ ran the
-1 GHz mode over the ten fixed-seed samples as well (run P, section 11.5).
+1 GHz mode over the ten fixed-seed samples as well (run P2, section 11.5).
 
 .. list-table::
    :header-rows: 1
@@ -1100,12 +1156,18 @@ without mismatch. Two scratch configurations outside signoff/ ran the
      - worst
    * - highest npn13G2 Vce, 3.6 V, -40 and 85 C, every corner (V)
      - at most 1.5
-     - 1.476, fast, -40 C, sample 10
+     - 1.478, fast, -40 C, sample 3
    * - trimmed gain at -40 and 85 C, tt (dB)
      - 7 to 9
-     - 7.62, 85 C, sample 4 (codes 6 to 8)
+     - 7.56, 85 C, sample 4 (codes 7 and 8)
+   * - trimmed gain at -40 and 85 C, slow (dB)
+     - 7 to 9
+     - 7.29, 85 C, sample 2 (codes 3 and 4, run P3)
 
-The transconductor, not the quad, holds the highest Vce in every sample at
+At slow the samples read 7.07 to 7.31 dB at mid code in the 1 GHz mode,
+under the 7.3 dB centre that the trim range was sized for, and trim to
+8 dB with codes 3 and 4, so the range still has more than 0.5 dB to
+spare. The transconductor, not the quad, holds the highest Vce in every sample at
 fast and -40 C, in both modes. The quad's LO ripple grows without C_IF, as
 the review expected, but it stays below the transconductor's figure.
 
@@ -1114,24 +1176,15 @@ the review expected, but it stays below the transconductor's figure.
 
 The trim equation is evaluated at the mode's IF from the load network of
 the Verilog-A model, with the kit's typical resistor and cmim values and
-the part's temperature. At 100 MHz it follows the load bench within
-0.064 dB at every corner. At 1 GHz it follows within 0.009 dB at tt, but
-reads 0.184 dB off at slow and 0.228 dB off at fast. At 1 GHz the steps
-follow RL against the node's capacitance, and RL moves with the resistor
-corner, while the equation is the typical one that the trim procedure uses.
-This is the first recorded attempt at the if1g_trim_equation row, which
-stays listed as open. A fit of the fitted capacitances to the three corners
-at once reached about 0.09 dB only with a negative drain capacitance, so it
-was not taken, as it would not describe the circuit. An equation that takes the corner's sheet resistances
-reads 0.055 dB at fast (a scratch copy of the load bench and its post
-command), but a part's corner is not known to the tester. The trim
-procedure measures each chosen code again, so the trimmed-gain rows carry
-the effect, and they are met.
+the part's temperature. It follows the load bench within 0.020 dB at every
+corner at 100 MHz and within 0.031 dB at 1 GHz. In run S, before the phase
+caps, the 1 GHz mode read 0.228 dB at fast (section 6.25).
 
-The buffer loop reads at most 0.174 at 100 MHz and 0.188 at 1 GHz (slow).
-The lowest IIP3 is +0.57 dBm at 100 MHz and +0.47 dBm at 1 GHz (model,
+The buffer loop reads at most 0.173 at 100 MHz and 0.184 at 1 GHz (slow).
+The lowest IIP3 is +0.65 dBm at 100 MHz and +0.15 dBm at 1 GHz (model,
 fast), lower than the first release's +3.50 dBm because the input drive and
-the buffer gain are higher.
+the buffer gain are higher. The 1 GHz figure meets the 0 dBm stretch row
+by 0.15 dB only.
 
 11.5 Runs
 ---------
@@ -1143,3 +1196,12 @@ kakra_core ended in SIGNOFF PASS. Run P is ``signoff sim`` of the vce bench
 at tt, slow and fast and of the trim bench at tt, with scratch
 configurations that hold one 1 GHz row each over ten samples, on the same
 commit.
+
+Run T is ``make model`` and ``signoff run`` of signoff/kakra.toml and
+signoff/kakra_core.toml on the circuits of commit 3651260, before the
+model bench's level retry (section 6.26), which changes no figure of the
+intact design. Its spec phase took 1123 s and its fault phase 561 s on
+8 cores, and kakra_core ended in SIGNOFF PASS. Run P2 repeats run P on the
+same circuits. Run P3 is ``signoff sim`` of the trim bench at slow with a
+scratch configuration that holds the 1 GHz trimmed-gain row over ten
+samples at that corner.

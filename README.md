@@ -53,41 +53,38 @@ The top cell is `kakra_mixer rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 tri
 Every row of the specification is listed below in both modes, with its
 limit and its worst figure over the corners (tt 3.3 V 27 C, slow ss 3.0 V
 -40 C, fast ff 3.6 V 85 C). "Extracted" means the drawn core from its
-extraction with the other blocks as schematics. Every figure is from run S,
-`make layout model` and `signoff run` of both configurations on commit
-8ff4219, whose circuits are those of this tree, except the two figures
-marked run P. The locked 1 GHz rows do not run over mismatch samples, so
-run P ran the 1 GHz Vce and trimmed-gain rows over the ten samples with
-scratch configurations on the same commit (design notes, section 11.5).
+extraction with the other blocks as schematics. Every figure is from run T,
+`make model` and `signoff run` of both configurations on the circuits of
+commit 3651260, which are those of this tree, except the two figures
+marked run P2. The locked 1 GHz rows do not run over mismatch samples, so
+run P2 ran the 1 GHz Vce and trimmed-gain rows over the ten samples with
+scratch configurations on the same circuits (design notes, section 11.5).
 
 | row | limit | 100 MHz, worst, where | 1 GHz, worst, where | source | trim |
 |---|---|---|---|---|---|
-| conversion gain at 12.2 GHz, trimmed, -40 and 85 C | 7 to 9 dB | 7.69 dB, slow 85 C | 7.41 dB, slow 85 C | extracted | after |
-| the same, each of 10 samples at tt | 7 to 9 dB | 7.71 dB, 85 C, sample 5 | 7.62 dB, 85 C, sample 4 (run P) | extracted | after |
+| conversion gain at 12.2 GHz, trimmed, -40 and 85 C | 7 to 9 dB | 7.55 dB, slow 85 C | 7.34 dB, slow 85 C | extracted | after |
+| the same, each of 10 samples at tt | 7 to 9 dB | 7.71 dB, 85 C, sample 2 | 7.56 dB, 85 C, sample 4 (run P2) | extracted | after |
 | gain flatness 11.7 to 12.7 GHz | at most 1.5 dB | 0.046 dB, slow | 0.041 dB, tt | extracted | before |
 | S11 across the band | at most -8 dB | -12.6 dB, tt | -12.6 dB, tt | extracted | |
-| DSB noise figure (estimate from .noise) | at most 20 dB | 15.33 dB, slow | 15.30 dB, slow | extracted | before |
-| IIP3, lowest over the band | at least -6 dBm | +0.57 dBm, fast | +0.47 dBm, fast | model | before |
-| LO leakage at the IF port, 10 samples at tt | at most -35 dBm | -46.8 dBm, sample 2 | -40.2 dBm, sample 2 | extracted | before |
-| power at 3.3 V, tt | at most 50 mW | 47.16 mW | 47.21 mW | extracted | before |
-| highest npn13G2 Vce at 3.6 V, -40 and 85 C | at most 1.5 V | 1.467 V, fast -40 C | 1.466 V, fast -40 C | extracted | code 15 |
-| the same, each of 10 samples at every corner | at most 1.5 V | 1.475 V, fast -40 C, sample 3 | 1.476 V, fast -40 C, sample 10 (run P) | extracted | code 15 |
-| gain at mid code, tt | 6.5 to 9.5 dB | 8.26 dB | 7.99 dB | extracted | before |
-| gain at mid code, every corner | 5 to 11 dB | 8.04 to 8.26 dB | 7.59 to 8.04 dB | extracted | before |
-| model against transistors at 12.2 GHz | at most 0.5 dB | 0.052 dB, slow | 0.095 dB, slow | model and extracted | before |
+| DSB noise figure (estimate from .noise) | at most 20 dB | 15.33 dB, slow | 15.27 dB, slow | extracted | before |
+| IIP3, lowest over the band | at least -6 dBm | +0.65 dBm, fast | +0.15 dBm, fast | model | before |
+| LO leakage at the IF port, 10 samples at tt | at most -35 dBm | -48.0 dBm, sample 2 | -42.3 dBm, sample 2 | extracted | before |
+| power at 3.3 V, tt | at most 50 mW | 47.04 mW | 47.10 mW | extracted | before |
+| highest npn13G2 Vce at 3.6 V, -40 and 85 C | at most 1.5 V | 1.466 V, fast -40 C | 1.466 V, fast -40 C | extracted | code 15 |
+| the same, each of 10 samples at every corner | at most 1.5 V | 1.478 V, fast -40 C, sample 3 | 1.478 V, fast -40 C, sample 3 (run P2) | extracted | code 15 |
+| gain at mid code, tt | 6.5 to 9.5 dB | 8.17 dB | 8.07 dB | extracted | before |
+| gain at mid code, every corner | 5 to 11 dB | 7.99 to 8.17 dB | 7.55 to 8.25 dB | extracted | before |
+| model against transistors at 12.2 GHz | at most 0.5 dB | 0.055 dB, slow | 0.095 dB, slow | model and extracted | before |
 | stretch: flatness | at most 0.8 dB | 0.046 dB, slow | 0.041 dB, tt | extracted | before |
-| stretch: IIP3 | at least 0 dBm | +0.57 dBm, fast | +0.47 dBm, fast | model | before |
-| buffer loop return ratio | at most 0.5 | 0.174, slow | 0.188, slow | schematic buffer | |
-| project: highest sg13_hv Vgs at 3.6 V | at most 3.3 V | 3.067 V, slow 85 C | | extracted | code 15 |
+| stretch: IIP3 | at least 0 dBm | +0.65 dBm, fast | +0.15 dBm, fast | model | before |
+| buffer loop return ratio | at most 0.5 | 0.173, slow | 0.184, slow | schematic buffer | |
+| project: highest sg13_hv Vgs at 3.6 V | at most 3.3 V | 3.065 V, slow 85 C | | extracted | code 15 |
 | project: lowest quad pair current | at least 0.1 mA | 1.06 mA, tt | | extracted | before |
-| project: trim equation error | at most 0.1 dB | 0.064 dB, fast | 0.228 dB, fast, open | schematic load and buffer | |
-| core alone, gain at mid code (kakra_core.toml) | 5 to 11 dB | 8.04 to 8.26 dB | | extracted | before |
+| project: trim equation error | at most 0.1 dB | 0.020 dB, fast | 0.031 dB, slow | schematic load and buffer | |
+| core alone, gain at mid code (kakra_core.toml) | 5 to 11 dB | 8.00 to 8.17 dB | | extracted | before |
 
-One row is open and stands in `signoff/pending`, which CI prints: the trim
-equation at 1 GHz misses at slow and fast, because the steps there follow
-the resistor corner while the equation is the typical one (design notes,
-section 11.4). The trimmed-gain rows, which measure each chosen code, are
-met in both modes. The KAKRA datasheet ([doc/datasheet.rst](doc/datasheet.rst))
+Every row is met in both modes, and `signoff/pending`, which CI prints, is
+empty. The 1 GHz stretch IIP3 holds by 0.15 dB at fast. The KAKRA datasheet ([doc/datasheet.rst](doc/datasheet.rst))
 gives every figure at each corner in both modes, the per-part tables, the
 trim procedure, the lot file and the Verilog-A model. The design notes
 (`doc/design_notes.rst`) hold the budgets of the 1 GHz mode, the drift
@@ -165,18 +162,15 @@ about 1.5 s of each time is the sign-off's own start-up.
 | model | command, transconductor and quad benches, noise and conv decks, fit, Verilog-A runs | iip3_min_dbm, cg_error_db, fitted parameters | 193 s for tt, slow and fast side by side |
 | twotone | command, three 150 ns two-tone transients on the transistors at -30, -25 and -20 dBm, outside CI | iip3_dbm | 241 s, levels side by side, machine shared |
 
-Run S, `make layout model` and `signoff run` of both configurations on
-commit 8ff4219 on 8 cores, took 1165 s for the spec phase (every row in
-both modes) and 519 s for the three planted faults of `kakra`, which were
-all caught, and 45 s for `kakra_core`. `kakra` ended SIGNOFF OPEN with only
-the 1 GHz trim-equation row failing, listed in `signoff/pending`, and
-`kakra_core` ended SIGNOFF PASS.
-
-Run C, the clean-clone CI run of commit adcbc7c (`bash .ci/run` with an
-empty HOME, circuits as in run S), took 30 min 31 s on 8 cores, against
-the 30 minute aim. It ran the 494 tests, the layout and model builds and
-both sign-off configurations (spec phase 1164 s, planted faults 560 s),
-gave the same figure as run S on every row, and ended as run S did.
+Run T, `make model` and `signoff run` of `kakra` on the circuits of
+commit 3651260 on 8 cores, took 1123 s for the spec phase (every row in
+both modes, every row met) and 561 s for the three planted faults. Two
+faults were caught. The weak-buffer fault was not, because the model
+bench stopped at tt and slow on an IM3 reading at ngspice's floor; with
+the bench's level retry of the same commit, a `signoff sim` of the model
+bench on the faulty copy fails the IIP3 rows at every corner in both
+modes (design notes, section 6.26). `kakra_core` took 52 s and ended
+SIGNOFF PASS.
 
 ## 7 Files
 
