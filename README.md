@@ -172,6 +172,13 @@ bench on the faulty copy fails the IIP3 rows at every corner in both
 modes (design notes, section 6.26). `kakra_core` took 52 s and ended
 SIGNOFF PASS.
 
+Run C2, the clean-clone CI run of commit d85930c (`bash .ci/run` with an
+empty HOME, circuits as in run T), took 25 min 40 s on 8 cores. It ran the
+495 tests, the layout and model builds and both sign-off configurations
+(spec phase 958 s, planted faults 497 s with all three caught), gave the
+same figure as run T on every row with every model two-tone at its first
+levels, and ended SIGNOFF PASS for `kakra` and `kakra_core`.
+
 ## 7 Files
 
 | folder | contents |
