@@ -209,9 +209,10 @@ def main():
     # A part with a low IF level puts its lowest IM3 reading on ngspice's
     # floor, near -110 dBm at the IF port, so a slope miss moves the tones
     # 5 dB toward the intercept, twice at most.
+    model_text = deck(MODEL_DECK)
     for shift in LEVEL_SHIFTS_DB:
         levels = twotone_emf(predicted + shift)
-        text = model_deck(deck(MODEL_DECK), header_text, osdi, model_folder / CARD_FILE, levels)
+        text = model_deck(model_text, header_text, osdi, model_folder / CARD_FILE, levels)
         runs = model_folder / ("run" if shift == 0 else f"run_{shift:g}db")
         run_ngspice(text, runs, "model_noise.txt")
         try:
