@@ -52,12 +52,12 @@ op
 * currents
 * The core's own currents come from the conv bench, which finds its devices
 * in the extracted netlist.
-let diode_ma = 1000*(@q.xdut.xbias.xqb1.qnpn13g2[ic] + @q.xdut.xbias.xqb2.qnpn13g2[ic] + @q.xdut.xbias.xqb3.qnpn13g2[ic])
-let chain_ma = 1000*@q.xdut.xbias.xql1.qnpn13g2[ic]
+let tail_ma = 1000*(@n.xdut.xbias.xmt1.nsg13_hv_nmos[ids] + @n.xdut.xbias.xmt2.nsg13_hv_nmos[ids] + @n.xdut.xbias.xmt3.nsg13_hv_nmos[ids] + @n.xdut.xbias.xmt4.nsg13_hv_nmos[ids] + @n.xdut.xbias.xmt5.nsg13_hv_nmos[ids] + @n.xdut.xbias.xmt6.nsg13_hv_nmos[ids] + @n.xdut.xbias.xmt7.nsg13_hv_nmos[ids] + @n.xdut.xbias.xmt8.nsg13_hv_nmos[ids])
+let level_ma = 1000*@q.xdut.xbias.xqd.qnpn13g2[ic]
 let buffer_ma = 1000*@q.xdut.xbuf.xq7.qnpn13g2[ic]
 let supply_ma = -1000*i(vdd)
-echo "bias_diode_ma = $&diode_ma"
-echo "bias_chain_ma = $&chain_ma"
+echo "bias_tail_ma = $&tail_ma"
+echo "bias_level_ma = $&level_ma"
 echo "bias_buffer_ma = $&buffer_ma"
 echo "bias_supply_ma = $&supply_ma"
 
@@ -65,6 +65,7 @@ echo "bias_supply_ma = $&supply_ma"
 let vbgm = v(xdut.vbgm)
 let vgp = v(xdut.vgp)
 let locm = v(xdut.locm)
+let tail = v(xdut.tail)
 let vce_gm = v(xdut.xcore.em_p) - v(xdut.xcore.xgm_em_p1)
 let vce_quad = v(xdut.load_p) - v(xdut.xcore.em_p)
 let vce_buffer = v(xdut.xbuf.col_p) - v(if_p)
@@ -72,6 +73,7 @@ let vsd_inject = v(xdut.xcore.xinj_src_p) - v(xdut.xcore.em_p)
 echo "bias_vbgm_v = $&vbgm"
 echo "bias_vgp_v = $&vgp"
 echo "bias_locm_v = $&locm"
+echo "bias_tail_v = $&tail"
 echo "bias_vce_gm_v = $&vce_gm"
 echo "bias_vce_quad_v = $&vce_quad"
 echo "bias_vce_buffer_v = $&vce_buffer"

@@ -44,14 +44,14 @@ Rt3   tset3 trim3 1k
 XRFIN  rf_p rf_n base_p base_n vbgm 0 kakra_rfin
 XLOINP lo_p lo_spare_n quad_p quad_spare_n locm_p 0 kakra_loin
 XLOINN lo_spare_p lo_n quad_spare_p quad_n locm_n 0 kakra_loin
-XCORE  base_p base_n quad_p quad_n load_p load_n vgp vdd 0 kakra_core
+XCORE  base_p base_n quad_p quad_n load_p load_n vgp tail vdd 0 kakra_core
 * IF mode pin, 0 V for the 100 MHz IF and vdd for the 1 GHz IF
 Vsel  selset 0 {ifsel_v}
 Rsel  selset ifsel 1k
 
 XLOAD  load_p load_n trim0 trim1 trim2 trim3 ifsel vdd 0 kakra_load
 XBUF   load_p load_n if_p if_n iref vdd 0 kakra_ifbuf
-XBIAS  iref vbgm vgp locm vdd 0 kakra_bias
+XBIAS  iref vbgm vgp locm tail vdd 0 kakra_bias
 Rsparep lo_spare_p 0 25
 Rsparen lo_spare_n 0 25
 
@@ -66,6 +66,7 @@ XW3 load_p 0 cparasitic c=25f
 XW4 load_n 0 cparasitic c=25f
 XW5 if_p 0 cparasitic c=20f
 XW6 if_n 0 cparasitic c=20f
+XW7 tail 0 cparasitic c=30f
 
 .options method=gear reltol=1e-4
 

@@ -51,12 +51,12 @@ Rt3   tset3 trim3 1k
 * block chain, quad collectors through ammeters
 XRFIN  rf_p rf_n base_p base_n vbgm 0 kakra_rfin
 XLOIN  lo_p lo_n quad_p quad_n locm 0 kakra_loin
-XCORE  base_p base_n quad_p quad_n coll_p coll_n vgp vdd 0 kakra_core
+XCORE  base_p base_n quad_p quad_n coll_p coll_n vgp tail vdd 0 kakra_core
 Vcolp  load_p coll_p dc 0
 Vcoln  load_n coll_n dc 0
 XLOAD  load_p load_n trim0 trim1 trim2 trim3 ifsel vdd 0 kakra_load
 XBUF   load_p load_n if_p if_n iref vdd 0 kakra_ifbuf
-XBIAS  iref vbgm vgp locm vdd 0 kakra_bias
+XBIAS  iref vbgm vgp locm tail vdd 0 kakra_bias
 
 * wire loads of the top level
 XW1 rf_p 0 cparasitic c=20f
@@ -65,6 +65,7 @@ XW3 load_p 0 cparasitic c=25f
 XW4 load_n 0 cparasitic c=25f
 XW5 if_p 0 cparasitic c=20f
 XW6 if_n 0 cparasitic c=20f
+XW7 tail 0 cparasitic c=30f
 
 .options method=gear reltol=1e-4
 

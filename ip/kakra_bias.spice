@@ -1,8 +1,8 @@
 * ============================================================================
-* kakra_bias.spice      mirrors from iref and the LO common mode
+* kakra_bias.spice      mirrors from iref, tail source and vdd-referred levels
 * ============================================================================
 
-.subckt kakra_bias iref vbgm vgp locm vdd gnd
+.subckt kakra_bias iref vbgm vgp locm tail vdd gnd
 
 * reference, 100 uA
 * Every NMOS on the iref line is drawn at L 4 um and the same W/L, so that
@@ -10,42 +10,62 @@
 XMN0 iref iref gnd gnd sg13_hv_nmos w=16u l=4u ng=8 as=3.4p ad=3.4p ps=22.8u pd=22.8u
 XCN iref gnd cap_cmim w=25.8u l=25.8u             $ 1 pF
 
-* gm base bias
-* Three diode instances average three area draws. Each carries 333 uA,
-* near the transconductor's 375 uA per emitter unit, and the 1.0 mA feed
-* keeps the gm base current from moving I_gm.
+* tail reference line, 100 uA into a 1/60 replica of the tail
+* The tail is drawn at L 1 um, because at the iref line's L 4 um the same
+* saturation voltage would take about 14,000 um of width.
 XMN1 pfeed iref gnd gnd sg13_hv_nmos w=16u l=4u ng=8 as=3.4p ad=3.4p ps=22.8u pd=22.8u
 XMP0 pfeed pfeed vdd vdd sg13_hv_pmos w=16u l=2u ng=4 as=3.4p ad=3.4p ps=20.8u pd=20.8u
-XMP1 vbgm pfeed vdd vdd sg13_hv_pmos w=160u l=2u ng=40 as=34p ad=34p ps=208u pd=208u
-XQB1 vbgm vbgm eb1 gnd npn13G2 Nx=1
-XQB2 vbgm vbgm eb2 gnd npn13G2 Nx=1
-XQB3 vbgm vbgm eb3 gnd npn13G2 Nx=1
-XRB1 eb1 gnd gnd rppd w=2u l=3.35u                $ 470 ohm, the Re drop at 333 uA
-XRB2 eb2 gnd gnd rppd w=2u l=3.35u
-XRB3 eb3 gnd gnd rppd w=2u l=3.35u
-XCB vbgm gnd cap_cmim w=36.5u l=36.5u            $ 2 pF
+XMP1 vgt pfeed vdd vdd sg13_hv_pmos w=16u l=2u ng=4 as=3.4p ad=3.4p ps=20.8u pd=20.8u
+XMTR vgt vgt str gnd sg13_hv_nmos w=60u l=1u ng=6 as=12.6p ad=12.6p ps=84u pd=84u
+XRTR str gnd gnd rppd w=1u l=3.265u              $ 909 ohm, 7.5 tail-unit resistors
+XCT vgt gnd cap_cmim w=36.5u l=36.5u             $ 2 pF
+
+* tail, 6.0 mA in eight units
+* The drain takes what the supply leaves above the stack, 0.46 V at slow
+* and 3.0 V, 1.24 V at fast, -40 C and 3.6 V. The source resistors double
+* the units' output resistance.
+XMT1 tail vgt st1 gnd sg13_hv_nmos w=450u l=1u ng=45 as=94p ad=94p ps=630u pd=630u
+XMT2 tail vgt st2 gnd sg13_hv_nmos w=450u l=1u ng=45 as=94p ad=94p ps=630u pd=630u
+XMT3 tail vgt st3 gnd sg13_hv_nmos w=450u l=1u ng=45 as=94p ad=94p ps=630u pd=630u
+XMT4 tail vgt st4 gnd sg13_hv_nmos w=450u l=1u ng=45 as=94p ad=94p ps=630u pd=630u
+XMT5 tail vgt st5 gnd sg13_hv_nmos w=450u l=1u ng=45 as=94p ad=94p ps=630u pd=630u
+XMT6 tail vgt st6 gnd sg13_hv_nmos w=450u l=1u ng=45 as=94p ad=94p ps=630u pd=630u
+XMT7 tail vgt st7 gnd sg13_hv_nmos w=450u l=1u ng=45 as=94p ad=94p ps=630u pd=630u
+XMT8 tail vgt st8 gnd sg13_hv_nmos w=450u l=1u ng=45 as=94p ad=94p ps=630u pd=630u
+XRT1 st1 gnd gnd rppd w=4u l=1.6u                $ 121 ohm
+XRT2 st2 gnd gnd rppd w=4u l=1.6u
+XRT3 st3 gnd gnd rppd w=4u l=1.6u
+XRT4 st4 gnd gnd rppd w=4u l=1.6u
+XRT5 st5 gnd gnd rppd w=4u l=1.6u
+XRT6 st6 gnd gnd rppd w=4u l=1.6u
+XRT7 st7 gnd gnd rppd w=4u l=1.6u
+XRT8 st8 gnd gnd rppd w=4u l=1.6u
 
 * injection gate, a 1/13 replica of one PMOS
-XMN2 vgp iref gnd gnd sg13_hv_nmos w=16u l=4u ng=8 as=3.4p ad=3.4p ps=22.8u pd=22.8u
-XMPI vgp vgp srci vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRPI vdd srci gnd rppd w=0.5u l=9.8u             $ 5.1 kohm, 13 x 370 ohm less the replica's higher Vds
+* The replica's sink is a copy of the tail reference. I_inj and the tail
+* then share one mirror chain and one Vds swing with vdd, so I_q follows
+* the tail in proportion, and the sink keeps out of its knee where vgp is
+* lowest (slow, 85 C, 3.0 V).
+XMN2 vgp vgt sti gnd sg13_hv_nmos w=60u l=1u ng=6 as=12.6p ad=12.6p ps=84u pd=84u
+XRN2 sti gnd gnd rppd w=1u l=3.265u              $ 909 ohm
+XMPI vgp vgp srci vdd sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRPI vdd srci gnd rppd w=0.5u l=9.5u             $ 4.96 kohm, 13 x 370 ohm less the replica's higher Vds
 XCP vgp vdd cap_cmim w=36.5u l=36.5u             $ 2 pF
 
-* LO common mode
-* The chain gives (vdd + 2 V_BE - I_sink R)/2. I_sink R replicates
-* V_RL - V_Re, so the gm and quad split the remainder evenly at any supply,
-* sheet resistance or current. R is 55 % rsil, the share that follows
-* V_RL - V_Re over temperature. It is set 6 % above the first cut's
-* 5 kohm, so that the gm and quad reach about the same highest Vce at 3.6 V
-* and -40 C in the worst mismatch sample. The quad needs the extra room,
-* because with the LO still its area mismatch lifts one load node.
-XRX1 vdd lx1 gnd rppd w=1u l=8.93u               $ 2.4 kohm
-XRY1 lx1 locm gnd rsil w=0.5u l=217u             $ 2.9 kohm
-XQL1 locm locm lm1 gnd npn13G2 Nx=1
-XRX2 lm1 lx2 gnd rppd w=1u l=8.93u
-XRY2 lx2 lm2 gnd rsil w=0.5u l=217u
-XQL2 lm2 lm2 gnd gnd npn13G2 Nx=1
-XMN3 locm iref gnd gnd sg13_hv_nmos w=24u l=4u ng=12 as=5.1p ad=5.1p ps=34.2u pd=34.2u
+* LO common mode and gm base, referred down from vdd
+* R_a and R_b take RL's mix of rppd and rsil, so both levels follow the
+* load node over temperature and resistor corner. locm sits about 0.2 V
+* above the load node, and xlev a further I_c R_b above locm. The diode
+* drops vbgm one V_BE below xlev, which holds the gm's collector-base
+* voltage near -I_c R_b and leaves the rest of the supply to the tail.
+XRA1 vdd la gnd rppd w=1u l=2.6u                 $ 738 ohm
+XRA2 la xlev gnd rsil w=0.5u l=52u               $ 718 ohm
+XRB1 xlev lb gnd rppd w=1u l=2.06u               $ 599 ohm
+XRB2 lb locm gnd rsil w=0.5u l=41.5u             $ 577 ohm
+XMN3 locm iref gnd gnd sg13_hv_nmos w=32u l=4u ng=16 as=6.8p ad=6.8p ps=45.6u pd=45.6u $ I_c, 200 uA
 XCL locm gnd cap_cmim w=36.5u l=36.5u            $ 2 pF
+XQD xlev xlev vbgm gnd npn13G2 Nx=1
+XMN4 vbgm iref gnd gnd sg13_hv_nmos w=32u l=4u ng=16 as=6.8p ad=6.8p ps=45.6u pd=45.6u $ I_d, 200 uA
+XCB vbgm gnd cap_cmim w=36.5u l=36.5u            $ 2 pF
 
 .ends kakra_bias

@@ -15,12 +15,19 @@ XRF2 in_n base_n gnd rppd w=1u l=2.3u
 XQ7 col_p base_p em_p gnd npn13G2 Nx=8
 XQ8 col_n base_n em_n gnd npn13G2 Nx=8
 
-* collector diodes
-* A diode of the follower's size holds the follower's Vce near V_RL
-* whatever its current, so a mismatch offset that steers DC from one side
-* to the other cannot lift the starved follower past 1.5 V.
-XD7 vdd vdd col_p gnd npn13G2 Nx=8
-XD8 vdd vdd col_n gnd npn13G2 Nx=8
+* collector diodes, each a V_BE multiplier
+* The diode tracks the follower's V_BE, so a mismatch offset that steers DC
+* from one side to the other cannot lift the starved follower's Vce while
+* the follower carries well over the divider's 0.2 mA. The divider makes
+* the diode drop 1.17 V_BE, which sets the follower's Vce about 0.15 V
+* under V_RL and keeps the collector node at the diode's few ohms. A series
+* resistor for the same drop cost 0.26 dB of gain at 1 GHz.
+XD7 vdd vm_p col_p gnd npn13G2 Nx=8
+XD8 vdd vm_n col_n gnd npn13G2 Nx=8
+XRM7 vdd vm_p gnd rppd w=1u l=2.66u              $ 753 ohm
+XRE7 vm_p col_p gnd rppd w=1u l=16.7u            $ 4.36 kohm, 200 uA
+XRM8 vdd vm_n gnd rppd w=1u l=2.66u
+XRE8 vm_n col_n gnd rppd w=1u l=16.7u
 XCC1 col_p gnd cap_cmim w=36.5u l=36.5u          $ 2 pF
 XCC2 col_n gnd cap_cmim w=36.5u l=36.5u
 
@@ -31,8 +38,8 @@ XCC2 col_n gnd cap_cmim w=36.5u l=36.5u
 * The base resistors make each follower's output inductive above a few
 * GHz, which lifts the loop through the pull-downs. The 200 ohm gate
 * resistors roll the pull-down drive off near 3 GHz to keep that loop low.
-XM9 em_p gate_p gnd gnd sg13_hv_nmos w=79.75u l=0.45u ng=55 as=15.2p ad=15.2p ps=94.8u pd=94.8u
-XM10 em_n gate_n gnd gnd sg13_hv_nmos w=79.75u l=0.45u ng=55 as=15.2p ad=15.2p ps=94.8u pd=94.8u
+XM9 em_p gate_p gnd gnd sg13_hv_nmos w=84.1u l=0.45u ng=58 as=16.0p ad=16.0p ps=100u pd=100u
+XM10 em_n gate_n gnd gnd sg13_hv_nmos w=84.1u l=0.45u ng=58 as=16.0p ad=16.0p ps=100u pd=100u
 XCG1 em_n drive_p cap_cmim w=36.5u l=36.5u       $ 2 pF
 XCG2 em_p drive_n cap_cmim w=36.5u l=36.5u
 XRD1 drive_p gate_p gnd rppd w=1u l=0.77u        $ 200 ohm, see below

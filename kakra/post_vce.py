@@ -1,27 +1,57 @@
 # ============================================================================
-# post_vce.py    device voltage stress figures from the vce bench
+# post_vce.py    device stress and headroom figures from the vce bench
 # ============================================================================
 
 import sys
 
 from kakra.rawfile import read_raw
 from kakra.spectrum import run_post
-from kakra.stress import needed_vectors, parse_listing, stress, worst_vce, worst_vgs
+from kakra.stress import (bias_sources, inject_fingers, lowest_vce, needed_vectors, parse_listing,
+                          saturation_margin, saturation_vector, stress, tail_units, worst_vce,
+                          worst_vgs)
 
-LISTING_FILE = "flat.txt"
-RAW_FILE     = "vce.raw"
+LISTING_FILE  = "flat.txt"
+RAW_FILE      = "vce.raw"
+TAIL_NODE     = "xdut.tail"
+BIAS_PREFIX   = "n.xdut.xbias."
+EMITTER_NODES = ("xdut.xcore.em_p", "xdut.xcore.em_n")
+
+# The LO starts with the transient, so the headroom figures skip its first
+# 3 ns. The stress maxima take the whole run, LO-still start included.
+LO_FROM_S = 3e-9
 
 
 def measure(folder):
     devices = parse_listing(folder / LISTING_FILE)
-    results = stress(devices, read_raw(folder / RAW_FILE, needed_vectors(devices)))
-    vce, npn_count = worst_vce(results)
-    vgs, mos_count = worst_vgs(results)
+    tail = tail_units(devices, TAIL_NODE)
+    inject = inject_fingers(devices, EMITTER_NODES)
+    sources = bias_sources(devices, BIAS_PREFIX, TAIL_NODE)
+    names = needed_vectors(devices) + ["time"]
+    names += [saturation_vector(device.name) for device in tail + inject + sources]
+    waves = read_raw(folder / RAW_FILE, names)
 
-    figures = {"vce_max_v": vce.volts, "vgs_max_v": vgs.volts}
+    vce, npn_count = worst_vce(stress(devices, waves))
+    vgs, mos_count = worst_vgs(stress(devices, waves))
+    lowest, checked = lowest_vce(devices, waves, LO_FROM_S)
+    tail_margin, tail_count = saturation_margin(tail, waves, LO_FROM_S)
+    inject_margin, inject_count = saturation_margin(inject, waves, LO_FROM_S)
+    bias_margin, source_count = saturation_margin(sources, waves, LO_FROM_S)
+
+    figures = {
+        "vce_max_v":       vce.volts,
+        "vgs_max_v":       vgs.volts,
+        "vce_min_v":       lowest.volts,
+        "tail_margin_v":   tail_margin.volts,
+        "inject_margin_v": inject_margin.volts,
+        "bias_margin_v":   bias_margin.volts,
+    }
     notes = [
         f"vce worst {vce.name} of {npn_count} npn13G2",
         f"vgs worst {vgs.name} of {mos_count} HV MOS",
+        f"vce lowest {lowest.name} of {checked} npn13G2 over the LO period",
+        f"tail margin worst {tail_margin.name} of {tail_count} units",
+        f"injection margin worst {inject_margin.name} of {inject_count} fingers",
+        f"bias margin worst {bias_margin.name} of {source_count} sources",
     ]
     return figures, notes
 

@@ -137,3 +137,86 @@ def worst_vce(results):
 
 def worst_vgs(results):
     return worst(results, ("nmos", "pmos"))
+
+
+# ----------------------------------------------------------------------------
+# Headroom over the LO period
+# ----------------------------------------------------------------------------
+
+def saturation_vector(name):
+    """Rawfile vector of a MOS device's saturation voltage (the kit's vdss)."""
+    return f"v(@{name}[vdss])"
+
+
+def is_dummy(device):
+    return len(set(device.nodes.values())) == 1
+
+
+def tail_units(devices, tail_node):
+    """HV NMOS devices whose drain is on the tail node."""
+    return [device for device in devices if device.kind == "nmos" and device.nodes["d"] == tail_node]
+
+
+def bias_sources(devices, prefix, tail_node):
+    """MOS current sources of the bias block: every device under prefix that
+    is not diode-connected, the tail units left out."""
+    return [device for device in devices if device.kind in ("nmos", "pmos")
+            and device.name.startswith(prefix) and device.nodes["d"] != device.nodes["g"]
+            and device.nodes["d"] != tail_node]
+
+
+def inject_fingers(devices, emitter_nodes):
+    """HV PMOS devices with a drain or source on a quad emitter node."""
+    return [device for device in devices if device.kind == "pmos"
+            and {device.nodes["d"], device.nodes["s"]} & set(emitter_nodes)]
+
+
+def _window(waves, start_s):
+    try:
+        time = np.asarray(waves["time"])
+    except KeyError:
+        raise MeasurementError("no time vector") from None
+    chosen = time >= start_s
+    if not np.any(chosen):
+        raise MeasurementError(f"no points after {start_s:g} s")
+    return chosen
+
+
+def _across(waves, device, plus, minus, window):
+    def voltage(terminal):
+        return _node_voltage(waves, device.nodes[terminal], device.name)
+
+    across = np.broadcast_to(voltage(plus) - voltage(minus), window.shape)[window]
+    if not np.all(np.isfinite(across)):
+        raise MeasurementError(f"{device.name}: no usable voltage")
+    return across
+
+
+def lowest_vce(devices, waves, start_s):
+    """Lowest v(c)-v(e) of every npn but the dummies, from start_s on, with
+    the device count."""
+    window = _window(waves, start_s)
+    results = [Stress(device.name, device.kind, float(np.min(_across(waves, device, "c", "e", window))))
+               for device in devices if device.kind == "npn" and not is_dummy(device)]
+    if not results:
+        raise MeasurementError("no npn13G2 to check")
+    return min(results, key=lambda result: result.volts), len(results)
+
+
+def saturation_margin(devices, waves, start_s):
+    """Lowest |v(d)-v(s)| less the saturation voltage of the given MOS
+    devices, from start_s on, with the device count."""
+    if not devices:
+        raise MeasurementError("no MOS device to check for saturation")
+    window = _window(waves, start_s)
+    results = []
+    for device in devices:
+        vector = saturation_vector(device.name)
+        if vector not in waves:
+            raise MeasurementError(f"{device.name}: no saturation voltage saved")
+        vdss = np.broadcast_to(waves[vector], window.shape)[window]
+        margin = np.abs(_across(waves, device, "d", "s", window)) - vdss
+        if not np.all(np.isfinite(margin)):
+            raise MeasurementError(f"{device.name}: no usable saturation voltage")
+        results.append(Stress(device.name, device.kind, float(np.min(margin))))
+    return min(results, key=lambda result: result.volts), len(results)

@@ -86,7 +86,7 @@ proc device {args} {
 # ----------------------------------------------------------------------------
 
 load kakra_core
-set pmos  [device sg13g2::sg13_hv_pmos pm w 2 l 0.5 nf 1 guard 0 viagate 0 topc 0 botc 1]
+set pmos  [device sg13g2::sg13_hv_pmos pm w 3 l 0.5 nf 1 guard 0 viagate 0 topc 0 botc 1]
 set rgm   [device sg13g2::rppd rg w 2 l 1.28 bar 0 guard 1]
 set rinj  [device sg13g2::rppd ri w 2 l 2.6 bar 0 guard 1]
 gds readonly true
@@ -102,6 +102,7 @@ load kakra_core
 set base_yl -3.6;  set base_yu -2.0
 set em_yl    2.3;  set em_yu    4.1
 set gm_edge  28.675
+set tail_y  -6.945
 
 for {set k 0} {$k < 8} {incr k} {
     set cx [expr {($k - 3.5) * 7.65}]
@@ -110,7 +111,6 @@ for {set k 0} {$k < 8} {incr k} {
     place $rgm $cx -5.5
     wire metal2 1.0 $cx -4.6 $cx -0.8                ;# emitter to rppd
     tag xgm_em_$side[expr {$k / 2 + 1}] metal2 $cx -3.6  ;# xgm/em_p1.. (Magic refuses /)
-    wire metal1 1.0 $cx -7.0 $cx -6.8                ;# rppd foot to its ring
     foreach dx {-1.6 1.6} {
         set x [expr {$cx + $dx}]
         cut via1 $x -1.14                            ;# base strip
@@ -129,6 +129,11 @@ foreach y [list $base_yl $base_yu $em_yl $em_yu] {
 swap 0 $base_yl $base_yu metal3 metal2 via2
 swap 0 $em_yl $em_yu metal3 metal2 via2
 wire metal1 0.6 -33 -7.35 33 -7.35                   ;# gnd bus over the rppd rings
+
+# Tail bus on Metal2 through the rppd feet, its top edge flush with theirs to
+# keep it off the resistor bodies. Each half carries 3 mA into the centre pin
+# and the kit allows 2 mA/um on Metal2, so the bus is 1.5 um wide.
+wire metal2 1.5 -26.775 $tail_y 26.775 $tail_y
 
 # ----------------------------------------------------------------------------
 # Quad: 2 x 4 Nx 1 npn13G2 at 5.8 um, rings shared, row 1 flipped so that
@@ -207,16 +212,18 @@ foreach {y xv} [list $lo_py $lo_px $lo_ny $lo_nx] {
 }
 
 # ----------------------------------------------------------------------------
-# Injection pair: 26 single-finger 2 um units, 2 um apart (4 um at the
+# Injection pair: 26 single-finger 3 um units, 2 um apart (4 um at the
 # centre, where the tracks swap), A = XM1 (inj_p, src_p), B = XM2. ABBA-like,
 # the right half the mirror of the left with A and B exchanged; one dummy at
 # each end tied to vdd. The right half is flipped, drains outward.
 # ----------------------------------------------------------------------------
 
-set yp 20.8
-set inj_yl [expr {$yp - 3.1}];  set inj_yu [expr {$yp - 1.8}]
-set src_yl [expr {$yp + 3.2}];  set src_yu [expr {$yp + 4.4}]
-set tap_y  [expr {$yp + 2.1}]
+# The drain tracks sit just above the quad's lo_n line, because the drain
+# leads down to the emitter tracks count against the em_p/em_n wiring budget.
+set yp 21.3
+set inj_yl [expr {$yp - 3.6}];  set inj_yu [expr {$yp - 2.3}]
+set src_yl [expr {$yp + 3.7}];  set src_yu [expr {$yp + 4.9}]
+set tap_y  [expr {$yp + 2.6}]
 set left {A B B A A B B A A B B A A}
 set order $left
 foreach unit [lreverse $left] { lappend order [expr {$unit eq "A" ? "B" : "A"}] }
@@ -230,28 +237,28 @@ for {set i 0} {$i < 28} {incr i} {
     set xs [expr {$x + 0.44 * $flip}]
     set unit [lindex $order $i]
     if {$unit eq "D"} {
-        rect metal1 [expr {$x - 0.59}] [expr {$yp - 1.205}] [expr {$x + 0.59}] [expr {$yp - 0.835}]
-        foreach xt [list $xd $xs] { wire metal1 0.3 $xt [expr {$yp + 1.0}] $xt $tap_y }
+        rect metal1 [expr {$x - 0.59}] [expr {$yp - 1.705}] [expr {$x + 0.59}] [expr {$yp - 1.335}]
+        foreach xt [list $xd $xs] { wire metal1 0.3 $xt [expr {$yp + 1.5}] $xt $tap_y }
         continue
     }
     set side [expr {$unit eq "A" ? "p" : "n"}]
     set yi [track $side $x $inj_yl $inj_yu]
-    wire metal2 0.2 $xd [expr {$yp - 0.9}] $xd [expr {$yi - 0.15}]
+    wire metal2 0.2 $xd [expr {$yp - 1.4}] $xd [expr {$yi - 0.15}]
     wire metal2 0.3 $xd [expr {$yi - 0.15}] $xd $yi
     cut via2 $xd $yi
     set ys [track $side $x $src_yl $src_yu]
-    wire metal2 0.2 $xs [expr {$yp + 1.0}] $xs [expr {$ys + 0.15}]
+    wire metal2 0.2 $xs [expr {$yp + 1.5}] $xs [expr {$ys + 0.15}]
     wire metal2 0.3 $xs $ys $xs [expr {$ys + 0.15}]
     cut via2 $xs $ys
 }
-wire metal1 0.355 -26.23 [expr {$yp - 1.2225}] 26.23 [expr {$yp - 1.2225}] ;# gates
+wire metal1 0.355 -26.23 [expr {$yp - 1.7225}] 26.23 [expr {$yp - 1.7225}] ;# gates
 foreach y [list $inj_yl $inj_yu] { wire metal3 0.5 -26.7 $y 26.7 $y }
 foreach y [list $src_yl $src_yu] { wire metal3 0.5 -25.8 $y 25.8 $y }
 swap 0 $inj_yl $inj_yu metal3 metal4 via3
 swap 0 $src_yl $src_yu metal3 metal4 via3
 
 # nwell over the row and its hv tap strip to vdd
-rect nwell -29.5 [expr {$yp - 1.6}] 29.5 [expr {$yp + 3.0}]
+rect nwell -29.5 [expr {$yp - 2.1}] 29.5 [expr {$yp + 3.5}]
 rect hvnsubdiff -28.8 [expr {$tap_y - 0.2}] 28.8 [expr {$tap_y + 0.2}]
 rect hvnsubdiffcont -28.6 [expr {$tap_y - 0.08}] 28.6 [expr {$tap_y + 0.08}]
 wire metal1 0.3 -28.6 $tap_y 28.6 $tap_y
@@ -267,8 +274,8 @@ foreach x {-14.5 14.5} {
 # Source rppd (370 ohm) at x = -21 / 21, vdd bus, gnd rails
 # ----------------------------------------------------------------------------
 
-set yr  [expr {$yp + 7.22}]
-set vdd_y [expr {$yp + 10.3}]
+set yr  [expr {$yp + 7.72}]
+set vdd_y [expr {$yp + 10.8}]
 foreach x {-21 21} {
     place $rinj $x $yr
     wire metal2 0.3 $x [expr {$yr - 1.6}] $x $src_yu      ;# to its source track
@@ -296,7 +303,8 @@ pin lo_p   metal4 -$lo_px [expr {($q0 + $q1) / 2}]
 pin lo_n   metal4 -$lo_nx [expr {($q0 + $q1) / 2}]
 pin if_p   metal3 -8.7 $if_yl
 pin if_n   metal3 8.7 $if_yl
-pin vgp    metal1 0 [expr {$yp - 1.2225}]
+pin vgp    metal1 0 [expr {$yp - 1.7225}]
+pin tail   metal2 0 $tail_y
 pin vdd    metal3 0 $vdd_y
 pin gnd    metal1 0 -7.35
 

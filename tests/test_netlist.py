@@ -42,7 +42,7 @@ def test_schematic_hierarchy_is_flattened(tmp_path):
     devices = core_devices(schematic(tmp_path))
     assert Counter(device.role for device in devices) == {"gm": 16, "quad": 8, "inject": 4}
     by_path = {device.path: device for device in devices}
-    assert by_path["xgm.xr1a"].nodes == ("xgm.em_p1", "gnd", "gnd")
+    assert by_path["xgm.xr1a"].nodes == ("xgm.em_p1", "tail", "gnd")
     assert by_path["xquad.xq4b"].nodes == ("if_n", "lo_n", "em_p", "gnd")
     pairs, sides = quad_groups(devices)
     assert pairs["em_n"] == ["xquad.xq5a", "xquad.xq5b", "xquad.xq6a", "xquad.xq6b"]
@@ -55,7 +55,7 @@ def test_schematic_hierarchy_is_flattened(tmp_path):
 
 @pytest.mark.parametrize("change", [
     ("X49 if_p lo_p em_p", "X49 vdd lo_p em_p"),
-    ("X13 xgm_em_n1 gnd gnd rppd", "X13 stray gnd gnd rppd"),
+    ("X13 xgm_em_n1 tail gnd rppd", "X13 stray tail gnd rppd"),
     ("X38 if_p lo_n em_n gnd npn13g2", "X38 if_p lo_n em_n npn13g2"),
     (".ends kakra_core", ""),
     (".subckt kakra_core", ".subckt kakra_other"),

@@ -13,13 +13,21 @@ import pytest
 
 from kakra.errors import MeasurementError
 from kakra.rawfile import read_raw
-from kakra.stress import (Device, Stress, parse_listing, stress, worst,
-                          worst_vce, worst_vgs)
+from kakra.stress import (Device, Stress, bias_sources, inject_fingers, lowest_vce,
+                          parse_listing, saturation_margin, saturation_vector, stress,
+                          tail_units, worst, worst_vce, worst_vgs)
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
 LISTING = CASES / "stress_flat.txt"
 RAW     = CASES / "stress_vce.raw"
+
+# Headroom case: points at 0, 1, 3, 4 and 5 ns, the LO window from 3 ns.
+# The 1 ns point holds the lowest value of every headroom figure, which the
+# window must leave out.
+HEADROOM_LISTING = CASES / "headroom_flat.txt"
+HEADROOM_RAW     = CASES / "headroom_vce.raw"
+LO_FROM_S        = 3e-9
 
 
 def binary_raw(path, names, table, points=None):
@@ -192,24 +200,47 @@ def run_post(folder):
 
 
 def test_post_vce(tmp_path):
-    shutil.copy(LISTING, tmp_path / "flat.txt")
-    shutil.copy(RAW, tmp_path / "vce.raw")
+    shutil.copy(HEADROOM_LISTING, tmp_path / "flat.txt")
+    shutil.copy(HEADROOM_RAW, tmp_path / "vce.raw")
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
 
     lines = result.stdout.splitlines()
-    figures = dict(line.split(" = ") for line in lines if " = " in line)
-    assert float(figures["vce_max_v"]) == pytest.approx(2.1)
-    assert float(figures["vgs_max_v"]) == pytest.approx(2.0)
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in lines if " = " in line)}
+    assert figures == pytest.approx({"vce_max_v": 1.4, "vgs_max_v": 1.6, "vce_min_v": 0.4,
+                                     "tail_margin_v": 0.4, "inject_margin_v": 0.35,
+                                     "bias_margin_v": 2.3})
     notes = [line for line in lines if "=" not in line]
-    assert notes == ["vce worst q.xdut.xcore.xquad.xq3a.qnpn13g2 of 3 npn13G2",
-                     "vgs worst n.xdut.xbias.xm5.nsg13_hv_pmos of 3 HV MOS"]
+    assert notes == [
+        "vce worst q.xdut.xcore.xgm_xq1a.qnpn13g2 of 3 npn13G2",
+        "vgs worst n.xdut.xcore.x1.nsg13_hv_pmos of 5 HV MOS",
+        "vce lowest q.xdut.xcore.x49.qnpn13g2 of 2 npn13G2 over the LO period",
+        "tail margin worst n.xdut.xbias.xmt1.nsg13_hv_nmos of 1 units",
+        "injection margin worst n.xdut.xcore.x4.nsg13_hv_pmos of 2 fingers",
+        "bias margin worst n.xdut.xbias.xmn3.nsg13_hv_nmos of 1 sources",
+    ]
 
 
 def test_post_vce_missing_raw_fails(tmp_path):
-    shutil.copy(LISTING, tmp_path / "flat.txt")
+    shutil.copy(HEADROOM_LISTING, tmp_path / "flat.txt")
     result = run_post(tmp_path)
     assert result.returncode != 0 and not result.stdout and "vce.raw" in result.stderr
+
+
+def test_post_vce_without_tail_or_saturation_vector_fails(tmp_path):
+    # the first case has no tail unit
+    shutil.copy(LISTING, tmp_path / "flat.txt")
+    shutil.copy(RAW, tmp_path / "vce.raw")
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and not result.stdout
+
+    # a saturation vector dropped from the rawfile
+    shutil.copy(HEADROOM_LISTING, tmp_path / "flat.txt")
+    text = HEADROOM_RAW.read_text().replace("[vdss])", "[vdsx])", 1)
+    (tmp_path / "vce.raw").write_text(text)
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and not result.stdout and "vdss" in result.stderr
 
 
 def test_rawfile_subset_and_missing_vector():
@@ -218,3 +249,79 @@ def test_rawfile_subset_and_missing_vector():
     assert waves["v(xdut.xbias.pg)"].tolist() == [1.5, 1.4, 1.3, 1.6]
     with pytest.raises(MeasurementError):
         read_raw(RAW, ["v(absent)"])
+
+
+# ----------------------------------------------------------------------------
+# Headroom over the LO period
+# ----------------------------------------------------------------------------
+
+def headroom():
+    devices = parse_listing(HEADROOM_LISTING)
+    return devices, read_raw(HEADROOM_RAW)
+
+
+def test_headroom_device_groups():
+    devices, _ = headroom()
+    names = lambda chosen: [device.name for device in chosen]
+    assert names(tail_units(devices, "xdut.tail")) == ["n.xdut.xbias.xmt1.nsg13_hv_nmos"]
+    assert names(inject_fingers(devices, ("xdut.xcore.em_p", "xdut.xcore.em_n"))) == [
+        "n.xdut.xcore.x1.nsg13_hv_pmos", "n.xdut.xcore.x4.nsg13_hv_pmos"]
+
+    # the diode-connected replica and the tail unit are no bias sources
+    assert names(bias_sources(devices, "n.xdut.xbias.", "xdut.tail")) == [
+        "n.xdut.xbias.xmn3.nsg13_hv_nmos"]
+    assert saturation_vector("n.xdut.xbias.xmt1.nsg13_hv_nmos") == \
+        "v(@n.xdut.xbias.xmt1.nsg13_hv_nmos[vdss])"
+
+
+def test_lowest_vce_skips_dummies_and_the_lo_start():
+    devices, waves = headroom()
+    lowest, count = lowest_vce(devices, waves, LO_FROM_S)
+    assert (lowest.name, count) == ("q.xdut.xcore.x49.qnpn13g2", 2)
+    assert lowest.volts == pytest.approx(0.4)
+
+    # from t = 0 the 1 ns point counts
+    assert lowest_vce(devices, waves, 0)[0].volts == pytest.approx(0.2)
+
+
+def test_saturation_margins():
+    devices, waves = headroom()
+    tail, _ = saturation_margin(tail_units(devices, "xdut.tail"), waves, LO_FROM_S)
+    assert tail.volts == pytest.approx(0.4)
+
+    # drain and source swapped on x4: the margin takes |Vds|
+    inject, count = saturation_margin(inject_fingers(devices, ("xdut.xcore.em_p",)), waves,
+                                      LO_FROM_S)
+    assert (inject.name, count) == ("n.xdut.xcore.x4.nsg13_hv_pmos", 2)
+    assert inject.volts == pytest.approx(0.35)
+    assert saturation_margin(bias_sources(devices, "n.xdut.xbias.", "xdut.tail"), waves,
+                             LO_FROM_S)[0].volts == pytest.approx(2.3)
+
+
+def test_lowest_in_both_orders():
+    devices = [Device("q.a", "npn", {"c": "c1", "b": "b", "e": "0"}),
+               Device("q.b", "npn", {"c": "c2", "b": "b", "e": "0"}),
+               Device("n.a", "nmos", {"d": "c1", "g": "b", "s": "0", "b": "0"}),
+               Device("n.b", "nmos", {"d": "c2", "g": "b", "s": "0", "b": "0"})]
+    waves = {"time": np.array([0.0, 1.0]), "v(c1)": np.array([0.9, 0.5]),
+             "v(c2)": np.array([0.3, 0.7]), "v(b)": np.array([0.8, 0.8]),
+             "v(@n.a[vdss])": np.array([0.1, 0.1]), "v(@n.b[vdss])": np.array([0.1, 0.1])}
+    assert lowest_vce(devices, waves, 0.5)[0].name == "q.a"
+    assert saturation_margin(devices[2:], waves, 0.5)[0].name == "n.a"
+    waves["v(c1)"], waves["v(c2)"] = waves["v(c2)"], waves["v(c1)"]
+    assert lowest_vce(devices, waves, 0.5)[0].name == "q.b"
+    assert saturation_margin(devices[2:], waves, 0.5)[0].name == "n.b"
+
+
+def test_headroom_without_input_fails():
+    devices, waves = headroom()
+    with pytest.raises(MeasurementError, match="no points"):
+        lowest_vce(devices, waves, 1.0)
+    with pytest.raises(MeasurementError, match="no MOS"):
+        saturation_margin([], waves, LO_FROM_S)
+    with pytest.raises(MeasurementError, match="no time"):
+        lowest_vce(devices, {name: wave for name, wave in waves.items() if name != "time"},
+                   LO_FROM_S)
+    dummies = [device for device in devices if device.name == "q.xdut.xcore.x43.qnpn13g2"]
+    with pytest.raises(MeasurementError, match="no npn13G2"):
+        lowest_vce(dummies, waves, LO_FROM_S)
