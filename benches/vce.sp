@@ -1,6 +1,6 @@
 KAKRA vce: device stress of every npn13G2 and HV MOS under drive
 * ============================================================================
-* vce.sp         device stress testbench, 6 ns under RF and LO
+* vce.sp         device stress testbench, 4 ns under RF and LO
 * ============================================================================
 
 .include $ROOT/ip/kakra_core.spice
@@ -59,7 +59,7 @@ if (if_mhz_run ne 100) and (if_mhz_run ne 1000)
 end
 echo "bench_if_mhz = $&if_mhz_run"
 listing e > flat.txt
-tran 1p 6n 0 1p
+tran 1p 4n 0 1p
 write vce.raw
 .endc
 

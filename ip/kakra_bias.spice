@@ -48,8 +48,8 @@ XRT8 st8 gnd gnd rppd w=4u l=1.6u
 * lowest (slow, 85 C, 3.0 V).
 XMN2 vgp vgt sti gnd sg13_hv_nmos w=60u l=1u ng=6 as=12.6p ad=12.6p ps=84u pd=84u
 XRN2 sti gnd gnd rppd w=1u l=3.265u              $ 909 ohm
-XMPI vgp vgp srci vdd sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XRPI vdd srci gnd rppd w=0.5u l=9.5u             $ 4.96 kohm, 13 x 370 ohm less the replica's higher Vds
+XMPI vgp vgp srci vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRPI vdd srci gnd rppd w=0.5u l=6.3u             $ 3.3 kohm, 13 x 250 ohm, the replica's higher Vds included
 XCP vgp vdd cap_cmim w=36.5u l=36.5u             $ 2 pF
 
 * LO common mode and gm base, referred down from vdd

@@ -171,10 +171,13 @@ def run_ngspice(deck, folder, expect):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=False)
     (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
+
+    # ngspice writes its notes to stderr unbuffered and its echoes to stdout
+    # in blocks, so in one file a note can land inside an echoed figure.
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (folder / "run.log").read_text(errors="replace")
+                                stdout=log, stderr=err).returncode
+    text = "\n".join((folder / name).read_text(errors="replace") for name in ("run.log", "run.err"))
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
     if status != 0 or errors:
         raise MeasurementError(f"ngspice failed in {folder}: status {status}, "

@@ -17,8 +17,8 @@ BIAS_PREFIX   = "n.xdut.xbias."
 EMITTER_NODES = ("xdut.xcore.em_p", "xdut.xcore.em_n")
 
 # The LO starts with the transient, so the headroom figures skip its first
-# 3 ns. The stress maxima take the whole run, LO-still start included.
-LO_FROM_S = 3e-9
+# 2 ns. The stress maxima take the whole run, LO-still start included.
+LO_FROM_S = 2e-9
 
 
 def measure(folder):

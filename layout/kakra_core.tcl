@@ -86,9 +86,9 @@ proc device {args} {
 # ----------------------------------------------------------------------------
 
 load kakra_core
-set pmos  [device sg13g2::sg13_hv_pmos pm w 3 l 0.5 nf 1 guard 0 viagate 0 topc 0 botc 1]
+set pmos  [device sg13g2::sg13_hv_pmos pm w 2 l 0.5 nf 1 guard 0 viagate 0 topc 0 botc 1]
 set rgm   [device sg13g2::rppd rg w 2 l 1.28 bar 0 guard 1]
-set rinj  [device sg13g2::rppd ri w 2 l 2.6 bar 0 guard 1]
+set rinj  [device sg13g2::rppd ri w 2 l 1.65 bar 0 guard 1]
 gds readonly true
 gds read npn13g2_nx1.gds
 gds read npn13g2_nx2.gds
@@ -212,18 +212,16 @@ foreach {y xv} [list $lo_py $lo_px $lo_ny $lo_nx] {
 }
 
 # ----------------------------------------------------------------------------
-# Injection pair: 26 single-finger 3 um units, 2 um apart (4 um at the
+# Injection pair: 26 single-finger 2 um units, 2 um apart (4 um at the
 # centre, where the tracks swap), A = XM1 (inj_p, src_p), B = XM2. ABBA-like,
 # the right half the mirror of the left with A and B exchanged; one dummy at
 # each end tied to vdd. The right half is flipped, drains outward.
 # ----------------------------------------------------------------------------
 
-# The drain tracks sit just above the quad's lo_n line, because the drain
-# leads down to the emitter tracks count against the em_p/em_n wiring budget.
-set yp 21.3
-set inj_yl [expr {$yp - 3.6}];  set inj_yu [expr {$yp - 2.3}]
-set src_yl [expr {$yp + 3.7}];  set src_yu [expr {$yp + 4.9}]
-set tap_y  [expr {$yp + 2.6}]
+set yp 20.8
+set inj_yl [expr {$yp - 3.1}];  set inj_yu [expr {$yp - 1.8}]
+set src_yl [expr {$yp + 3.2}];  set src_yu [expr {$yp + 4.4}]
+set tap_y  [expr {$yp + 2.1}]
 set left {A B B A A B B A A B B A A}
 set order $left
 foreach unit [lreverse $left] { lappend order [expr {$unit eq "A" ? "B" : "A"}] }
@@ -237,28 +235,28 @@ for {set i 0} {$i < 28} {incr i} {
     set xs [expr {$x + 0.44 * $flip}]
     set unit [lindex $order $i]
     if {$unit eq "D"} {
-        rect metal1 [expr {$x - 0.59}] [expr {$yp - 1.705}] [expr {$x + 0.59}] [expr {$yp - 1.335}]
-        foreach xt [list $xd $xs] { wire metal1 0.3 $xt [expr {$yp + 1.5}] $xt $tap_y }
+        rect metal1 [expr {$x - 0.59}] [expr {$yp - 1.205}] [expr {$x + 0.59}] [expr {$yp - 0.835}]
+        foreach xt [list $xd $xs] { wire metal1 0.3 $xt [expr {$yp + 1.0}] $xt $tap_y }
         continue
     }
     set side [expr {$unit eq "A" ? "p" : "n"}]
     set yi [track $side $x $inj_yl $inj_yu]
-    wire metal2 0.2 $xd [expr {$yp - 1.4}] $xd [expr {$yi - 0.15}]
+    wire metal2 0.2 $xd [expr {$yp - 0.9}] $xd [expr {$yi - 0.15}]
     wire metal2 0.3 $xd [expr {$yi - 0.15}] $xd $yi
     cut via2 $xd $yi
     set ys [track $side $x $src_yl $src_yu]
-    wire metal2 0.2 $xs [expr {$yp + 1.5}] $xs [expr {$ys + 0.15}]
+    wire metal2 0.2 $xs [expr {$yp + 1.0}] $xs [expr {$ys + 0.15}]
     wire metal2 0.3 $xs $ys $xs [expr {$ys + 0.15}]
     cut via2 $xs $ys
 }
-wire metal1 0.355 -26.23 [expr {$yp - 1.7225}] 26.23 [expr {$yp - 1.7225}] ;# gates
+wire metal1 0.355 -26.23 [expr {$yp - 1.2225}] 26.23 [expr {$yp - 1.2225}] ;# gates
 foreach y [list $inj_yl $inj_yu] { wire metal3 0.5 -26.7 $y 26.7 $y }
 foreach y [list $src_yl $src_yu] { wire metal3 0.5 -25.8 $y 25.8 $y }
 swap 0 $inj_yl $inj_yu metal3 metal4 via3
 swap 0 $src_yl $src_yu metal3 metal4 via3
 
 # nwell over the row and its hv tap strip to vdd
-rect nwell -29.5 [expr {$yp - 2.1}] 29.5 [expr {$yp + 3.5}]
+rect nwell -29.5 [expr {$yp - 1.6}] 29.5 [expr {$yp + 3.0}]
 rect hvnsubdiff -28.8 [expr {$tap_y - 0.2}] 28.8 [expr {$tap_y + 0.2}]
 rect hvnsubdiffcont -28.6 [expr {$tap_y - 0.08}] 28.6 [expr {$tap_y + 0.08}]
 wire metal1 0.3 -28.6 $tap_y 28.6 $tap_y
@@ -271,16 +269,16 @@ foreach x {-14.5 14.5} {
 }
 
 # ----------------------------------------------------------------------------
-# Source rppd (370 ohm) at x = -21 / 21, vdd bus, gnd rails
+# Source rppd (250 ohm) at x = -21 / 21, vdd bus, gnd rails
 # ----------------------------------------------------------------------------
 
-set yr  [expr {$yp + 7.72}]
-set vdd_y [expr {$yp + 10.8}]
+set yr  [expr {$yp + 7.22}]
+set vdd_y [expr {$yp + 10.3}]
 foreach x {-21 21} {
     place $rinj $x $yr
-    wire metal2 0.3 $x [expr {$yr - 1.6}] $x $src_yu      ;# to its source track
+    wire metal2 0.3 $x [expr {$yr - 1.125}] $x $src_yu    ;# to its source track
     cut via2 $x $src_yu
-    wire metal2 0.5 $x [expr {$yr + 1.6}] $x $vdd_y       ;# to vdd
+    wire metal2 0.5 $x [expr {$yr + 1.125}] $x $vdd_y     ;# to vdd
     cut via2 $x $vdd_y
     set xg [expr {$x < 0 ? -33 : 33}]
     wire metal1 0.6 [expr {$x + ($x < 0 ? -1.7 : 1.7)}] $yr $xg $yr
@@ -303,7 +301,7 @@ pin lo_p   metal4 -$lo_px [expr {($q0 + $q1) / 2}]
 pin lo_n   metal4 -$lo_nx [expr {($q0 + $q1) / 2}]
 pin if_p   metal3 -8.7 $if_yl
 pin if_n   metal3 8.7 $if_yl
-pin vgp    metal1 0 [expr {$yp - 1.7225}]
+pin vgp    metal1 0 [expr {$yp - 1.2225}]
 pin tail   metal2 0 $tail_y
 pin vdd    metal3 0 $vdd_y
 pin gnd    metal1 0 -7.35

@@ -22,9 +22,9 @@ CASES   = ROOT / "tests" / "cases"
 LISTING = CASES / "stress_flat.txt"
 RAW     = CASES / "stress_vce.raw"
 
-# Headroom case: points at 0, 1, 3, 4 and 5 ns, the LO window from 3 ns.
-# The 1 ns point holds the lowest value of every headroom figure, which the
-# window must leave out.
+# Headroom case: points at 0, 1, 3, 4 and 5 ns. The 1 ns point holds the
+# lowest value of every headroom figure, which the LO window (from 2 ns in
+# the post, 3 ns here) must leave out.
 HEADROOM_LISTING = CASES / "headroom_flat.txt"
 HEADROOM_RAW     = CASES / "headroom_vce.raw"
 LO_FROM_S        = 3e-9

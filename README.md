@@ -20,12 +20,14 @@ the LO off the IF port.
 
 ```
                  vdd ────────┬──────────────────┬──────────────┐
-                             │ RL + trim array  │ diode        │
+                             │ RL + trim array  │ V_BE multiplier
   rf_p/n ─► kakra_rfin ─► kakra_gm ─► kakra_quad ─► IF node ─► kakra_ifbuf ─► if_p/n
-  (DC block, coil,        (Re)        ▲   ▲        (C_IF and  (base filter,   50 ohm
-   shunt match)                       │   └── kakra_inject      mode branch,  followers,
-  lo_p/n ─► kakra_loin ───────────────┘      (1.3 mA a side)    switched)     cross-driven
-  iref ─► kakra_bias: gm base, PMOS gate, LO common mode; iref line to the buffer   pull-downs)
+  (DC block, coil,        (Re)  │     ▲   ▲        (C_IF and  (base filter,   50 ohm
+   shunt match)                 │     │   └── kakra_inject      mode branch,  followers,
+                               tail   │      (1.3 mA a side)    switched)     cross-driven
+  lo_p/n ─► kakra_loin ─────────┼─────┘                                       pull-downs)
+  iref ─► kakra_bias: tail source (6.0 mA), PMOS gate, and locm and vbgm referred
+          down from vdd through replicas of the load drop; iref line to the buffer
   trim0..3 ─► gate dividers ─► kakra_load switches
   ifsel ─► divider ─► mode inverter ─► C_IF and mode-branch switches
 ```
