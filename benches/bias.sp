@@ -66,6 +66,7 @@ let vbgm = v(xdut.vbgm)
 let vgp = v(xdut.vgp)
 let locm = v(xdut.locm)
 let tail = v(xdut.tail)
+let load = v(xdut.load_p)
 let vce_gm = v(xdut.xcore.em_p) - v(xdut.xcore.xgm_em_p1)
 let vce_quad = v(xdut.load_p) - v(xdut.xcore.em_p)
 let vce_buffer = v(xdut.xbuf.col_p) - v(if_p)
@@ -74,6 +75,7 @@ echo "bias_vbgm_v = $&vbgm"
 echo "bias_vgp_v = $&vgp"
 echo "bias_locm_v = $&locm"
 echo "bias_tail_v = $&tail"
+echo "bias_load_v = $&load"
 echo "bias_vce_gm_v = $&vce_gm"
 echo "bias_vce_quad_v = $&vce_quad"
 echo "bias_vce_buffer_v = $&vce_buffer"

@@ -6,6 +6,7 @@ import math
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kakra import fit
@@ -38,6 +39,7 @@ RF_MHZ          = 12200
 BACKOFF_DB      = (30.0, 25.0, 20.0)
 LEVEL_SHIFTS_DB = (0.0, 5.0, 10.0)
 MID_CODE        = 8
+BLOCK_RUNS      = 4
 LEVEL_LINE      = re.compile(r"^(\s*foreach level)\s+\S+(\s+\S+)*\s*$")
 SOURCE_DEVICES  = ("rrfp", "rrfn")
 
@@ -183,19 +185,29 @@ def main():
         text = assemble(text, header_text, netlist, root)
         return run_ngspice(text, folder / label, expect).parent
 
-    # block benches
+    def conv_run():
+        conv_deck = settled(deck(CONV_DECK), header_text, netlist, root,
+                            quad_groups(devices)[1], folder / "conv_settle", if_hz)
+        return transistors(conv_deck, "conv", DATA_FILE) / DATA_FILE
+
+    # block benches, transistor noise and conversion gain
+    # The four runs share nothing, so they go side by side, each ngspice on
+    # one thread. A planted fault's rerun then takes the longest run, not
+    # their sum.
     devices = core_devices(netlist)
     gm_text = gm_probes(deck(GM_DECK), devices)
-    transconductor = fit.read_transconductor(transistors(gm_text, "gm", fit.GM_BAND_FILE))
-    quad = fit.read_quad(transistors(deck(QUAD_DECK), "quad", "run.log"), if_hz)
+    with ThreadPoolExecutor(max_workers=BLOCK_RUNS) as pool:
+        gm_run = pool.submit(transistors, gm_text, "gm", fit.GM_BAND_FILE)
+        quad_run = pool.submit(transistors, deck(QUAD_DECK), "quad", "run.log")
+        noise_run = pool.submit(transistors, deck(NOISE_DECK), "noise", "noise_tran.dat")
+        conv_job = pool.submit(conv_run)
+        transconductor = fit.read_transconductor(gm_run.result())
+        quad = fit.read_quad(quad_run.result(), if_hz)
+        noise_folder = noise_run.result()
+        conv = conv_job.result()
 
-    # transistor noise and conversion gain
-    noise_folder = transistors(deck(NOISE_DECK), "noise", "noise_tran.dat")
     shutil.copyfile(netlist, noise_folder / NETLIST_FILE)
     noise, _ = noise_measure(noise_folder, temperature_c + KELVIN)
-    conv_deck = settled(deck(CONV_DECK), header_text, netlist, root,
-                        quad_groups(devices)[1], folder / "conv_settle", if_hz)
-    conv = transistors(conv_deck, "conv", DATA_FILE) / DATA_FILE
     cg_transistor = conversion_gain_db(read_wrdata(conv), conv, if_hz)
 
     # fit and model card
