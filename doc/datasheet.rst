@@ -13,16 +13,23 @@ load array in either mode, so that the LNB's gain plan holds from part to
 part.
 
 The mixer is a Gilbert cell built around current injection. An
-rppd-degenerated npn13G2 pair converts the RF voltage to current at 3.0 mA
-a side. A pair of sg13_hv PMOS sources injects 1.3 mA a side into the
-emitter nodes of the switching quad, so the quad and its loads carry only
-1.7 mA a side. The loads can then be large without eating headroom, which
+rppd-degenerated npn13G2 pair on a 6.0 mA tail source converts the RF
+voltage to current at 3.0 mA a side. A pair of sg13_hv PMOS sources
+injects 1.3 mA a side into the emitter nodes of the switching quad, so the
+quad and its loads carry only 1.7 mA a side. The loads can then be large without eating headroom, which
 is where the gain comes from. Half of each load and half of each input
 shunt are rsil, whose positive temperature coefficient holds the gain
 within about 0.5 dB from -40 to 85 C. An emitter follower a side drives
 the 50 ohm IF load, and an HV NMOS pull-down under each follower, driven
 from the opposite side, takes the load current, so the follower's current
 stays nearly still and the buffer adds little distortion.
+
+The LO common mode and the transconductor's base are referred down from
+vdd through a replica of the load drop, which holds the collector-base
+voltage of the quad and of the transconductor. The tail source below the
+pair takes the rest of the supply, so at 3.6 V no npn13G2 of the mixer
+sees more than 1.27 V of Vce in any of the ten fixed-seed mismatch
+samples.
 
 In the 1 GHz mode C_IF and a mode branch beside it are switched out of the
 IF node. A 600 ohm resistor in front of each follower base then makes the
@@ -32,19 +39,20 @@ is in only at 100 MHz, brings the two modes to about the same gain.
 ::
 
                  vdd ────────┬──────────────────┬──────────────┐
-                             │ RL + trim array  │ diode        │
+                             │ RL + trim array  │ V_BE multiplier
   rf_p/n ─► RF input ─► transconductor ─► quad ─► IF node ─► filter ─► follower ─► if_p/n
-  (DC block, coil,      (Re)              ▲  ▲    (C_IF and            + cross-    50 ohm
-   shunt match)                           │  │     mode branch,         driven
-                                          │  │     switched)            pull-down
-                                          │  └── PMOS injection, 1.3 mA a side
-  lo_p/n ─► LO coupling ──────────────────┘
-  iref ─► bias: gm base, PMOS gate, LO common mode, buffer replica
+  (DC block, coil,      (Re)  │           ▲  ▲    (C_IF and            + cross-    50 ohm
+   shunt match)               │           │  │     mode branch,         driven
+                             tail         │  │     switched)            pull-down
+                              │           │  └── PMOS injection, 1.3 mA a side
+  lo_p/n ─► LO coupling ──────┼───────────┘
+  iref ─► bias: tail source, PMOS gate, LO common mode and gm base from vdd, buffer replica
   trim0..3 ─► gate dividers ─► trim switches
   ifsel ─► divider ─► mode inverter ─► C_IF and mode-branch switches
 
 The transconductor, injection pair and quad form the drawn core
-(66.6 x 39 um). The input coil, loads, trim array, buffer and bias stay
+(66.6 x 39.2 um), whose tail pin leads the pair's current to the tail
+source. The input coil, loads, trim array, buffer and bias stay
 schematic, as the specification places them outside the core. A Verilog-A
 model of the whole macro (section 6) gives gain, third-order intercept and
 noise for system simulation in either mode.
@@ -85,6 +93,37 @@ The macro is ``kakra_mixer``. Its pins are listed below.
 The ifsel and trim pins each see a divider of 100 kohm to ground and draw
 no more than 36 uA at 3.6 V.
 
+2.1 Drawn core
+--------------
+
+The drawn core is ``kakra_core``, with the pins below. Its layout is built
+by ``make layout`` from ``layout/kakra_core.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net in the macro
+     - Level
+   * - base_p, base_n
+     - transconductor bases, from the RF input
+     - DC vbgm, 1.46 to 2.27 V
+   * - lo_p, lo_n
+     - quad bases, from the LO coupling
+     - DC locm, about 0.2 V above the load nodes
+   * - if_p, if_n
+     - quad collectors, the load nodes
+     - vdd - V_RL, 1.8 to 2.8 V
+   * - vgp
+     - injection PMOS gates
+     - from the bias replica
+   * - tail
+     - the Re returns, to the tail source
+     - 6.0 mA, 0.46 to 1.36 V
+   * - vdd, gnd
+     - supply
+     -
+
 3 Operating conditions
 ======================
 
@@ -118,17 +157,16 @@ capacitors and HBT wcs) and fast (ff, 3.6 V, 85 C, bcs).
 ============================
 
 The two tables below give every figure of the specification at the three
-corners, the first in the 100 MHz mode and the second in the 1 GHz mode.
-The source column says where each figure comes from. "Extracted" means
-the drawn core from its Magic extraction (wiring capacitance) with the
-other blocks as schematics. The sign-off labels these rows "schematic"
-because those other blocks have no layout. "Model" means the Verilog-A
-model fitted at that corner. Every figure is before trim at mid code 8,
-except where the trim column says after. Every figure is from run T,
-``make model`` and ``signoff run`` of signoff/kakra.toml on the circuits
-of commit 3651260, which are those of this datasheet. The drawn core and
-its layout are those of run S on commit 8ff4219, where
-signoff/kakra_core.toml passed.
+corners, the first in the 100 MHz mode and the second in the 1 GHz mode,
+with the project's headroom rows. The source column says where each figure
+comes from. "Extracted" means the drawn core from its Magic extraction
+(wiring capacitance) with the other blocks as schematics. The sign-off
+labels these rows "schematic" because those other blocks have no layout.
+"Model" means the Verilog-A model fitted at that corner. Every figure is
+before trim at mid code 8, except where the trim column says after. Every
+figure is from run U2, ``make model`` and ``signoff run`` of
+signoff/kakra.toml and signoff/kakra_core.toml on the circuits of commit
+2552ba8, which are those of this datasheet.
 
 The table below is the 100 MHz mode.
 
@@ -143,32 +181,32 @@ The table below is the 100 MHz mode.
      - Source, trim
    * - Conversion gain at 12.2 GHz, mid code (dB)
      - 6.5 to 9.5 at tt, 5 to 11
-     - 8.17
-     - 7.99
+     - 8.26
      - 8.06
+     - 8.18
      - extracted, before
    * - Conversion gain at 12.2 GHz, -40 C (dB)
      - 7 to 9
+     - 7.97
+     - 8.06
      - 8.05
-     - 7.99
-     - 8.12
      - extracted, after
    * - Conversion gain at 12.2 GHz, 85 C (dB)
      - 7 to 9
-     - 7.80
-     - 7.55
-     - 7.89
+     - 7.74
+     - 7.68
+     - 7.84
      - extracted, after
    * - Trim code chosen at 27 C and 3.3 V
      - 
-     - 9
+     - 10
      - 8
-     - 9
+     - 10
      - extracted
    * - Gain flatness, 11.7 to 12.7 GHz (dB)
      - at most 1.5, stretch 0.8
-     - 0.045
-     - 0.046
+     - 0.047
+     - 0.053
      - 0.042
      - extracted, before
    * - Highest S11 in band (dB)
@@ -179,39 +217,39 @@ The table below is the 100 MHz mode.
      - extracted
    * - DSB noise figure, estimate from .noise (dB)
      - at most 20
-     - 14.73
-     - 15.33
-     - 14.29
+     - 14.78
+     - 15.29
+     - 14.38
      - extracted, before
    * - IIP3, lowest over the band (dBm)
      - at least -6, stretch 0
-     - +1.41
-     - +2.17
-     - +0.65
+     - +1.94
+     - +2.66
+     - +1.14
      - model, before
    * - Model against transistor gain at 12.2 GHz (dB)
      - at most 0.5
-     - 0.037
-     - 0.055
-     - 0.019
+     - 0.042
+     - 0.058
+     - 0.025
      - model and extracted, before
    * - LO leakage at the IF port, worst of 10 mismatch samples (dBm)
      - at most -35
-     - -48.0
+     - -50.9
      - 
      - 
      - extracted, before
    * - Supply power at 3.3 V (mW)
      - at most 50
-     - 47.04
+     - 45.71
      - 
      - 
      - extracted
    * - Highest npn13G2 Vce at 3.6 V, -40 and 85 C (V)
      - at most 1.5
-     - 1.396
-     - 1.322
-     - 1.466
+     - 1.047
+     - 1.126
+     - 1.037
      - extracted, code 15
    * - Highest sg13_hv Vgs at 3.6 V (V)
      - at most 3.3
@@ -221,10 +259,33 @@ The table below is the 100 MHz mode.
      - extracted, code 15
    * - Lowest quad pair current (mA)
      - above 0.1
-     - 1.06
-     - 1.07
-     - 1.10
+     - 1.04
+     - 0.93
+     - 1.13
      - extracted, before
+   * - Lowest npn13G2 Vce over the LO period, 3.0 and 3.6 V (V)
+     - at least 0.35
+     - 0.454
+     - 0.448
+     - 0.437
+     - extracted, code 15
+   * - Tail Vds less vdss over the LO period, 3.0 V (V)
+     - at least 0
+     - 0.305
+     - 0.200
+     - 0.402
+     - extracted, code 15
+   * - Injection Vsd less vdss over the LO period (V)
+     - at least 0
+     - 0.361
+     - 0.465
+     - 0.274
+   * - Bias current sources' Vds less vdss (V)
+     - at least 0
+     - 0.314
+     - 0.159
+     - 0.467
+     - extracted, code 15
    * - Trim array against the gain-versus-code equation (dB)
      - at most 0.1
      - 0.004
@@ -233,9 +294,9 @@ The table below is the 100 MHz mode.
      - schematic load and buffer
    * - Buffer loop return ratio, largest over 1 MHz to 30 GHz
      - at most 0.5
-     - 0.166
-     - 0.173
-     - 0.156
+     - 0.179
+     - 0.188
+     - 0.165
      - schematic buffer
 
 The table below is the 1 GHz mode.
@@ -251,32 +312,32 @@ The table below is the 1 GHz mode.
      - Source, trim
    * - Conversion gain at 12.2 GHz, mid code (dB)
      - 6.5 to 9.5 at tt, 5 to 11
-     - 8.07
-     - 7.55
-     - 8.25
+     - 8.15
+     - 7.61
+     - 8.37
      - extracted, before
    * - Conversion gain at 12.2 GHz, -40 C (dB)
      - 7 to 9
+     - 8.16
+     - 8.15
      - 8.24
-     - 8.10
-     - 8.29
      - extracted, after
    * - Conversion gain at 12.2 GHz, 85 C (dB)
      - 7 to 9
-     - 7.75
-     - 7.34
-     - 7.91
+     - 7.67
+     - 7.41
+     - 7.86
      - extracted, after
    * - Trim code chosen at 27 C and 3.3 V
      - 
-     - 8
+     - 9
      - 5
-     - 10
+     - 11
      - extracted
    * - Gain flatness, 11.7 to 12.7 GHz (dB)
      - at most 1.5, stretch 0.8
-     - 0.041
-     - 0.041
+     - 0.043
+     - 0.049
      - 0.038
      - extracted, before
    * - Highest S11 in band (dB)
@@ -287,81 +348,92 @@ The table below is the 1 GHz mode.
      - extracted
    * - DSB noise figure, estimate from .noise (dB)
      - at most 20
-     - 14.63
-     - 15.27
-     - 14.17
+     - 14.67
+     - 15.22
+     - 14.25
      - extracted, before
    * - IIP3, lowest over the band (dBm)
      - at least -6, stretch 0
-     - +1.05
-     - +1.92
-     - +0.15
+     - +1.47
+     - +2.32
+     - +0.56
      - model, before
    * - Model against transistor gain at 12.2 GHz (dB)
      - at most 0.5
-     - 0.076
-     - 0.095
-     - 0.063
+     - 0.082
+     - 0.099
+     - 0.069
      - model and extracted, before
    * - LO leakage at the IF port, worst of 10 mismatch samples (dBm)
      - at most -35
-     - -42.3
+     - -45.3
      - 
      - 
      - extracted, before
    * - Supply power at 3.3 V (mW)
      - at most 50
-     - 47.10
+     - 45.77
      - 
      - 
      - extracted
    * - Highest npn13G2 Vce at 3.6 V, -40 and 85 C (V)
      - at most 1.5
-     - 1.396
-     - 1.322
-     - 1.466
+     - 1.048
+     - 1.132
+     - 1.037
      - extracted, code 15
    * - Lowest quad pair current (mA)
      - 
-     - 1.10
-     - 1.11
-     - 1.15
+     - 1.08
+     - 0.98
+     - 1.17
      - extracted, before
+   * - Lowest npn13G2 Vce over the LO period, 3.0 and 3.6 V (V)
+     - at least 0.35
+     - 0.449
+     - 0.447
+     - 0.432
+   * - Injection Vsd less vdss over the LO period (V)
+     - at least 0
+     - 0.360
+     - 0.465
+     - 0.274
+     - extracted, code 15
    * - Trim array against the gain-versus-code equation (dB)
      - at most 0.1
-     - 0.003
-     - 0.031
-     - 0.003
+     - 0.002
+     - 0.026
+     - 0.006
      - schematic load and buffer
    * - Buffer loop return ratio, largest over 1 MHz to 30 GHz
      - at most 0.5
-     - 0.177
-     - 0.184
-     - 0.167
+     - 0.189
+     - 0.198
+     - 0.175
      - schematic buffer
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It is built from .noise runs with the quad held by a DC offset
 at its bases and weighted by the share of the LO period spent in
 transition. The LO leakage row is judged at tt on ten fixed-seed mismatch
-samples. Supply power is 41.6 mW at the slow corner (3.0 V) and 51.6 mW
+samples. Supply power is 40.1 mW at the slow corner (3.0 V) and 50.4 mW
 at the fast corner (3.6 V), where the specification sets no limit. The
-transistor two-tone at tt (``make twotone``, outside CI) was not run on
-these circuits. On the first release it read 0.77 dB below the model at
-12.2 GHz.
+headroom rows run at 3.0 and 3.6 V and both temperature ends, and their
+worst case at each corner is given (section 4.3). The transistor two-tone
+at tt is given in section 6.2.
 
 4.1 Every part
 --------------
 
 The specification holds for each part, so the Vce and trimmed-gain rows
 also run over the ten fixed-seed mismatch samples. The table gives the
-worst sample. The 100 MHz figures are from run T. The locked rows of the
-1 GHz mode do not run over samples, and their figures are from run P2,
-``signoff sim`` of the vce bench at every corner and the trim bench at tt
-with scratch configurations that hold the 1 GHz rows over ten samples, on
-the circuits of commit 3651260. At slow, run P3 held the 1 GHz
-trimmed-gain row over the ten samples as well, and its worst sample read
-7.29 dB at 85 C (codes 3 and 4).
+range over the samples. The 100 MHz Vce figures and the tt trimmed gains
+at 100 MHz are from run U2. The locked rows of the 1 GHz mode and the
+trimmed-gain rows at slow and fast do not run over samples, and those
+figures are from runs Q1 (the vce bench over the samples at every corner
+in the 1 GHz mode), Q2 (the trim bench over the samples at slow and fast
+in both modes) and Q3 (the trim bench at tt in the 1 GHz mode),
+``signoff sim`` on the circuits of run U2.
 
 .. list-table::
    :header-rows: 1
@@ -372,52 +444,159 @@ trimmed-gain row over the ten samples as well, and its worst sample read
      - 1 GHz
    * - Highest npn13G2 Vce, 3.6 V, -40 C, tt, slow, fast (V)
      - at most 1.5
-     - 1.409, 1.337, 1.478
-     - 1.410, 1.338, 1.478
+     - 1.068, 1.086, 1.053
+     - 1.068, 1.086, 1.053
    * - Highest npn13G2 Vce, 3.6 V, 85 C, tt, slow, fast (V)
      - at most 1.5
-     - 1.314, 1.368, 1.373
-     - 1.314, 1.373, 1.373
-   * - Trimmed gain at -40 C, tt (dB)
+     - 1.140, 1.267, 1.009
+     - 1.146, 1.272, 1.016
+   * - Lowest npn13G2 Vce over the LO period, 3.6 V, worst corner (V)
+     - at least 0.35
+     - 0.370, fast, 85 C
+     - 0.366, fast, 85 C
+   * - Trimmed gain, -40 and 85 C, tt (dB)
      - 7 to 9
-     - 7.98 to 8.13
-     - 8.08 to 8.24
-   * - Trimmed gain at 85 C, tt (dB)
+     - 7.73 to 8.13
+     - 7.59 to 8.25
+   * - Trimmed gain, -40 and 85 C, slow (dB)
      - 7 to 9
-     - 7.71 to 7.88
-     - 7.56 to 7.70
-   * - Trim codes chosen, tt
+     - 7.54 to 8.07
+     - 7.33 to 8.25
+   * - Trimmed gain, -40 and 85 C, fast (dB)
+     - 7 to 9
+     - 7.85 to 8.22
+     - 7.75 to 8.29
+   * - Trim codes chosen, tt, slow, fast
      -
-     - 7, 8, 9
-     - 7, 8
+     - 8 to 10, 7 to 9, 8 to 10
+     - 8 and 9, 4 and 5, 10 and 11
 
 With the LO absent, as at power-up, each quad pair splits its current in
 the ratio of its two devices' areas, so one load node of a part can sit up
 to about 0.2 V above the other. The buffer steers part of that offset as
-DC through the IF load. Each follower's collector is fed by a diode of its
-own size, so its Vce stays near the load drop whatever share of the offset
-current it carries. The transconductor holds the highest Vce of every
-sample at fast and -40 C in both modes.
+DC through the IF load. Each follower's collector diode tracks the
+follower's V_BE, so the follower's Vce stays near the load drop less
+0.15 V whatever share of the offset current it carries, and the followers
+hold the highest Vce of every sample at slow and 85 C.
 
 4.2 IF buffer
 -------------
 
-Each side is a 600 ohm base resistor, an npn13G2 follower (Nx 8) with a
-diode-connected npn13G2 on its collector, and an HV NMOS pull-down (55
-fingers, L 0.45 um) whose gate is driven through 2 pF and 200 ohm from the
-opposite follower's emitter. The followers drive the pins directly. The
-pull-down gates come from a four-finger replica at 100 uA over a 1.5 kohm
-rsil, so the pull-down current rises with temperature. The model fit
-gives an output resistance of 16.3 ohm a side at tt. The IF port is DC
-coupled. A mismatch offset between the load nodes drives DC through the
-load, which an application that AC-couples the port does not see. The
-cross-coupling closes a loop whose return ratio stays below 0.19 at every
-corner in both modes, so it cannot oscillate.
+Each side is a 600 ohm base resistor, an npn13G2 follower (Nx 8) and an
+HV NMOS pull-down (58 fingers, L 0.45 um) whose gate is driven through
+2 pF and 200 ohm from the opposite follower's emitter. The follower's
+collector is fed by an npn13G2 of its own size wired as a V_BE multiplier
+(753 ohm and 4.36 kohm), which drops 1.17 V_BE, so the follower's Vce sits
+about 0.15 V under the load drop whatever share of an offset current it
+carries. The followers drive the pins directly. The pull-down gates come
+from a four-finger replica at 100 uA over a 1.5 kohm rsil, so the
+pull-down current rises with temperature. The model fit gives an output
+resistance of 15.8 ohm a side at tt. The IF port is DC coupled. A mismatch
+offset between the load nodes drives DC through the load, which an
+application that AC-couples the port does not see. The cross-coupling
+closes a loop whose return ratio stays below 0.20 at every corner in both
+modes, so it cannot oscillate.
 
-IIP3 is set by the quad with the loads and buffer (+1.77 dBm referred to
-the input at tt and 100 MHz, +1.35 dBm at 1 GHz) more than by the
-transconductor (+13.6 dBm). The model meets the 0 dBm stretch target at
-every corner in both modes, by 0.15 dB at fast in the 1 GHz mode.
+IIP3 is set by the quad with the loads and buffer (+2.44 dBm referred to
+the input at tt and 100 MHz, +1.88 dBm at 1 GHz) more than by the
+transconductor (+12.4 dBm). The model meets the 0 dBm stretch target at
+every corner in both modes, by 0.56 dB at fast in the 1 GHz mode.
+
+4.3 Operating point and headroom
+--------------------------------
+
+The transconductor sits on a tail source of eight sg13_hv_nmos units
+(6.0 mA), and the LO common mode and the transconductor's base are
+referred down from vdd through a chain of RL's resistor mix. The quad's
+and transconductor's Vce then follow V_BE, not the supply, and the tail's
+drop takes what the supply leaves. The table below gives the operating
+point with the LO still at the binding points (bias bench, run U2
+circuits, extracted core, mid code, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (V)
+     - slow, -40 C, 3.0 V
+     - slow, 85 C, 3.0 V
+     - fast, -40 C, 3.6 V
+     - tt, 27 C, 3.3 V
+   * - Load drop V_RL
+     - 0.963
+     - 1.204
+     - 0.816
+     - 1.009
+   * - Quad Vce
+     - 0.782
+     - 0.677
+     - 0.738
+     - 0.682
+   * - Transconductor Vce
+     - 0.631
+     - 0.452
+     - 0.668
+     - 0.561
+   * - Tail node
+     - 0.465
+     - 0.508
+     - 1.236
+     - 0.896
+   * - Follower Vce
+     - 0.811
+     - 1.069
+     - 0.666
+     - 0.868
+
+The table below gives the device stress and headroom at both supply ends,
+from the vce bench of run U2 (code 15, RF and LO running, the LO absent at
+the start of the run, 100 MHz mode, no mismatch). The highest Vce takes
+the whole run and the others the LO period. The highest Vce is a follower
+or collector diode in every case, and the quad and transconductor stay
+at or under 0.82 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Highest Vce, 3.0 / 3.6 V
+     - Lowest Vce, 3.0 / 3.6 V
+     - Tail Vds less vdss, 3.0 / 3.6 V
+     - Injection Vsd less vdss, 3.0 / 3.6 V
+   * - tt, -40 C
+     - 1.045 / 1.047
+     - 0.614 / 0.582
+     - 0.306 / 0.891
+     - 0.432 / 0.414
+   * - tt, 85 C
+     - 0.973 / 1.010
+     - 0.480 / 0.454
+     - 0.345 / 0.931
+     - 0.380 / 0.361
+   * - slow, -40 C
+     - 1.057 / 1.061
+     - 0.628 / 0.592
+     - 0.203 / 0.787
+     - 0.491 / 0.471
+   * - slow, 85 C
+     - 1.082 / 1.126
+     - 0.451 / 0.448
+     - 0.200 / 0.783
+     - 0.488 / 0.465
+   * - fast, -40 C
+     - 1.034 / 1.037
+     - 0.607 / 0.579
+     - 0.402 / 0.989
+     - 0.379 / 0.362
+   * - fast, 85 C
+     - 0.908 / 0.912
+     - 0.465 / 0.437
+     - 0.473 / 1.060
+     - 0.292 / 0.274
+
+The lowest Vce is held to 0.35 V, where the npn13G2 at the quad's peak
+density keeps its ft within about 17 % of its 1 V value. The tail,
+injection and bias current sources are held in saturation, Vds less the
+kit's saturation voltage vdss of at least 0 V.
 
 5 Trim procedure
 ================
@@ -615,7 +794,7 @@ core extracted. The quad bench runs at the mode's IF and LO.
 The fit (``kakra/fit.py``) refers every gain to the source EMF, so the
 model is exact at 12.2 GHz and mid code where the two benches are
 exact. The bench then runs the model alone, and the conv deck on the
-transistors for comparison. The fitted parameters of run T are given below,
+transistors for comparison. The fitted parameters of run U2 are given below,
 100 MHz mode first and 1 GHz mode second in each cell.
 
 .. list-table::
@@ -626,57 +805,57 @@ transistors for comparison. The fitted parameters of run T are given below,
      - slow
      - fast
    * - r_in (ohm)
-     - 76.5
-     - 75.5
-     - 75.0
+     - 76.3
+     - 75.3
+     - 74.7
    * - rf_pole (GHz)
      - 1000
-     - 367, 357
+     - 275, 271
      - 1000
    * - gm1 (mS)
-     - 7.763
-     - 7.368
-     - 8.177
+     - 7.776
+     - 7.354
+     - 8.229
    * - gm3 (mA/V^3)
-     - 3.12
-     - 2.33
-     - 3.75
+     - 4.10
+     - 3.24
+     - 5.07
    * - r_noise (ohm)
-     - 525, 513
-     - 599, 590
-     - 466, 452
+     - 529, 516
+     - 593, 583
+     - 474, 460
    * - r_lo (ohm)
-     - 3348, 3430
-     - 3369, 3482
-     - 3266, 3323
+     - 3346, 3428
+     - 3390, 3502
+     - 3260, 3317
    * - v_switch (mV)
-     - 129.9, 143.9
-     - 127.9, 144.2
-     - 130.7, 142.7
+     - 133.4, 147.2
+     - 131.3, 146.7
+     - 135.4, 147.4
    * - quad efficiency
-     - 0.5951, 0.5849
-     - 0.5964, 0.5847
-     - 0.5945, 0.5857
+     - 0.5926, 0.5823
+     - 0.5941, 0.5828
+     - 0.5911, 0.5821
    * - load per side at code 8 (ohm)
-     - 323.3, 329.5
-     - 329.3, 324.8
-     - 312.1, 327.3
+     - 323.2, 328.9
+     - 329.2, 324.0
+     - 312.1, 326.8
    * - load_scale
-     - 0.997, 0.960
-     - 0.991, 0.939
-     - 1.003, 0.981
+     - 0.997, 0.958
+     - 0.991, 0.936
+     - 1.003, 0.980
    * - buffer_gain
-     - 1.185, 1.191
-     - 1.195, 1.203
-     - 1.172, 1.176
+     - 1.187, 1.196
+     - 1.199, 1.210
+     - 1.174, 1.179
    * - buffer_cubic (1/V^2)
-     - 0.830, 0.932
-     - 0.763, 0.897
-     - 0.965, 1.046
+     - 0.719, 0.838
+     - 0.670, 0.819
+     - 0.837, 0.938
    * - r_out (ohm)
-     - 16.34, 16.83
-     - 16.00, 16.65
-     - 16.73, 17.09
+     - 15.84, 16.40
+     - 15.53, 16.26
+     - 16.17, 16.56
 
 An rf_pole of 1000 GHz stands for no pole: the transconductor's gain does
 not fall across the band at that corner.
@@ -685,7 +864,7 @@ not fall across the band at that corner.
 ----------------------------------
 
 The model and the transistors are compared at each corner in the table
-below (run T), 100 MHz mode first and 1 GHz mode second in each cell.
+below (run U2), 100 MHz mode first and 1 GHz mode second in each cell.
 
 .. list-table::
    :header-rows: 1
@@ -696,44 +875,44 @@ below (run T), 100 MHz mode first and 1 GHz mode second in each cell.
      - fast
      - Source
    * - Conversion gain at 12.2 GHz, model (dB)
-     - 8.13, 7.99
-     - 7.94, 7.45
-     - 8.04, 8.19
+     - 8.22, 8.07
+     - 8.00, 7.51
+     - 8.16, 8.30
      - model, before
    * - Conversion gain at 12.2 GHz, transistors (dB)
-     - 8.17, 8.07
-     - 7.99, 7.55
-     - 8.06, 8.25
+     - 8.26, 8.15
+     - 8.06, 7.61
+     - 8.18, 8.37
      - extracted, before
    * - Magnitude of model minus transistors (dB)
-     - 0.037, 0.076
-     - 0.055, 0.095
-     - 0.019, 0.063
+     - 0.042, 0.082
+     - 0.058, 0.099
+     - 0.025, 0.069
      - model and extracted
    * - Model flatness, 11.7 to 12.7 GHz (dB)
-     - 0.002, 0.010
-     - 0.001, 0.010
-     - 0.001, 0.006
+     - 0.002, 0.011
+     - 0.001, 0.008
+     - 0.001, 0.007
      - model, before
    * - DSB noise figure, model and transistor estimate (dB)
-     - 14.73, 14.63
-     - 15.33, 15.27
-     - 14.29, 14.17
+     - 14.78, 14.67
+     - 15.29, 15.22
+     - 14.38, 14.25
      - model and extracted, before
    * - IIP3 at 12.2 GHz, model (dBm)
-     - +1.41, +1.05
-     - +2.17, +1.93
-     - +0.66, +0.16
+     - +1.95, +1.48
+     - +2.66, +2.32
+     - +1.15, +0.57
      - model, before
    * - IIP3 predicted by the fit (dBm)
-     - +1.49, +1.10
-     - +2.26, +1.98
-     - +0.73, +0.21
+     - +2.02, +1.51
+     - +2.75, +2.35
+     - +1.22, +0.60
      - fit
    * - IM3 slope of the model two-tone (dB/dB)
-     - 2.99, 3.00 to 3.02
+     - 2.99, 3.00 to 3.01
      - 2.98 to 2.99, 3.00 to 3.01
-     - 2.99 to 3.00, 3.00 to 3.02
+     - 2.99, 3.00 to 3.02
      - model
 
 The model's gain step over codes 0 to 15 differs from the Python equation,
@@ -744,15 +923,17 @@ after 100 ns of settling, because the trim branches settle slowly after
 the tones start and their start-up skirt would reach the IM3 bins. A part
 with a low IF level puts its lowest IM3 reading on ngspice's floor, near
 -110 dBm at the IF port, so when the IM3 slope misses 3 +- 0.5 the bench
-moves the tones 5 dB up and runs again, twice at most. Every run of run T
-passed at the first levels. The transistor two-tone (``make twotone``) runs the 100 MHz mode only and was
-not run on these circuits.
+moves the tones 5 dB up and runs again, twice at most. Every run of run U2
+passed at the first levels. The transistor two-tone at tt (``make
+twotone``, outside CI, 100 MHz mode only, run W2 on the circuits of run
+U2, tones 20 MHz apart at -30, -25 and -20 dBm) reads +1.66 dBm with an
+IM3 slope of 3.09, 0.29 dB under the model's +1.95 dBm at 12.2 GHz.
 
 7 Typical curves
 ================
 
 The plots are drawn by ``doc/plots.py`` (``make plots``) from the outputs
-of run T, with the core extracted. All but the IF plot are of the 100 MHz
+of run U2, with the core extracted. All but the IF plot are of the 100 MHz
 mode.
 
 .. figure:: cg_frequency.png

@@ -312,7 +312,7 @@ to 152 uA.
 ============
 
 The core (transconductor, injection pair and quad) is drawn by
-layout/kakra_core.tcl and built by ``make layout``. It is about 67 by 39 um.
+layout/kakra_core.tcl and built by ``make layout``. It is 66.6 by 39.2 um.
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +336,11 @@ layout/kakra_core.tcl and built by ``make layout``. It is about 67 by 39 um.
      - each LO net on Metal4 risers between the quad rows and one Metal3
        line, lo_p below row 0 and lo_n above row 1, both lines of the same
        length
+   * - tail
+     - a 1.5 um Metal2 bus through the eight rppd feet, centred on the
+       pin at x = 0, so that both halves carry 3 mA over the same length.
+       The rppd guard rings stay on the gnd bus. In the second release's
+       extraction the bus carries 13.1 fF, almost all of it to ground
 
 The extraction of the sign-off run of commit c9e789b
 (``signoff run signoff/kakra_core.toml``) gives 31.0 fF of wiring on em_p
@@ -754,6 +759,104 @@ on a copy with the fault applied then failed the IIP3 rows at every corner
 in both modes (-13.0 to -12.0 dBm). Every run of the intact design passes
 at the first levels.
 
+6.27 Injection replica sink in its knee
+---------------------------------------
+
+At slow, 85 C and 3.0 V the first release's injection current read
+1.133 mA against 1.315 mA at 3.6 V, so I_q rose by 8 % at the low supply
+(conv bench, run T circuits). The PMOS gate replica's NMOS sink sits at
+Vds = vgp, which falls to about 0.4 V there, and an L 4 um device at
+100 uA has a kit vdss of 0.49 to 0.60 V. In the tail design the same 8 %
+lands on V_RL, where the tail has the least room. The sink is now a copy
+of the tail reference unit (L 1 um, 909 ohm source rppd) on the tail
+reference line. It needs about 0.3 V, and I_inj then moves with the tail's
+own Vds swing, 1.281 to 1.328 mA from 3.0 to 3.6 V at slow, 85 C (scratch
+operating points, schematic core).
+
+6.28 Injection noise with wider fingers
+---------------------------------------
+
+The first cut of the tail design widened the injection fingers from 2 to
+5 um (overdrive 1.2 to about 0.75 V) to keep the PMOS in saturation at the
+LO peaks. The noise bench's injection term then doubled, from 13.4 to
+27.5 ohm at slow, and the DSB estimate rose from 15.24 to 15.37 dB
+(schematic core). At 12 GHz the source node's capacitance shunts the
+source resistor, so the channel noise that the quad folds down from
+f_LO +- f_IF follows the PMOS gm, 2 I / V_ov, and not the degeneration. A
+550 ohm source resistor read 28.6 ohm, and 3 um fingers 18.8 ohm. The
+fingers are back at 2 um, and the Vsd is found instead by cutting the
+source drop from 0.48 to 0.33 V (250 ohm), with the replica resistor at
+3.3 kohm. The term is 13.9 ohm and the estimate 15.18 dB on the same bench,
+and the lowest Vsd less vdss over the LO period is 0.27 V (fast, 85 C,
+3.6 V). With a smaller source resistor the PMOS mismatch counts for more,
+and the worst LO leakage of ten samples at tt is -50.9 dBm (100 MHz) and
+-45.3 dBm (1 GHz) against -49.5 and -43.9 dBm with the 3 um fingers
+(scratch conv runs, extracted core).
+
+6.29 Follower collector resistor at 1 GHz
+-----------------------------------------
+
+The first fix for the followers' Vce was 40 ohm of rppd in series with
+each collector diode, which drops about 0.14 V at 3.5 mA. In the 1 GHz
+mode the mid-code gain at tt then fell from 8.22 to 7.76 dB, and the
+buffer term from -3.15 to -3.43 dB (conv bench, schematic core, scratch
+runs). The collector node is an AC ground only through the diode's few
+ohms, and at 1 GHz the follower carries more of the signal current,
+because the pull-down's drive is rolled off. A 6 pF bypass in place of
+2 pF recovered 0.17 dB of the 0.46 dB. Each diode is now a V_BE multiplier
+(753 ohm from vdd to its base, 4.36 kohm from its base to its emitter),
+which drops 1.17 V_BE and keeps the diode's impedance. The 1 GHz gain is
+then 8.20 dB. About 0.2 mA of each follower's current flows in the divider
+instead of the diode, so the supply current does not change.
+
+6.30 First planted faults for the tail
+--------------------------------------
+
+The first fault for the new part hung the level-shift diode from locm. It
+lowers vbgm by (I_c + I_d) R_b, about 0.5 V, so the tail collapses at
+slow and the gain and quad-current rows fail as well as the tail row,
+which shows nothing of the new row. An R_a drawn 35 % long in its rppd half
+only was then tried, and is not caught (tail margin 0.09 V at slow,
+85 C, scratch run). The design review of the revised plan showed that
+both halves drawn 35 % long are caught at slow, 85 C. The fault kept is
+the diode hung from lb, between R_b's rppd and rsil halves, which moves
+the tail by 0.25 to 0.3 V and the mid-code gain at tt by under 0.01 dB.
+
+6.31 A figure split by an ngspice note
+--------------------------------------
+
+In the first sign-off run of the tail design the planted buffer fault was
+not caught. Its model bench stopped at slow, because the log of the
+settling run read ``settle_Note: Starting dynamic gmin stepping`` and
+``v0_if_p = 2.04337`` on two lines. ngspice writes its notes to stderr
+unbuffered and its echoes to stdout in blocks, and both went to one file,
+so a note can land inside an echoed figure once a block fills. Command
+benches now keep stderr in run.err beside run.log and look for errors in
+both.
+
+6.32 Saving a device parameter for every finger
+-----------------------------------------------
+
+ngspice saves no device parameter by wildcard (``save
+@n.x1.xm*.nsg13_hv_nmos[vdss]`` gives an empty vector), and the extraction
+renumbers the injection fingers, so a plain deck cannot save their vdss.
+The vce bench is now a command that finds the fingers and the bias
+block's current sources in the netlist, as the conv bench finds its
+probes, and adds one save line before the transient.
+
+6.33 IIP3 on the tail
+---------------------
+
+With the gm pair on a tail source its third-order coefficient rises, as
+the design review expected (row 57 of the review table), and the
+transconductor's fitted intercept fell from +12.5 to +11.5 dBm at fast.
+The model IIP3 at fast read +0.54 and +0.01 dBm (100 MHz and 1 GHz, the
+3 um design of the first sign-off run) against +0.65 and +0.15 dBm in
+run T, so the 1 GHz stretch row held by 0.01 dB. The pull-downs are back
+at 58 fingers, which the 55 of run T gave up to save 1.2 mW. Of the
+2.4 mW that the tail design saved at tt they take 1.1 mW, and the model
+IIP3 at fast is +1.14 and +0.56 dBm in run U2.
+
 7 Observations
 ==============
 
@@ -762,9 +865,10 @@ sign-off ties each to ground through 1e15 ohm. They are not metal. Each is
 the body of one rppd (the unsalicided poly between its heads, GDS 128/0,
 drawn by the kit's Magic generator), and each is named after the lower
 left corner of that body. The eight nodes at y = -6.14 um are the bodies of
-the gm emitter resistors (w 2 um, l 1.28 um), and the two at y = 26.72 um
-are the bodies of the injection source resistors (l 2.6 um) at x = -21 and
-21 um.
+the gm emitter resistors (w 2 um, l 1.28 um), and the two at y = 27.195 um
+are the bodies of the injection source resistors (l 1.65 um since the
+second release, 2.6 um before, when they sat at y = 26.72 um) at x = -21
+and 21 um.
 
 The kit's Magic technology connects the rppd body layer to no other layer,
 so that the two heads are not shorted, and the rppd line of the extracted
@@ -1205,3 +1309,434 @@ intact design. Its spec phase took 1123 s and its fault phase 561 s on
 same circuits. Run P3 is ``signoff sim`` of the trim bench at slow with a
 scratch configuration that holds the 1 GHz trimmed-gain row over ten
 samples at that corner.
+
+12 Tail source
+==============
+
+In the first release the LO common-mode chain split vdd - V_RL - V_Re
+evenly between the stacked transconductor and quad, so each took half of
+the 0.6 V supply range, and the highest npn13G2 Vce at 3.6 V reached
+1.478 V in the worst sample (transconductor, fast, -40 C, run P2). The
+second release puts the supply range on a current source instead.
+
+12.1 Design
+-----------
+
+The gm pair is a differential pair: each 200 ohm Re returns to the core's
+new pin tail, and eight sg13_hv_nmos units (W 450 um, L 1 um, each over a
+121 ohm rppd) sink the pair's 6.0 mA there. Their gate comes from a 1/60
+replica fed 100 uA through an L 2 um PMOS mirror of an L 4 um NMOS on the
+iref line. A tail at the iref line's L 4 um would need about 14,000 um
+of width for the same saturation voltage.
+
+The LO common mode and the gm base are referred down from vdd. A chain of
+RL's rppd and rsil mix, R_a (738 + 718 ohm) and R_b (599 + 577 ohm), ends
+at locm, where an L 4 um NMOS sinks I_c = 200 uA. Between R_a and R_b sits
+xlev, from which a diode-connected npn13G2 drops one V_BE to vbgm, sunk by
+I_d = 200 uA, and vbgm feeds the gm bases through the input shunts. With
+V_BE the same in every device, the stack then reads:
+
+- locm = vdd - (I_c + I_d) R_a - I_c R_b, about 0.2 V above the load node,
+  so the quad's Vce is about V_BE - 0.2 V,
+- the gm's collector-base voltage is held near -I_c R_b (with the diode's
+  lower density and the gm base current), so its Vce follows V_BE too,
+- the tail node, vbgm - V_BE - V_Re = vdd - (I_c + I_d) R_a - 2 V_BE -
+  V_Re, takes the rest of the supply.
+
+The chain follows RL over temperature and resistor corner. It does not
+follow I_q, which the tail and injection mirrors set from iref. The
+quad's and gm's base currents (11 and 20 uA at hbt wcs and 85 C) flow in
+the chain and lower the tail node by about 55 mV there.
+
+Three blocks changed with it. The injection PMOS keeps thirteen 2 um
+fingers and its 1.2 V overdrive, and its source resistor falls from 370 to
+250 ohm so that it keeps its Vsd (section 6.28). The PMOS gate replica is
+sunk by a copy of the tail reference unit (section 6.27). Each follower's
+collector diode is a V_BE multiplier that drops 1.17 V_BE (section 6.29),
+and the pull-downs are back at 58 fingers (section 6.33). The old gm bias
+diodes with their 1.0 mA feed and the old LO chain are gone.
+
+12.2 Operating point
+--------------------
+
+The table below gives the stack at the three points of the architecture's
+section 13 table and at tt. The DC rows are the bias bench's operating
+point with the LO still, and the LO rows the vce bench's extremes over the
+LO period (2 to 4 ns of a transient with the RF at -40 dBm and the LO at
+-5 dBm). Both are ``signoff sim`` runs on the circuits of run U2,
+extracted core, mid code (DC) and code 15 (vce bench), no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (V)
+     - slow, -40 C, 3.0 V
+     - slow, 85 C, 3.0 V
+     - fast, -40 C, 3.6 V
+     - tt, 27 C, 3.3 V
+   * - V_RL
+     - 0.963
+     - 1.204
+     - 0.816
+     - 1.009
+   * - quad Vce, DC
+     - 0.782
+     - 0.677
+     - 0.738
+     - 0.682
+   * - transconductor Vce, DC
+     - 0.631
+     - 0.452
+     - 0.668
+     - 0.561
+   * - V_Re
+     - 0.159
+     - 0.159
+     - 0.142
+     - 0.152
+   * - tail node
+     - 0.465
+     - 0.508
+     - 1.236
+     - 0.896
+   * - follower Vce, DC
+     - 0.811
+     - 1.069
+     - 0.666
+     - 0.868
+   * - injection PMOS Vsd, DC
+     - 1.403
+     - 1.540
+     - 1.251
+     - 1.368
+   * - lowest npn13G2 Vce over the LO period
+     - 0.628
+     - 0.451
+     - 0.579
+     -
+   * - tail Vds less vdss, lowest
+     - 0.203
+     - 0.200
+     - 0.989
+     -
+   * - injection Vsd less vdss, lowest
+     - 0.491
+     - 0.488
+     - 0.362
+     -
+
+The highest npn13G2 Vce at 3.6 V is 1.126 V (a follower, slow, 85 C). The
+collector diodes reach 1.05 V when cold, and the quad and transconductor
+stay at or under 0.82 V (transconductor, fast, -40 C). The lowest Vce
+over the LO period is the transconductor's at slow (0.448 V at 85 C and
+3.6 V) and the quad's at its LO peak elsewhere, 0.437 V at fast, 85 C and
+3.6 V, because the tail's output conductance lets I_q, and so V_RL, rise
+by about 6 % from 3.0 to 3.6 V. The tail units carry 5.83 mA at
+slow, -40 C and 3.0 V and 6.19 mA at fast, 85 C and 3.6 V.
+
+12.3 Headroom rows
+------------------
+
+The vce bench prints four headroom figures over the LO period, and the
+project rows of signoff/kakra.toml hold them at both supply ends, both
+temperature ends and every corner, in both modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Reason
+   * - vce_min_v, lowest Vce of any npn13G2 but the dummies
+     - at least 0.35 V
+     - At the quad's peak density (0.85 mA an emitter stripe), hbt wcs and
+       85 C, the kit's npn13G2 keeps its ft within about 17 % of its 1 V
+       value down to 0.35 V (219 GHz at 1 V, 183 GHz at 0.35 V), and below
+       about 0.3 V its ft collapses (151 GHz at 0.25 V). Its DC collector
+       current at fixed base current holds within 1 % down to 0.27 V.
+   * - tail_margin_v, lowest Vds less vdss of a tail unit
+     - at least 0 V
+     - vdss is the kit's PSP saturation voltage, saved for each unit.
+   * - inject_margin_v, lowest Vsd less vdss of an injection finger
+     - at least 0 V
+     - as above
+   * - bias_margin_v, lowest Vds less vdss of any other MOS current source
+       of the bias block
+     - at least 0 V
+     - as above
+
+The ft figures are from scratch AC runs of one npn13G2 Nx 1 with its base
+fed by a current source and its collector held, reading |h21| at 12 GHz.
+The Vce floor runs over the ten samples at 3.6 V, where the quad's is
+lowest, at every corner in the 100 MHz mode and at fast, 85 C in the 1 GHz
+mode, where the load-node ripple without C_IF lowers it.
+
+12.4 Results against the first release
+--------------------------------------
+
+The table below compares each locked row's worst figure in run T (first
+release) and run U2, both with the core extracted. Each figure is before
+trim except the trimmed gains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 100 MHz, run T
+     - 100 MHz, run U2
+     - 1 GHz, run T
+     - 1 GHz, run U2
+   * - trimmed gain, worst corner (dB)
+     - 7.55
+     - 7.68
+     - 7.34
+     - 7.41
+   * - trimmed gain, 10 samples at tt (dB)
+     - 7.71
+     - 7.73
+     - 
+     - 
+   * - flatness (dB)
+     - 0.046
+     - 0.053
+     - 0.041
+     - 0.049
+   * - S11 (dB)
+     - -12.6
+     - -12.6
+     - -12.6
+     - -12.6
+   * - DSB noise figure estimate (dB)
+     - 15.33
+     - 15.29
+     - 15.27
+     - 15.22
+   * - IIP3, model (dBm)
+     - +0.65
+     - +1.14
+     - +0.15
+     - +0.56
+   * - LO leakage, 10 samples (dBm)
+     - -48.0
+     - -50.9
+     - -42.3
+     - -45.3
+   * - power at 3.3 V (mW)
+     - 47.04
+     - 45.71
+     - 47.10
+     - 45.77
+   * - highest Vce at 3.6 V (V)
+     - 1.466
+     - 1.126
+     - 1.466
+     - 1.132
+   * - highest Vce, 10 samples at every corner (V)
+     - 1.478
+     - 1.267
+     - 
+     - 
+   * - mid-code gain at tt (dB)
+     - 8.17
+     - 8.27
+     - 8.07
+     - 8.15
+   * - model agreement (dB)
+     - 0.055
+     - 0.058
+     - 0.095
+     - 0.099
+   * - buffer loop return ratio
+     - 0.173
+     - 0.188
+     - 0.184
+     - 0.198
+
+Most rows gained margin. Four lost a little: flatness by 0.007 dB, model
+agreement by 0.004 dB, the loop by 0.015 and the mid-code gain at tt,
+which moved 0.1 dB further from the middle of its 6.5 to 9.5 dB window,
+because the pull-downs at 58 fingers lift the buffer's gain with its
+IIP3. The lowest quad pair current fell from 1.06 to 0.93 mA against its
+0.1 mA floor.
+
+12.5 Every part
+---------------
+
+The locked Vce and trimmed-gain rows run over the ten fixed-seed samples
+at every corner and at tt respectively, in the 100 MHz mode. Runs Q1, Q2
+and Q3 held the rest of the issue's per-part goals with ``signoff sim``
+on the circuits of run U2: the vce bench over the samples at every corner
+in the 1 GHz mode (Q1), and the trim bench over the samples at slow and
+fast in both modes (Q2) and at tt in the 1 GHz mode (Q3). All are with
+the core extracted, and the gains are after trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over the ten samples
+     - Goal
+     - 100 MHz
+     - 1 GHz
+   * - highest npn13G2 Vce at 3.6 V, every corner (V)
+     - at most 1.35
+     - 1.267, slow, 85 C, sample 1 (run U2)
+     - 1.272, slow, 85 C, sample 1 (run Q1)
+   * - lowest npn13G2 Vce over the LO period at 3.6 V (V)
+     - at least 0.35
+     - 0.370, fast, 85 C, sample 1 (run U2)
+     - 0.366, fast, 85 C, sample 1 (run U2), 0.375 at tt (run Q1)
+   * - trimmed gain, tt, -40 and 85 C (dB)
+     - no lower than the first release's 7.71 and 7.56
+     - 7.73 to 8.13 (run U2)
+     - 7.59 to 8.25 (run Q3)
+   * - trimmed gain, slow, -40 and 85 C (dB)
+     - no lower than the first release's 7.29 (1 GHz)
+     - 7.54 to 8.07 (run Q2)
+     - 7.33 to 8.25 (run Q2)
+   * - trimmed gain, fast, -40 and 85 C (dB)
+     -
+     - 7.85 to 8.22 (run Q2)
+     - 7.75 to 8.29 (run Q2)
+   * - trim codes chosen, tt, slow, fast
+     -
+     - 8 to 10, 7 to 9, 8 to 10
+     - 8 and 9, 4 and 5, 10 and 11
+
+At slow and 85 C the highest Vce of every sample is a follower's, with
+the LO absent at the start of the run, and the worst sample is the one
+whose quad offset lifts that follower's load node (sample 1 in both
+modes). The worst trimmed gain of all, 7.33 dB, is the 1 GHz mode at slow
+and 85 C in sample 5, whose mid-code gain read 7.20 dB and trimmed with
+code 4. The
+slow corner's drift from 27 to 85 C in the 1 GHz mode is 0.57 dB.
+
+12.6 Crossings
+--------------
+
+Each block's shortest bench ran once at every crossing that the ranges
+allow (run X2, ``make crossings`` on the circuits of run U2, extracted
+core, mid code for conv, code 15 for vce, 100 MHz mode). No block stopped
+working and no row missed but power, which the specification holds at
+3.3 V only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - cg (dB)
+     - I_q low (mA)
+     - highest Vce (V)
+     - lowest Vce (V)
+     - tail, injection Vds less vdss (V)
+     - S11 (dB)
+     - trim range (dB)
+     - power (mW)
+   * - ss, 3.6 V, -40 C
+     - 8.21
+     - 1.01
+     - 1.061
+     - 0.592
+     - 0.787, 0.471
+     - -12.9
+     - +1.43/-1.08
+     - 50.7
+   * - ss, 3.6 V, 85 C
+     - 7.89
+     - 1.06
+     - 1.126
+     - 0.448
+     - 0.783, 0.465
+     - -10.1
+     - +1.54/-1.15
+     - 52.3
+   * - ff, 3.0 V, 85 C
+     - 7.98
+     - 1.07
+     - 0.908
+     - 0.465
+     - 0.473, 0.292
+     - -13.0
+     - +1.55/-1.15
+     - 40.1
+   * - ff, 3.6 V, -40 C
+     - 8.37
+     - 1.07
+     - 1.037
+     - 0.579
+     - 0.989, 0.362
+     - -17.1
+     - +1.42/-1.07
+     - 49.7
+   * - ss MOS, res and cap bcs, hbt wcs, 3.0 V, -40 C
+     - 6.87
+     - 0.96
+     - 1.053
+     - 0.623
+     - 0.361, 0.391
+     - -17.0
+     - +1.41/-1.06
+     - 37.7
+   * - ff MOS, res and cap wcs, hbt bcs, 3.6 V, 85 C
+     - 9.47
+     - 1.10
+     - 1.134
+     - 0.402
+     - 0.868, 0.416
+     - -10.0
+     - +1.57/-1.17
+     - 54.5
+
+The lowest Vce of all is at ff MOS with wcs resistors, 85 C and 3.6 V:
+0.402 V, 35 mV under the fast corner's, because the wcs resistors lift
+V_RL (the design review's row 61). The highest mid-code gain, 9.47 dB,
+is there too, and it still trims. S11 is -10.0 dB at the hot end with wcs
+resistors, where the input shunt's rsil half has risen, against the
+limit of -8 dB. The trim equation error stayed under 0.03 dB in every
+case.
+
+12.7 Runs and CI time
+---------------------
+
+The runs behind the figures of this section are listed below. Every one
+is on the extracted core of the redrawn layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+   * - U
+     - ``make model`` and ``signoff run`` of both configurations on
+       commit 341f4e2 (3 um injection fingers, 55 pull-down fingers, vce
+       bench 6 ns). Every row met, spec phase 1022 s. The planted buffer
+       fault was not caught (section 6.31).
+   * - U2
+     - the same on commit 2552ba8, the circuits of this release. Every row
+       met in both modes, all four faults caught, both configurations
+       SIGNOFF PASS. Spec phase 1176 s and faults 624 s on 8 cores, with
+       run X2 sharing the machine for its first 8 minutes.
+   * - Q1, Q2, Q3
+     - ``signoff sim`` of the vce bench over ten samples at every corner
+       in the 1 GHz mode (Q1), and of the trim bench over ten samples at
+       slow and fast in both modes (Q2) and at tt in the 1 GHz mode (Q3),
+       on the circuits of run U2
+   * - X2
+     - ``make crossings`` on the circuits of run U2, 7 min 41 s
+   * - W2
+     - ``make twotone`` on the circuits of run U2, +1.66 dBm at tt
+   * - C4
+     - the clean-clone CI run of the final commit (README, section 6)
+
+CI aims at 25 minutes on 8 cores, and run C2 of the first release took
+25 min 40 s. The tail's rows need runs at 3.0 V besides the locked Vce
+rows' runs at 3.6 V, and the new planted fault adds a fourth fault. Three
+steps were taken against that. First, the headroom figures came into the
+vce bench, whose 3.6 V runs the locked rows already make, instead of a
+bench of their own (132 runs a mode in the plan). Second, the vce
+transient was cut from 10 ns to 6 and then 4 ns, with the LO window from
+2 ns, which read the same figures within 3 mV (scratch runs at every
+corner). Third, the model bench runs its four block benches side by side
+(commit 2f5c90f, same figures at tt to the last digit). In run U the
+weak-buffer fault's fast corner started only when its slow corner had
+ended, so its three model benches took two model-bench lengths, and the
+block benches were 250 of the 320 s of each.

@@ -500,3 +500,234 @@ Run S is the sign-off run of the design notes, section 11.5.
        downs on the inner nodes (design notes, section 6.22).
      - trim_equation and if1g_trim_equation, and the load bench's trim
        range, in run S.
+
+8 Tail source
+=============
+
+The second release moves the transconductor onto a tail source and refers
+the LO common mode and the gm base down from vdd (design notes, section
+12). The architecture's own review of that plan gave four findings, which
+rows 47 to 50 restate. The project's plan was then reviewed before it was
+built by one reviewer who had the specification and the plan only, and who
+simulated the plan's block netlists with a quad, loads and followers of
+its own (rows 51 to 61). A revision of the plan, made after scratch runs
+of the whole mixer, was reviewed the same way by a second reviewer (rows
+62 to 66). Rows 67 to 71 were found while building. Run U2 is the
+sign-off run of the design notes, section 12.7, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - Architecture review, finding 16. slow, 3.0 V, 85 C, resistors wcs.
+       RL's rsil rises when hot, so V_RL reaches 1.27 to 1.33 V, and with
+       Vce targets of 0.70 V the tail would keep only 0.03 to 0.17 V.
+     - serious
+     - The quad's and transconductor's collector-base voltages are held by
+       a chain of RL's resistor mix, so their Vce follows V_BE. The tail
+       units are sized at ss and 85 C (vdss 0.21 V) with the base-current
+       drop of the level shift in the budget. The tail keeps 0.51 V there.
+     - tail_saturation (vce bench, 3.0 V, both ends, every corner), 0.20 V
+       of margin over vdss in run U2
+   * - 48
+     - Architecture review, finding 17. slow, 3.6 V, 85 C, LO absent, worst
+       sample. The collector diode holds each follower's Vce near V_RL,
+       about 1.27 V, and the quad's offset lifts the worst sample to about
+       1.42 V, over the 1.35 V goal.
+     - serious
+     - Each collector diode is a V_BE multiplier that drops 1.17 V_BE, so
+       the follower's Vce is about 0.15 V under V_RL (row 68 gives why not
+       a series resistor). RL is unchanged.
+     - vce_max_mismatch (3.6 V, both ends, every corner, 10 samples, the
+       LO absent at the start of each run), and the 1 GHz scratch run Q1
+   * - 49
+     - Architecture review, finding 18. fast, -40 C. With the emitter node
+       referred down from vdd the injection PMOS keeps a Vsd of about
+       0.94 V against its 1.2 V overdrive and would leave saturation at
+       every LO peak.
+     - serious
+     - The source drop falls from 0.48 to 0.33 V (250 ohm), which the
+       finding allows, and the PMOS keeps its 1.2 V overdrive for noise
+       (row 67). The kit's PSP saturation voltage of the 0.5 um device is
+       0.75 V at fast, -40 C, not its overdrive, because the channel is
+       velocity-saturated.
+     - inject_saturation (3.0 and 3.6 V, both ends, every corner, over the
+       LO period) and quad_current_min
+   * - 50
+     - Architecture review, finding 19. fast, -40 C, 3.6 V. RL is about
+       470 ohm, so V_RL is 0.83 V and the tail takes about 1.21 V.
+     - minor
+     - The tail is sg13_hv_nmos, so its drop joins no Vce row. Its Vgs is
+       held by vgs_max.
+     - vgs_max; the tail node reads 1.24 V at fast, -40 C, 3.6 V (bias
+       bench on the circuits of run U2)
+   * - 51
+     - The plan's headroom bench, 132 runs a mode, would take CI past its
+       25 minute aim.
+     - serious
+     - The headroom figures are printed by the vce bench, whose 3.6 V runs
+       the locked Vce rows already make. Only 3.0 V runs and the ten 1 GHz
+       samples at fast, 85 C are new, and the vce transient was cut from
+       10 to 4 ns.
+     - README, section 6, records the wall time of run U2 and of the
+       clean-clone CI run
+   * - 52
+     - The planted fault (diode on locm) moved vbgm by (I_c + I_d) R_b,
+       about 0.5 V, and would fail the gain and quad-current rows as well,
+       so it showed nothing of the new row.
+     - minor
+     - The fault hangs the diode from lb, between R_b's rppd and rsil
+       halves. It moves the tail by 0.25 to 0.3 V and the gain by under
+       0.1 dB, and only tail_saturation catches it.
+     - [[fault]] level_shift_wrong_tap, caught in run U2
+   * - 53
+     - slow, 85 C, 3.0 V. The gm base current is 20 uA (beta 300 at hbt
+       wcs), not 13 uA, so the base-current drop on the tail node is about
+       55 mV.
+     - minor
+     - Hand budget corrected. The simulated margins already held it.
+     - tail_saturation
+   * - 54
+     - The chain's rppd lengths were sized without their head resistance,
+       so each drew 4 to 8 % above its label.
+     - minor
+     - Relabelled with the drawn values (738 + 718 and 599 + 577 ohm).
+       Their rppd shares stay at RL's.
+     - Read from the netlist; the operating point in the design notes,
+       section 12.2
+   * - 55
+     - slow, 85 C, 3.0 V. The injection replica's NMOS sink had the
+       smallest margin of any bias device (0.14 V) and no row.
+     - minor
+     - The sink is now a copy of the tail reference (row 64), and every
+       MOS current source of the bias block has a row.
+     - bias_saturation and if1g_bias_saturation
+   * - 56
+     - quad_current_min was taken for an average and said not to guard the
+       emitter-node capacitance.
+     - minor
+     - None needed. The row takes the lowest instantaneous current over
+       the LO period, and it fell from 1.28 to 1.13 mA when 5 um fingers
+       loaded the node (scratch conv runs). The extracted wiring on em_p
+       and em_n is 31.0 and 30.9 fF, as in the first release.
+     - quad_current_min; core sign-off run
+   * - 57
+     - tt, 27 C. On the real tail source the transconductor's third-order
+       coefficient is 17 % larger than with grounded Re, about 0.8 dB off
+       its intercept.
+     - minor
+     - The model's transconductor bench sits on the real tail. The 1 dB
+       lost on the transconductor's intercept is won back in the buffer,
+       whose pull-downs return to 58 fingers (row 70).
+     - iip3 and iip3_stretch in both modes
+   * - 58
+     - Stale comments on kakra_gm (RE) and kakra_inject (2 um fingers,
+       overdrive).
+     - minor
+     - kakra_gm names the kit's internal RE. kakra_inject was rewritten.
+     - Read.
+   * - 59
+     - fast, 85 C, 3.6 V, ten seeds of the reviewer's bench. The lowest
+       quad Vce falls from 0.417 to 0.383 V with mismatch.
+     - risk
+     - None needed. The Vce floor runs over the samples at 3.6 V.
+     - vce_min_mismatch; 0.370 V worst in run U2 (fast, 85 C, sample 1)
+   * - 60
+     - 1 GHz mode. Without C_IF the load-node ripple sets the quad's
+       lowest Vce, 0.31 V with no load capacitance on the reviewer's
+       bench.
+     - risk
+     - The real node holds the ripple. The lowest Vce is 0.43 V without
+       mismatch and 0.37 V in the worst sample.
+     - if1g_vce_min and if1g_vce_min_mismatch (fast, 85 C, 3.6 V, ten
+       samples)
+   * - 61
+     - ff MOS and hbt bcs with wcs resistors, 85 C, 3.6 V. The quad's DC
+       Vce is 25 mV lower than at the fast corner.
+     - risk
+     - None needed.
+     - make crossings, run X2 (design notes, section 12.6)
+   * - 62
+     - Revised plan. vce_min_mismatch ran at 100 MHz only. With 30 fF of
+       load-node capacitance the reviewer's 1 GHz bench read 0.349 V in one
+       seed.
+     - minor
+     - if1g_vce_min_mismatch over ten samples at fast, 85 C, 3.6 V.
+     - if1g_vce_min_mismatch
+   * - 63
+     - The revision said an R_a drawn 35 % long is not caught. Drawn long
+       in both halves it is caught at slow, 85 C.
+     - minor
+     - The design notes record that only the rppd half was lengthened.
+       The fault on lb stays.
+     - Read.
+   * - 64
+     - Revised plan. The 1 GHz gains of the plan and the revision
+       disagreed (8.22 and 7.76 dB for the same design).
+     - minor
+     - The plan's 8.22 dB was taken before the series collector resistor
+       went in, the 7.76 dB with it. Both variants were rerun on one
+       bench (design notes, section 6.29).
+     - Scratch conv runs at tt, schematic core
+   * - 65
+     - Stale labels on the chain and replica resistors, and a collector
+       comment that held only while the follower carries well over the
+       divider's 0.2 mA.
+     - minor
+     - Labels set to the drawn values. The comment names the condition.
+     - Read.
+   * - 66
+     - Power-up below 3.0 V in 200 ns ramps. The gm and quad pass 1.5 V of
+       Vce for a moment (the quad 1.70 V), as they did in the first
+       release.
+     - noted
+     - None. The specification holds the 1.5 V limit at 3.6 V, inside the
+       supply range, and no row covers a ramp.
+     - Not covered.
+   * - 67
+     - Found while building. Injection fingers of 5 um (overdrive 0.75 V)
+       doubled the injection noise, because at 12 GHz the source node's
+       capacitance shunts the source resistor and the channel noise
+       follows gm. A 550 ohm source resistor did not help.
+     - moderate
+     - Fingers back to 2 um at 1.2 V overdrive, with the source drop cut
+       instead (row 49, design notes, section 6.28).
+     - noise_figure_dsb and inject_saturation
+   * - 68
+     - Found while building. A 40 ohm series rppd in each follower
+       collector cost 0.26 dB of buffer gain at 1 GHz.
+     - moderate
+     - V_BE multiplier (design notes, section 6.29).
+     - if1g_function_typical and if1g_conversion_gain_trimmed
+   * - 69
+     - Found while building. slow, 85 C, 3.0 V. The injection replica's
+       L 4 um sink, at Vds = vgp, sat in its knee (vdss 0.49 to 0.60 V) and
+       held I_inj up to 13 % low, which lifted I_q and V_RL where the tail
+       has least room.
+     - moderate
+     - The sink is a copy of the tail reference unit (L 1 um), so I_inj and
+       the tail share one mirror chain and one Vds swing.
+     - bias_saturation; I_inj within 1.28 to 1.32 mA over ten samples at
+       tt (scratch conv run)
+   * - 70
+     - Found while building. fast, 1 GHz. With the tail the model IIP3 fell
+       to +0.01 dBm against the 0 dBm stretch row.
+     - moderate
+     - Pull-downs back to 58 fingers, 1.1 mW of the 2.4 mW that the tail
+       design saved at tt.
+     - iip3_stretch and if1g_iip3_stretch
+   * - 71
+     - Found while building. An ngspice note written to stderr landed
+       inside an echoed figure of the model bench's settling run, so the
+       planted buffer fault crashed the bench at slow instead of failing
+       its row.
+     - moderate
+     - Command benches keep ngspice's stderr in a file of its own
+       (design notes, section 6.31).
+     - [[fault]] buffer_pulldown_tenth, caught in run U2

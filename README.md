@@ -8,7 +8,10 @@ its ifsel pin is high, and its conversion gain is trimmed in production to
 Gilbert cell built around current injection. A pair of sg13_hv PMOS
 sources feeds DC into the emitter nodes of the switching quad, so the
 npn13G2 transconductor runs at 3.0 mA a side for linearity while the quad
-and its loads carry only 1.7 mA. The smaller load current lets the loads
+and its loads carry only 1.7 mA. The transconductor sits on a 6.0 mA tail
+source, and the LO common mode and its base are referred down from vdd, so
+the tail takes the supply range and no npn13G2 sees more than 1.27 V of Vce
+at 3.6 V in any mismatch sample. The smaller load current lets the loads
 be large without eating headroom, which is where the gain comes from. The
 IF buffer is a follower a side whose load current is taken by an HV NMOS
 pull-down driven from the opposite side, so the follower's current stays
@@ -34,7 +37,9 @@ the LO off the IF port.
 
 The circuits are hand-written SPICE, one block a file in `ip/`. `kakra_core`
 holds the transconductor, injection pair and quad, and is drawn in Magic by
-`layout/kakra_core.tcl`. `kakra_mixer` is the whole macro.
+`layout/kakra_core.tcl`. Its pins are `base_p base_n lo_p lo_n if_p if_n
+vgp tail vdd gnd`, where tail carries the pair's 6.0 mA to the tail
+source in `kakra_bias`. `kakra_mixer` is the whole macro.
 
 ## 2 Ports
 
@@ -54,45 +59,55 @@ The top cell is `kakra_mixer rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 tri
 
 Every row of the specification is listed below in both modes, with its
 limit and its worst figure over the corners (tt 3.3 V 27 C, slow ss 3.0 V
--40 C, fast ff 3.6 V 85 C). "Extracted" means the drawn core from its
-extraction with the other blocks as schematics. Every figure is from run T,
-`make model` and `signoff run` of both configurations on the circuits of
-commit 3651260, which are those of this tree, except the two figures
-marked run P2. The locked 1 GHz rows do not run over mismatch samples, so
-run P2 ran the 1 GHz Vce and trimmed-gain rows over the ten samples with
-scratch configurations on the same circuits (design notes, section 11.5).
+-40 C, fast ff 3.6 V 85 C), and the project's own rows after them.
+"Extracted" means the drawn core from its extraction with the other blocks
+as schematics. Every figure is from run U2, `make model` and `signoff run`
+of both configurations on the circuits of commit 2552ba8, which are those
+of this tree, except the figures marked run Q1, Q2 or Q3. The locked 1 GHz
+rows do not run over mismatch samples, so those runs held the 1 GHz Vce
+row and the trimmed-gain rows at slow and fast over the ten samples with
+`signoff sim` on the same circuits (design notes, section 12.5).
 
 | row | limit | 100 MHz, worst, where | 1 GHz, worst, where | source | trim |
 |---|---|---|---|---|---|
-| conversion gain at 12.2 GHz, trimmed, -40 and 85 C | 7 to 9 dB | 7.55 dB, slow 85 C | 7.34 dB, slow 85 C | extracted | after |
-| the same, each of 10 samples at tt | 7 to 9 dB | 7.71 dB, 85 C, sample 2 | 7.56 dB, 85 C, sample 4 (run P2) | extracted | after |
-| gain flatness 11.7 to 12.7 GHz | at most 1.5 dB | 0.046 dB, slow | 0.041 dB, tt | extracted | before |
+| conversion gain at 12.2 GHz, trimmed, -40 and 85 C | 7 to 9 dB | 7.68 dB, slow 85 C | 7.41 dB, slow 85 C | extracted | after |
+| the same, each of 10 samples at tt | 7 to 9 dB | 7.73 dB, 85 C, sample 2 | 7.59 dB, 85 C, sample 5 (run Q3) | extracted | after |
+| gain flatness 11.7 to 12.7 GHz | at most 1.5 dB | 0.053 dB, slow | 0.049 dB, slow | extracted | before |
 | S11 across the band | at most -8 dB | -12.6 dB, tt | -12.6 dB, tt | extracted | |
-| DSB noise figure (estimate from .noise) | at most 20 dB | 15.33 dB, slow | 15.27 dB, slow | extracted | before |
-| IIP3, lowest over the band | at least -6 dBm | +0.65 dBm, fast | +0.15 dBm, fast | model | before |
-| LO leakage at the IF port, 10 samples at tt | at most -35 dBm | -48.0 dBm, sample 2 | -42.3 dBm, sample 2 | extracted | before |
-| power at 3.3 V, tt | at most 50 mW | 47.04 mW | 47.10 mW | extracted | before |
-| highest npn13G2 Vce at 3.6 V, -40 and 85 C | at most 1.5 V | 1.466 V, fast -40 C | 1.466 V, fast -40 C | extracted | code 15 |
-| the same, each of 10 samples at every corner | at most 1.5 V | 1.478 V, fast -40 C, sample 3 | 1.478 V, fast -40 C, sample 3 (run P2) | extracted | code 15 |
-| gain at mid code, tt | 6.5 to 9.5 dB | 8.17 dB | 8.07 dB | extracted | before |
-| gain at mid code, every corner | 5 to 11 dB | 7.99 to 8.17 dB | 7.55 to 8.25 dB | extracted | before |
-| model against transistors at 12.2 GHz | at most 0.5 dB | 0.055 dB, slow | 0.095 dB, slow | model and extracted | before |
-| stretch: flatness | at most 0.8 dB | 0.046 dB, slow | 0.041 dB, tt | extracted | before |
-| stretch: IIP3 | at least 0 dBm | +0.65 dBm, fast | +0.15 dBm, fast | model | before |
-| buffer loop return ratio | at most 0.5 | 0.173, slow | 0.184, slow | schematic buffer | |
+| DSB noise figure (estimate from .noise) | at most 20 dB | 15.29 dB, slow | 15.22 dB, slow | extracted | before |
+| IIP3, lowest over the band | at least -6 dBm | +1.14 dBm, fast | +0.56 dBm, fast | model | before |
+| LO leakage at the IF port, 10 samples at tt | at most -35 dBm | -50.9 dBm, sample 2 | -45.3 dBm, sample 2 | extracted | before |
+| power at 3.3 V, tt | at most 50 mW | 45.71 mW | 45.77 mW | extracted | before |
+| highest npn13G2 Vce at 3.6 V, -40 and 85 C | at most 1.5 V | 1.126 V, slow 85 C | 1.132 V, slow 85 C | extracted | code 15 |
+| the same, each of 10 samples at every corner | at most 1.5 V | 1.267 V, slow 85 C, sample 1 | 1.272 V, slow 85 C (run Q1) | extracted | code 15 |
+| gain at mid code, tt | 6.5 to 9.5 dB | 8.26 dB | 8.15 dB | extracted | before |
+| gain at mid code, every corner | 5 to 11 dB | 8.06 to 8.26 dB | 7.61 to 8.37 dB | extracted | before |
+| model against transistors at 12.2 GHz | at most 0.5 dB | 0.058 dB, slow | 0.099 dB, slow | model and extracted | before |
+| stretch: flatness | at most 0.8 dB | 0.053 dB, slow | 0.049 dB, slow | extracted | before |
+| stretch: IIP3 | at least 0 dBm | +1.14 dBm, fast | +0.56 dBm, fast | model | before |
+| buffer loop return ratio | at most 0.5 | 0.188, slow | 0.198, slow | schematic buffer | |
 | project: highest sg13_hv Vgs at 3.6 V | at most 3.3 V | 3.065 V, slow 85 C | | extracted | code 15 |
-| project: lowest quad pair current | at least 0.1 mA | 1.06 mA, tt | | extracted | before |
-| project: trim equation error | at most 0.1 dB | 0.020 dB, fast | 0.031 dB, slow | schematic load and buffer | |
-| core alone, gain at mid code (kakra_core.toml) | 5 to 11 dB | 8.00 to 8.17 dB | | extracted | before |
+| project: lowest quad pair current | at least 0.1 mA | 0.93 mA, slow | | extracted | before |
+| project: trim equation error | at most 0.1 dB | 0.020 dB, fast | 0.026 dB, slow | schematic load and buffer | |
+| project: lowest npn13G2 Vce over the LO period, 3.0 and 3.6 V | at least 0.35 V | 0.437 V, fast 85 C 3.6 V | 0.432 V, fast 85 C 3.6 V | extracted | code 15 |
+| the same at 3.6 V, 10 samples (1 GHz: fast, 85 C) | at least 0.35 V | 0.370 V, fast 85 C, sample 1 | 0.366 V, sample 1 | extracted | code 15 |
+| project: tail Vds less vdss over the LO period, 3.0 V | at least 0 V | 0.200 V, slow 85 C | 0.200 V, slow 85 C | extracted | code 15 |
+| project: injection Vsd less vdss over the LO period | at least 0 V | 0.274 V, fast 85 C 3.6 V | 0.274 V, fast 85 C 3.6 V | extracted | code 15 |
+| project: bias current sources' Vds less vdss | at least 0 V | 0.159 V, slow 85 C 3.0 V | 0.159 V, slow 85 C 3.0 V | extracted | code 15 |
+| core alone, gain at mid code (kakra_core.toml) | 5 to 11 dB | 8.06 to 8.27 dB | | extracted | before |
 
 Every row is met in both modes, and `signoff/pending`, which CI prints, is
-empty. The 1 GHz stretch IIP3 holds by 0.15 dB at fast. The KAKRA datasheet ([doc/datasheet.rst](doc/datasheet.rst))
+empty. Against the first release every row kept or gained margin except
+four that moved by less than a tenth of their margin (flatness, model
+agreement, the buffer loop and the centring of the mid-code gain at tt),
+listed in the design notes, section 12.4. The KAKRA datasheet ([doc/datasheet.rst](doc/datasheet.rst))
 gives every figure at each corner in both modes, the per-part tables, the
-trim procedure, the lot file and the Verilog-A model. The design notes
-(`doc/design_notes.rst`) hold the budgets of the 1 GHz mode, the drift
-split, the mismatch and offset figures, the crossings, the buffer options
-and every design failure met, and `doc/design_review.rst` the review
-findings with the run that covers each.
+operating point and headroom, the trim procedure, the lot file and the
+Verilog-A model. The design notes (`doc/design_notes.rst`) hold the tail
+source and its budgets, the budgets of the 1 GHz mode, the drift split,
+the mismatch and offset figures, the crossings, the buffer options and
+every design failure met, and `doc/design_review.rst` the review findings
+with the run that covers each.
 
 ## 4 Tools
 
@@ -155,7 +170,7 @@ about 1.5 s of each time is the sign-off's own start-up.
 | band | deck, five transients, 11.7 to 12.7 GHz | flatness_db, cg at each tone | 126 s |
 | s11 | deck, sp analysis, LO held at DC | s11_max_db | 1.9 s |
 | noise | deck, .noise on the block chain and one transient | nf_dsb_db and its terms | 24 s |
-| vce | deck, 10 ns transient, code 15, both temperature ends | vce_max_v, vgs_max_v | 21 s for both ends |
+| vce | command, 4 ns transient, code 15, vdss saved for the tail, injection and bias current sources found in the netlist | vce_max_v, vgs_max_v, and over the LO period vce_min_v, tail_margin_v, inject_margin_v, bias_margin_v | 13 s a run in run U2, 8 runs side by side |
 | trim | command, trim procedure on the transistors, one settling run a temperature, both temperature ends | cg_trimmed_db, trim_code | 52 s for both ends |
 | load | deck, AC at the IF at every code, load and buffer, and the IF response at mid code | trim steps, equation error, buffer gain | 1.8 s |
 | bias | deck, operating point | every bias current, Vce of each stack | 1.8 s |
@@ -164,22 +179,18 @@ about 1.5 s of each time is the sign-off's own start-up.
 | model | command, transconductor and quad benches, noise and conv decks, fit, Verilog-A runs | iip3_min_dbm, cg_error_db, fitted parameters | 193 s for tt, slow and fast side by side |
 | twotone | command, three 150 ns two-tone transients on the transistors at -30, -25 and -20 dBm, outside CI | iip3_dbm | 241 s, levels side by side, machine shared |
 
-Run T, `make model` and `signoff run` of `kakra` on the circuits of
-commit 3651260 on 8 cores, took 1123 s for the spec phase (every row in
-both modes, every row met) and 561 s for the three planted faults. Two
-faults were caught. The weak-buffer fault was not, because the model
-bench stopped at tt and slow on an IM3 reading at ngspice's floor; with
-the bench's level retry of the same commit, a `signoff sim` of the model
-bench on the faulty copy fails the IIP3 rows at every corner in both
-modes (design notes, section 6.26). `kakra_core` took 52 s and ended
-SIGNOFF PASS.
+Run U2, `make model` and `signoff run` of both configurations on the
+circuits of commit 2552ba8 on 8 cores, took 1176 s for the spec phase of
+`kakra` (every row in both modes, every row met) and 624 s for the four
+planted faults, all caught, while the crossings run of the design notes
+shared the machine for its first 8 minutes. `kakra_core` took 52 s and
+ended SIGNOFF PASS. On the first, 3 um-finger cut of the tail design the
+spec phase alone took 1022 s with the machine to itself, against 958 s in
+run C2.
 
-Run C2, the clean-clone CI run of commit d85930c (`bash .ci/run` with an
-empty HOME, circuits as in run T), took 25 min 40 s on 8 cores. It ran the
-495 tests, the layout and model builds and both sign-off configurations
-(spec phase 958 s, planted faults 497 s with all three caught), gave the
-same figure as run T on every row with every model two-tone at its first
-levels, and ended SIGNOFF PASS for `kakra` and `kakra_core`.
+Run C4, the clean-clone CI run (`bash .ci/run` with an empty HOME), is
+recorded in the design notes, section 12.7, with its wall time against
+the 25 minute aim.
 
 ## 7 Files
 
