@@ -141,6 +141,14 @@ def set_trim_code(deck_text, code):
     return "\n".join(lines) + "\n"
 
 
+def line_index(lines, pattern, what, source):
+    """Index of the one line of a deck that matches pattern."""
+    found = [index for index, line in enumerate(lines) if re.match(pattern, line.strip())]
+    if len(found) != 1:
+        raise MeasurementError(f"{source}: {len(found)} lines for the {what}, need one")
+    return found[0]
+
+
 def set_line(deck_text, pattern, line, what):
     """Deck text with its one line matching pattern replaced by line."""
     lines = deck_text.splitlines()

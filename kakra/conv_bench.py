@@ -7,8 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-from kakra.bench import (assemble, bench_if_mhz, echoed, environment, header, print_figures,
-                         run_command, run_ngspice, set_if_mode)
+from kakra.bench import (assemble, bench_if_mhz, echoed, environment, header, line_index,
+                         print_figures, run_command, run_ngspice, set_if_mode)
 from kakra.errors import MeasurementError
 from kakra.netlist import COLLECTORS, core_devices, flatten, quad_groups, read_subcircuits
 from kakra.post_conv import DATA_FILE, DEVICE_FILE, lo_hz, measure, terminal_sum
@@ -55,10 +55,7 @@ def _operating_point(devices):
 
 
 def _anchor(lines, pattern, what):
-    found = [index for index, line in enumerate(lines) if re.match(pattern, line.strip())]
-    if len(found) != 1:
-        raise MeasurementError(f"{DECK}: {len(found)} lines for the {what}, need one")
-    return found[0]
+    return line_index(lines, pattern, what, DECK)
 
 
 def probe_deck(deck_text, devices):

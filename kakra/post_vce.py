@@ -30,8 +30,9 @@ def measure(folder):
     names += [saturation_vector(device.name) for device in tail + inject + sources]
     waves = read_raw(folder / RAW_FILE, names)
 
-    vce, npn_count = worst_vce(stress(devices, waves))
-    vgs, mos_count = worst_vgs(stress(devices, waves))
+    results = stress(devices, waves)
+    vce, npn_count = worst_vce(results)
+    vgs, mos_count = worst_vgs(results)
     lowest, checked = lowest_vce(devices, waves, LO_FROM_S)
     tail_margin, tail_count = saturation_margin(tail, waves, LO_FROM_S)
     inject_margin, inject_count = saturation_margin(inject, waves, LO_FROM_S)

@@ -2,12 +2,11 @@
 # vce_bench.py   device stress bench with saturation probes
 # ============================================================================
 
-import re
 import sys
 from pathlib import Path
 
-from kakra.bench import (assemble, bench_if_mhz, environment, header, print_figures, run_command,
-                         run_ngspice, set_if_mode)
+from kakra.bench import (assemble, bench_if_mhz, environment, header, line_index, print_figures,
+                         run_command, run_ngspice, set_if_mode)
 from kakra.errors import MeasurementError
 from kakra.netlist import core_devices, flatten, read_subcircuits
 from kakra.post_vce import RAW_FILE, measure
@@ -42,10 +41,8 @@ def saturation_devices(netlist):
 def probe_deck(deck_text, names):
     """The vce deck saving every vector and each device's vdss."""
     lines = deck_text.splitlines()
-    found = [index for index, line in enumerate(lines) if re.match(r"^tran\s", line.strip())]
-    if len(found) != 1:
-        raise MeasurementError(f"{DECK}: {len(found)} transient lines, need one")
-    lines[found[0]:found[0]] = ["save all " + " ".join(f"@{name}[vdss]" for name in names)]
+    transient = line_index(lines, r"^tran\s", "transient", DECK)
+    lines[transient:transient] = ["save all " + " ".join(f"@{name}[vdss]" for name in names)]
     return "\n".join(lines) + "\n"
 
 
