@@ -1725,7 +1725,9 @@ is on the extracted core of the redrawn layout.
    * - W2
      - ``make twotone`` on the circuits of run U2, +1.66 dBm at tt
    * - C4
-     - the clean-clone CI run of the final commit (README, section 6)
+     - ``bash .ci/run`` on a clean clone of commit 6a5f633 with an empty
+       HOME: 23 min 20 s on 8 cores, spec phase 992 s, faults 302 s, both
+       configurations SIGNOFF PASS, every figure as in run U2
 
 CI aims at 25 minutes on 8 cores, and run C2 of the first release took
 25 min 40 s. The tail's rows need runs at 3.0 V besides the locked Vce
@@ -1739,4 +1741,6 @@ corner). Third, the model bench runs its four block benches side by side
 (commit 2f5c90f, same figures at tt to the last digit). In run U the
 weak-buffer fault's fast corner started only when its slow corner had
 ended, so its three model benches took two model-bench lengths, and the
-block benches were 250 of the 320 s of each.
+block benches were 250 of the 320 s of each. The fault phase fell from
+498 s in run U to 302 s in run C4, and the whole CI run came to
+23 min 20 s, within the 25 minute aim.
