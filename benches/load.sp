@@ -3,18 +3,19 @@ KAKRA load: IF load impedance against trim code at the IF
 * load.sp        load and trim array testbench
 * ============================================================================
 
-* The quad drives the load as a current source, so each side is fed an AC
-* current here and the node impedance is read at every code. The buffer is
-* the load's next stage and stays connected.
+* The quad drives the load as a current source, so the two sides are fed
+* opposite AC currents and the node impedance is read at every code. The
+* trim array sits between the two sides and sees only the differential
+* drive. The buffer is the load's next stage and stays connected.
 
 * supply and reference
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 100u
 XMREF iref iref 0 0 sg13_hv_nmos w=16u l=4u ng=8 as=3.4p ad=3.4p ps=22.8u pd=22.8u
 
-* quad collector current, DC as the quad, AC on side p only
-Iqp   load_p 0 dc 1.7m ac 1
-Iqn   load_n 0 dc 1.7m
+* quad collector current, DC as the quad, AC differential
+Iqp   load_p 0 dc 1.57m ac 1
+Iqn   load_n 0 dc 1.57m ac 1 180
 
 * IF load
 Rif   if_p if_n 50
@@ -40,6 +41,12 @@ XBUF  load_p load_n if_p if_n iref vdd 0 kakra_ifbuf
 .param ifsel_v={if_mhz == 1000 ? vdd : 0}
 .csparam if_mhz_run={if_mhz}
 
+* process of the corner, for the load equation
+.csparam sheet_rppd={rsh_rppd}
+.csparam sheet_rsil={rsh_rsil}
+.csparam sheet_rhigh={rsh_rhigh}
+.csparam cmim_scale={cap_cpara}
+
 .control
 set num_threads=1
 
@@ -50,6 +57,10 @@ if (if_mhz_run ne 100) and (if_mhz_run ne 1000)
   quit 1
 end
 echo "bench_if_mhz = $&if_mhz_run"
+echo "sheet_rppd = $&sheet_rppd"
+echo "sheet_rsil = $&sheet_rsil"
+echo "sheet_rhigh = $&sheet_rhigh"
+echo "cmim_scale = $&cmim_scale"
 op
 setplot const
 let supply = op1.v(vdd)

@@ -42,12 +42,12 @@ XRT7 st7 gnd gnd rppd w=4u l=1.6u
 XRT8 st8 gnd gnd rppd w=4u l=1.6u
 
 * injection gate, a 1/13 replica of one PMOS
-* The replica's sink is a copy of the tail reference. I_inj and the tail
-* then share one mirror chain and one Vds swing with vdd, so I_q follows
-* the tail in proportion, and the sink keeps out of its knee where vgp is
-* lowest (slow, 85 C, 3.0 V).
-XMN2 vgp vgt sti gnd sg13_hv_nmos w=60u l=1u ng=6 as=12.6p ad=12.6p ps=84u pd=84u
-XRN2 sti gnd gnd rppd w=1u l=3.265u              $ 909 ohm
+* The replica's sink is 1.1 copies of the tail reference, for 1.43 mA a
+* side. I_inj and the tail then share one mirror chain and one Vds swing
+* with vdd, so I_q follows the tail in proportion, and the sink keeps out
+* of its knee where vgp is lowest (slow, 85 C, 3.0 V).
+XMN2 vgp vgt sti gnd sg13_hv_nmos w=66u l=1u ng=6 as=13.86p ad=13.86p ps=92u pd=92u
+XRN2 sti gnd gnd rppd w=1u l=2.925u              $ 826 ohm
 XMPI vgp vgp srci vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRPI vdd srci gnd rppd w=0.5u l=6.3u             $ 3.3 kohm, 13 x 250 ohm, the replica's higher Vds included
 XCP vgp vdd cap_cmim w=36.5u l=36.5u             $ 2 pF

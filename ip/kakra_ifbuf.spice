@@ -8,8 +8,8 @@
 * Each base resistor and the follower's input capacitance make a pole
 * behind the IF node's own. With C_IF switched out in the 1 GHz mode, the
 * two poles together keep the LO at the pins under the limit.
-XRF1 in_p base_p gnd rppd w=1u l=2.3u           $ 600 ohm
-XRF2 in_n base_n gnd rppd w=1u l=2.3u
+XRF1 in_p base_p gnd rppd w=1u l=7.3u           $ 1.9 kohm
+XRF2 in_n base_n gnd rppd w=1u l=7.3u
 
 * followers, driving the pins
 XQ7 col_p base_p em_p gnd npn13G2 Nx=8

@@ -1,121 +1,84 @@
 * ============================================================================
-* kakra_load.spice      IF loads with the AC-coupled 4-bit trim array
+* kakra_load.spice      IF loads with the differential 4-bit trim array
 * ============================================================================
 
 .subckt kakra_load if_p if_n trim0 trim1 trim2 trim3 ifsel vdd gnd
 
-* loads, 589 ohm and 1.0 V at 1.7 mA and 27 C
+* loads, 637 ohm and 1.0 V at 1.57 mA and 27 C
 * Half of RL is rsil, so RL rises 21 % from -40 to 85 C and the load
 * cancels most of the buffer's and transconductor's loss of gain. The rsil
 * is 2 um wide for its 2 mA/um current rating.
-XRL1 vdd rl_p gnd rppd w=2u l=2.04u              $ 299 ohm
-XRS1 rl_p if_p gnd rsil w=2u l=82.4u             $ 290 ohm
-XRL2 vdd rl_n gnd rppd w=2u l=2.04u
-XRS2 rl_n if_n gnd rsil w=2u l=82.4u
+XRL1 vdd rl_p gnd rppd w=2u l=2.24u              $ 324 ohm
+XRS1 rl_p if_p gnd rsil w=2u l=89.1u             $ 313 ohm
+XRL2 vdd rl_n gnd rppd w=2u l=2.24u
+XRS2 rl_n if_n gnd rsil w=2u l=89.1u
 
 * C_IF and the mode branch, on in the 100 MHz mode
-* C_IF shunts the LO. The mode branch takes the 100 MHz gain down to that
-* of the 1 GHz mode, where C_IF and the branch are off.
-XC1 if_p cif_p cap_cmim w=18.2u l=18.2u          $ 0.5 pF
+* Both sit between the two sides with their switches at the midpoint, as
+* the trim array does, so the off state loads each node only through a
+* small junction. C_IF shunts the LO. The mode branch takes the 100 MHz
+* gain down to that of the 1 GHz mode.
+XC1 if_p cif_p cap_cmim w=18.2u l=18.2u          $ 0.5 pF, 28 ohm at the LO
 XC2 if_n cif_n cap_cmim w=18.2u l=18.2u
-XCM1 if_p mode_p cap_cmim w=44.7u l=44.7u        $ 3 pF
-XCM2 if_n mode_n cap_cmim w=44.7u l=44.7u
-XRM1 mode_p cif_p gnd rppd w=0.5u l=1.9u          $ 1.1 kohm, with C_M 0.6 dB off the 100 MHz gain
-XRM2 mode_n cif_n gnd rppd w=0.5u l=1.9u
-XMC1 cif_p mode_gate gnd gnd sg13_hv_nmos w=51.2u l=0.6u ng=8 as=11.65p ad=9.728p ps=67.64u pd=54.24u $ 40 ohm, 24 fF off
-XMC2 cif_n mode_gate gnd gnd sg13_hv_nmos w=51.2u l=0.6u ng=8 as=11.65p ad=9.728p ps=67.64u pd=54.24u
+XMC cif_p mode_gate cif_n gnd sg13_hv_nmos w=12.8u l=0.6u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u $ 80 ohm, 40 ohm a side
 XPC1 cif_p gnd gnd rhigh w=0.5u l=40u            $ 130 kohm, short for its own capacitance
 XPC2 cif_n gnd gnd rhigh w=0.5u l=40u
-
-* estimated bottom-plate loads of C_IF and the mode branch
-* The kit's cmim model leaves the bottom plate's substrate capacitance to
-* extraction. Values from the kit's rfcmim formulas, every bottom plate
-* turned away from the IF node.
-XWC1 cif_p gnd cparasitic c=5.6f
+XWC1 cif_p gnd cparasitic c=5.6f                 $ estimated bottom-plate load
 XWC2 cif_n gnd cparasitic c=5.6f
-XWM1 mode_p gnd cparasitic c=16.7f
-XWM2 mode_n gnd cparasitic c=16.7f
+XRMP if_p midm_p gnd rppd w=0.5u l=4.85u         $ 2.5 kohm a side
+XRMN if_n midm_n gnd rppd w=0.5u l=4.85u
+XMM midm_p mode_switch midm_n vdd sg13_hv_pmos w=24u l=0.4u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
-* mode gate, 0.85 vdd in the 100 MHz mode and near 0 V in the 1 GHz mode
-* The pin's divider pulls a floating ifsel to the 100 MHz mode.
+* mode gates
+* mode_gate is 0.85 vdd in the 100 MHz mode and near 0 V in the 1 GHz
+* mode. The pin's divider pulls a floating ifsel to the 100 MHz mode.
 XRTS ifsel sel_gate gnd rppd w=0.5u l=29u        $ 15 kohm
 XRBS sel_gate gnd gnd rppd w=0.5u l=166u         $ 85 kohm
 XMI mode_gate sel_gate gnd gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRU vdd mode_gate gnd rhigh w=0.5u l=51u         $ 150 kohm, 22 uA in the 1 GHz mode
 XRD mode_gate gnd gnd rhigh w=0.5u l=289u        $ 850 kohm
+XMJ mode_switch mode_gate mode_source gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRJU vdd mode_switch gnd rhigh w=0.5u l=51u      $ 150 kohm
+XRJD mode_switch gnd gnd rhigh w=0.5u l=289u     $ 850 kohm
+XRJS mode_source gnd gnd rhigh w=0.5u l=5.6u     $ 16.5 kohm, low level 0.1 vdd
 
-* gate dividers, 0.85 of the pin
-* The HV NMOS is rated 3.3 V gate-source, so the gates see 2.55 to 3.06 V.
-XRT0 trim0 gate0 gnd rppd w=0.5u l=29u           $ 15 kohm
-XRB0 gate0 gnd gnd rppd w=0.5u l=166u            $ 85 kohm
-XRT1 trim1 gate1 gnd rppd w=0.5u l=29u
-XRB1 gate1 gnd gnd rppd w=0.5u l=166u
-XRT2 trim2 gate2 gnd rppd w=0.5u l=29u
-XRB2 gate2 gnd gnd rppd w=0.5u l=166u
-XRT3 trim3 gate3 gnd rppd w=0.5u l=29u
-XRB3 gate3 gnd gnd rppd w=0.5u l=166u
+* trim pins to switch gates
+XB0 trim0 switch0 vdd gnd kakra_trim_driver
+XB1 trim1 switch1 vdd gnd kakra_trim_driver
+XB2 trim2 switch2 vdd gnd kakra_trim_driver
+XB3 trim3 switch3 vdd gnd kakra_trim_driver
 
-* trim array, side p
-XAP if_p gate0 gate1 gate2 gate3 gnd kakra_trim_side
-* trim array, side n
-XAN if_n gate0 gate1 gate2 gate3 gnd kakra_trim_side
+* trim array, load_p to load_n, switch at the midpoint
+* The midpoint is the differential IF's virtual ground and sits at the load
+* nodes' common level, so no branch needs a series capacitor.
+XR0P if_p mid0_p gnd rppd w=0.5u l=33.14u        $ 17.0 kohm a side
+XR0N if_n mid0_n gnd rppd w=0.5u l=33.14u
+XM0 mid0_p switch0 mid0_n vdd sg13_hv_pmos w=7u l=0.4u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XR1P if_p mid1_p gnd rppd w=0.5u l=16.43u        $ 8.5 kohm
+XR1N if_n mid1_n gnd rppd w=0.5u l=16.43u
+XM1 mid1_p switch1 mid1_n vdd sg13_hv_pmos w=14u l=0.4u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+XR2P if_p mid2_p gnd rppd w=0.5u l=8.08u         $ 4.24 kohm
+XR2N if_n mid2_n gnd rppd w=0.5u l=8.08u
+XM2 mid2_p switch2 mid2_n vdd sg13_hv_pmos w=28u l=0.4u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+XR3P if_p mid3_p gnd rppd w=0.5u l=3.9u          $ 2.12 kohm
+XR3N if_n mid3_n gnd rppd w=0.5u l=3.9u
+XM3 mid3_p switch3 mid3_n vdd sg13_hv_pmos w=56u l=0.4u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u $ 10 % of its branch at ss, 3.0 V, 85 C
 
 .ends kakra_load
 
 * ----------------------------------------------------------------------------
-* one side of the array: branches of 1, 2, 4 and 8 units
+* switch driver: pin divider and inverter, low level 0.1 vdd
 * ----------------------------------------------------------------------------
 
-.subckt kakra_trim_side node gate0 gate1 gate2 gate3 gnd
-
-* bit 0
-XU0A node m0 u0 gnd kakra_trim_unit
-XM0 u0 gate0 gnd gnd sg13_hv_nmos w=6.4u l=0.6u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 1.5 % of the branch at slow, -40 C
-XP0 m0 gnd gnd rhigh w=0.5u l=40u               $ 130 kohm, defines the off branch; short for its own capacitance
-
-* bit 1
-XU1A node m1 u1 gnd kakra_trim_unit
-XU1B node m1 u1 gnd kakra_trim_unit
-XM1 u1 gate1 gnd gnd sg13_hv_nmos w=12.8u l=0.6u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
-XP1 m1 gnd gnd rhigh w=0.5u l=40u
-
-* bit 2
-XU2A node m2 u2 gnd kakra_trim_unit
-XU2B node m2 u2 gnd kakra_trim_unit
-XU2C node m2 u2 gnd kakra_trim_unit
-XU2D node m2 u2 gnd kakra_trim_unit
-XM2 u2 gate2 gnd gnd sg13_hv_nmos w=25.6u l=0.6u ng=4 as=6.784p ad=4.864p ps=40.52u pd=27.12u
-XP2 m2 gnd gnd rhigh w=0.5u l=40u
-
-* bit 3
-XU3A node m3 u3 gnd kakra_trim_unit
-XU3B node m3 u3 gnd kakra_trim_unit
-XU3C node m3 u3 gnd kakra_trim_unit
-XU3D node m3 u3 gnd kakra_trim_unit
-XU3E node m3 u3 gnd kakra_trim_unit
-XU3F node m3 u3 gnd kakra_trim_unit
-XU3G node m3 u3 gnd kakra_trim_unit
-XU3H node m3 u3 gnd kakra_trim_unit
-XM3 u3 gate3 gnd gnd sg13_hv_nmos w=51.2u l=0.6u ng=8 as=11.65p ad=9.728p ps=67.64u pd=54.24u
-XP3 m3 gnd gnd rhigh w=0.5u l=40u
-
-.ends kakra_trim_side
-
-* ----------------------------------------------------------------------------
-* trim unit: 0.35 pF in series with 14.1 kohm and its phase cap
-* ----------------------------------------------------------------------------
-
-* The cap faces the IF node, so its bottom plate's substrate load sits in
-* front of the resistor. Behind the resistor it would load an off branch
-* almost as much as an on one at 1 GHz, and the 1 GHz steps would vanish.
-* The phase cap across the resistor gives an on unit the IF node's own
-* ratio of susceptance to conductance at 1 GHz. Every code then has the
-* same phase, so a resistor corner scales every code's admittance alike
-* and the steps do not move with it.
-.subckt kakra_trim_unit node mid switch gnd
-XC1 node mid cap_cmim w=15.2u l=15.2u            $ 0.35 pF, 4.5 kohm at 100 MHz
-XR1 mid switch gnd rppd w=0.5u l=27.5u           $ 14.1 kohm, 1 GHz trim range +1.7 dB
-XCP mid switch cap_cmim w=2.4u l=2.4u            $ 9 fF, the node's phase at 1 GHz
-XW1 mid gnd cparasitic c=4.6f                    $ estimated bottom-plate load
-XW2 switch gnd cparasitic c=1.1f                 $ estimated bottom-plate load of the phase cap
-.ends kakra_trim_unit
+* The low level keeps a PMOS under its 3.3 V gate rating when the core is
+* unbiased and its load nodes sit at vdd. The high level of 0.85 vdd keeps
+* the inverter's gate-drain voltage under the same rating. A floating pin
+* leaves the gate high, so the branch is off and the pin reads as code 0.
+.subckt kakra_trim_driver pin switch vdd gnd
+XRT pin gate gnd rppd w=0.5u l=29u               $ 15 kohm
+XRB gate gnd gnd rppd w=0.5u l=166u              $ 85 kohm, 0.85 of the pin
+XMI switch gate source gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRU vdd switch gnd rhigh w=0.5u l=51u            $ 150 kohm
+XRD switch gnd gnd rhigh w=0.5u l=289u           $ 850 kohm, high level 0.85 vdd
+XRS source gnd gnd rhigh w=0.5u l=5.6u           $ 16.5 kohm, low level 0.1 vdd
+.ends kakra_trim_driver

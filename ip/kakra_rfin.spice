@@ -18,14 +18,13 @@ R1 coil_p base_p 0.92                            $ 2 pi 12.2G x 120p / 10
 L2 blk_n coil_n 120p
 R2 coil_n base_n 0.92
 
-* shunt match to the base bias centre tap
-* Set above 25 ohm for gain, so S11 stays far under the limit. Half of
-* each shunt is rsil, whose rise with temperature lifts the base drive by
-* about 0.6 dB from -40 to 85 C against the followers' and transconductor's
-* loss.
-XR3 base_p sh_p gnd rppd w=12u l=0.6u            $ 18.8 ohm
-XR5 sh_p vbias gnd rsil w=8u l=22u               $ 20.4 ohm
-XR4 base_n sh_n gnd rppd w=12u l=0.6u
-XR6 sh_n vbias gnd rsil w=8u l=22u
+* shunt match to the base bias centre tap, 25 ohm a side
+* Half of each shunt is rsil, whose rise with temperature lifts the base
+* drive by about 0.6 dB from -40 to 85 C against the followers' and
+* transconductor's loss.
+XR3 base_p sh_p gnd rppd w=18u l=0.6u            $ 12.6 ohm
+XR5 sh_p vbias gnd rsil w=8u l=13u               $ 12.5 ohm
+XR4 base_n sh_n gnd rppd w=18u l=0.6u
+XR6 sh_n vbias gnd rsil w=8u l=13u
 
 .ends kakra_rfin

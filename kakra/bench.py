@@ -58,16 +58,25 @@ def deck_if_mhz(folder):
     return if_mode(value, f"{folder}: bench_if_mhz")
 
 
+def _number(name):
+    text = environment(name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} {text!r} is not finite")
+    return value
+
+
 def bench_temperature():
     """The run's temperature in C, from SIGNOFF_TEMP."""
-    text = environment("SIGNOFF_TEMP")
-    try:
-        celsius = float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_TEMP {text!r} is not a number") from None
-    if not math.isfinite(celsius):
-        raise MeasurementError(f"SIGNOFF_TEMP {text!r} is not finite")
-    return celsius
+    return _number("SIGNOFF_TEMP")
+
+
+def bench_supply():
+    """The run's supply in V, from SIGNOFF_VDD."""
+    return _number("SIGNOFF_VDD")
 
 
 # ----------------------------------------------------------------------------

@@ -232,12 +232,13 @@ def read_quad(folder, if_hz):
 # Model parameters
 # ----------------------------------------------------------------------------
 
-def load_parameters(quad, temperature_c):
+def load_parameters(quad, temperature_c, vdd=3.3):
     """The load equation in the quad bench's mode, at its corner's process."""
-    return LoadParameters(temperature=temperature_c, if_mhz=quad.if_hz / 1e6, **quad.process)
+    return LoadParameters(temperature=temperature_c, if_mhz=quad.if_hz / 1e6, vdd=vdd,
+                          **quad.process)
 
 
-def model_parameters(transconductor, quad, nf_db, temperature_c):
+def model_parameters(transconductor, quad, nf_db, temperature_c, vdd=3.3):
     """Instance parameters of kakra_mixer.va at the bench corner."""
     if not (math.isfinite(nf_db) and nf_db > 0):
         raise MeasurementError(f"noise figure {nf_db} dB is not usable")
@@ -259,7 +260,7 @@ def model_parameters(transconductor, quad, nf_db, temperature_c):
     v_switch = quad.lo_pin_v / switching_ratio(quad.efficiency)
 
     # load against its equation at mid code, buffer from behind its filter
-    load = load_parameters(quad, temperature_c)
+    load = load_parameters(quad, temperature_c, vdd)
     load_scale = quad.load_ohm * abs(load_admittance(MID_CODE, load))
     filter_share = abs(filter_transfer(load))
 

@@ -10,11 +10,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kakra import fit
-from kakra.bench import (TEMP, VDD, assemble, bench_if_mhz, bench_temperature, environment,
-                         header, print_figures, run_command, run_ngspice, set_if_mode)
-from kakra.conv_bench import settled
+from kakra.bench import (TEMP, VDD, assemble, bench_if_mhz, bench_supply, bench_temperature,
+                         environment, header, print_figures, run_command, run_ngspice,
+                         set_if_mode)
 from kakra.errors import MeasurementError
-from kakra.netlist import EMITTERS, core_devices, quad_groups
+from kakra.netlist import EMITTERS, core_devices
 from kakra.noise import read_noise_dump
 from kakra.post_band import RF_MHZ as BAND_MHZ
 from kakra.post_band import band_gains, flatness_db
@@ -174,6 +174,7 @@ def main():
     header_text = header(Path(environment("SIGNOFF_HEADER")).read_text())
     netlist = environment("SIGNOFF_NETLIST")
     temperature_c = bench_temperature()
+    supply = bench_supply()
     osdi = root / OSDI_FILE
     if not osdi.is_file():
         raise MeasurementError(f"{osdi} is missing; `make model` builds it")
@@ -186,9 +187,7 @@ def main():
         return run_ngspice(text, folder / label, expect).parent
 
     def conv_run():
-        conv_deck = settled(deck(CONV_DECK), header_text, netlist, root,
-                            quad_groups(devices)[1], folder / "conv_settle", if_hz)
-        return transistors(conv_deck, "conv", DATA_FILE) / DATA_FILE
+        return transistors(deck(CONV_DECK), "conv", DATA_FILE) / DATA_FILE
 
     # block benches, transistor noise and conversion gain
     # The four runs share nothing, so they go side by side, each ngspice on
@@ -211,7 +210,8 @@ def main():
     cg_transistor = conversion_gain_db(read_wrdata(conv), conv, if_hz)
 
     # fit and model card
-    parameters = fit.model_parameters(transconductor, quad, noise["nf_dsb_db"], temperature_c)
+    parameters = fit.model_parameters(transconductor, quad, noise["nf_dsb_db"], temperature_c,
+                                      supply)
     predicted = fit.source_iip3_dbm(transconductor.g1, transconductor.g3, quad.p1, quad.p3)
     model_folder = folder / "model"
     model_folder.mkdir()
@@ -252,7 +252,7 @@ def main():
         "twotone_shift_db":   shift,
         "nf_model_db":        model_noise_db(runs),
         "nf_transistor_db":   noise["nf_dsb_db"],
-        "step_error_db":      model_steps(runs, fit.load_parameters(quad, temperature_c)),
+        "step_error_db":      model_steps(runs, fit.load_parameters(quad, temperature_c, supply)),
     }
     for mhz, result in intercepts.items():
         figures[f"iip3_{mhz}_dbm"] = result.iip3_dbm

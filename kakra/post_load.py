@@ -5,8 +5,9 @@
 import math
 import sys
 
-from kakra.bench import bench_temperature, deck_if_mhz
+from kakra.bench import bench_supply, bench_temperature, deck_if_mhz, echoed
 from kakra.errors import MeasurementError
+from kakra.fit import PROCESS
 from kakra.spectrum import run_post
 from kakra.trim import CODES, LoadParameters, gain_step_db
 
@@ -43,15 +44,19 @@ def read_table(path):
     return table
 
 
-def measure(folder, temperature=None):
+def measure(folder, temperature=None, supply=None):
     if temperature is None:
         temperature = bench_temperature()
+    if supply is None:
+        supply = bench_supply()
     if_mhz = deck_if_mhz(folder)
+    echoes = echoed(folder / "run.log", list(PROCESS.values()))
+    process = {name: echoes[echo] for name, echo in PROCESS.items()}
     table = read_table(folder / DATA_FILE)
     reference = table[MID_CODE][0]
     gain = [20 * math.log10(table[code][0] / reference) for code in CODES]
     steps = [gain[code] - gain[code + 1] for code in CODES[:-1]]
-    params = LoadParameters(temperature=temperature, if_mhz=if_mhz)
+    params = LoadParameters(temperature=temperature, if_mhz=if_mhz, vdd=supply, **process)
     error = max(abs(gain[code] - gain_step_db(code, params, reference=MID_CODE)) for code in CODES)
 
     figures = {

@@ -4,16 +4,18 @@
 """Conversion gain trim through the 4-bit IF load array.
 
 Each side of the IF load is RL in parallel with the node capacitance, the
-buffer input behind its filter resistor, the mode branch and four
-AC-coupled branches. Bit k is a branch of 2^k units (C_u toward the node,
-then R_u with its phase cap C_p across it) ending on an NMOS switch, with a
-pull-down on the inner node. An on bit closes the branch through R_on,k;
-an off bit leaves it on the drain capacitance, which still loads the node
-at 1 GHz. C_p gives an on unit the node's own phase at 1 GHz, so that a
-resistor corner scales every code alike. The mode branch, C_IF
-beside C_M and R_M, ends on a switch that is on in the 100 MHz mode and off
-in the 1 GHz mode. The IF signal current drives the node, so the gain
-follows 1/|Y(code)| at the mode's IF. Code 0 gives the highest gain.
+buffer input behind its filter resistor, C_IF, the mode branch and four
+trim branches. Bit k is a resistor R_k from each load node to a midpoint,
+and an sg13_hv_pmos switch joins the two midpoints. The midpoints are the
+differential IF's virtual ground, so per side an on switch is half its
+on-resistance to ground, and an off switch leaves each midpoint on its
+junction capacitance, which still loads the node at 1 GHz. C_IF and the
+mode branch (R_M with its own switch) are built the same way and are on in
+the 100 MHz mode. The switches' on-resistance follows temperature and
+supply, because their gate sits at a fixed fraction of vdd and their
+source at the load node's level. The IF signal current drives the node,
+so the gain follows 1/|Y(code)| at the mode's IF. Code 0 gives the highest
+gain.
 
 The trim measures the gain at the mid code, predicts every code from the
 model's gain step, applies the code nearest the target and measures it. A
@@ -41,11 +43,11 @@ LOAD_FILE = Path(__file__).resolve().parents[1] / "model" / "kakra_load.vams"
 PARAMETER = re.compile(r"^parameter\s+real\s+(\w+)\s*=\s*(\S+?)\s*"
                        r"(?:from\s*[\[(][^;]*[\])]\s*)?;\s*(?://.*)?$")
 LOAD_NAMES = ("r_load", "load_rsil", "load_tc1", "load_tc2", "rppd_typical", "rsil_typical",
-              "rhigh_typical", "rppd_sheet", "rsil_sheet", "rhigh_sheet", "cmim_scale", "c_unit",
-              "r_unit", "unit_tc1", "unit_tc2", "c_phase", "c_mid", "r_pulldown", "r_on0",
-              "r_on1", "r_on2", "r_on3", "c_drain0", "c_drain1", "c_drain2", "c_drain3", "c_if",
-              "c_mode", "r_mode", "c_mode_mid", "r_on_mode", "c_drain_mode", "c_node", "r_filter",
-              "g_buffer", "c_buffer")
+              "rhigh_typical", "rppd_sheet", "rsil_sheet", "rhigh_sheet", "cmim_scale", "r_bit0",
+              "r_bit1", "r_bit2", "r_bit3", "unit_tc1", "unit_tc2", "r_on0", "r_on1", "r_on2",
+              "r_on3", "ron_tc1", "ron_tc2", "ron_vc1", "ron_vc2", "ron_tvc", "c_off0", "c_off1",
+              "c_off2", "c_off3", "r_mode", "r_on_mode", "c_off_mode", "c_if", "r_on_cif",
+              "c_cif_off", "r_pulldown", "c_node", "r_filter", "g_buffer", "c_buffer")
 
 
 class TrimReadingError(MeasurementError):
@@ -104,14 +106,17 @@ class LoadParameters:
 
     The values come from the parameter file of the Verilog-A model. RL is
     rppd in series with rsil and rises about 21 % from -40 to 85 C, while the
-    rppd of the units, R_M and the filter moves about 2 %, so both follow
-    their own quadratic fit about 27 C (kit models, tt). The sheets and the
-    cmim scale take the resistors and capacitors from the typical process to
-    the part's; they stay typical unless a bench knows its corner's.
+    rppd of the trim branches, R_M and the filter moves about 2 %, so both
+    follow their own quadratic fit about 27 C (kit models, tt). The switch
+    on-resistance follows its own fit in temperature and supply about 27 C
+    and 3.3 V. The sheets and the cmim scale take the resistors and
+    capacitors from the typical process to the part's; they stay typical
+    unless a bench knows its corner's.
     """
 
     temperature:  float = 27.0
     if_mhz:       float = IF_MODES[0]
+    vdd:          float = 3.3
     r_load:       float = _shared("r_load")
     load_rsil:    float = _shared("load_rsil")
     load_tc:      tuple = _shared("load_tc1", "load_tc2")
@@ -119,20 +124,18 @@ class LoadParameters:
     rsil_sheet:   float = _shared("rsil_sheet")
     rhigh_sheet:  float = _shared("rhigh_sheet")
     cmim_scale:   float = _shared("cmim_scale")
-    c_unit:       float = _shared("c_unit")
-    r_unit:       float = _shared("r_unit")
+    r_bit:        tuple = _shared("r_bit0", "r_bit1", "r_bit2", "r_bit3")
     unit_tc:      tuple = _shared("unit_tc1", "unit_tc2")
-    c_phase:      float = _shared("c_phase")
-    c_mid:        float = _shared("c_mid")
-    r_pulldown:   float = _shared("r_pulldown")
     r_on:         tuple = _shared("r_on0", "r_on1", "r_on2", "r_on3")
-    c_drain:      tuple = _shared("c_drain0", "c_drain1", "c_drain2", "c_drain3")
-    c_if:         float = _shared("c_if")
-    c_mode:       float = _shared("c_mode")
+    ron_drift:    tuple = _shared("ron_tc1", "ron_tc2", "ron_vc1", "ron_vc2", "ron_tvc")
+    c_off:        tuple = _shared("c_off0", "c_off1", "c_off2", "c_off3")
     r_mode:       float = _shared("r_mode")
-    c_mode_mid:   float = _shared("c_mode_mid")
     r_on_mode:    float = _shared("r_on_mode")
-    c_drain_mode: float = _shared("c_drain_mode")
+    c_off_mode:   float = _shared("c_off_mode")
+    c_if:         float = _shared("c_if")
+    r_on_cif:     float = _shared("r_on_cif")
+    c_cif_off:    float = _shared("c_cif_off")
+    r_pulldown:   float = _shared("r_pulldown")
     c_node:       float = _shared("c_node")
     r_filter:     float = _shared("r_filter")
     g_buffer:     float = _shared("g_buffer")
@@ -144,6 +147,8 @@ class LoadParameters:
             built = " and ".join(f"{value:g}" for value in IF_MODES)
             raise ValueError(f"IF mode {mode!r} MHz is not built; the modes are {built} MHz")
         object.__setattr__(self, "if_mhz", float(mode))
+        if not (isinstance(self.vdd, numbers.Real) and 2.5 <= self.vdd <= 4.0):
+            raise ValueError(f"supply {self.vdd!r} V is outside 2.5 to 4.0 V")
 
     @property
     def frequency(self):
@@ -182,21 +187,26 @@ def _drift(coefficients, celsius):
 
 
 def _process(params):
-    """Resistors and cmim at the part's process and temperature."""
+    """Resistors, cmim and switches at the part's process, temperature and
+    supply."""
     rppd = params.rppd_sheet / _TYPICAL["rppd"]
     rsil = params.rsil_sheet / _TYPICAL["rsil"]
     rppd_drift = rppd * _drift(params.unit_tc, params.temperature)
+    warm = params.temperature - 27.0
+    supply = params.vdd - 3.3
+    tc1, tc2, vc1, vc2, tvc = params.ron_drift
+    switch = math.exp(tc1 * warm + tc2 * warm**2 + vc1 * supply + vc2 * supply**2
+                      + tvc * warm * supply)
     return {
         "r_load":     params.r_load * ((1 - params.load_rsil) * rppd + params.load_rsil * rsil)
                       * _drift(params.load_tc, params.temperature),
-        "r_unit":     params.r_unit * rppd_drift,
+        "r_bit":      [value * rppd_drift for value in params.r_bit],
+        "r_on":       [value * switch for value in params.r_on],
         "r_mode":     params.r_mode * rppd_drift,
+        "r_on_mode":  params.r_on_mode * switch,
         "r_filter":   params.r_filter * rppd_drift,
         "r_pulldown": params.r_pulldown * params.rhigh_sheet / _TYPICAL["rhigh"],
-        "c_unit":     params.c_unit * params.cmim_scale,
-        "c_phase":    params.c_phase * params.cmim_scale,
         "c_if":       params.c_if * params.cmim_scale,
-        "c_mode":     params.c_mode * params.cmim_scale,
     }
 
 
@@ -204,25 +214,11 @@ def _buffer_input(params, omega):
     return params.g_buffer + 1j * omega * params.c_buffer
 
 
-def _mode_branch(params, values, omega):
-    """Admittance of C_IF beside C_M and R_M, down to the mode switch.
-
-    The node between C_M and R_M and the switch drain are solved with the
-    IF node at 1 V."""
-    if params.mode_on:
-        switch = 1 / params.r_on_mode
-    else:
-        switch = 1 / values["r_pulldown"] + 1j * omega * params.c_drain_mode
-    c_if = 1j * omega * values["c_if"]
-    c_mode = 1j * omega * values["c_mode"]
-    g_mode = 1 / values["r_mode"]
-
-    middle = c_mode + 1j * omega * params.c_mode_mid + g_mode
-    drain = c_if + g_mode + switch
-    determinant = middle * drain - g_mode**2
-    v_middle = (c_mode * drain + g_mode * c_if) / determinant
-    v_drain = (middle * c_if + g_mode * c_mode) / determinant
-    return c_if * (1 - v_drain) + c_mode * (1 - v_middle)
+def _midpoint_branch(resistor, r_on, c_off, on, omega):
+    """Admittance of a resistor to a midpoint that an on switch ties to the
+    other side's, per side: half the on-resistance, beside the junction."""
+    midpoint = 1j * omega * c_off + (2 / r_on if on else 0)
+    return 1 / (resistor + 1 / midpoint)
 
 
 def load_admittance(code, params):
@@ -235,19 +231,19 @@ def load_admittance(code, params):
     admittance = 1 / values["r_load"] + 1j * omega * params.c_node
     admittance += 1 / (values["r_filter"] + 1 / _buffer_input(params, omega))
 
+    # C_IF and the mode branch
+    on = params.mode_on
+    c_if_node = (1j * omega * params.c_cif_off + 1 / values["r_pulldown"]
+                 + (2 / params.r_on_cif if on else 0))
+    admittance += 1 / (1 / (1j * omega * values["c_if"]) + 1 / c_if_node)
+    admittance += _midpoint_branch(values["r_mode"], values["r_on_mode"], params.c_off_mode, on,
+                                   omega)
+
     # trim branches
     for bit in range(BITS):
-        units = 2 ** bit
-        if code >> bit & 1:
-            switch = params.r_on[bit]
-        else:
-            switch = 1 / (1j * omega * params.c_drain[bit])
-        unit = 1 / (units / values["r_unit"] + 1j * omega * units * values["c_phase"])
-        inner = (1 / values["r_pulldown"] + 1j * omega * units * params.c_mid
-                 + 1 / (unit + switch))
-        admittance += 1 / (1 / (1j * omega * units * values["c_unit"]) + 1 / inner)
-
-    return admittance + _mode_branch(params, values, omega)
+        admittance += _midpoint_branch(values["r_bit"][bit], values["r_on"][bit],
+                                       params.c_off[bit], code >> bit & 1, omega)
+    return admittance
 
 
 def filter_transfer(params):

@@ -7,9 +7,7 @@ from pathlib import Path
 
 from kakra.bench import (assemble, bench_if_mhz, environment, header, run_command, run_ngspice,
                          set_if_mode, set_trim_code)
-from kakra.conv_bench import settled
 from kakra.errors import MeasurementError
-from kakra.netlist import core_devices, quad_groups
 from kakra.post_conv import DATA_FILE, conversion_gain_db
 from kakra.spectrum import read_wrdata
 from kakra.trim import LoadParameters, trim
@@ -27,18 +25,10 @@ def main():
     header_text = Path(environment("SIGNOFF_HEADER")).read_text()
     netlist = environment("SIGNOFF_NETLIST")
     deck = set_if_mode((root / DECK).read_text(), if_mhz)
-    _, sides = quad_groups(core_devices(netlist))
-
-    # The trim units carry no DC, so the loads' switched DC does not depend
-    # on the code and one settling run serves each temperature and supply.
-    starts = {}
 
     def gain(code, temp_c, vdd, label):
         corner = header(header_text, temp_c, vdd)
-        if (temp_c, vdd) not in starts:
-            starts[temp_c, vdd] = settled(deck, corner, netlist, root, sides,
-                                          folder / f"settle_{label}", if_mhz * 1e6)
-        text = assemble(set_trim_code(starts[temp_c, vdd], code), corner, netlist, root)
+        text = assemble(set_trim_code(deck, code), corner, netlist, root)
         path = run_ngspice(text, folder / label, DATA_FILE)
         return conversion_gain_db(read_wrdata(path), path, if_mhz * 1e6)
 

@@ -5,27 +5,19 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// One branch of the trim array: units in parallel (C*units toward the node,
-// then R/units beside the phase caps C_p*units) to the switch drain, which
-// is r_on when the bit is set and the drain capacitance when it is not. The
-// inner node has its pull-down.
-`define TRIM_BRANCH(node, inner, drain, units, bit, r_on, c_drain) \
-    I(node, inner)  <+ (units) * c_unit_t * ddt(V(node, inner)); \
-    I(inner, gnd)   <+ V(inner, gnd) / r_pulldown_t + (units) * c_mid * ddt(V(inner, gnd)); \
-    I(inner, drain) <+ (units) * (V(inner, drain) / r_unit_t + c_phase_t * ddt(V(inner, drain))); \
-    I(drain, gnd)   <+ (bit) * V(drain, gnd) / (r_on) + ddt((1 - (bit)) * (c_drain) * V(drain, gnd));
+// One trim or mode branch of one side: a resistor from the node to its
+// midpoint, which carries its switch's junction. The switch itself joins
+// the two sides' midpoints and is written once for both.
+`define MIDPOINT_BRANCH(node, midpoint, resistor, c_off) \
+    I(node, midpoint) <+ V(node, midpoint) / (resistor); \
+    I(midpoint, gnd)  <+ (c_off) * ddt(V(midpoint, gnd));
 
-// One side of the IF node: RL and the node capacitance, the mode branch
-// (C_IF beside C_M and R_M, on a switch that is on in the 100 MHz mode) and
-// the filter resistor to the buffer input.
-`define LOAD_NODE(node, mode_mid, mode_drain, base) \
-    I(node, gnd) <+ V(node, gnd) / r_load_t + c_node * ddt(V(node, gnd)); \
-    I(node, mode_drain)     <+ c_if_t * ddt(V(node, mode_drain)); \
-    I(node, mode_mid)       <+ c_mode_t * ddt(V(node, mode_mid)); \
-    I(mode_mid, gnd)        <+ c_mode_mid * ddt(V(mode_mid, gnd)); \
-    I(mode_mid, mode_drain) <+ V(mode_mid, mode_drain) / r_mode_t; \
-    I(mode_drain, gnd) <+ V(mode_drain, gnd) * ((1 - mode) / r_on_mode + mode / r_pulldown_t) \
-                          + ddt(mode * c_drain_mode * V(mode_drain, gnd)); \
+// One side of the IF node: RL and the node capacitance, C_IF toward its
+// switched inner node, and the filter resistor to the buffer input.
+`define LOAD_NODE(node, cif, base) \
+    I(node, gnd)  <+ V(node, gnd) / r_load_t + c_node * ddt(V(node, gnd)); \
+    I(node, cif)  <+ c_if_t * ddt(V(node, cif)); \
+    I(cif, gnd)   <+ V(cif, gnd) / r_pulldown_t + c_cif_off * ddt(V(cif, gnd)); \
     I(node, base) <+ V(node, base) / r_filter_t; \
     I(base, gnd)  <+ g_buffer * V(base, gnd) + c_buffer * ddt(V(base, gnd));
 
@@ -38,9 +30,8 @@ electrical rf_p, rf_n, lo_p, lo_n, if_p, if_n, trim0, trim1, trim2, trim3, ifsel
 // internal nodes
 electrical rf_filtered;
 electrical load_p, load_n, base_p, base_n;
-electrical mode_mid_p, mode_drain_p, mode_mid_n, mode_drain_n;
-electrical inner_p0, inner_p1, inner_p2, inner_p3, drain_p0, drain_p1, drain_p2, drain_p3;
-electrical inner_n0, inner_n1, inner_n2, inner_n3, drain_n0, drain_n1, drain_n2, drain_n3;
+electrical cif_p, cif_n, mode_p, mode_n;
+electrical mid_p0, mid_p1, mid_p2, mid_p3, mid_n0, mid_n1, mid_n2, mid_n3;
 
 // ----------------------------------------------------------------------------
 // Fitted at each corner
@@ -69,8 +60,8 @@ parameter real r_iref       = 14e3     from (0:inf);   // reference pin
 
 parameter real bit_width    = 0.05     from (0:inf);   // trim and mode pin decision width, V
 
-real offset, rppd, rsil, rppd_t, r_load_t, r_unit_t, r_mode_t, r_filter_t, r_pulldown_t;
-real c_unit_t, c_phase_t, c_if_t, c_mode_t, bit0, bit1, bit2, bit3, mode;
+real offset, supply, rppd, rsil, rppd_t, r_load_t, r_mode_t, r_filter_t, r_pulldown_t;
+real switch_t, c_if_t, bit0, bit1, bit2, bit3, mode;
 real x, i_rf, lo_switch, v_base, v_open;
 
 analog begin
@@ -84,21 +75,21 @@ analog begin
     // IF mode from its pin, 1 in the 1 GHz mode
     mode = 0.5 * (1 + tanh((V(ifsel, gnd) - 0.5 * V(vdd, gnd)) / bit_width));
 
-    // resistors and cmim at the part's process, drift about 27 C
+    // resistors, cmim and switches at the part's process, drift about 27 C
+    // and 3.3 V
     offset       = $temperature - `P_CELSIUS0 - 27.0;
+    supply       = V(vdd, gnd) - 3.3;
     rppd         = rppd_sheet / rppd_typical;
     rsil         = rsil_sheet / rsil_typical;
     r_load_t     = r_load * ((1 - load_rsil) * rppd + load_rsil * rsil)
                    * (1 + load_tc1 * offset + load_tc2 * offset * offset);
     rppd_t       = rppd * (1 + unit_tc1 * offset + unit_tc2 * offset * offset);
-    r_unit_t     = r_unit * rppd_t;
     r_mode_t     = r_mode * rppd_t;
     r_filter_t   = r_filter * rppd_t;
     r_pulldown_t = r_pulldown * rhigh_sheet / rhigh_typical;
-    c_unit_t     = c_unit * cmim_scale;
-    c_phase_t    = c_phase * cmim_scale;
+    switch_t     = exp(ron_tc1 * offset + ron_tc2 * offset * offset + ron_vc1 * supply
+                       + ron_vc2 * supply * supply + ron_tvc * offset * supply);
     c_if_t       = c_if * cmim_scale;
-    c_mode_t     = c_mode * cmim_scale;
 
     // RF input, pole and input noise
     // rf_filtered is a unit-conductance node, so its voltage is the RF input
@@ -118,19 +109,29 @@ analog begin
     I(load_p, gnd) <+  load_scale * i_rf * lo_switch;
     I(load_n, gnd) <+ -load_scale * i_rf * lo_switch;
 
-    // IF load, side p
-    `LOAD_NODE(load_p, mode_mid_p, mode_drain_p, base_p)
-    `TRIM_BRANCH(load_p, inner_p0, drain_p0, 1, bit0, r_on0, c_drain0)
-    `TRIM_BRANCH(load_p, inner_p1, drain_p1, 2, bit1, r_on1, c_drain1)
-    `TRIM_BRANCH(load_p, inner_p2, drain_p2, 4, bit2, r_on2, c_drain2)
-    `TRIM_BRANCH(load_p, inner_p3, drain_p3, 8, bit3, r_on3, c_drain3)
+    // IF load, both sides
+    `LOAD_NODE(load_p, cif_p, base_p)
+    `LOAD_NODE(load_n, cif_n, base_n)
+    I(cif_p, cif_n) <+ (1 - mode) * V(cif_p, cif_n) / r_on_cif;
 
-    // IF load, side n
-    `LOAD_NODE(load_n, mode_mid_n, mode_drain_n, base_n)
-    `TRIM_BRANCH(load_n, inner_n0, drain_n0, 1, bit0, r_on0, c_drain0)
-    `TRIM_BRANCH(load_n, inner_n1, drain_n1, 2, bit1, r_on1, c_drain1)
-    `TRIM_BRANCH(load_n, inner_n2, drain_n2, 4, bit2, r_on2, c_drain2)
-    `TRIM_BRANCH(load_n, inner_n3, drain_n3, 8, bit3, r_on3, c_drain3)
+    // mode branch, on in the 100 MHz mode
+    `MIDPOINT_BRANCH(load_p, mode_p, r_mode_t, c_off_mode)
+    `MIDPOINT_BRANCH(load_n, mode_n, r_mode_t, c_off_mode)
+    I(mode_p, mode_n) <+ (1 - mode) * V(mode_p, mode_n) / (r_on_mode * switch_t);
+
+    // trim array
+    `MIDPOINT_BRANCH(load_p, mid_p0, r_bit0 * rppd_t, c_off0)
+    `MIDPOINT_BRANCH(load_n, mid_n0, r_bit0 * rppd_t, c_off0)
+    I(mid_p0, mid_n0) <+ bit0 * V(mid_p0, mid_n0) / (r_on0 * switch_t);
+    `MIDPOINT_BRANCH(load_p, mid_p1, r_bit1 * rppd_t, c_off1)
+    `MIDPOINT_BRANCH(load_n, mid_n1, r_bit1 * rppd_t, c_off1)
+    I(mid_p1, mid_n1) <+ bit1 * V(mid_p1, mid_n1) / (r_on1 * switch_t);
+    `MIDPOINT_BRANCH(load_p, mid_p2, r_bit2 * rppd_t, c_off2)
+    `MIDPOINT_BRANCH(load_n, mid_n2, r_bit2 * rppd_t, c_off2)
+    I(mid_p2, mid_n2) <+ bit2 * V(mid_p2, mid_n2) / (r_on2 * switch_t);
+    `MIDPOINT_BRANCH(load_p, mid_p3, r_bit3 * rppd_t, c_off3)
+    `MIDPOINT_BRANCH(load_n, mid_n3, r_bit3 * rppd_t, c_off3)
+    I(mid_p3, mid_n3) <+ bit3 * V(mid_p3, mid_n3) / (r_on3 * switch_t);
 
     // IF buffer from behind its filter into the output pins
     v_base = V(base_p, base_n);
