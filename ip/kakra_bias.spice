@@ -60,8 +60,8 @@ XCP vgp vdd cap_cmim w=36.5u l=36.5u             $ 2 pF
 * voltage near -I_c R_b and leaves the rest of the supply to the tail.
 XRA1 vdd la gnd rppd w=1u l=2.6u                 $ 738 ohm
 XRA2 la xlev gnd rsil w=0.5u l=52u               $ 718 ohm
-XRB1 xlev lb gnd rppd w=1u l=2.06u               $ 599 ohm
-XRB2 lb locm gnd rsil w=0.5u l=41.5u             $ 577 ohm
+XRB1 xlev lb gnd rppd w=1u l=2.41u               $ 700 ohm
+XRB2 lb locm gnd rsil w=0.5u l=48.6u             $ 676 ohm
 XMN3 locm iref gnd gnd sg13_hv_nmos w=32u l=4u ng=16 as=6.8p ad=6.8p ps=45.6u pd=45.6u $ I_c, 200 uA
 XCL locm gnd cap_cmim w=36.5u l=36.5u            $ 2 pF
 XQD xlev xlev vbgm gnd npn13G2 Nx=1
