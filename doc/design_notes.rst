@@ -312,7 +312,7 @@ to 152 uA.
 ============
 
 The core (transconductor, injection pair and quad) is drawn by
-layout/kakra_core.tcl and built by ``make layout``. It is 66.6 by 39.2 um.
+layout/kakra_core.tcl and built by ``make layout``. It is 66.6 by 40.1 um.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +337,7 @@ layout/kakra_core.tcl and built by ``make layout``. It is 66.6 by 39.2 um.
        line, lo_p below row 0 and lo_n above row 1, both lines of the same
        length
    * - tail
-     - a 1.5 um Metal2 bus through the eight rppd feet, centred on the
+     - a 2.0 um Metal2 bus through the eight rppd feet, centred on the
        pin at x = 0, so that both halves carry 3 mA over the same length.
        The rppd guard rings stay on the gnd bus. In the second release's
        extraction the bus carries 13.1 fF, almost all of it to ground
@@ -413,6 +413,341 @@ With mismatch the LO wiring makes no visible difference. The ten-sample run
 (``signoff sim signoff/kakra.toml conv --corner tt --samples 10``, extracted
 core of commit c9e789b, before trim) reads a worst LO leakage of -43.5 dBm,
 against -43.6 dBm in section 2.
+
+4.2 Current ratings
+-------------------
+
+Every track and via of the core that carries DC is sized for its current at
+85 C by the DC current densities of the kit's technology LEF for SG13G2,
+which gives them without a temperature. They are 1 mA/um
+on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, and 0.4 mA
+a cut on Via1 to Via4. The LEF gives no figure for Cont. Every contact of
+the core is inside a kit cell, and none is rated here. The core uses no
+TopMetal.
+
+The currents are the design's DC currents with margin, not measured ones:
+6.0 mA of tail, 3.0 mA a side in the transconductor (0.75 mA an instance),
+up to 1.5 mA a side of injection (about 1.43 mA at 85 C, 0.115 mA a finger)
+and up to 1.7 mA a side in the quad. A switched quad pair can put its whole
+side current through one device. The two instances of a device sit between
+the same nets, so each instance leg and each row tap carries half of it,
+0.85 mA. Along a track the current at each point is the sum of the feeds
+and loads on one side of it. On the emitter tracks that sum is at most
+0.75 mA (injection 1.3 to 1.5 mA, quad 1.5 to 1.7 mA). It would reach
+about 1.7 mA only if one row tap took a whole side. The IF pins sit on
+the upper IF track between the swaps (x = -1.6 and 1.6 um), so that the
+track carries at most one instance's current on either side of a pin. Base
+and LO lines carry base current only and are left at their drawn widths.
+
+The table below lists each DC-carrying track and via with its largest
+current. It was made by hand from the drawing and the LEF figures, and no
+tool checked current density.
+
+.. list-table::
+   :header-rows: 1
+
+   * - track or via
+     - net
+     - current (mA)
+     - width or cuts
+     - rating (mA)
+     - passes
+   * - tail bus, Metal2, each half
+     - tail
+     - 3.0
+     - 2.0 um
+     - 4.0
+     - yes
+   * - gm rppd heads, Via1 (kit cell)
+     - xgm_em_*, tail
+     - 0.75
+     - 5 cuts
+     - 2.0
+     - yes
+   * - gm emitter lead, Metal2
+     - xgm_em_*
+     - 0.75
+     - 1.0 um
+     - 2.0
+     - yes
+   * - gm collector strip at a leg, Metal1 (kit cell)
+     - em_p, em_n
+     - 0.375
+     - 0.44 um
+     - 0.44
+     - yes
+   * - gm collector leg, Via1
+     - em_p, em_n
+     - 0.375
+     - 2 cuts
+     - 0.8
+     - yes
+   * - gm collector leg, Metal2
+     - em_p, em_n
+     - 0.375
+     - 0.3 um
+     - 0.6
+     - yes
+   * - gm collector leg, Via2
+     - em_p, em_n
+     - 0.375
+     - 2 cuts
+     - 0.8
+     - yes
+   * - emitter tracks, Metal3
+     - em_p, em_n
+     - 0.75
+     - 0.5 um
+     - 1.0
+     - yes
+   * - emitter track swap, Metal2
+     - em_p
+     - 0.75
+     - 0.45 um
+     - 0.9
+     - yes
+   * - emitter track swap, Via2
+     - em_p
+     - 0.75
+     - 3 cuts
+     - 1.2
+     - yes
+   * - injection drain tracks, Metal3
+     - em_p, em_n
+     - 1.15
+     - 0.7 um
+     - 1.4
+     - yes
+   * - drain track swap, Metal4
+     - em_p
+     - 0.69
+     - 0.5 um
+     - 1.0
+     - yes
+   * - drain track swap, Via3
+     - em_p
+     - 0.69
+     - 3 cuts
+     - 1.2
+     - yes
+   * - drain drop to the emitter track, Metal4
+     - em_p, em_n
+     - 1.5
+     - 0.8 um
+     - 1.6
+     - yes
+   * - drain drop, Via3 at each end
+     - em_p, em_n
+     - 1.5
+     - 4 cuts
+     - 1.6
+     - yes
+   * - finger drain and source legs, Metal2
+     - em, src
+     - 0.115
+     - 0.2 um
+     - 0.4
+     - yes
+   * - finger legs, Via2
+     - em, src
+     - 0.115
+     - 1 cut
+     - 0.4
+     - yes
+   * - finger drain and source, Via1 (kit cell)
+     - em, src
+     - 0.115
+     - 5 cuts
+     - 2.0
+     - yes
+   * - source tracks, Metal3
+     - xinj_src_p, xinj_src_n
+     - 1.38
+     - 0.8 um
+     - 1.6
+     - yes
+   * - source track swap, Metal4
+     - xinj_src_p
+     - 0.69
+     - 0.8 um
+     - 1.6
+     - yes
+   * - source track swap, Via3
+     - xinj_src_p
+     - 0.69
+     - 4 cuts
+     - 1.6
+     - yes
+   * - source rppd leads, Metal2, both ends
+     - src, vdd
+     - 1.5
+     - 0.8 um
+     - 1.6
+     - yes
+   * - source rppd leads, Via2, both ends
+     - src, vdd
+     - 1.5
+     - 4 cuts
+     - 1.6
+     - yes
+   * - source rppd heads, Via1 (kit cell)
+     - src, vdd
+     - 1.5
+     - 5 cuts
+     - 2.0
+     - yes
+   * - vdd bus, Metal3, each half
+     - vdd
+     - 1.5
+     - 1.6 um
+     - 3.2
+     - yes
+   * - quad collector pad, Metal1
+     - if_p, if_n
+     - 0.85
+     - 1.12 um
+     - 1.12
+     - yes
+   * - quad collector strip outside the pad, Metal1 (kit cell)
+     - if_p, if_n
+     - 0.14
+     - 0.24 um
+     - 0.24
+     - yes
+   * - quad collector leg, Via1
+     - if_p, if_n
+     - 0.85
+     - 3 cuts
+     - 1.2
+     - yes
+   * - quad collector leg, Metal2
+     - if_p, if_n
+     - 0.85
+     - 0.5 um
+     - 1.0
+     - yes
+   * - quad collector leg, Via2
+     - if_p, if_n
+     - 0.85
+     - 3 cuts
+     - 1.2
+     - yes
+   * - IF tracks, Metal3
+     - if_p, if_n
+     - 0.85
+     - 0.5 um
+     - 1.0
+     - yes
+   * - IF track swaps, Metal2
+     - if_p, if_n
+     - 0.85
+     - 0.45 um
+     - 0.9
+     - yes
+   * - IF track swaps, Via2
+     - if_p, if_n
+     - 0.85
+     - 3 cuts
+     - 1.2
+     - yes
+   * - quad emitter joins, Metal2
+     - em_p, em_n
+     - 0.85
+     - 0.6 um
+     - 1.2
+     - yes
+   * - quad emitter taps, Via2 and Via3
+     - em_p, em_n
+     - 0.85
+     - 3 cuts each
+     - 1.2
+     - yes
+   * - quad emitter tap risers, Metal4
+     - em_p, em_n
+     - 0.85
+     - 0.5 um
+     - 1.0
+     - yes
+
+Before this sizing the tail bus was 1.5 um, every leg and swap had one cut,
+the drain drop was one Via3 cut at 1.3 mA, the injection and source tracks
+were 0.5 um, the source rppd leads 0.3 and 0.5 um and the vdd bus 0.8 um,
+and the IF pins sat at the ends of the lower IF track, next to 1.7 mA of
+track.
+
+The sizing adds wiring capacitance, mostly on the emitter nodes. The table
+below gives the whole wiring capacitance of each net, from the extraction
+of ``signoff run signoff/kakra_core.toml`` on the unchanged drawing (run
+D1) and on the sized drawing (run D2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - run D1 (fF)
+     - run D2 (fF)
+   * - if_p, if_n
+     - 4.49, 4.51
+     - 5.13, 5.30
+   * - em_p, em_n
+     - 31.00, 30.94
+     - 32.84, 32.50
+   * - lo_p, lo_n
+     - 5.68, 5.65
+     - 5.74, 5.74
+   * - base_p, base_n
+     - 10.33, 10.27
+     - 10.32, 10.25
+   * - if_p to if_n
+     - 1.19
+     - 1.50
+   * - em_p to em_n
+     - 7.38
+     - 7.87
+
+The injection tracks keep their 0.8 um gap and their outer edges, so that
+the wider tracks add little em_p to em_n coupling and nothing to the LO
+lines. The IF nets and the emitter nodes are less even than before (0.17
+and 0.34 fF), because the swap's lower path, which now has three cuts at
+each end, belongs to if_n at two of the three IF swaps and to em_p at the
+single emitter swap.
+
+The figures below are from
+``signoff sim signoff/kakra.toml conv --corner tt --samples 0`` (extracted
+core, before trim, no mismatch) on both drawings, and from the core bench
+of the two sign-off runs. The operating point did not move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run D1
+     - run D2
+   * - cg_db at tt, 100 MHz IF (dB)
+     - 8.265
+     - 8.250
+   * - cg_db at tt, 1 GHz IF (dB)
+     - 8.149
+     - 8.124
+   * - LO leakage at the IF port at tt, 100 MHz IF (dBm)
+     - -104.1
+     - -84.3
+   * - LO leakage at the IF port at tt, 1 GHz IF (dBm)
+     - -100.5
+     - -78.9
+   * - gm, injection and quad current (mA)
+     - 3.013, 1.301, 1.719
+     - 3.013, 1.301, 1.719
+   * - emitter node, load node (V)
+     - 1.609, 2.291
+     - 1.609, 2.291
+   * - core bench cg_db at tt, slow, fast (dB)
+     - 8.266, 8.062, 8.186
+     - 8.252, 8.047, 8.172
+
+The LO leakage without mismatch follows the new unevenness of the IF and
+emitter nets. It stays far below the -35 dBm limit and below the worst
+of ten mismatch samples at tt (-50.9 dBm), which were not run again.
 
 5 Model
 =======

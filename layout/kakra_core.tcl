@@ -28,6 +28,18 @@ proc wire {layer w x1 y1 x2 y2} {
 # One via cut area (0.2 um square, one cut) at (x, y).
 proc cut {via x y} { rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 
+# Array of nx by ny cuts at (x, y). Magic fills the via area with 0.19 um
+# cuts at 0.41 um pitch; both metals run 0.05 um past it in x for V*.c1.
+proc vias {via x y nx ny} {
+    set hx [expr {(0.41 * $nx - 0.21) / 2}]
+    set hy [expr {(0.41 * $ny - 0.21) / 2}]
+    set m [string index $via end]
+    foreach layer [list metal$m metal[expr {$m + 1}]] {
+        rect $layer [expr {$x - $hx - 0.05}] [expr {$y - $hy}] [expr {$x + $hx + 0.05}] [expr {$y + $hy}]
+    }
+    rect $via [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
 # Via stack from metal $from to metal $to with 0.4 um landing pads between.
 proc stack {x y from to} {
     for {set m $from} {$m < $to} {incr m} {
@@ -36,18 +48,21 @@ proc stack {x y from to} {
     }
 }
 
-# Two tracks at yl and yu swap over at x0: the net on the lower left goes on
-# to the upper right in $top, the other drops through $low and $via under it.
-proc swap {x0 yl yu top low via} {
-    box [g [expr {$x0 - 0.8}]] [g [expr {$yl - 0.25}]] [g [expr {$x0 + 0.8}]] [g [expr {$yu + 0.25}]]
+# Two tracks at yl and yu, w wide, swap over at x0: the net on the lower left
+# goes on to the upper right in $top, the other drops through $low (wl wide)
+# and arrays of nx by ny $via cuts under it.
+proc swap {x0 yl yu top low via {w 0.5} {wl 0.3} {nx 1} {ny 1}} {
+    set e [expr {max(0.8, $w / 2 + 0.25)}]
+    set d [expr {$e + max(0.2, 0.205 * $nx - 0.055)}]
+    box [g [expr {$x0 - $e}]] [g [expr {$yl - $w / 2}]] [g [expr {$x0 + $e}]] [g [expr {$yu + $w / 2}]]
     erase $top
-    wire $top 0.5 [expr {$x0 - 0.8}] $yl [expr {$x0 - 0.25}] $yl
-    wire $top 0.5 $x0 $yl $x0 $yu
-    wire $top 0.5 [expr {$x0 + 0.25}] $yu [expr {$x0 + 0.8}] $yu
-    cut $via [expr {$x0 - 1.0}] $yu
-    cut $via [expr {$x0 + 1.0}] $yl
-    wire $low 0.3 [expr {$x0 - 1.0}] $yu [expr {$x0 - 1.0}] $yl
-    wire $low 0.3 [expr {$x0 - 1.0}] $yl [expr {$x0 + 1.0}] $yl
+    wire $top $w [expr {$x0 - $e}] $yl $x0 $yl
+    wire $top $w $x0 $yl $x0 $yu
+    wire $top $w $x0 $yu [expr {$x0 + $e}] $yu
+    wire $low $wl [expr {$x0 - $d}] $yu [expr {$x0 - $d}] $yl
+    wire $low $wl [expr {$x0 - $d}] $yl [expr {$x0 + $d}] $yl
+    vias $via [expr {$x0 - $d}] $yu $nx $ny
+    vias $via [expr {$x0 + $d}] $yl $nx $ny
 }
 
 # Track of a net: side p on the upper track left of the centre, lower right.
@@ -102,7 +117,7 @@ load kakra_core
 set base_yl -3.6;  set base_yu -2.0
 set em_yl    2.3;  set em_yu    4.1
 set gm_edge  28.675
-set tail_y  -6.945
+set tail_y  -7.195
 
 for {set k 0} {$k < 8} {incr k} {
     set cx [expr {($k - 3.5) * 7.65}]
@@ -117,23 +132,23 @@ for {set k 0} {$k < 8} {incr k} {
         set yb [track $side $x $base_yl $base_yu]
         wire metal2 0.3 $x -1.19 $x $yb
         cut via2 $x $yb
-        cut via1 $x 1.24                             ;# collector strip
-        set ye [track $side $x $em_yl $em_yu]
-        wire metal2 0.3 $x 1.29 $x $ye
-        cut via2 $x $ye
+        set xc [expr {$x - 0.15 * $dx / abs($dx)}]
+        set ye [track $side $xc $em_yl $em_yu]
+        vias via1 $xc 1.24 2 1                       ;# collector strip
+        wire metal2 0.3 $xc 1.24 $xc $ye
+        vias via2 $xc $ye 2 1
     }
 }
 foreach y [list $base_yl $base_yu $em_yl $em_yu] {
     wire metal3 0.5 -$gm_edge $y $gm_edge $y
 }
 swap 0 $base_yl $base_yu metal3 metal2 via2
-swap 0 $em_yl $em_yu metal3 metal2 via2
+swap 0 $em_yl $em_yu metal3 metal2 via2 0.5 0.45 1 3
 wire metal1 0.6 -33 -7.35 33 -7.35                   ;# gnd bus over the rppd rings
 
 # Tail bus on Metal2 through the rppd feet, its top edge flush with theirs to
-# keep it off the resistor bodies. Each half carries 3 mA into the centre pin
-# and the kit allows 2 mA/um on Metal2, so the bus is 1.5 um wide.
-wire metal2 1.5 -26.775 $tail_y 26.775 $tail_y
+# keep it off the resistor bodies. Each half carries 3 mA into the centre pin.
+wire metal2 2.0 -26.775 $tail_y 26.775 $tail_y
 
 # ----------------------------------------------------------------------------
 # Quad: 2 x 4 Nx 1 npn13G2 at 5.8 um, rings shared, row 1 flipped so that
@@ -150,12 +165,17 @@ foreach c {0 1 2 3} {
     set x [expr {($c - 1.5) * 5.8}]
     place npn13g2_nx1 $x $q0
     place npn13g2_nx1 $x $q1 v
-    cut via1 $x [expr {$q0 + 1.13}]                  ;# collectors to the
-    wire metal2 0.3 $x [expr {$q0 + 1.18}] $x $if_yl ;# nearer IF track
-    cut via2 $x $if_yl
-    cut via1 $x [expr {$q1 - 1.13}]
-    wire metal2 0.3 $x [expr {$q1 - 1.18}] $x $if_yu
-    cut via2 $x $if_yu
+    # Collectors to the nearer IF track, three cuts a via. The Via1 row sits on
+    # Metal1 drawn out from the collector strip, which keeps the wide Metal2
+    # pad 0.6 um off the emitter's own Metal2.
+    rect metal1 [expr {$x - 0.56}] [expr {$q0 + 1.01}] [expr {$x + 0.56}] [expr {$q0 + 1.65}]
+    vias via1 $x [expr {$q0 + 1.5}] 3 1
+    rect metal2 [expr {$x - 0.25}] [expr {$q0 + 1.4}] [expr {$x + 0.25}] [expr {$if_yl + 0.1}]
+    vias via2 $x $if_yl 3 1
+    rect metal1 [expr {$x - 0.56}] [expr {$q1 - 1.65}] [expr {$x + 0.56}] [expr {$q1 - 1.01}]
+    vias via1 $x [expr {$q1 - 1.5}] 3 1
+    rect metal2 [expr {$x - 0.25}] [expr {$if_yu - 0.1}] [expr {$x + 0.25}] [expr {$q1 - 1.4}]
+    vias via2 $x $if_yu 3 1
 }
 foreach x {-14.5 14.5} {
     # a shorted dummy at each row end, so that every column sees neighbours
@@ -167,7 +187,7 @@ foreach x {-14.5 14.5} {
 }
 wire metal3 0.5 -9.0 $if_yl 9.0 $if_yl
 wire metal3 0.5 -9.0 $if_yu 9.0 $if_yu
-foreach x0 {-5.8 0 5.8} { swap $x0 $if_yl $if_yu metal3 metal2 via2 }
+foreach x0 {-5.8 0 5.8} { swap $x0 $if_yl $if_yu metal3 metal2 via2 0.5 0.45 1 3 }
 
 set lo_px 10.1;  set lo_nx 1.5
 
@@ -180,9 +200,10 @@ foreach {y ybase sign} [list $q0 [expr {$q0 - 1.14}] -1 $q1 [expr {$q1 + 1.14}] 
     foreach x [list -$xs $xs] {
         set side [expr {($x < 0) == ($sign < 0) ? "p" : "n"}]
         set ye [track $side $x $em_yl $em_yu]
-        stack $x $y 2 4
+        vias via2 $x $y 3 1
+        vias via3 $x $y 3 1
         wire metal4 0.5 $x $y $x $ye
-        cut via3 $x $ye
+        vias via3 $x $ye 3 1
     }
 
     # LO bases out on Metal1 to their risers, lo_p beside the outer columns
@@ -219,7 +240,7 @@ foreach {y xv} [list $lo_py $lo_px $lo_ny $lo_nx] {
 # ----------------------------------------------------------------------------
 
 set yp 20.8
-set inj_yl [expr {$yp - 3.1}];  set inj_yu [expr {$yp - 1.8}]
+set inj_yl [expr {$yp - 3.0}];  set inj_yu [expr {$yp - 1.5}]
 set src_yl [expr {$yp + 3.2}];  set src_yu [expr {$yp + 4.4}]
 set tap_y  [expr {$yp + 2.1}]
 set left {A B B A A B B A A B B A A}
@@ -250,10 +271,12 @@ for {set i 0} {$i < 28} {incr i} {
     cut via2 $xs $ys
 }
 wire metal1 0.355 -26.23 [expr {$yp - 1.2225}] 26.23 [expr {$yp - 1.2225}] ;# gates
-foreach y [list $inj_yl $inj_yu] { wire metal3 0.5 -26.7 $y 26.7 $y }
-foreach y [list $src_yl $src_yu] { wire metal3 0.5 -25.8 $y 25.8 $y }
-swap 0 $inj_yl $inj_yu metal3 metal4 via3
-swap 0 $src_yl $src_yu metal3 metal4 via3
+# The drain tracks grew inward to 0.7 um with their outer edges and 0.8 um gap
+# kept, so that neither the lo_n line nor the other side sees more of them.
+foreach y [list $inj_yl $inj_yu] { wire metal3 0.7 -26.7 $y 26.7 $y }
+foreach y [list $src_yl $src_yu] { wire metal3 0.8 -25.8 $y 25.8 $y }
+swap 0 $inj_yl $inj_yu metal3 metal4 via3 0.7 0.5 3 1
+swap 0 $src_yl $src_yu metal3 metal4 via3 0.8 0.8 2 2
 
 # nwell over the row and its hv tap strip to vdd
 rect nwell -29.5 [expr {$yp - 1.6}] 29.5 [expr {$yp + 3.0}]
@@ -263,9 +286,9 @@ wire metal1 0.3 -28.6 $tap_y 28.6 $tap_y
 
 # drains to the emitter tracks at x = -14.5 / 14.5
 foreach x {-14.5 14.5} {
-    cut via3 $x $inj_yu
-    wire metal4 0.5 $x $inj_yu $x $em_yu
-    cut via3 $x $em_yu
+    vias via3 $x $inj_yu 2 2
+    wire metal4 0.8 $x $inj_yu $x $em_yu
+    vias via3 $x $em_yu 2 2
 }
 
 # ----------------------------------------------------------------------------
@@ -276,15 +299,15 @@ set yr  [expr {$yp + 7.22}]
 set vdd_y [expr {$yp + 10.3}]
 foreach x {-21 21} {
     place $rinj $x $yr
-    wire metal2 0.3 $x [expr {$yr - 1.125}] $x $src_yu    ;# to its source track
-    cut via2 $x $src_yu
-    wire metal2 0.5 $x [expr {$yr + 1.125}] $x $vdd_y     ;# to vdd
-    cut via2 $x $vdd_y
+    wire metal2 0.8 $x [expr {$yr - 1.125}] $x $src_yu    ;# to its source track
+    vias via2 $x $src_yu 2 2
+    wire metal2 0.8 $x [expr {$yr + 1.125}] $x $vdd_y     ;# to vdd
+    vias via2 $x $vdd_y 2 2
     set xg [expr {$x < 0 ? -33 : 33}]
     wire metal1 0.6 [expr {$x + ($x < 0 ? -1.7 : 1.7)}] $yr $xg $yr
     wire metal1 0.6 $xg -7.35 $xg $yr
 }
-wire metal3 0.8 -29 $vdd_y 29 $vdd_y
+wire metal3 1.6 -29 $vdd_y 29 $vdd_y
 foreach x {-28 28} {
     stack $x $tap_y 1 4
     wire metal4 0.5 $x $tap_y $x $vdd_y
@@ -299,8 +322,10 @@ pin base_p metal3 -28 $base_yu
 pin base_n metal3 -28 $base_yl
 pin lo_p   metal4 -$lo_px [expr {($q0 + $q1) / 2}]
 pin lo_n   metal4 -$lo_nx [expr {($q0 + $q1) / 2}]
-pin if_p   metal3 -8.7 $if_yl
-pin if_n   metal3 8.7 $if_yl
+# IF pins between the swaps, so that no IF track carries more than one
+# instance's current on either side of a pin
+pin if_p   metal3 -1.6 $if_yu
+pin if_n   metal3 1.6 $if_yu
 pin vgp    metal1 0 [expr {$yp - 1.2225}]
 pin tail   metal2 0 $tail_y
 pin vdd    metal3 0 $vdd_y
