@@ -57,6 +57,10 @@ XBIAS  iref vbgm vgp locm tail vdd 0 kakra_bias
 Rsparep lo_spare_p 0 25 noisy=0
 Rsparen lo_spare_n 0 25 noisy=0
 
+* IF node drive for its pole, off but in the pole runs
+Ipolep load_p 0 dc 0 ac 0
+Ipolen load_n 0 dc 0 ac 0 180
+
 * quad base offset, half on each side
 Voffp locm_p locm dc 0
 Voffn locm locm_n dc 0
@@ -75,6 +79,7 @@ XW7 tail 0 cparasitic c=30f
 .param if_mhz=100
 .param ifsel_v={if_mhz == 1000 ? vdd : 0}
 .csparam if_mhz_run={if_mhz}
+.csparam vdd_run={vdd}
 
 .control
 set num_threads=1
@@ -109,6 +114,29 @@ noise v(load_p,load_n) vrfp lin 1 $&const.f_usb $&const.f_usb 1
 setplot noise1
 print all > noise_switched_usb.txt
 destroy all
+
+* IF node impedance with the quad switched, codes 0, 8 and 15
+alter @ipolep[acmag] = 1
+alter @ipolen[acmag] = 1
+alter vt3 dc = 0
+ac dec 40 10e6 10e9
+wrdata node_code00.txt mag(v(load_p)-v(load_n))
+destroy all
+alter vt3 dc = $&vdd_run
+ac dec 40 10e6 10e9
+wrdata node_code08.txt mag(v(load_p)-v(load_n))
+destroy all
+alter vt0 dc = $&vdd_run
+alter vt1 dc = $&vdd_run
+alter vt2 dc = $&vdd_run
+ac dec 40 10e6 10e9
+wrdata node_code15.txt mag(v(load_p)-v(load_n))
+destroy all
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter @ipolep[acmag] = 0
+alter @ipolen[acmag] = 0
 
 * balanced run
 alter voffp dc = 0

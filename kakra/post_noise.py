@@ -2,9 +2,11 @@
 # post_noise.py   DSB noise figure estimate of the noise bench
 # ============================================================================
 
+import math
 import sys
 
 from kakra.bench import bench_temperature, deck_if_mhz
+from kakra.errors import MeasurementError
 from kakra.netlist import core_devices
 from kakra.noise import dsb_noise, group_noise, read_noise_dump
 from kakra.post_conv import WINDOW_START_S, WINDOW_STOP_S, conversion_gain_db, lo_hz
@@ -19,6 +21,8 @@ DUMPS = {
     "if_balanced":    "noise_balanced_if.txt",
 }
 TRANSIENT_FILE = "noise_tran.dat"
+POLE_FILES     = {0: "node_code00.txt", 8: "node_code08.txt", 15: "node_code15.txt"}
+POLE_DROP      = 1 / math.sqrt(2)
 
 # device groups of the bench netlist
 # The core's devices join gm, inject and quad by their role in the cells
@@ -58,6 +62,26 @@ def noise_terms(netlist):
     return terms
 
 
+def node_pole_hz(path):
+    """The IF node's -3 dB frequency from its impedance sweep, referred to the
+    sweep's first point, interpolated in log frequency and log impedance."""
+    data = read_wrdata(path, "frequency")
+    frequency = list(data["frequency"])
+    impedance = list(column(data, "mag(v(load_p)-v(load_n))", path))
+    if len(frequency) < 2 or not all(map(math.isfinite, (*frequency, *impedance))):
+        raise MeasurementError(f"{path}: unusable sweep")
+    if min(impedance) <= 0 or any(b <= a for a, b in zip(frequency, frequency[1:])):
+        raise MeasurementError(f"{path}: sweep is not rising in frequency or has no impedance")
+    level = impedance[0] * POLE_DROP
+    for index in range(1, len(frequency)):
+        if impedance[index] < level:
+            low, high = impedance[index - 1], impedance[index]
+            share = math.log(low / level) / math.log(low / high)
+            return math.exp(math.log(frequency[index - 1])
+                            + share * math.log(frequency[index] / frequency[index - 1]))
+    raise MeasurementError(f"{path}: impedance never falls 3 dB below its first point")
+
+
 def temperature_k():
     return bench_temperature() + KELVIN
 
@@ -95,6 +119,9 @@ def measure(folder, temperature=None):
     }
     for term, ohm in result["terms_ohm"].items():
         figures[f"nf_{term}_ohm"] = ohm
+    for code, name in POLE_FILES.items():
+        figures[f"if_pole_code{code:02d}_ghz"] = node_pole_hz(folder / name) / 1e9
+    figures["if_pole_ghz"] = min(figures[f"if_pole_code{code:02d}_ghz"] for code in POLE_FILES)
     notes = ["nf_dsb_db is an estimate from .noise, not a periodic noise analysis"]
     return figures, notes
 

@@ -21,6 +21,16 @@ EMITTER_NODES = ("xdut.xcore.em_p", "xdut.xcore.em_n")
 LO_FROM_S = 2e-9
 
 
+def gate_stress(folder):
+    """Worst gate-source and gate-drain stress of the HV MOS in a run that
+    saved every node, with the MOS count."""
+    devices = parse_listing(folder / LISTING_FILE)
+    waves = read_raw(folder / RAW_FILE, needed_vectors(devices))
+    vgs, count = worst_vgs(stress(devices, waves))
+    vgd, _ = worst_vgs(stress(devices, waves, drain=True))
+    return vgs, vgd, count
+
+
 def measure(folder):
     devices = parse_listing(folder / LISTING_FILE)
     tail = tail_units(devices, TAIL_NODE)
@@ -33,6 +43,7 @@ def measure(folder):
     results = stress(devices, waves)
     vce, npn_count = worst_vce(results)
     vgs, mos_count = worst_vgs(results)
+    vgd, _ = worst_vgs(stress(devices, waves, drain=True))
     lowest, checked = lowest_vce(devices, waves, LO_FROM_S)
     tail_margin, tail_count = saturation_margin(tail, waves, LO_FROM_S)
     inject_margin, inject_count = saturation_margin(inject, waves, LO_FROM_S)
@@ -41,6 +52,7 @@ def measure(folder):
     figures = {
         "vce_max_v":       vce.volts,
         "vgs_max_v":       vgs.volts,
+        "vgd_max_v":       vgd.volts,
         "vce_min_v":       lowest.volts,
         "tail_margin_v":   tail_margin.volts,
         "inject_margin_v": inject_margin.volts,
@@ -49,6 +61,7 @@ def measure(folder):
     notes = [
         f"vce worst {vce.name} of {npn_count} npn13G2",
         f"vgs worst {vgs.name} of {mos_count} HV MOS",
+        f"vgd worst {vgd.name} of {mos_count} HV MOS",
         f"vce lowest {lowest.name} of {checked} npn13G2 over the LO period",
         f"tail margin worst {tail_margin.name} of {tail_count} units",
         f"injection margin worst {inject_margin.name} of {inject_count} fingers",

@@ -19,7 +19,7 @@ CYCLE_TOLERANCE = 1e-6
 # Text waveforms
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Columns of an ngspice wrdata file (single scale, vector names)."""
     path = Path(path)
     try:
@@ -31,8 +31,8 @@ def read_wrdata(path):
     if not lines:
         raise MeasurementError(f"{path}: empty file")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasurementError(f"{path}: no header line starting with 'time'")
+    if not names or names[0] != scale:
+        raise MeasurementError(f"{path}: no header line starting with {scale!r}")
     if len(set(names)) != len(names):
         raise MeasurementError(f"{path}: repeated column name in header")
 

@@ -105,8 +105,9 @@ def needed_vectors(devices):
                    if node != "0"})
 
 
-def stress(devices, waves):
-    """Highest v(c)-v(e) of every npn and highest |v(g)-v(s)| of every MOS."""
+def stress(devices, waves, drain=False):
+    """Highest v(c)-v(e) of every npn and highest |v(g)-v(s)| of every MOS,
+    or |v(g)-v(d)| with drain set."""
     results = []
     for device in devices:
         def voltage(terminal):
@@ -115,7 +116,7 @@ def stress(devices, waves):
         if device.kind == "npn":
             across = voltage("c") - voltage("e")
         else:
-            across = np.abs(voltage("g") - voltage("s"))
+            across = np.abs(voltage("g") - voltage("d" if drain else "s"))
         across = np.atleast_1d(across)
         if across.size == 0 or not np.all(np.isfinite(across)):
             raise MeasurementError(f"{device.name}: no usable voltage")

@@ -6,16 +6,17 @@ import sys
 from pathlib import Path
 
 from kakra.bench import (assemble, bench_if_mhz, environment, header, line_index, print_figures,
-                         run_command, run_ngspice, set_if_mode)
+                         run_command, run_ngspice, set_if_mode, set_trim_code)
 from kakra.errors import MeasurementError
 from kakra.netlist import core_devices, flatten, read_subcircuits
-from kakra.post_vce import RAW_FILE, measure
+from kakra.post_vce import RAW_FILE, gate_stress, measure
 from kakra.spectrum import run_folder
 
-DECK      = "benches/vce.sp"
-BIAS_CELL = "kakra_bias"
-BIAS_PATH = "xdut.xbias."
-CORE_PATH = "xdut.xcore."
+DECK           = "benches/vce.sp"
+BIAS_CELL      = "kakra_bias"
+BIAS_PATH      = "xdut.xbias."
+CORE_PATH      = "xdut.xcore."
+UNBIASED_CODES = (0, 15)
 
 
 def saturation_devices(netlist):
@@ -46,6 +47,16 @@ def probe_deck(deck_text, names):
     return "\n".join(lines) + "\n"
 
 
+def unbiased_deck(deck_text, code):
+    """The vce deck at its operating point with iref open, at code."""
+    lines = set_trim_code(deck_text, code).splitlines()
+    reference = line_index(lines, r"^Iref\s+vdd\s+iref\s", "reference source", DECK)
+    lines[reference] = "Iref  vdd iref 0"
+    transient = line_index(lines, r"^tran\s", "transient", DECK)
+    lines[transient] = "op"
+    return "\n".join(lines) + "\n"
+
+
 def main():
     if_mhz = bench_if_mhz()
     root = Path.cwd()
@@ -57,6 +68,23 @@ def main():
     path = run_ngspice(text, run_folder() / "vce", RAW_FILE)
 
     figures, notes = measure(path.parent)
+
+    # unbiased core, as at power-up or with iref open
+    # The load nodes then sit at vdd, so an on trim switch (code 15) sees
+    # its highest gate-source voltage and an off driver (code 0) its highest
+    # gate-drain voltage.
+    for code in UNBIASED_CODES:
+        text = assemble(unbiased_deck(deck, code), header_text, netlist, root)
+        folder = run_ngspice(text, run_folder() / f"unbiased_code{code:02d}", RAW_FILE).parent
+        vgs, vgd, _ = gate_stress(folder)
+        figures[f"vgs_unbiased_code{code:02d}_v"] = vgs.volts
+        figures[f"vgd_unbiased_code{code:02d}_v"] = vgd.volts
+        notes += [f"vgs unbiased worst {vgs.name} at code {code}",
+                  f"vgd unbiased worst {vgd.name} at code {code}"]
+    figures["vgs_max_v"] = max(figures["vgs_max_v"],
+                               *(figures[f"vgs_unbiased_code{code:02d}_v"] for code in UNBIASED_CODES))
+    figures["vgd_max_v"] = max(figures["vgd_max_v"],
+                               *(figures[f"vgd_unbiased_code{code:02d}_v"] for code in UNBIASED_CODES))
     print_figures(figures)
     for note in notes:
         print(note)
