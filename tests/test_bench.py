@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from kakra.bench import (assemble, bench_if_mhz, body, deck_if_mhz, header, print_figures, run_command,
-                         run_ngspice, set_if_mode, set_trim_code)
+from kakra.bench import (assemble, bench_if_mhz, bench_supply, body, deck_if_mhz, header,
+                         print_figures, run_command, run_ngspice, set_if_mode, set_trim_code)
 from kakra.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -135,7 +135,8 @@ def test_assemble_drops_a_schematic_that_the_netlist_provides(tmp_path):
 
 def test_assemble_refuses_a_half_provided_include(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt kakra_trim_unit a b c\nC1 a b 1f\n.ends kakra_trim_unit\n")
+    cells.write_text(".subckt kakra_trim_driver pin switch vdd gnd\nR1 pin switch 1k\n"
+                     ".ends kakra_trim_driver\n")
     deck = DECK.replace("kakra_core.spice", "kakra_load.spice")
     with pytest.raises(MeasurementError):
         assemble(deck, HEADER, cells, ROOT)
@@ -144,6 +145,26 @@ def test_assemble_refuses_a_half_provided_include(tmp_path):
 def test_assemble_fails_on_a_missing_netlist(tmp_path):
     with pytest.raises(MeasurementError):
         assemble(DECK, HEADER, tmp_path / "absent.spice", ROOT)
+
+
+# ----------------------------------------------------------------------------
+# Run supply
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, volts", [("3.3", 3.3), ("2.7", 2.7), (" 3.6 ", 3.6), ("3e0", 3.0)])
+def test_bench_supply_from_environment(monkeypatch, text, volts):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    assert bench_supply() == volts
+
+
+@pytest.mark.parametrize("text", [None, "", "high", "3.3 V", "nan", "inf", "-inf"])
+def test_missing_or_garbled_supply_fails(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", text)
+    with pytest.raises(MeasurementError, match="SIGNOFF_VDD"):
+        bench_supply()
 
 
 # ----------------------------------------------------------------------------
