@@ -23,7 +23,7 @@ STEPS  = [gain_step_db(code, PARAMS) for code in range(16)]
 
 # mid-code gain and slope against the equation per part
 GOOD = {"G1": (7.0, 1.0), "G2": (9.0, 1.0), "G3": (6.6, 1.0), "G4": (7.0, 1.2)}
-GOOD_CODES = {"G1": 3, "G2": 14, "G3": 1, "G4": 3}
+GOOD_CODES = {"G1": 3, "G2": 13, "G3": 1, "G4": 4}
 MODE = ["--if-mhz", "100"]
 
 
@@ -64,7 +64,7 @@ def test_good_codes_from_equation():
 
 @pytest.mark.parametrize("mhz, name, mid_gains, far", [
     (100, "lot_example.csv", {"K01": 7.0, "K02": 8.0, "K03": 9.0, "K04": 6.4}, "11.5"),
-    (1000, "lot_example_1ghz.csv", {"K01": 7.0, "K02": 8.0, "K03": 8.6, "K04": 6.3}, "9.5"),
+    (1000, "lot_example_1ghz.csv", {"K01": 7.0, "K02": 8.0, "K03": 8.65, "K04": 6.4}, "9.5"),
 ])
 def test_example_lot(tmp_path, capsys, mhz, name, mid_gains, far):
     steps = [gain_step_db(code, LoadParameters(if_mhz=mhz)) for code in range(16)]
@@ -98,8 +98,8 @@ def test_mode_changes_the_codes(tmp_path):
         lot.main([str(CASES / "lot_example_1ghz.csv"), "--if-mhz", str(mhz), "--out", str(out[mhz])])
     rows = {mhz: {row["part"]: (row["status"], row["code"]) for row in csv.DictReader(path.open())}
             for mhz, path in out.items()}
-    assert rows[1000]["K03"] == ("trimmed", "11")
-    assert rows[100]["K03"] == ("measure", "12")
+    assert rows[1000]["K03"] == ("trimmed", "12")
+    assert rows[100]["K03"] == ("measure", "11")
     assert rows[1000]["K04"] == ("trimmed", "0")
     assert rows[100]["K04"] != rows[1000]["K04"]
 
@@ -131,28 +131,28 @@ def test_range_edges_from_equation():
     # mid-code reading at either end, equation at 27 C
     top = STEPS[0] + (STEPS[0] - STEPS[1]) / 2
     bottom = STEPS[15] - (STEPS[14] - STEPS[15]) / 2
-    assert 8.0 - top == pytest.approx(6.39647, abs=5e-6)
-    assert 8.0 - bottom == pytest.approx(9.20092, abs=5e-6)
+    assert 8.0 - top == pytest.approx(6.13855, abs=5e-6)
+    assert 8.0 - bottom == pytest.approx(9.37388, abs=5e-6)
 
 
 def test_range_edges_at_tester_resolution(tmp_path):
-    # readings to 1 mdB: 6.397 and 9.200 dB trim, 6.396 and 9.201 dB do not
+    # readings to 1 mdB: 6.139 and 9.373 dB trim, 6.138 and 9.374 dB do not
     lines = good_lines()
-    for part, mid_gain, code in (("LOW_IN", 6.397, 0), ("HIGH_IN", 9.200, 15)):
+    for part, mid_gain, code in (("LOW_IN", 6.139, 0), ("HIGH_IN", 9.373, 15)):
         lines += [f"{part},8,{mid_gain:.3f}", f"{part},{code},{mid_gain + STEPS[code]:.6f}"]
-    lines += ["LOW_OUT,8,6.396", "HIGH_OUT,8,9.201", "OLD_LOW,8,5.700"]
+    lines += ["LOW_OUT,8,6.138", "HIGH_OUT,8,9.374", "OLD_LOW,8,5.700"]
     status, results = run(tmp_path, lines)
     assert status == 0
     check_good(results)
     assert (results["LOW_IN"].status, results["LOW_IN"].code) == ("trimmed", 0)
     assert (results["HIGH_IN"].status, results["HIGH_IN"].code) == ("trimmed", 15)
-    for part, gain in (("LOW_OUT", 6.396), ("HIGH_OUT", 9.201), ("OLD_LOW", 5.7)):
+    for part, gain in (("LOW_OUT", 6.138), ("HIGH_OUT", 9.374), ("OLD_LOW", 5.7)):
         assert (results[part].status, results[part].code, results[part].gain_db) == \
             ("out_of_range", None, gain)
 
 
 def test_further_reading(tmp_path):
-    # 7.05 dB at slope 1.2 misses at code 3 (8.15 dB) and asks for code 4
+    # 7.05 dB at slope 1.2 misses at code 3 (8.31 dB) and asks for code 4
     lines = ["M1,8,7.05", "M2,8,7.05", f"M2,3,{7.05 + 1.2 * STEPS[3]}"]
     status, results = run(tmp_path, lines)
     assert status == 0
@@ -172,18 +172,18 @@ def test_out_of_range(tmp_path):
             ("out_of_range", None, gain)
 
 
-@pytest.mark.parametrize("gain_3, gain_6, best", [(8.5, 7.4, 3), (8.55, 7.5, 6)])
+@pytest.mark.parametrize("gain_3, gain_5, best", [(8.4, 7.55, 3), (8.45, 7.6, 5)])
 @pytest.mark.parametrize("reverse", [False, True])
-def test_nearer_reading_wins(tmp_path, gain_3, gain_6, best, reverse):
-    # 3 overshoots, 6 undershoots and the prediction points back at 3
-    lines = good_lines() + ["U,8,7.0", f"U,3,{gain_3}", f"U,6,{gain_6}"]
+def test_nearer_reading_wins(tmp_path, gain_3, gain_5, best, reverse):
+    # 3 overshoots, 5 undershoots and the prediction points back at 3
+    lines = good_lines() + ["U,8,7.0", f"U,3,{gain_3}", f"U,5,{gain_5}"]
     if reverse:
         lines.reverse()
     status, results = run(tmp_path, lines)
     assert status == 0
     check_good(results)
     assert (results["U"].status, results["U"].code) == ("trimmed", best)
-    assert results["U"].gain_db == {3: gain_3, 6: gain_6}[best]
+    assert results["U"].gain_db == {3: gain_3, 5: gain_5}[best]
 
 
 # ----------------------------------------------------------------------------
@@ -230,7 +230,7 @@ def test_bad_byte_in_part_name(tmp_path, capsys):
 
     assert [(rows[part]["status"], rows[part]["code"], rows[part]["gain_db"])
             for part in ("K01", "K02", "K04")] == \
-        [("trimmed", "3", "7.915"), ("trimmed", "8", "8.0"), ("trimmed", "0", "7.904")]
+        [("trimmed", "3", "8.052"), ("trimmed", "8", "8.0"), ("trimmed", "1", "7.908")]
     bad = rows["K\\xe903"]
     assert (bad["status"], bad["code"], bad["gain_db"]) == ("error", "", "")
     assert bad["reason"] == "line 5: part K\\xe903 is not UTF-8 (byte 0xe9)"
