@@ -2079,3 +2079,71 @@ ended, so its three model benches took two model-bench lengths, and the
 block benches were 250 of the 320 s of each. The fault phase fell from
 498 s in run U to 302 s in run C4, and the whole CI run came to
 23 min 20 s, within the 25 minute aim.
+
+13 Third release: the IF node without series capacitors
+=======================================================
+
+13.1 State of this release
+--------------------------
+
+The trim array is now differential. Each bit is an rppd resistor from each
+load node to a midpoint, and one sg13_hv_pmos switch joins the two
+midpoints, so no branch carries a series capacitor. C_IF and the mode
+branch are built the same way. The input shunt is 25 ohm a side (12.6 ohm
+rppd and 12.5 ohm rsil), the injection 1.43 mA a side, RL 637 ohm and the
+base filter 1.9 kohm. The whole sign-off of this tree was not run before
+it was committed, so no figure below is a sign-off figure. Every figure is
+from a scratch `signoff sim` run at one corner, schematic blocks with the
+extracted core, before trim.
+
+The following table gives the scratch figures of the design runs.
+
+=====================================================  ===================  ===================
+figure                                                 100 MHz              1 GHz
+=====================================================  ===================  ===================
+mid-code gain, tt (conv)                               8.20 dB              8.20 dB
+LO leakage, worst of 10 samples at tt (conv)           -51.8 dBm            -42.7 dBm
+power, tt (conv)                                       45.78 mW             45.79 mW
+code 0 over mid code, load bench, slow at 85 C, 3.0 V  +1.72 dB             +1.48 dB
+trim equation error, load bench, tt, slow and fast     0.022 dB at most     0.048 dB at most
+IF node pole with the core, tt (noise bench)                                1.48 GHz at code 0
+lowest npn13G2 Vce, fast, 85 C, 3.6 V (vce)            0.382 V              0.376 V
+DSB noise figure estimate, tt (noise)                  16.98 dB             16.74 dB
+=====================================================  ===================  ===================
+
+13.2 Attempts on the 1 GHz node pole
+------------------------------------
+
+The node was measured with a per-side admittance run of the load bench
+circuit without the core, at tt in the 1 GHz mode, code 0.
+
+1. The first array (units of 27.5 kohm, 40 um MSB switch, mode branch and
+   C_IF switched to ground as before) held 121 fF a side: 47 fF in the off
+   mode branch, 31 fF in the buffer input and 30 fF in the off array.
+2. C_IF and the mode branch moved to midpoint switches, with a smaller C_IF
+   switch and binary single resistors a bit: 98 fF a side.
+3. With the core, its wire estimate and the quad collectors the noise
+   bench reads 1.48 GHz at code 0, against the 2 GHz goal. A switch driver
+   that takes its low level from the bias (gate at 0 V when biased, off
+   when iref is open) would cut the switches' width by about a third, about
+   16 fF a side by estimate. It needs a new bias path and was not built.
+
+13.3 Attempts on the 1 GHz LO leakage
+-------------------------------------
+
+Sample 2 at tt, 1 GHz mode: 1.9 kohm base filter -42.7 dBm (mid-code gain
+8.20 dB); 9 fF across the follower bases -46.5 dBm but 7.20 dB of gain;
+2.4 kohm filter -44.5 dBm at 7.80 dB. The 1.9 kohm filter was kept, and the
+-45 dBm goal is missed by 2.3 dB.
+
+13.4 Design failures of this release
+------------------------------------
+
+The load bench drove only load_p, which measures about half the step of a
+switch at the differential virtual ground. It now drives both sides in
+antiphase. The trim procedure stopped one code from the nearest on a part
+20 % flatter than the model, because its stop test used the model's step;
+the stop test and the next pick now scale the model's steps by the part's
+measured slope. The first inverters pulled their outputs to vdd, which put
+3.6 V from gate to drain on the inverter NMOS with a pin low; their high
+level is now 0.85 vdd.

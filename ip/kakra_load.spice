@@ -20,7 +20,7 @@ XRS2 rl_n if_n gnd rsil w=2u l=89.1u
 * gain down to that of the 1 GHz mode.
 XC1 if_p cif_p cap_cmim w=18.2u l=18.2u          $ 0.5 pF, 28 ohm at the LO
 XC2 if_n cif_n cap_cmim w=18.2u l=18.2u
-XMC cif_p mode_gate cif_n gnd sg13_hv_nmos w=12.8u l=0.6u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u $ 80 ohm, 40 ohm a side
+XMC cif_p mode_gate cif_n gnd sg13_hv_nmos w=12.8u l=0.6u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u $ 160 ohm, 80 ohm a side
 XPC1 cif_p gnd gnd rhigh w=0.5u l=40u            $ 130 kohm, short for its own capacitance
 XPC2 cif_n gnd gnd rhigh w=0.5u l=40u
 XWC1 cif_p gnd cparasitic c=5.6f                 $ estimated bottom-plate load

@@ -6,7 +6,9 @@
 Reads the node impedance against code that the load bench writes at tt in
 both IF modes (load_z.txt of each run) and prints the fitted lines of the
 load parameter file. The resistors and switches are not fitted; they come
-from the kit's models.
+from the kit's models. The tables hold four numbers about the node's fixed
+part, so four of its values are fitted and the buffer's input capacitance
+behind the filter is held at its file value.
 
     python3 -m kakra.fit_load RUN_100MHZ/load_z.txt RUN_1GHZ/load_z.txt
 """
@@ -35,14 +37,13 @@ FITTED = {
     "c_off_mode": (FEMTO, 0.0, 50.0),
     "c_cif_off":  (FEMTO, 0.0, 80.0),
     "g_buffer":   (1e-6, 0.0, 500.0),
-    "c_buffer":   (FEMTO, 0.0, 200.0),
 }
 TUPLES = {"c_off0": ("c_off", 0), "c_off1": ("c_off", 1), "c_off2": ("c_off", 2),
           "c_off3": ("c_off", 3)}
 
 
 def parameters(values, if_mhz):
-    fields, offsets = {}, [None] * 4
+    fields = {}
     base = LoadParameters(if_mhz=if_mhz)
     offsets = list(base.c_off)
     for (name, (scale, _, _)), value in zip(FITTED.items(), values):

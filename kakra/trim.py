@@ -272,9 +272,10 @@ def _check_reading(value, code):
     return value
 
 
-def _pick(anchor, anchor_gain, target_db, params):
+def _pick(anchor, anchor_gain, target_db, params, slope=1.0):
     """Code predicted nearest the target, or None when out of range."""
-    predicted = [anchor_gain + gain_step_db(code, params, reference=anchor) for code in CODES]
+    predicted = [anchor_gain + slope * gain_step_db(code, params, reference=anchor)
+                 for code in CODES]
     top = predicted[0] + (predicted[0] - predicted[1]) / 2
     bottom = predicted[-1] - (predicted[-2] - predicted[-1]) / 2
     if not bottom <= target_db <= top:
@@ -288,6 +289,17 @@ def _half_step(code, too_high, params):
     if neighbour not in CODES:
         neighbour = 2 * code - neighbour
     return abs(gain_step_db(neighbour, params, reference=code)) / 2
+
+
+def _slope(measured, mid_code, code, params):
+    """The part's gain change from the mid code over the model's, or 1 where
+    the readings cannot tell (no change predicted, or a change of the wrong
+    sign)."""
+    predicted = gain_step_db(code, params, reference=mid_code)
+    if abs(predicted) < 1e-9:
+        return 1.0
+    slope = (measured[code] - measured[mid_code]) / predicted
+    return slope if slope > 0 else 1.0
 
 
 def trim(measure, params, target_db=8.0, mid_code=8, extra_codes=2):
@@ -312,13 +324,17 @@ def trim(measure, params, target_db=8.0, mid_code=8, extra_codes=2):
     code = _pick(mid_code, measured[mid_code], target_db, params)
 
     # apply, measure, re-anchor
+    # The stop test and the next pick scale the model's steps by the part's
+    # own slope between the mid code and the applied code. A part flatter
+    # than the model would otherwise stop one code from its nearest.
     budget = 1 + extra_codes
     while code is not None and code not in measured and budget > 0:
         gain = measured[code] = read(code)
         budget -= 1
-        if abs(gain - target_db) <= _half_step(code, gain > target_db, params):
+        slope = _slope(measured, mid_code, code, params)
+        if abs(gain - target_db) <= slope * _half_step(code, gain > target_db, params):
             break
-        code = _pick(code, gain, target_db, params)
+        code = _pick(code, gain, target_db, params, slope)
 
     if code is None:
         return TrimResult("out_of_range", None, readings[-1][1], readings)

@@ -20,7 +20,6 @@ KNOWN = {
     "c_off_mode": 4e-15,
     "c_cif_off":  20e-15,
     "g_buffer":   40e-6,
-    "c_buffer":   10e-15,
 }
 OFFSETS = ("c_off0", "c_off1", "c_off2", "c_off3")
 
@@ -47,10 +46,6 @@ def write_table(path, table, header="code impedance_ohm buffer_gain"):
 # Known answer
 # ----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="fit_load fits five node-side parameters (c_node, "
-                   "c_off_mode, c_cif_off, g_buffer, c_buffer) from the four numbers the "
-                   "tables hold about them, the complex fixed admittance in each mode, so "
-                   "their split is not determined")
 def test_fit_returns_the_known_parameters():
     values, worst = fit_load.fit(tables())
     assert worst < 1e-6

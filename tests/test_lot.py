@@ -172,18 +172,18 @@ def test_out_of_range(tmp_path):
             ("out_of_range", None, gain)
 
 
-@pytest.mark.parametrize("gain_3, gain_5, best", [(8.4, 7.55, 3), (8.45, 7.6, 5)])
+@pytest.mark.parametrize("gain_3, gain_4, best", [(8.2, 7.75, 3), (8.25, 7.8, 4)])
 @pytest.mark.parametrize("reverse", [False, True])
-def test_nearer_reading_wins(tmp_path, gain_3, gain_5, best, reverse):
-    # 3 overshoots, 5 undershoots and the prediction points back at 3
-    lines = good_lines() + ["U,8,7.0", f"U,3,{gain_3}", f"U,5,{gain_5}"]
+def test_nearer_reading_wins(tmp_path, gain_3, gain_4, best, reverse):
+    # 3 overshoots, 4 undershoots and the prediction points back at 3
+    lines = good_lines() + ["U,8,7.0", f"U,3,{gain_3}", f"U,4,{gain_4}"]
     if reverse:
         lines.reverse()
     status, results = run(tmp_path, lines)
     assert status == 0
     check_good(results)
     assert (results["U"].status, results["U"].code) == ("trimmed", best)
-    assert results["U"].gain_db == {3: gain_3, 5: gain_5}[best]
+    assert results["U"].gain_db == {3: gain_3, 4: gain_4}[best]
 
 
 # ----------------------------------------------------------------------------

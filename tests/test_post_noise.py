@@ -62,6 +62,16 @@ def write_transient(path, if_hz=100e6):
     np.savetxt(path, rows, header="time v(if_p) v(if_n) v(quad_p) v(quad_n)", comments="")
 
 
+POLES_HZ = {0: 1.5e9, 8: 2.2e9, 15: 3.4e9}
+
+
+def write_node(path, pole_hz, ohm=1250.0):
+    frequency = np.logspace(7, 10, 121)
+    impedance = ohm / np.sqrt(1 + (frequency / pole_hz) ** 2)
+    rows = np.column_stack([frequency, impedance])
+    np.savetxt(path, rows, header="frequency mag(v(load_p)-v(load_n))", comments="")
+
+
 @pytest.fixture(params=[100, 1000])
 def folder(tmp_path, request):
     if_hz = request.param * 1e6
@@ -70,6 +80,8 @@ def folder(tmp_path, request):
     write_dump(tmp_path / "noise_switched_lsb.txt", 12.2e9 - 2 * if_hz, SIDEBAND)
     write_dump(tmp_path / "noise_switched_usb.txt", 12.2e9, UPPER)
     write_transient(tmp_path / "noise_tran.dat", if_hz)
+    for code, pole in POLES_HZ.items():
+        write_node(tmp_path / f"node_code{code:02d}.txt", pole)
     (tmp_path / "run.log").write_text(f"bench_if_mhz = {request.param}\n")
     (tmp_path / "cells.spice").write_text("".join((ROOT / "ip" / name).read_text() for name in CORE))
     return tmp_path
@@ -154,3 +166,45 @@ def test_schematic_wire_loads_join_no_term(tmp_path):
     terms = post_noise.noise_terms(cells)
     assert not any("xw1" in pattern for patterns in terms.values() for pattern in patterns)
     assert "*.xcore.xquad.xq3a.*" in terms["quad"]
+
+
+# ----------------------------------------------------------------------------
+# IF node pole
+# ----------------------------------------------------------------------------
+
+def test_node_pole_known_answer(folder):
+    figures, _ = post_noise.measure(folder, temperature=T)
+    # single poles, read within the sweep's log interpolation
+    assert figures["if_pole_code00_ghz"] == pytest.approx(1.5, rel=2e-3)
+    assert figures["if_pole_code15_ghz"] == pytest.approx(3.4, rel=2e-3)
+    assert figures["if_pole_ghz"] == figures["if_pole_code00_ghz"]
+
+
+def test_node_pole_takes_the_lowest_code_either_way(folder):
+    write_node(folder / "node_code00.txt", 4.0e9)
+    write_node(folder / "node_code15.txt", 1.2e9)
+    figures, _ = post_noise.measure(folder, temperature=T)
+    assert figures["if_pole_ghz"] == pytest.approx(1.2, rel=2e-3)
+
+
+def test_node_pole_needs_a_fall(tmp_path):
+    write_node(tmp_path / "flat.txt", 1e12)
+    with pytest.raises(MeasurementError):
+        post_noise.node_pole_hz(tmp_path / "flat.txt")
+
+
+@pytest.mark.parametrize("text", ["", "frequency mag(v(load_p)-v(load_n))\n1e7 100\n",
+                                  "frequency mag(v(load_p)-v(load_n))\n1e7 100\n2e7 x\n",
+                                  "time mag(v(load_p)-v(load_n))\n1e7 100\n2e7 10\n",
+                                  "frequency mag(v(load_p)-v(load_n))\n2e7 100\n1e7 10\n3e7 5\n"])
+def test_garbled_node_sweep_fails(tmp_path, text):
+    path = tmp_path / "node.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        post_noise.node_pole_hz(path)
+
+
+def test_missing_node_sweep_fails(folder):
+    (folder / "node_code08.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post_noise.measure(folder, temperature=T)

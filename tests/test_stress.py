@@ -208,13 +208,15 @@ def test_post_vce(tmp_path):
     lines = result.stdout.splitlines()
     figures = {name: float(value) for name, value in
                (line.split(" = ") for line in lines if " = " in line)}
-    assert figures == pytest.approx({"vce_max_v": 1.4, "vgs_max_v": 1.6, "vce_min_v": 0.4,
+    assert figures == pytest.approx({"vce_max_v": 1.4, "vgs_max_v": 1.6, "vgd_max_v": 1.7,
+                                     "vce_min_v": 0.4,
                                      "tail_margin_v": 0.4, "inject_margin_v": 0.35,
                                      "bias_margin_v": 2.3})
     notes = [line for line in lines if "=" not in line]
     assert notes == [
         "vce worst q.xdut.xcore.xgm_xq1a.qnpn13g2 of 3 npn13G2",
         "vgs worst n.xdut.xcore.x1.nsg13_hv_pmos of 5 HV MOS",
+        "vgd worst n.xdut.xbias.xmn3.nsg13_hv_nmos of 5 HV MOS",
         "vce lowest q.xdut.xcore.x49.qnpn13g2 of 2 npn13G2 over the LO period",
         "tail margin worst n.xdut.xbias.xmt1.nsg13_hv_nmos of 1 units",
         "injection margin worst n.xdut.xcore.x4.nsg13_hv_pmos of 2 fingers",
@@ -325,3 +327,14 @@ def test_headroom_without_input_fails():
     dummies = [device for device in devices if device.name == "q.xdut.xcore.x43.qnpn13g2"]
     with pytest.raises(MeasurementError, match="no npn13G2"):
         lowest_vce(dummies, waves, LO_FROM_S)
+
+
+def test_gate_drain_stress_reads_the_drain():
+    # gate 1.2 V, source 0, drain 2.9 V: 1.2 V gate-source and 1.7 V gate-drain
+    devices = [Device("n1", "nmos", {"d": "a", "g": "b", "s": "0", "b": "0"}),
+               Device("n2", "nmos", {"d": "b", "g": "a", "s": "0", "b": "0"})]
+    waves = {"v(a)": np.array([2.9, 2.9]), "v(b)": np.array([1.2, 1.2])}
+    source = {result.name: result.volts for result in stress(devices, waves)}
+    drain = {result.name: result.volts for result in stress(devices, waves, drain=True)}
+    assert source == pytest.approx({"n1": 1.2, "n2": 2.9})
+    assert drain == pytest.approx({"n1": 1.7, "n2": 1.7})

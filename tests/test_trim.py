@@ -354,19 +354,12 @@ def test_other_mode_picks_another_code(mhz, mid_gain, code):
     assert result.code != code
 
 
-# A reading within half the model's step ends the trim. A part 20 % flatter than the model
-# can meet that one code away from its nearest code, and these two cases do.
-FLAT_MISS = pytest.mark.xfail(
-    strict=True, reason="trim stops on a reading within half the model step, one code from "
-                        "the nearest code of a part 20 % flatter than the model")
-
-
+# A reading within half the part's own step ends the trim, so a part 20 %
+# flatter or steeper than the model still lands on its nearest code.
 @pytest.mark.parametrize("mhz", [100, 1000])
 @pytest.mark.parametrize("slope", [0.8, 1.2])
 @pytest.mark.parametrize("mid_gain", [7.0, 7.4, 8.55])
-def test_slope_mismatch(mhz, mid_gain, slope, request):
-    if (mhz, slope, mid_gain) in ((100, 0.8, 7.4), (100, 0.8, 8.55)):
-        request.applymarker(FLAT_MISS)
+def test_slope_mismatch(mhz, mid_gain, slope):
     params = MODES[mhz]
     part = model_part(mid_gain, slope, params)
     result = trim(part, params)
@@ -438,13 +431,13 @@ def test_out_of_range_after_reanchor():
     assert result.gain_db == pytest.approx(9.05 + 0.6 * STEPS[14])
 
 
-@pytest.mark.parametrize("gain_3, gain_5, best", [(8.4, 7.55, 3), (8.45, 7.6, 5)])
-def test_best_code_either_order(gain_3, gain_5, best):
-    # 3 overshoots, 5 undershoots and the prediction points back at 3
-    table = {8: 7.0, 3: gain_3, 5: gain_5}
+@pytest.mark.parametrize("gain_3, gain_4, best", [(8.2, 7.75, 3), (8.25, 7.8, 4)])
+def test_best_code_either_order(gain_3, gain_4, best):
+    # 3 overshoots, 4 undershoots and the prediction points back at 3
+    table = {8: 7.0, 3: gain_3, 4: gain_4}
     part = Part(table.__getitem__)
     result = trim(part, PARAMS)
-    assert part.calls == [8, 3, 5]
+    assert part.calls == [8, 3, 4]
     assert result.status == "trimmed"
     assert result.code == best
     assert result.gain_db == table[best]
@@ -468,12 +461,20 @@ def test_reading_budget(mhz, extra_codes):
 
 
 def test_budget_used_up():
-    # slope 0.6 from 7.2 dB needs codes 4, 3 and 2
-    part = model_part(7.2, 0.6)
-    assert trim(part, PARAMS, extra_codes=2).code == 2
-    assert part.calls == [8, 4, 3, 2]
+    # slope 0.6 down to code 4 and 0.3 above it: codes 4, 2 and 1 read
+    # 7.698, 7.832 and 7.901 dB, and every reading spends the budget
+    def law(code):
+        if code >= 4:
+            return 7.2 + 0.6 * STEPS[code]
+        return 7.2 + 0.6 * STEPS[4] + 0.3 * (STEPS[code] - STEPS[4])
 
-    part = model_part(7.2, 0.6)
+    part = Part(law)
+    result = trim(part, PARAMS, extra_codes=2)
+    assert part.calls == [8, 4, 2, 1]
+    assert result.code == 1
+    assert result.gain_db == pytest.approx(7.901, abs=1e-3)
+
+    part = Part(law)
     result = trim(part, PARAMS, extra_codes=0)
     assert part.calls == [8, 4]
     assert result.status == "trimmed"
