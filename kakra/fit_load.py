@@ -17,6 +17,7 @@ import argparse
 import dataclasses
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -38,8 +39,7 @@ FITTED = {
     "c_cif_off":  (FEMTO, 0.0, 80.0),
     "g_buffer":   (1e-6, 0.0, 500.0),
 }
-TUPLES = {"c_off0": ("c_off", 0), "c_off1": ("c_off", 1), "c_off2": ("c_off", 2),
-          "c_off3": ("c_off", 3)}
+OFFSETS = ("c_off0", "c_off1", "c_off2", "c_off3")
 
 
 def parameters(values, if_mhz):
@@ -47,8 +47,8 @@ def parameters(values, if_mhz):
     base = LoadParameters(if_mhz=if_mhz)
     offsets = list(base.c_off)
     for (name, (scale, _, _)), value in zip(FITTED.items(), values):
-        if name in TUPLES:
-            offsets[TUPLES[name][1]] = value * scale
+        if name in OFFSETS:
+            offsets[OFFSETS.index(name)] = value * scale
         else:
             fields[name] = value * scale
     return dataclasses.replace(base, c_off=tuple(offsets), **fields)
@@ -79,7 +79,6 @@ def main(argv=None):
     parser.add_argument("table_100mhz")
     parser.add_argument("table_1ghz")
     args = parser.parse_args(argv)
-    from pathlib import Path
     tables = {IF_MODES[0]: read_table(Path(args.table_100mhz)),
               IF_MODES[1]: read_table(Path(args.table_1ghz))}
     values, worst = fit(tables)
