@@ -2094,7 +2094,8 @@ rppd and 12.5 ohm rsil), the injection 1.43 mA a side, RL 637 ohm and the
 base filter 1.9 kohm. The whole sign-off of this tree was not run before
 it was committed, so no figure below is a sign-off figure. Every figure is
 from a scratch `signoff sim` run at one corner, schematic blocks with the
-extracted core, before trim.
+extracted core, before trim. Run V1 is the sign-off run of these circuits
+(commit dc4a0c1), and the KAKRA datasheet, section 4, gives its figures.
 
 The following table gives the scratch figures of the design runs.
 
@@ -2147,3 +2148,11 @@ the stop test and the next pick now scale the model's steps by the part's
 measured slope. The first inverters pulled their outputs to vdd, which put
 3.6 V from gate to drain on the inverter NMOS with a pin low; their high
 level is now 0.85 vdd.
+
+The load fit's test of reproducing its tables to one part in 1e9 failed on
+a machine whose BLAS used AVX-512 kernels, because at scipy's default
+tolerances the fit stopped a few parts in 1e9 from the minimum, at a point
+that depended on the kernel. The fit now runs with tolerances of 1e-12,
+and the test passes with the SkylakeX, Haswell, Zen and Sandybridge
+kernels (``OPENBLAS_CORETYPE``). The committed load parameters were not
+refitted.

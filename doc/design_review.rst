@@ -731,3 +731,10 @@ sign-off run of the design notes, section 12.7, with the core extracted.
      - Command benches keep ngspice's stderr in a file of its own
        (design notes, section 6.31).
      - [[fault]] buffer_pulldown_tenth, caught in run U2
+   * - 72
+     - Found after the third release landed. The datasheet and README kept
+       run U2's figures and circuit values after the differential trim
+       array.
+     - moderate
+     - Documents retaken from run V1, with the 1 GHz trim range caveat.
+     - run V1

@@ -4,7 +4,7 @@
 
 .subckt kakra_quad em_p em_n lo_p lo_n if_p if_n gnd
 
-* Each device is two Nx 1 instances, 0.85 mA mean and 1.7 mA peak, well
+* Each device is two Nx 1 instances, 0.79 mA mean and 1.57 mA peak, well
 * under the 2.25 mA knee of one instance.
 
 * pair on em_p

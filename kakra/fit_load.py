@@ -67,7 +67,10 @@ def residuals(values, tables):
 def fit(tables):
     start = [(low + high) / 4 for _, low, high in FITTED.values()]
     bounds = ([low for _, low, _ in FITTED.values()], [high for _, _, high in FITTED.values()])
-    result = least_squares(residuals, start, bounds=bounds, args=(tables,), x_scale="jac")
+    # Tolerances far under scipy's defaults, at which the end point moved
+    # with the BLAS kernel by a few parts in 1e9 of the node impedance.
+    result = least_squares(residuals, start, bounds=bounds, args=(tables,), x_scale="jac",
+                           xtol=1e-12, ftol=1e-12, gtol=1e-12)
     if not result.success:
         raise MeasurementError(f"load fit did not converge: {result.message}")
     values = {name: value * scale for (name, (scale, _, _)), value in zip(FITTED.items(), result.x)}

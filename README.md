@@ -5,19 +5,22 @@ receiver chip of a satellite-TV LNB. It converts the 11.7 to 12.7 GHz
 downlink with low-side LO injection to a 100 MHz IF, or to a 1 GHz IF when
 its ifsel pin is high, and its conversion gain is trimmed in production to
 8 dB by a 4-bit load array in either mode. The mixer is a double-balanced
-Gilbert cell built around current injection. A pair of sg13_hv PMOS
-sources feeds DC into the emitter nodes of the switching quad, so the
+Gilbert cell built around current injection. A pair of sg13_hv PMOS sources
+feeds 1.43 mA a side into the emitter nodes of the switching quad, so the
 npn13G2 transconductor runs at 3.0 mA a side for linearity while the quad
-and its loads carry only 1.7 mA. The transconductor sits on a 6.0 mA tail
-source, and the LO common mode and its base are referred down from vdd, so
-the tail takes the supply range and no npn13G2 sees more than 1.27 V of Vce
-at 3.6 V in any mismatch sample. The smaller load current lets the loads
-be large without eating headroom, which is where the gain comes from. The
-IF buffer is a follower a side whose load current is taken by an HV NMOS
-pull-down driven from the opposite side, so the follower's current stays
-nearly still. In the 1 GHz mode the IF node's C_IF is switched out, and a
-resistor in front of each follower base adds the second pole that keeps
-the LO off the IF port.
+and its 637 ohm loads carry only 1.57 mA. The transconductor sits on a
+6.0 mA tail source, and the LO common mode and its base are referred down
+from vdd, so the tail takes the supply range and no npn13G2 sees more than
+1.25 V of Vce at 3.6 V in any 100 MHz mismatch sample of run V1. The smaller
+load current lets the loads be large without eating headroom, which is
+where the gain comes from. The trim array is differential. Each bit is an
+rppd resistor from each load node to a midpoint, with an sg13_hv PMOS
+switch between the two midpoints, so no branch needs a series capacitor.
+The IF buffer is a follower a side whose load current is taken by an HV
+NMOS pull-down driven from the opposite side, so the follower's current
+stays nearly still. In the 1 GHz mode the IF node's C_IF and mode branch
+are switched out, and a 1.9 kohm resistor in front of each follower base
+adds the second pole that keeps the LO off the IF port.
 
 ## 1 Block diagram
 
@@ -27,7 +30,7 @@ the LO off the IF port.
   rf_p/n ─► kakra_rfin ─► kakra_gm ─► kakra_quad ─► IF node ─► kakra_ifbuf ─► if_p/n
   (DC block, coil,        (Re)  │     ▲   ▲        (C_IF and  (base filter,   50 ohm
    shunt match)                 │     │   └── kakra_inject      mode branch,  followers,
-                               tail   │      (1.3 mA a side)    switched)     cross-driven
+                               tail   │      (1.43 mA a side)   switched)     cross-driven
   lo_p/n ─► kakra_loin ─────────┼─────┘                                       pull-downs)
   iref ─► kakra_bias: tail source (6.0 mA), PMOS gate, and locm and vbgm referred
           down from vdd through replicas of the load drop; iref line to the buffer
@@ -49,7 +52,7 @@ The top cell is `kakra_mixer rf_p rf_n lo_p lo_n if_p if_n trim0 trim1 trim2 tri
 |---|---|---|
 | rf_p, rf_n | input | AC-coupled, 50 ohm differential match |
 | lo_p, lo_n | input | AC-coupled, -5 dBm, no match, RF minus the IF |
-| if_p, if_n | output | DC about 1.5 V, drives 50 ohm differential |
+| if_p, if_n | output | DC 1.12 to 1.80 V, drives 50 ohm differential |
 | trim0..trim3 | static input | 0 V or vdd, trim0 is the LSB, code 0 gives the highest gain |
 | ifsel | static input | 0 V or open for the 100 MHz IF, vdd for the 1 GHz IF |
 | iref | input | 100 uA sunk from a source on vdd, which must allow 1.45 V at the pin |
@@ -61,52 +64,67 @@ Every row of the specification is listed below in both modes, with its
 limit and its worst figure over the corners (tt 3.3 V 27 C, slow ss 3.0 V
 -40 C, fast ff 3.6 V 85 C), and the project's own rows after them.
 "Extracted" means the drawn core from its extraction with the other blocks
-as schematics. Every figure is from run U2, `make model` and `signoff run`
-of both configurations on the circuits of commit 2552ba8, which are those
-of this tree, except the figures marked run Q1, Q2 or Q3. The locked 1 GHz
-rows do not run over mismatch samples, so those runs held the 1 GHz Vce
-row and the trimmed-gain rows at slow and fast over the ten samples with
-`signoff sim` on the same circuits (design notes, section 12.5).
+as schematics. Every figure is from run V1, `make layout model` and
+`signoff run` of both configurations on commit dc4a0c1, whose circuits are
+those of this tree. The sign-off runs the 1 GHz mode's highest Vce and
+every trimmed-gain row but that at tt and 100 MHz without mismatch, and no
+run of this tree has taken those rows over the samples, so their cells are
+left empty.
 
 | row | limit | 100 MHz, worst, where | 1 GHz, worst, where | source | trim |
 |---|---|---|---|---|---|
-| conversion gain at 12.2 GHz, trimmed, -40 and 85 C | 7 to 9 dB | 7.68 dB, slow 85 C | 7.41 dB, slow 85 C | extracted | after |
-| the same, each of 10 samples at tt | 7 to 9 dB | 7.73 dB, 85 C, sample 2 | 7.59 dB, 85 C, sample 5 (run Q3) | extracted | after |
-| gain flatness 11.7 to 12.7 GHz | at most 1.5 dB | 0.053 dB, slow | 0.049 dB, slow | extracted | before |
-| S11 across the band | at most -8 dB | -12.6 dB, tt | -12.6 dB, tt | extracted | |
-| DSB noise figure (estimate from .noise) | at most 20 dB | 15.29 dB, slow | 15.22 dB, slow | extracted | before |
-| IIP3, lowest over the band | at least -6 dBm | +1.14 dBm, fast | +0.56 dBm, fast | model | before |
-| LO leakage at the IF port, 10 samples at tt | at most -35 dBm | -50.9 dBm, sample 2 | -45.3 dBm, sample 2 | extracted | before |
-| power at 3.3 V, tt | at most 50 mW | 45.71 mW | 45.77 mW | extracted | before |
-| highest npn13G2 Vce at 3.6 V, -40 and 85 C | at most 1.5 V | 1.126 V, slow 85 C | 1.132 V, slow 85 C | extracted | code 15 |
-| the same, each of 10 samples at every corner | at most 1.5 V | 1.267 V, slow 85 C, sample 1 | 1.272 V, slow 85 C (run Q1) | extracted | code 15 |
-| gain at mid code, tt | 6.5 to 9.5 dB | 8.26 dB | 8.15 dB | extracted | before |
-| gain at mid code, every corner | 5 to 11 dB | 8.06 to 8.26 dB | 7.61 to 8.37 dB | extracted | before |
-| model against transistors at 12.2 GHz | at most 0.5 dB | 0.058 dB, slow | 0.099 dB, slow | model and extracted | before |
-| stretch: flatness | at most 0.8 dB | 0.053 dB, slow | 0.049 dB, slow | extracted | before |
-| stretch: IIP3 | at least 0 dBm | +1.14 dBm, fast | +0.56 dBm, fast | model | before |
-| buffer loop return ratio | at most 0.5 | 0.188, slow | 0.198, slow | schematic buffer | |
-| project: highest sg13_hv Vgs at 3.6 V | at most 3.3 V | 3.065 V, slow 85 C | | extracted | code 15 |
-| project: lowest quad pair current | at least 0.1 mA | 0.93 mA, slow | | extracted | before |
-| project: trim equation error | at most 0.1 dB | 0.020 dB, fast | 0.026 dB, slow | schematic load and buffer | |
-| project: lowest npn13G2 Vce over the LO period, 3.0 and 3.6 V | at least 0.35 V | 0.437 V, fast 85 C 3.6 V | 0.432 V, fast 85 C 3.6 V | extracted | code 15 |
-| the same at 3.6 V, 10 samples (1 GHz: fast, 85 C) | at least 0.35 V | 0.370 V, fast 85 C, sample 1 | 0.366 V, sample 1 | extracted | code 15 |
-| project: tail Vds less vdss over the LO period, 3.0 V | at least 0 V | 0.200 V, slow 85 C | 0.200 V, slow 85 C | extracted | code 15 |
-| project: injection Vsd less vdss over the LO period | at least 0 V | 0.274 V, fast 85 C 3.6 V | 0.274 V, fast 85 C 3.6 V | extracted | code 15 |
-| project: bias current sources' Vds less vdss | at least 0 V | 0.159 V, slow 85 C 3.0 V | 0.159 V, slow 85 C 3.0 V | extracted | code 15 |
-| core alone, gain at mid code (kakra_core.toml) | 5 to 11 dB | 8.06 to 8.27 dB | | extracted | before |
+| conversion gain at 12.2 GHz, trimmed, -40 and 85 C | 7 to 9 dB | 7.60 dB, slow 85 C | 7.46 dB, slow 85 C | extracted | after |
+| the same, each of 10 samples at tt | 7 to 9 dB | 7.76 dB, 85 C, sample 4 | | extracted | after |
+| gain flatness 11.7 to 12.7 GHz | at most 1.5 dB | 0.064 dB, slow | 0.062 dB, slow | extracted | before |
+| S11 across the band | at most -8 dB | -27.8 dB, fast | -27.8 dB, fast | extracted | |
+| DSB noise figure (estimate from .noise) | at most 20 dB | 17.57 dB, slow | 17.35 dB, slow | extracted | before |
+| IIP3, lowest over the band | at least -6 dBm | +1.39 dBm, fast | +0.37 dBm, fast | model | before |
+| LO leakage at the IF port, 10 samples at tt | at most -35 dBm | -51.7 dBm, sample 2 | -42.7 dBm, sample 2 | extracted | before |
+| power at 3.3 V, tt | at most 50 mW | 45.81 mW | 45.81 mW | extracted | before |
+| highest npn13G2 Vce at 3.6 V, -40 and 85 C | at most 1.5 V | 1.171 V, slow 85 C | 1.174 V, slow 85 C | extracted | code 15 |
+| the same, each of 10 samples at every corner | at most 1.5 V | 1.243 V, slow 85 C, sample 4 | | extracted | code 15 |
+| gain at mid code, tt | 6.5 to 9.5 dB | 8.19 dB | 8.18 dB | extracted | before |
+| gain at mid code, every corner | 5 to 11 dB | 8.05 to 8.19 dB | 7.72 to 8.33 dB | extracted | before |
+| model against transistors at 12.2 GHz | at most 0.5 dB | 0.081 dB, slow | 0.089 dB, slow | model and extracted | before |
+| stretch: flatness | at most 0.8 dB | 0.064 dB, slow | 0.062 dB, slow | extracted | before |
+| stretch: IIP3 | at least 0 dBm | +1.39 dBm, fast | +0.37 dBm, fast | model | before |
+| buffer loop return ratio | at most 0.5 | 0.350, slow | 0.352, slow | schematic buffer | |
+| project: highest sg13_hv Vgs at 3.6 V | at most 3.3 V | 3.236 V, slow -40 C | | extracted | code 15 |
+| project: highest sg13_hv Vgd at 3.6 V, biased and iref open | at most 3.3 V | 3.60 V, every corner, **unmet** | | extracted | codes 0 and 15 |
+| project: 1 GHz IF node pole, codes 0, 8 and 15 | at least 2 GHz | | 1.42 GHz, slow, code 0, **unmet** | extracted | |
+| project: lowest quad pair current | at least 0.1 mA | 0.82 mA, slow | | extracted | before |
+| project: trim equation error | at most 0.1 dB | 0.022 dB, slow | 0.048 dB, slow | schematic load and buffer | |
+| project: lowest npn13G2 Vce over the LO period, 3.0 and 3.6 V | at least 0.35 V | 0.409 V, slow 85 C 3.6 V | 0.408 V, slow 85 C 3.6 V | extracted | code 15 |
+| the same at 3.6 V, 10 samples (1 GHz: fast, 85 C) | at least 0.35 V | 0.380 V, slow 85 C, sample 2 | 0.380 V, fast 85 C, sample 4 | extracted | code 15 |
+| project: tail Vds less vdss over the LO period, 3.0 V | at least 0 V | 0.202 V, slow 85 C | 0.202 V, slow 85 C | extracted | code 15 |
+| project: injection Vsd less vdss over the LO period | at least 0 V | 0.232 V, fast 85 C 3.6 V | 0.231 V, fast 85 C 3.6 V | extracted | code 15 |
+| project: bias current sources' Vds less vdss | at least 0 V | 0.049 V, slow 85 C 3.0 V | 0.049 V, slow 85 C 3.0 V | extracted | code 15 |
+| core alone, gain at mid code (kakra_core.toml) | 5 to 11 dB | 8.05 to 8.19 dB | | extracted | before |
 
-Every row is met in both modes, and `signoff/pending`, which CI prints, is
-empty. Against the first release every row kept or gained margin except
-four that moved by less than a tenth of their margin (flatness, model
-agreement, the buffer loop and the centring of the mid-code gain at tt),
-listed in the design notes, section 12.4. The KAKRA datasheet ([doc/datasheet.rst](doc/datasheet.rst))
-gives every figure at each corner in both modes, the per-part tables, the
-operating point and headroom, the trim procedure, the lot file and the
-Verilog-A model. The design notes (`doc/design_notes.rst`) hold the tail
+Every row of the specification is met in both modes. Two project rows are
+unmet, and CI prints both from `signoff/pending`:
+
+- `kakra:spec:vgd_max`: with iref open, the bias block's LO common-mode
+  sink has its gate at 0 V and its drain at vdd, so it sees the whole
+  supply from gate to drain.
+- `kakra:spec:if1g_if_pole`: in the 1 GHz mode the off trim branches, the
+  off mode branch, the buffer input and the quad collectors hold the IF
+  node's pole at code 0 to 1.42 GHz (slow), 1.48 GHz (tt) and 1.58 GHz
+  (fast).
+
+The `kakra` configuration therefore ends SIGNOFF OPEN, and `kakra_core`
+ends SIGNOFF PASS. The trim equation row is judged on the load and buffer
+alone. On the whole macro in the 1 GHz mode the equation's steps exceed
+the macro's by more than that row's 0.1 dB at code 0, as the KAKRA
+datasheet says in section 5, where the trim range and its 0.12 dB promise
+are given for the 100 MHz mode.
+
+The KAKRA datasheet gives every figure at each corner in both modes, the
+per-part tables, the operating point and headroom, the trim procedure, the
+lot file and the Verilog-A model. The KAKRA design notes hold the tail
 source and its budgets, the budgets of the 1 GHz mode, the drift split,
 the mismatch and offset figures, the crossings, the buffer options and
-every design failure met, and `doc/design_review.rst` the review findings
+every design failure met, and the KAKRA design review the review findings
 with the run that covers each.
 
 ## 4 Tools
@@ -149,53 +167,40 @@ a lot read in the 1 GHz mode), whose file format is given in the datasheet.
 ## 6 Benches
 
 Every transient uses tones on a 100 MHz grid, a 10 ns window after 5 ns of
-settling and a 1 ps maximum step. In the conv, trim and model benches a
-2 ns settling run (RF off, LO on) first finds each load node's DC with the
-LO switching, and the measured run starts with the trim units there. The
-IF tone is read with an offset, a ramp and the LO and RF feedthrough fitted
-beside it. The two-tone runs put their tones on a 20 MHz grid and use a
-50 ns window after 100 ns of settling. Every bench takes the IF mode from
-`if_mhz` (decks) or `SIGNOFF_IF_MHZ` (commands), 100 unless a row sets
-1000. From it the bench drives ifsel through 1 kohm, puts the LO one IF
-below the RF and reads the IF tone at the mode's IF. Any other mode stops
-the bench with an error, and the two-tone bench runs the 100 MHz mode only.
-The times below are the wall times of `signoff sim` for one bench at tt in
-one mode, with the extracted core, measured on the design machine before
-the 1 GHz mode was built, except where the table says otherwise. Each ngspice run uses one core, and
-about 1.5 s of each time is the sign-off's own start-up.
+settling and a 1 ps maximum step, and starts from the operating point with
+the LO at rest. The IF tone is read with an offset, a ramp and the LO and
+RF feedthrough fitted beside it. The two-tone runs put their tones on a
+20 MHz grid and use a 50 ns window after 100 ns of settling. Every bench
+takes the IF mode from `if_mhz` (decks) or `SIGNOFF_IF_MHZ` (commands),
+100 unless a row sets 1000. From it the bench drives ifsel through 1 kohm,
+puts the LO one IF below the RF and reads the IF tone at the mode's IF.
+Any other mode stops the bench with an error, and the two-tone bench runs
+the 100 MHz mode only. The times below are those of each bench's tt run in
+the 100 MHz mode within run V1, from the first to the last file written in
+its run folder, with the sign-off running eight ngspice runs side by side
+on 8 cores. Each ngspice run uses one core.
 
 | bench | kind | prints | time at tt |
 |---|---|---|---|
-| conv | command, 2 ns settling run and 15 ns transient at 12.2 GHz, probes found in the netlist | cg_db, lo_leak_dbm, power_mw, iq_min_ma, gain split, operating point | 26 s |
-| band | deck, five transients, 11.7 to 12.7 GHz | flatness_db, cg at each tone | 126 s |
-| s11 | deck, sp analysis, LO held at DC | s11_max_db | 1.9 s |
-| noise | deck, .noise on the block chain and one transient | nf_dsb_db and its terms | 24 s |
-| vce | command, 4 ns transient, code 15, vdss saved for the tail, injection and bias current sources found in the netlist | vce_max_v, vgs_max_v, and over the LO period vce_min_v, tail_margin_v, inject_margin_v, bias_margin_v | 13 s a run in run U2, 8 runs side by side |
-| trim | command, trim procedure on the transistors, one settling run a temperature, both temperature ends | cg_trimmed_db, trim_code | 52 s for both ends |
-| load | deck, AC at the IF at every code, load and buffer, and the IF response at mid code | trim steps, equation error, buffer gain | 1.8 s |
-| bias | deck, operating point | every bias current, Vce of each stack | 1.8 s |
-| loop | command, AC return ratio of the buffer's pull-down loop, broken at the emitters | loop_gain_max, differential and common mode | 1.2 s |
-| core | deck in `signoff/kakra_core.toml`, 15 ns transient | cg_db | 23 s |
-| model | command, transconductor and quad benches, noise and conv decks, fit, Verilog-A runs | iip3_min_dbm, cg_error_db, fitted parameters | 193 s for tt, slow and fast side by side |
-| twotone | command, three 150 ns two-tone transients on the transistors at -30, -25 and -20 dBm, outside CI | iip3_dbm | 241 s, levels side by side, machine shared |
+| conv | command, 15 ns transient at 12.2 GHz, probes found in the netlist | cg_db, lo_leak_dbm, power_mw, iq_min_ma, gain split, operating point | 31 s |
+| band | deck, five transients, 11.7 to 12.7 GHz | flatness_db, cg at each tone | 214 s |
+| s11 | deck, sp analysis, LO held at DC | s11_max_db | 0.6 s |
+| noise | deck, .noise on the block chain, one transient, IF node impedance at codes 0, 8 and 15 | nf_dsb_db and its terms, if_pole_ghz | 45 s |
+| vce | command, 4 ns transient, code 15, vdss saved for the tail, injection and bias current sources found in the netlist, and unbiased runs (iref open) at codes 0 and 15 | vce_max_v, vgs_max_v, vgd_max_v, and over the LO period vce_min_v, tail_margin_v, inject_margin_v, bias_margin_v | 10 s a run |
+| trim | command, trim procedure on the transistors at 27 C and 3.3 V, then the code held at one temperature end | cg_trimmed_db, trim_code | 86 s a temperature end |
+| load | deck, AC at the IF at every code, load and buffer, and the IF response at mid code | trim steps, equation error, buffer gain | 1.2 s |
+| bias | deck, operating point | every bias current, Vce of each stack | not run by the sign-off |
+| loop | command, AC return ratio of the buffer's pull-down loop, broken at the emitters | loop_gain_max, differential and common mode | 0.4 s |
+| core | deck in `signoff/kakra_core.toml`, 15 ns transient | cg_db | 43 s |
+| model | command, transconductor and quad benches, noise and conv decks, fit, Verilog-A runs | iip3_min_dbm, cg_error_db, fitted parameters | 185 s |
+| twotone | command, three 150 ns two-tone transients on the transistors at -30, -25 and -20 dBm, outside CI | iip3_dbm | not run on this tree |
 
-Run U2, `make model` and `signoff run` of both configurations on the
-circuits of commit 2552ba8 on 8 cores, took 1176 s for the spec phase of
-`kakra` (every row in both modes, every row met) and 624 s for the four
-planted faults, all caught, while the crossings run of the design notes
-shared the machine for its first 8 minutes. `kakra_core` took 52 s and
-ended SIGNOFF PASS. On the first, 3 um-finger cut of the tail design the
-spec phase alone took 1022 s with the machine to itself, against 958 s in
-run C2.
-
-Run C4, the clean-clone CI run of commit 6a5f633 (`bash .ci/run` with an
-empty HOME, circuits as in run U2), took 23 min 20 s on 8 cores. It ran
-the 505 tests, the layout and model builds and both sign-off
-configurations (spec phase 992 s, planted faults 302 s with all four
-caught), gave the same figure as run U2 on every one of the 351 values of
-the spec phase with every model two-tone at its first levels, and ended
-SIGNOFF PASS for `kakra` and `kakra_core`. The later commits change no
-circuit.
+Run V1, `make layout model` and `signoff run` of both configurations on
+commit dc4a0c1 on 8 cores with the machine to itself, took 862 s for the
+spec phase of `kakra` (every row of the specification met in both modes,
+two project rows unmet) and 370 s for the five planted faults, all
+caught, and used 7,712 s of CPU time in all. `kakra` ended SIGNOFF OPEN.
+`kakra_core` took 54 s and ended SIGNOFF PASS.
 
 ## 7 Files
 
