@@ -22,10 +22,10 @@ The input is matched by a 25 ohm shunt a side. Half of each load and half
 of each shunt are rsil, whose positive temperature coefficient holds the
 trimmed gain within 0.46 dB from -40 to 85 C in the 100 MHz mode and
 within 0.78 dB in the 1 GHz mode (run V1, section 4). An emitter follower
-a side drives
-the 50 ohm IF load, and an HV NMOS pull-down under each follower, driven
-from the opposite side, takes the load current, so the follower's current
-stays nearly still and the buffer adds little distortion.
+a side drives the 50 ohm IF load, and an HV NMOS pull-down under each
+follower, driven from the opposite side, takes the load current, so the
+follower's current stays nearly still and the buffer adds little
+distortion.
 
 The LO common mode and the transconductor's base are referred down from
 vdd through a replica of the load drop, which holds the collector-base
@@ -39,10 +39,11 @@ an rppd resistor from each load node to a midpoint, with one sg13_hv PMOS
 switch between the two midpoints. The midpoints sit at the differential
 IF's virtual ground and at the load nodes' common level, so no branch
 needs a series capacitor. C_IF (0.5 pF a side) and a mode branch (2.5 kohm
-a side) are switched the same way, and both are out of the IF node in the
-1 GHz mode. A 1.9 kohm resistor in front of each follower base then makes
-the second pole that keeps the LO off the IF port, and the mode branch,
-which is in only at 100 MHz, brings the two modes to about the same gain.
+a side) are also joined at midpoints by a switch, and both are out of the
+IF node in the 1 GHz mode. A 1.9 kohm resistor in front of each follower
+base then makes the second pole that keeps the LO off the IF port, and the
+mode branch, which is in only at 100 MHz, brings the two modes to about
+the same gain.
 
 ::
 
