@@ -202,6 +202,14 @@ two project rows unmet) and 370 s for the five planted faults, all
 caught, and used 7,712 s of CPU time in all. `kakra` ended SIGNOFF OPEN.
 `kakra_core` took 54 s and ended SIGNOFF PASS.
 
+Run C5, the clean-clone CI run of commit 2de6844 (`bash .ci/run` with an
+empty HOME, the circuits of run V1), took 29 min on 8 cores. It ran the
+634 tests, the layout and model builds and both sign-off configurations
+(spec phase 1210 s, planted faults 383 s with all five caught), gave the
+same figure as run V1 on every one of the 2,044 values that the benches
+printed, and ended SIGNOFF OPEN for `kakra` and SIGNOFF PASS for
+`kakra_core`. The later commits change only documents.
+
 ## 7 Files
 
 | folder | contents |
